@@ -1,0 +1,62 @@
+# egret-carry: one Makefile drives it all.
+#   make              every view of every cell (GDS, LEF, extraction, Liberty, Verilog)
+#   make test         builds, runs the project's tests, then `signoff run signoff/egret.toml`
+#   make gds | lef | extract | lib | verilog     one view for every cell
+#   make cell CELL=egret_inv_2                    GDS, LEF and extraction of one cell
+#   make release-views   copy the built LEF, Liberty and Verilog over the committed ones
+SHELL := /bin/bash
+PYTHON ?= python3
+CELLS := $(sort $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml))))
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+GDS := $(CELLS:%=build/gds/%.gds)
+STAGE := scripts/stage
+
+.PHONY: all gds lef extract lib verilog cell test pytest signoff release-views clean
+all: gds lef extract lib verilog
+
+.SECONDEXPANSION:
+build/gds/%.gds: cells/$$*/$$*.py egret/template.py egret/rules.py rules/rule_table.csv
+	$(PYTHON) cells/$*/$*.py $@
+
+gds: $(GDS)
+	$(PYTHON) -m egret.gds $(GDS)
+
+lef: gds
+	$(PYTHON) -m egret.lef --out build/lef
+
+extract: gds lef
+	signoff extract signoff/egret.toml
+
+lib: extract
+	$(PYTHON) -m egret.characterise --out build/lib
+
+verilog: lib
+	$(PYTHON) -m egret.verilog --lib build/lib/egret_typ_1p20V_25C.lib --out build/verilog
+
+cell:
+	@test -n "$(CELL)" || { echo "make cell CELL=NAME"; exit 2; }
+	$(PYTHON) cells/$(CELL)/$(CELL).py build/gds/$(CELL).gds
+	$(PYTHON) -m egret.lef --out build/lef $(CELL)
+	signoff extract signoff/egret.toml $(CELL)
+
+release-views: lef lib verilog
+	cp build/lef/*.lef lef/
+	cp build/lib/egret_*.lib lib/
+	for c in $(CELLS); do cp build/verilog/$$c.v cells/$$c/$$c.v; done
+	cp build/verilog/egret.v verilog/egret.v
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/egret.toml
+
+test:
+	@mkdir -p build && rm -f build/stage-times.txt
+	$(STAGE) "layouts, LEF, signoff extract" $(MAKE) --no-print-directory gds lef extract
+	$(STAGE) "characterisation, 2 corners" $(MAKE) --no-print-directory lib verilog
+	$(STAGE) "unit tests" $(MAKE) --no-print-directory pytest
+	$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,319 @@
+"""The release-1 cell template on IHP SG13G2, drawn with klayout.db.
+
+Every number comes from the rule table (rules/rule_table.csv, read by egret.rules); none is typed
+here. Coordinates are in um, origin at the cell's lower left corner; VSS runs along y = 0 and VDD
+along y = row_height, each rail centred on the cell edge.
+
+From the bottom edge up, every cell holds:
+  the p+ ring's lower segment under the VSS rail (centred on the edge, contacted to the rail),
+  the NMOS region, a GatPoly band for the NMOS gate contacts,
+  the p+ ring's upper segment, the NWell edge at nwell_y,
+  the n+ ring's lower segment, a GatPoly band for the PMOS gate contacts, the PMOS region,
+  the n+ ring's upper segment under the VDD rail (contacted to the rail).
+The left and right ring segments lie flush with the cell's side edges, so abutted rings merge;
+each cell's rings are closed on their own. NWell overhangs the sides by nwell_overhang.
+Poly never crosses a ring: an input's NMOS and PMOS gates join on Metal1 across the ring segments.
+Each GDS is flat: one top cell named as the cell, no subcells.
+"""
+import math
+import os
+
+import klayout.db as db
+
+from egret import rules as _rules
+
+# The kit's GDS layers (layer, datatype), as in its KLayout layer definitions.
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+DBU = 0.001
+
+
+def um(v):
+    """um -> database units; every template value lies on the 5 nm grid."""
+    return int(round(v / DBU))
+
+
+class TemplateError(Exception):
+    pass
+
+
+class Template:
+    """Derived heights of the template; check() holds each derived spacing to its kit value."""
+
+    def __init__(self, table_path=_rules.TABLE):
+        self.rules = _rules.read(table_path)
+        r = {k: v.value for k, v in self.rules.items()}
+        self.r = r
+        h, rw = r["row_height"], r["ring_width"]
+        self.height = h
+        self.site = r["site_width"]
+        half = rw / 2.0
+        # p+ ring: lower segment under VSS, upper segment below the NWell.
+        self.pring_low = (-half, half)
+        top = r["nwell_y"] - r["nwell_pring_space"]
+        self.pring_high = (top - rw, top)
+        # n+ ring: lower segment above the NWell edge, upper segment under VDD.
+        low = r["nwell_y"] + r["nwell_overhang"]
+        self.nring_low = (low, low + rw)
+        self.nring_high = (h - half, h + half)
+        # Device regions (diffusion may sit anywhere inside; gates reach the edges facing the rails).
+        self.nmos = (half + r["gate_end_space"], self.pring_high[0] - r["gate_contact_space"])
+        self.pmos = (self.nring_low[1] + r["gate_contact_space"], h - half - r["gate_end_space"])
+        # GatPoly bands holding the gate contacts: one Cont high, polycont_diff_space off the region.
+        band = r["cont_size"] + 2 * r["cont_poly_enclosure"]
+        self.nband = (self.nmos[1] + r["polycont_diff_space"],
+                      self.nmos[1] + r["polycont_diff_space"] + band)
+        self.pband = (self.pmos[0] - r["polycont_diff_space"] - band,
+                      self.pmos[0] - r["polycont_diff_space"])
+        # pSD: a frame around the p+ ring, and the PMOS region inside the n+ ring.
+        e = r["ring_psd_enclosure"]
+        self.psd_frame = (self.pring_low[0] - e, self.pring_high[1] + e)
+        self.psd_pmos = (self.nring_low[1] + r["psd_ntie_space"],
+                         self.nring_high[0] - r["psd_ntie_space"])
+        self.nwell = (r["nwell_y"], self.nring_high[1] + r["nwell_overhang"])
+        # First x of device diffusion past the left ring.
+        self.x_in = rw + r["ring_diff_space"]
+        self.check()
+
+    def spacings(self):
+        """(what, measured, needed, rule) for every spacing the heights must keep."""
+        r = self.rules
+        v = self.r
+        return [
+            ("NMOS region is not empty", self.nmos[1] - self.nmos[0], v["cont_size"] + 2 * v["cont_diff_enclosure"], "Cnt.c"),
+            ("PMOS region is not empty", self.pmos[1] - self.pmos[0], v["cont_size"] + 2 * v["cont_diff_enclosure"], "Cnt.c"),
+            ("NWell to the p+ ring's upper segment", v["nwell_y"] - self.pring_high[1], r["nwell_pring_space"].kit_value, "NW.f"),
+            ("NWell around the n+ ring's lower segment", self.nring_low[0] - v["nwell_y"], r["nwell_overhang"].kit_value, "NW.e"),
+            ("NWell to NMOS diffusion (own rule)", v["nwell_y"] - self.nmos[1], v["nwell_nmos_space"], "nwell_nmos_space"),
+            ("PWell between NWells of rows sharing VSS", 2 * v["nwell_y"], r["nwell_y"].kit_value, "NW.b1"),
+            ("NMOS gate band to the p+ ring", self.pring_high[0] - self.nband[1], v["poly_diff_space"], "Gat.d"),
+            ("PMOS gate band to the n+ ring", self.pband[0] - self.nring_low[1], v["poly_diff_space"], "Gat.d"),
+            ("NMOS gate end past diffusion to the lower ring", self.nmos[0] - v["poly_endcap"] - self.pring_low[1], v["poly_diff_space"], "Gat.d"),
+            ("PMOS gate end past diffusion to the upper ring", self.nring_high[0] - self.pmos[1] - v["poly_endcap"], v["poly_diff_space"], "Gat.d"),
+            ("p+ ring pSD to NMOS gate (lower)", self.nmos[0] - self.pring_low[1] - v["ring_psd_enclosure"], r["gate_end_space"].kit_value, "pSD.j"),
+            ("p+ ring pSD to NMOS gate (upper)", self.pring_high[0] - v["ring_psd_enclosure"] - self.nmos[1], r["gate_end_space"].kit_value, "pSD.j"),
+            ("PMOS pSD around the PMOS gate (lower)", self.pmos[0] - self.psd_pmos[0], r["gate_end_space"].kit_value, "pSD.i"),
+            ("PMOS pSD around the PMOS gate (upper)", self.psd_pmos[1] - self.pmos[1], r["gate_end_space"].kit_value, "pSD.i"),
+            ("ring to diffusion (own rule), lower", self.nmos[0] - self.pring_low[1], v["ring_diff_space"], "ring_diff_space"),
+            ("ring to diffusion (own rule), upper", self.nring_high[0] - self.pmos[1], v["ring_diff_space"], "ring_diff_space"),
+            ("Metal1 track count", v["row_height"] / v["metal1_pitch"], 12.0, "row_height"),
+        ]
+
+    def check(self):
+        bad = [f"{what}: {got:.3f} um < {need:.3f} um ({rule})"
+               for what, got, need, rule in self.spacings() if got < need - 1e-9]
+        if bad:
+            raise TemplateError("template breaks the rule table:\n  " + "\n  ".join(bad))
+        steps = self.site / self.r["pin_grid"]
+        if abs(steps - round(steps)) > 1e-9:
+            raise TemplateError("site_width is no whole number of pin_grid steps")
+
+
+class CellLayout:
+    """One flat cell drawn on the template: frame() draws rails, rings, wells and implants."""
+
+    def __init__(self, name, sites, template=None):
+        self.t = template or Template()
+        self.r = self.t.r
+        self.name = name
+        self.sites = sites
+        self.width = sites * self.t.site
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.li = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
+
+    # --- primitives -------------------------------------------------------------------------
+    def box(self, layer, x0, y0, x1, y1):
+        if x1 < x0:
+            x0, x1 = x1, x0
+        if y1 < y0:
+            y0, y1 = y1, y0
+        self.top.shapes(self.li[layer]).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+
+    def label(self, text, x, y):
+        self.top.shapes(self.li["Metal1.text"]).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+    def pin(self, net, x0, y0, x1, y1):
+        """A Metal1 pin shape: drawn metal, pin purpose and a label at its centre."""
+        self.box("Metal1", x0, y0, x1, y1)
+        self.box("Metal1.pin", x0, y0, x1, y1)
+        self.label(net, (x0 + x1) / 2.0, (y0 + y1) / 2.0)
+
+    def contact(self, xc, yc):
+        s = self.r["cont_size"] / 2.0
+        self.box("Cont", xc - s, yc - s, xc + s, yc + s)
+
+    def contact_column(self, xc, y0, y1):
+        """Contacts on diffusion [y0, y1] at x centre xc; returns (lowest, highest) Cont edge."""
+        enc, size, space = self.r["cont_diff_enclosure"], self.r["cont_size"], self.r["cont_space"]
+        room = (y1 - y0) - 2 * enc
+        n = int(math.floor((room + space) / (size + space) + 1e-9))
+        if n < 1:
+            raise TemplateError(f"{self.name}: diffusion {y1 - y0:.3f} um holds no Cont")
+        used = n * size + (n - 1) * space
+        start = y0 + (y1 - y0 - used) / 2.0
+        start = round(round(start / 0.005) * 0.005, 4)
+        for i in range(n):
+            yb = start + i * (size + space)
+            self.contact(xc, yb + size / 2.0)
+        return start, start + used
+
+    # --- the frame --------------------------------------------------------------------------
+    def frame(self, closed=True, tap_contacts=True):
+        """Rails, rings, NWell, pSD and boundary. closed=False draws only the horizontal ring
+        segments (fillers carry them across)."""
+        t, r, w, h = self.t, self.r, self.width, self.t.height
+        rw = r["ring_width"]
+        self.box("prBoundary", 0, 0, w, h)
+        half_rail = r["rail_width"] / 2.0
+        self.box("Metal1", 0, -half_rail, w, half_rail)
+        self.box("Metal1", 0, h - half_rail, w, h + half_rail)
+        self.box("Metal1.pin", 0, -half_rail, w, half_rail)
+        self.box("Metal1.pin", 0, h - half_rail, w, h + half_rail)
+        self.label("VSS", w / 2.0, 0)
+        self.label("VDD", w / 2.0, h)
+        # Ring segments on Activ.
+        for y0, y1 in (t.pring_low, t.pring_high, t.nring_low, t.nring_high):
+            self.box("Activ", 0, y0, w, y1)
+        if closed:
+            for y0, y1 in ((t.pring_low[0], t.pring_high[1]), (t.nring_low[0], t.nring_high[1])):
+                self.box("Activ", 0, y0, rw, y1)
+                self.box("Activ", w - rw, y0, w, y1)
+        # Ring contacts under the rails: one per site, at the site's centre.
+        if tap_contacts:
+            for k in range(self.sites):
+                xc = (k + 0.5) * t.site
+                self.contact(xc, 0.0)
+                self.contact(xc, h)
+        # A filler's inner ring segments join no closed ring: contact each under every site and
+        # strap it to its rail on Metal1, so a row of fillers keeps its ties contacted (LU.d).
+        if not closed:
+            half_m1, cap = r["cont_size"] / 2.0, r["m1_endcap"]
+            for k in range(self.sites):
+                xc = (k + 0.5) * t.site
+                yp = sum(t.pring_high) / 2.0
+                yn = sum(t.nring_low) / 2.0
+                self.contact(xc, yp)
+                self.contact(xc, yn)
+                self.box("Metal1", xc - half_m1, 0, xc + half_m1, yp + half_m1 + cap)
+                self.box("Metal1", xc - half_m1, yn - half_m1 - cap, xc + half_m1, h)
+        # pSD: frame around the p+ ring.
+        e = r["ring_psd_enclosure"]
+        for y0, y1 in (t.pring_low, t.pring_high):
+            self.box("pSD", -e, y0 - e, w + e, y1 + e)
+        if closed:
+            self.box("pSD", -e, t.psd_frame[0], rw + e, t.psd_frame[1])
+            self.box("pSD", w - rw - e, t.psd_frame[0], w + e, t.psd_frame[1])
+        # NWell: over the sides and the top edge by nwell_overhang past the n+ ring.
+        o = r["nwell_overhang"]
+        self.box("NWell", -o, t.nwell[0], w + o, t.nwell[1])
+
+    def psd_pmos(self):
+        """pSD over the PMOS region, inside the n+ ring, psd_ntie_space off it."""
+        r, t = self.r, self.t
+        s = r["ring_width"] + r["psd_ntie_space"]
+        self.box("pSD", s, t.psd_pmos[0], self.width - s, t.psd_pmos[1])
+
+    def psd_fill_pring(self):
+        """pSD over the whole p+ ring and its hole (cells with no NMOS: no pSD notch)."""
+        r, t = self.r, self.t
+        e = r["ring_psd_enclosure"]
+        self.box("pSD", -e, t.psd_frame[0], self.width + e, t.psd_frame[1])
+
+    # --- devices ----------------------------------------------------------------------------
+    def mos_row(self, kind, x0, w, fingers):
+        """A row of fingers on one diffusion starting at x0, width w per finger.
+        NMOS diffusion hangs from the top of the NMOS region (next to its gate band), PMOS from the
+        bottom of the PMOS region. Returns dict: columns (x centres of S/D contact columns),
+        gates (x0, x1 of each finger), y (diffusion y0, y1), cont (lowest, highest Cont edge)."""
+        r, t = self.r, self.t
+        if kind == "n":
+            y1 = t.nmos[1]
+            y0 = y1 - w
+            if y0 < t.nmos[0] - 1e-9:
+                raise TemplateError(f"{self.name}: NMOS finger {w} um exceeds the NMOS region")
+        else:
+            y0 = t.pmos[0]
+            y1 = y0 + w
+            if y1 > t.pmos[1] + 1e-9:
+                raise TemplateError(f"{self.name}: PMOS finger {w} um exceeds the PMOS region")
+        end = r["cont_diff_enclosure"] + r["cont_size"] + r["cont_gate_space"]
+        inner = 2 * r["cont_gate_space"] + r["cont_size"]
+        gl = r["gate_length"]
+        length = 2 * end + fingers * gl + (fingers - 1) * inner
+        if x0 < self.t.x_in - 1e-9 or x0 + length > self.width - self.t.x_in + 1e-9:
+            raise TemplateError(f"{self.name}: diffusion {x0:.3f}..{x0 + length:.3f} breaks ring_diff_space")
+        self.box("Activ", x0, y0, x0 + length, y1)
+        columns, gates = [], []
+        x = x0
+        columns.append(x + r["cont_diff_enclosure"] + r["cont_size"] / 2.0)
+        x += end
+        for i in range(fingers):
+            gates.append((x, x + gl))
+            x += gl
+            if i < fingers - 1:
+                columns.append(x + inner / 2.0)
+                x += inner
+        columns.append(x + r["cont_gate_space"] + r["cont_size"] / 2.0)
+        cont = None
+        for xc in columns:
+            cont = self.contact_column(xc, y0, y1)
+        # Gate fingers from the far end cap into the gate band.
+        band = t.nband if kind == "n" else t.pband
+        for g0, g1 in gates:
+            if kind == "n":
+                self.box("GatPoly", g0, y0 - r["poly_endcap"], g1, band[1])
+            else:
+                self.box("GatPoly", g0, band[0], g1, y1 + r["poly_endcap"])
+        return {"columns": columns, "gates": gates, "y": (y0, y1), "cont": cont}
+
+    def gate_band(self, kind, x0, x1):
+        """GatPoly band joining fingers in the gate band of the NMOS or PMOS region."""
+        band = self.t.nband if kind == "n" else self.t.pband
+        self.box("GatPoly", x0, band[0], x1, band[1])
+
+    def gate_contact(self, kind, xc):
+        """One Cont on the gate band at x centre xc; returns the Cont box (x0, y0, x1, y1)."""
+        band = self.t.nband if kind == "n" else self.t.pband
+        yc = (band[0] + band[1]) / 2.0
+        s = self.r["cont_size"] / 2.0
+        self.contact(xc, yc)
+        return (xc - s, yc - s, xc + s, yc + s)
+
+    # --- output -----------------------------------------------------------------------------
+    def write(self, path):
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        opt = db.SaveLayoutOptions()
+        opt.format = "GDS2"
+        self.layout.write(path, opt)
+
+
+def out_path(name, argv):
+    """The GDS path a cell script writes: its first argument, else build/gds/NAME.gds."""
+    if len(argv) > 1:
+        return argv[1]
+    return os.path.join(_rules.ROOT, "build", "gds", name + ".gds")
+
+
+def filler(name, sites):
+    """A filler: rails, NWell and the horizontal ring segments only (no device)."""
+    c = CellLayout(name, sites)
+    c.frame(closed=False)
+    return c
+
+
+def main(build, name, argv):
+    """Entry point of a cell script: build the cell and write its GDS."""
+    build().write(out_path(name, argv))

@@ -1,0 +1,172 @@
+"""Template: closed rings holding every device of their type, side segments that merge when cells
+abut, the same NWell and implant heights in every cell so flipped rows meet, no poly over a ring,
+and the template's own check of derived spacings just past and at its limit."""
+import os
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from egret import rules, template
+from conftest import CELLS, ROOT
+
+T = template.Template()
+L = template.LAYERS
+
+
+def kind(name):
+    with open(os.path.join(ROOT, "cells", name, "cell.toml"), "rb") as f:
+        return tomllib.load(f)["kind"]
+
+
+def regions(path, trans=db.Trans()):
+    ly = db.Layout()
+    ly.read(path)
+    c = ly.top_cell()
+    out = {}
+    for k in ("Activ", "pSD", "NWell", "GatPoly", "prBoundary"):
+        r = db.Region()
+        li = ly.find_layer(*L[k])
+        if li is not None:
+            r.insert(c.begin_shapes_rec(li))
+        out[k] = r.transformed(trans)
+    return out
+
+
+def merge(*parts):
+    out = {}
+    for k in parts[0]:
+        r = db.Region()
+        for p in parts:
+            r += p[k]
+        out[k] = r.merged()
+    return out
+
+
+def split(g):
+    """p+ ring, n+ ring, NMOS and PMOS diffusion and gates of a drawing."""
+    act, psd, nw, poly = g["Activ"], g["pSD"], g["NWell"], g["GatPoly"]
+    diff = act - poly
+    gates = act & poly
+    pdiff_all = act & psd
+    ndiff_all = act - psd
+    pring = (pdiff_all - nw).merged()
+    nring = (ndiff_all & nw).merged()
+    # Device diffusion: Activ pieces that hold a gate.
+    nmos = (ndiff_all - nw).merged().interacting(gates)
+    pmos = (pdiff_all & nw).merged().interacting(gates)
+    pring = pring - nmos
+    nring = nring - pmos
+    return pring.merged(), nring.merged(), nmos, pmos, gates
+
+
+def dbu(v):
+    return int(round(v / template.DBU))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_rings_closed_and_hold_their_devices(built, name):
+    g = regions(built[name])
+    pring, nring, nmos, pmos, gates = split(g)
+    if kind(name) == "filler":
+        assert nmos.is_empty() and pmos.is_empty() and gates.is_empty()
+        return
+    for ring, devs, what in ((pring, nmos, "p+"), (nring, pmos, "n+")):
+        polys = list(ring.each())
+        assert len(polys) == 1, f"{name}: {what} ring is {len(polys)} pieces"
+        ring_poly = polys[0]
+        assert ring_poly.holes() == 1, f"{name}: {what} ring has {ring_poly.holes()} holes"
+        hole = db.Region(db.Polygon(list(ring_poly.each_point_hole(0))))
+        assert (devs - hole).is_empty(), f"{name}: a device lies outside its {what} ring"
+        # side segments flush with the cell edges
+        box = ring_poly.bbox()
+        assert box.left == 0 and box.right == g["prBoundary"].bbox().right
+    assert (g["GatPoly"] & (pring + nring)).is_empty(), f"{name}: poly crosses a ring"
+    # every NMOS gate is in the NMOS diffusion inside the p+ ring and vice versa
+    assert (gates - nmos - pmos).is_empty()
+
+
+def test_rings_of_abutted_cells_merge(built):
+    logic = [n for n in CELLS if kind(n) != "filler"]
+    for a in CELLS:
+        for b in CELLS:
+            if kind(a) == "filler" and kind(b) == "filler":
+                continue
+            ga = regions(built[a])
+            wa = ga["prBoundary"].bbox().right
+            gb = regions(built[b], db.Trans(wa, 0))
+            pa, na, _, _, _ = split(ga)
+            pb, nb, _, _, _ = split(gb)
+            for ra, rb, what in ((pa, pb, "p+"), (na, nb, "n+")):
+                both = (ra + rb).merged()
+                assert both.count() == 1, f"{a}|{b}: {what} rings do not merge ({both.count()} pieces)"
+    assert logic
+
+
+def test_same_wells_and_implant_heights_in_every_cell(built):
+    nwell = set()
+    for name in CELLS:
+        g = regions(built[name])
+        w = g["prBoundary"].bbox().right
+        nw = g["NWell"].merged()
+        assert nw.count() == 1
+        b = nw.bbox()
+        assert b.bottom == dbu(T.r["nwell_y"]), name
+        assert b.left == -dbu(T.r["nwell_overhang"]) and b.right == w + dbu(T.r["nwell_overhang"]), name
+        nwell.add((b.bottom, b.top, b.left, b.right - w))
+        pmos_psd = (g["pSD"] & g["NWell"]).merged()
+        if not pmos_psd.is_empty():
+            pb = pmos_psd.bbox()
+            assert (pb.bottom, pb.top) == (dbu(T.psd_pmos[0]), dbu(T.psd_pmos[1])), name
+        ring_psd = (g["pSD"] - g["NWell"]).merged().bbox()
+        assert (ring_psd.bottom, ring_psd.top) == (dbu(T.psd_frame[0]), dbu(T.psd_frame[1])), name
+    assert len(nwell) == 1, f"NWell differs between cells: {nwell}"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_flipped_rows_meet(built, name):
+    g = regions(built[name])
+    h = dbu(T.height)
+    # the flipped row above shares VDD: mirror about y = row_height
+    up = regions(built[name], db.Trans(db.Trans.M0, 0, 2 * h))
+    nw = (g["NWell"] + up["NWell"]).merged()
+    assert nw.count() == 1, f"{name}: NWells of rows sharing VDD do not merge"
+    # the flipped row below shares VSS: its NWell starts 2 * nwell_y below ours
+    down = regions(built[name], db.Trans(db.Trans.M0, 0, 0))
+    gap = g["NWell"].bbox().bottom - down["NWell"].bbox().top
+    assert gap == 2 * dbu(T.r["nwell_y"])
+    # the n+ ring segments under the shared VDD rail lie on each other exactly
+    half = dbu(T.r["ring_width"]) // 2
+    band = db.Region(db.Box(-dbu(1), h - half, g["prBoundary"].bbox().right + dbu(1), h + half))
+    assert ((g["Activ"] & band) ^ (up["Activ"] & band)).is_empty(), f"{name}: ring segments under VDD differ"
+    if kind(name) != "filler":
+        _, nr, _, _, _ = split(g)
+        _, nr_up, _, _, _ = split(up)
+        assert (nr + nr_up).merged().count() == 1, f"{name}: n+ rings under the shared VDD rail do not merge"
+
+
+def edit_table(tmp_path, name, value):
+    p = tmp_path / "rule_table.csv"
+    out = []
+    for line in open(rules.TABLE).read().splitlines():
+        f = line.split(",")
+        if f[0] == name:
+            f[1] = value
+        out.append(",".join(f))
+    p.write_text("\n".join(out) + "\n")
+    return str(p)
+
+
+def test_template_check_at_and_just_past_limit(tmp_path):
+    # NWell to NMOS diffusion is nwell_y - (nwell_y - nwell_pring_space - ring_width - gate_contact_space)
+    actual = T.r["nwell_y"] - T.nmos[1]
+    at = f"{actual:.2f}"
+    template.Template(edit_table(tmp_path, "nwell_nmos_space", at))
+    past = f"{actual + 0.005:.3f}"
+    with pytest.raises(template.TemplateError, match="NWell to NMOS diffusion"):
+        template.Template(edit_table(tmp_path, "nwell_nmos_space", past))
+
+
+def test_template_check_empty_region_fails(tmp_path):
+    with pytest.raises(template.TemplateError, match="NMOS region"):
+        template.Template(edit_table(tmp_path, "gate_contact_space", "1.70"))
