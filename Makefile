@@ -31,7 +31,7 @@ lib: extract
 	$(PYTHON) -m egret.characterise --out build/lib
 
 verilog: lib
-	$(PYTHON) -m egret.verilog --lib build/lib/egret_typ_1p20V_25C.lib --out build/verilog
+	$(PYTHON) -m egret.verilog --out build/verilog
 
 cell:
 	@test -n "$(CELL)" || { echo "make cell CELL=NAME"; exit 2; }

@@ -1,0 +1,639 @@
+"""Characteriser: Liberty timing, power, capacitance and leakage of the egret cells, from ngspice on each cell's
+extracted netlist, at the corners of signoff/egret.limits.toml.
+
+    python3 -m egret.characterise [--corner NAME ...] [--cells CELL ...] [--out build/lib]
+                                  [--netlists build/extracted] [--gds build/gds] [--work build/characterise]
+
+Default: every cell under cells/ and every corner. Writes OUT/egret_<corner>.lib for each corner, each through
+a temporary file in OUT and a rename, and only once every cell of every corner asked for has been measured.
+
+What is measured, on build/extracted/CELL.spice (flat, the schematic's port order) with the kit's
+cornerMOSlv.lib section mos_<process>, at the corner's VDD and temperature:
+- Grid: index_1 (input transition) is the kit's, read from sg13g2_inv_2's cell_rise in the kit's typical Liberty;
+  index_2 (load) is that of the cell's kit counterpart read the same way, or sg13g2_inv_1's times the cell's drive
+  where it has none. The same grid serves every corner.
+- Driver: an ideal voltage source making a straight ramp from rail to rail. An index_1 entry is the 20-80 % time
+  (thresholds 20/80 %, slew_derate_from_library 1), so the whole ramp lasts index_1 / 0.6. The load: an ideal
+  capacitor of index_2 on every output. Side inputs are held at their rails.
+- Delay: 50 % of the input to the last 50 % crossing of the output; transition: the last 20 % and 80 % crossings
+  of the output. Each table entry is the greatest over the side states that let the input switch the output.
+- Internal energy (rise_power, fall_power on the output, related to the input; pJ): the energy that VDD delivers
+  from the start of the edge until the end of the run, less its standing current over that time, less C*VDD^2
+  for each output that rises (the load's share, which the supply gives). Shared equally by the outputs that
+  switch; the mean over the side states.
+- Pin capacitance: the charge that the input's source delivers over the whole swing, less its standing current,
+  over VDD, at the grid's first slew and first load; the greatest over side states. capacitance is the mean of
+  rise_capacitance and fall_capacitance.
+- Leakage: the DC operating point at each input state; the power that all sources deliver (VDD and the inputs);
+  cell_leakage_power is the mean over the states.
+Each run ends where the outputs have settled (checked: within 0.1 % of the swing), and starts at the right level
+(checked: within 10 % of the swing); a failed check, a failed measure or an ngspice error fails the whole run.
+
+Work: one ngspice process (one thread) per chunk, a chunk being one cell, corner, input, side state and slew
+(both edges, every load), or one cell and corner's leakage; a pool of os.cpu_count() workers (or EGRET_JOBS)
+runs them, and the results are gathered in a fixed order. Decks and logs go under WORK; no raw file is written.
+"""
+import argparse
+import concurrent.futures
+import dataclasses
+import itertools
+import os
+import sys
+import tomllib
+
+import numpy as np
+
+from egret import liberty, spice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT_LIB = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+SLEW_CELL, X1_CELL = "sg13g2_inv_2", "sg13g2_inv_1"
+RAMP_PER_SLEW = 1 / 0.6            # 0-100 % ramp time per 20-80 % slew
+LEAD = 20e-12                      # quiet time before each edge
+R_X1 = 8e3                         # a generous output resistance of a drive-1 cell, only for the run's length
+SELF_CAP = 10e-15                  # and a generous self-loading
+SETTLED, STARTED = 0.001, 0.10     # share of the swing
+STEPS = 200                        # least number of time steps over the ramp and the output's edge
+GENERATOR = "egret.characterise (egret/characterise.py, Liberty text by egret/liberty.py)"
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- inputs
+
+def read_toml(path):
+    if not os.path.isfile(path):
+        raise CharacteriseError(f"{path} is missing")
+    with open(path, "rb") as handle:
+        try:
+            return tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise CharacteriseError(f"{path}: {error}") from None
+
+
+def corners(root):
+    """The [[corner]] entries of signoff/egret.limits.toml, each {name, process, vdd, temp}."""
+    path = os.path.join(root, "signoff", "egret.limits.toml")
+    found = read_toml(path).get("corner")
+    if not isinstance(found, list) or not found:
+        raise CharacteriseError(f"{path} has no [[corner]]")
+    for corner in found:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
+        if missing:
+            raise CharacteriseError(f"{path}: a corner lacks {', '.join(missing)}")
+        if corner["process"] not in spice.SECTIONS or not corner["vdd"] > 0:
+            raise CharacteriseError(f"{path}: corner {corner['name']} has process {corner['process']!r}, vdd {corner['vdd']!r}")
+    return found
+
+
+def cell_names(root):
+    folder = os.path.join(root, "cells")
+    if not os.path.isdir(folder):
+        raise CharacteriseError(f"{folder} is missing")
+    return sorted(name for name in os.listdir(folder) if os.path.isfile(os.path.join(folder, name, "cell.toml")))
+
+
+def read_cell(root, name):
+    """cell.toml, checked: {name, kind, kit_counterpart, drive, footprint, ports, pins}."""
+    path = os.path.join(root, "cells", name, "cell.toml")
+    cell = read_toml(path)
+    for key in ("name", "kind", "footprint", "ports", "pins"):
+        if key not in cell:
+            raise CharacteriseError(f"{path}: {key} is missing")
+    if cell["name"] != name:
+        raise CharacteriseError(f"{path}: name is {cell['name']!r}")
+    if cell["kind"] not in ("logic", "filler", "tapcap"):
+        raise CharacteriseError(f"{path}: kind {cell['kind']!r} is not logic, filler or tapcap")
+    if sorted(cell["ports"]) != sorted(cell["pins"]) or len(set(cell["ports"])) != len(cell["ports"]):
+        raise CharacteriseError(f"{path}: ports {cell['ports']} and [pins] {sorted(cell['pins'])} differ")
+    for pin, entry in cell["pins"].items():
+        if entry.get("direction") not in ("input", "output", "inout"):
+            raise CharacteriseError(f"{path}: pin {pin} has direction {entry.get('direction')!r}")
+        if entry.get("direction") == "output" and "function" not in entry:
+            raise CharacteriseError(f"{path}: output {pin} has no function")
+    uses = sorted(entry.get("use") for entry in cell["pins"].values() if entry.get("use") in ("power", "ground"))
+    if uses != ["ground", "power"]:
+        raise CharacteriseError(f"{path}: needs one pin of use power and one of use ground")
+    if cell["kind"] == "logic" and not (isinstance(cell.get("drive"), (int, float)) and cell["drive"] > 0):
+        raise CharacteriseError(f"{path}: a logic cell needs a positive drive")
+    return cell
+
+
+def cell_area(gds, name):
+    """um2 of the prBoundary (189/4) bounding box of the top cell NAME."""
+    import klayout.db as db
+    if not os.path.isfile(gds):
+        raise CharacteriseError(f"layout {gds} is missing: the area comes from it (make the layout first)")
+    layout = db.Layout()
+    layout.read(gds)
+    if not layout.has_cell(name):
+        raise CharacteriseError(f"{gds} has no cell {name}")
+    layer = layout.find_layer(189, 4)
+    box = layout.cell(name).bbox_per_layer(layer) if layer is not None else db.Box()
+    if box.empty():
+        raise CharacteriseError(f"{gds}: cell {name} has no prBoundary (189/4)")
+    return box.width() * layout.dbu * box.height() * layout.dbu
+
+
+def subckt_ports(path, name):
+    """The ports of .subckt NAME in a SPICE file (continuation lines read)."""
+    if not os.path.isfile(path):
+        raise CharacteriseError(f"netlist {path} is missing (run signoff extract first)")
+    lines, current = [], ""
+    with open(path, errors="replace") as handle:
+        for raw in handle:
+            line = raw.rstrip("\n")
+            if line.startswith("+"):
+                current += " " + line[1:]
+            else:
+                lines.append(current)
+                current = line
+    lines.append(current)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise CharacteriseError(f"{path} has no .subckt {name}")
+
+
+_KIT_CACHE = {}
+
+
+def kit_library():
+    path = os.path.join(spice.pdk_root(), *KIT_LIB)
+    if path not in _KIT_CACHE:
+        if not os.path.isfile(path):
+            raise CharacteriseError(f"the kit's Liberty {path} is missing")
+        _KIT_CACHE[path] = liberty.read_file(path)
+    return _KIT_CACHE[path]
+
+
+def kit_index(cell_name):
+    """(index_1, index_2) in s and F of the first cell_rise table of a kit cell."""
+    library = kit_library()
+    cells = [group for group in library.all("cell") if group.name == cell_name]
+    if len(cells) != 1:
+        raise CharacteriseError(f"the kit's typical Liberty has no cell {cell_name}")
+    for pin in cells[0].all("pin"):
+        for timing in pin.all("timing"):
+            for table in timing.all("cell_rise"):
+                first, second, _ = table.table()
+                return first * liberty.TIME, second * liberty.CAP
+    raise CharacteriseError(f"{cell_name} has no cell_rise table in the kit's typical Liberty")
+
+
+def grid(cell):
+    """(slew index in s, load index in F) for a logic cell."""
+    slews = kit_index(SLEW_CELL)[0]
+    if cell.get("kit_counterpart"):
+        loads = kit_index(cell["kit_counterpart"])[1]
+    else:
+        loads = kit_index(X1_CELL)[1] * cell["drive"]
+    return slews, loads
+
+
+# ---------------------------------------------------------------- what to simulate
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    """An input that switches at least one output, with the other inputs held (side)."""
+    pin: str
+    side: tuple          # ((pin, level), ...) in port order
+    switched: tuple      # outputs that the input switches from this side state
+
+
+def signal_pins(cell):
+    pins = cell["pins"]
+    inputs = [port for port in cell["ports"] if pins[port]["direction"] == "input" and not pins[port].get("use")]
+    outputs = [port for port in cell["ports"] if pins[port]["direction"] == "output"]
+    return inputs, outputs
+
+
+def functions(cell):
+    inputs, outputs = signal_pins(cell)
+    trees = {pin: liberty.parse_function(cell["pins"][pin]["function"]) for pin in outputs}
+    for pin, tree in trees.items():
+        unknown = [name for name in liberty.variables(tree) if name not in inputs]
+        if unknown:
+            raise CharacteriseError(f"{cell['name']}: the function of {pin} reads {unknown}, which are no inputs")
+    return trees
+
+
+def cases(cell):
+    """Every input and side state in which the input switches some output, in port order."""
+    inputs, outputs = signal_pins(cell)
+    trees, found = functions(cell), []
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, levels))
+            switched = tuple(out for out in outputs
+                             if liberty.evaluate(trees[out], dict(side, **{pin: 0})) != liberty.evaluate(trees[out], dict(side, **{pin: 1})))
+            if switched:
+                found.append(Case(pin, side, switched))
+    return found
+
+
+def sense(pairs):
+    """Timing sense from (input edge, output edge) pairs, each 1 for rise and 0 for fall."""
+    pairs = set(pairs)
+    if not pairs:
+        raise CharacteriseError("no edge to take a sense from")
+    if all(a == b for a, b in pairs):
+        return "positive_unate"
+    if all(a != b for a, b in pairs):
+        return "negative_unate"
+    return "non_unate"
+
+
+def worst(tables):
+    """Entry by entry, the greatest of equally shaped tables (the slowest side state)."""
+    if not tables:
+        raise CharacteriseError("no table to pick the worst of")
+    arrays = [np.asarray(table, float) for table in tables]
+    if arrays[0].ndim != 2 or any(array.shape != arrays[0].shape for array in arrays):
+        raise CharacteriseError("tables of different shapes")
+    stack = np.array(arrays)
+    if not np.isfinite(stack).all():
+        raise CharacteriseError("a table holds a value that is not finite")
+    return stack.max(axis=0)
+
+
+# ---------------------------------------------------------------- decks
+
+def node(pin):
+    return f"n_{pin.lower()}"
+
+
+def source(pin):
+    return f"v_{pin.lower()}"
+
+
+def supplies(cell, vdd):
+    return {pin: (vdd if entry["use"] == "power" else 0.0) for pin, entry in cell["pins"].items() if entry.get("use") in ("power", "ground")}
+
+
+def deck_head(cell, corner, netlist, title):
+    inputs, outputs = signal_pins(cell)
+    vdd = corner["vdd"]
+    lines = [f"* {title}", "* Generated by egret.characterise; do not edit.", *spice.model_lines(corner["process"]),
+             f'.include "{os.path.abspath(netlist)}"', f".temp {corner['temp']}",
+             ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"]
+    lines += [f"{source(pin)} {node(pin)} 0 {volts:.9g}" for pin, volts in supplies(cell, vdd).items()]
+    lines += [f"{source(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
+    lines += [f"c_{pin.lower()} {node(pin)} 0 1f" for pin in outputs]
+    lines.append(f"xdut {' '.join(node(port) for port in cell['ports'])} {cell['name']}")
+    power = next(pin for pin, entry in cell["pins"].items() if entry.get("use") == "power")
+    saved = [f"v({node(pin)})" for pin in inputs + outputs] + [f"i({source(pin)})" for pin in inputs + [power]]
+    lines += [".control", "set num_threads=1", "set numdgt=12", f"save {' '.join(saved)}"]
+    return lines
+
+
+def pwl(points):
+    return "[ " + " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points) + " ]"
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    case: Case
+    rise: int            # 1: the input rises
+    slew: float
+    load: float
+    at: tuple            # (slew index, load index)
+
+
+def timing(cell, point):
+    """(edge start, edge end, stop time, largest step) of a point."""
+    ramp = point.slew * RAMP_PER_SLEW
+    tau = R_X1 / cell["drive"] * (point.load + SELF_CAP)
+    start, end = LEAD, LEAD + ramp
+    stop = end + 2e-10 + 12 * tau
+    return start, end, stop, max(ramp, tau) / STEPS
+
+
+def transient_lines(cell, corner, point, number):
+    inputs, outputs = signal_pins(cell)
+    vdd, case = corner["vdd"], point.case
+    power = next(pin for pin, entry in cell["pins"].items() if entry.get("use") == "power")
+    start, end, stop, step = timing(cell, point)
+    low, high = (0.0, vdd) if point.rise else (vdd, 0.0)
+    lines = [f"alter @{source(case.pin)}[pwl] = {pwl([(0, low), (start, low), (end, high)])}"]
+    lines += [f"alter @{source(pin)}[pwl] = {pwl([(0, level * vdd), (1e-3, level * vdd)])}" for pin, level in case.side]
+    lines += [f"alter c_{pin.lower()} = {point.load:.9g}" for pin in outputs]
+    lines.append(f"tran {step:.6g} {stop + 2 * step:.12g} 0 {step:.6g}")  # a little past stop, where the figures are taken
+    edge = "rise" if point.rise else "fall"
+    lines.append(f"meas tran tin when v({node(case.pin)})={vdd / 2:.9g} {edge}=1")
+    names = ["tin"]
+    trees, levels = functions(cell), dict(case.side)
+    for k, pin in enumerate(case.switched):
+        after = liberty.evaluate(trees[pin], dict(levels, **{case.pin: point.rise}))
+        out = "rise" if after else "fall"
+        lines += [f"meas tran tmid{k} when v({node(pin)})={vdd / 2:.9g} {out}=LAST",
+                  f"meas tran tlow{k} when v({node(pin)})={0.2 * vdd:.9g} {out}=LAST",
+                  f"meas tran thigh{k} when v({node(pin)})={0.8 * vdd:.9g} {out}=LAST",
+                  f"meas tran vbegin{k} find v({node(pin)}) at={start:.12g}",
+                  f"meas tran vend{k} find v({node(pin)}) at={stop:.12g}"]
+        names += [f"tmid{k}", f"tlow{k}", f"thigh{k}", f"vbegin{k}", f"vend{k}"]
+    lines += [f"meas tran qdd integ i({source(power)}) from={start:.12g} to={stop:.12g}",
+              f"meas tran idd find i({source(power)}) at={stop:.12g}",
+              f"meas tran qin integ i({source(case.pin)}) from={start:.12g} to={stop:.12g}",
+              f"meas tran iin find i({source(case.pin)}) at={stop:.12g}"]
+    names += ["qdd", "idd", "qin", "iin"]
+    return lines + [f"echo EGRET begin {number}", f"print {' '.join(names)}", f"echo EGRET end {number}", "destroy all"]
+
+
+def transient_figures(cell, corner, point, found):
+    """{output: (delay, transition, share of internal energy)} and the input's charge, from a point's printed figures."""
+    vdd, case = corner["vdd"], point.case
+    start, end, stop, _ = timing(cell, point)
+    trees, levels = functions(cell), dict(case.side)
+    what = f"{cell['name']} {case.pin} {'rise' if point.rise else 'fall'} side {dict(case.side)} at {point.at}"
+    figures = {}
+    rising = 0
+    for k, pin in enumerate(case.switched):
+        before = liberty.evaluate(trees[pin], dict(levels, **{case.pin: 1 - point.rise}))
+        after = 1 - before
+        rising += after
+        if abs(found[f"vbegin{k}"] - before * vdd) > STARTED * vdd:
+            raise CharacteriseError(f"{what}: {pin} starts at {found[f'vbegin{k}']:.4g} V, not at {before * vdd:g} V")
+        if abs(found[f"vend{k}"] - after * vdd) > SETTLED * vdd:
+            raise CharacteriseError(f"{what}: {pin} ends at {found[f'vend{k}']:.4g} V, not settled at {after * vdd:g} V")
+        delay = found[f"tmid{k}"] - found["tin"]
+        transition = abs(found[f"thigh{k}"] - found[f"tlow{k}"])
+        figures[pin] = [delay, transition]
+    supplied = -vdd * (found["qdd"] - found["idd"] * (stop - start))
+    internal = supplied - rising * point.load * vdd ** 2
+    for pin in case.switched:
+        figures[pin].append(internal / len(case.switched))
+    charge = -(found["qin"] - found["iin"] * (stop - start))
+    return figures, abs(charge)
+
+
+def leakage_states(cell):
+    inputs, _ = signal_pins(cell)
+    return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def when(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def leakage_lines(cell, corner, state, number):
+    vdd = corner["vdd"]
+    power = next(pin for pin, entry in cell["pins"].items() if entry.get("use") == "power")
+    lines = [f"alter @{source(pin)}[pwl] = {pwl([(0, level * vdd), (1e-3, level * vdd)])}" for pin, level in state.items()]
+    names = [f"i_{pin.lower()}" for pin in [*state, power]]
+    lines += ["op"] + [f"let i_{pin.lower()} = i({source(pin)})" for pin in [*state, power]]
+    return lines + [f"echo EGRET begin {number}", f"print {' '.join(names)}", f"echo EGRET end {number}", "destroy all"]
+
+
+def leakage_figure(cell, corner, state, found):
+    vdd = corner["vdd"]
+    power = next(pin for pin, entry in cell["pins"].items() if entry.get("use") == "power")
+    watts = -vdd * found[f"i_{power.lower()}"] - sum(level * vdd * found[f"i_{pin.lower()}"] for pin, level in state.items())
+    if watts < 0:
+        raise CharacteriseError(f"{cell['name']} leakage at {when(state)}: the sources take {-watts:.4g} W back")
+    return watts
+
+
+# ---------------------------------------------------------------- chunks
+
+@dataclasses.dataclass
+class Chunk:
+    cell: dict
+    corner: dict
+    netlist: str
+    folder: str
+    points: list         # Points, or leakage states (dicts)
+    kind: str            # "transient" or "leakage"
+
+
+def plan(cell, corner, netlist, work, slews, loads):
+    """The chunks of one cell at one corner, in a fixed order."""
+    chunks = []
+    for number, case in enumerate(cases(cell)):
+        for i, slew in enumerate(slews):
+            points = [Point(case, rise, slew, load, (i, j)) for rise in (1, 0) for j, load in enumerate(loads)]
+            folder = os.path.join(work, corner["name"], cell["name"], f"case{number:03d}_slew{i}")
+            chunks.append(Chunk(cell, corner, netlist, folder, points, "transient"))
+    states = leakage_states(cell)
+    chunks.append(Chunk(cell, corner, netlist, os.path.join(work, corner["name"], cell["name"], "leakage"), states, "leakage"))
+    return chunks
+
+
+def run_chunk(chunk):
+    cell, corner = chunk.cell, chunk.corner
+    title = f"egret.characterise: {cell['name']} at {corner['name']}, {os.path.basename(chunk.folder)}"
+    lines = deck_head(cell, corner, chunk.netlist, title)
+    for number, point in enumerate(chunk.points):
+        lines += (transient_lines if chunk.kind == "transient" else leakage_lines)(cell, corner, point, number)
+    lines += ["quit", ".endc", ".end", ""]
+    try:
+        text = spice.run("\n".join(lines), chunk.folder)
+        printed = spice.blocks(text)
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
+    results = []
+    for number, point in enumerate(chunk.points):
+        found = printed.get(number)
+        if found is None:
+            raise CharacteriseError(f"{chunk.folder}: point {number} printed nothing")
+        if chunk.kind == "transient":
+            results.append(transient_figures(cell, corner, point, found))
+        else:
+            results.append(leakage_figure(cell, corner, point, found))
+    return results
+
+
+def jobs():
+    given = os.environ.get("EGRET_JOBS")
+    if given is None:
+        return os.cpu_count() or 1
+    try:
+        count = int(given)
+    except ValueError:
+        raise CharacteriseError(f"EGRET_JOBS={given!r} is no whole number") from None
+    if count < 1:
+        raise CharacteriseError(f"EGRET_JOBS={given!r} is below 1")
+    return count
+
+
+def run_all(chunks, workers):
+    """The results of every chunk, in the chunks' order. The first failure stops the rest and is raised."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_chunk, chunk) for chunk in chunks]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
+# ---------------------------------------------------------------- assembly
+
+def assemble(cell, corner, slews, loads, chunks, results, area):
+    """The Liberty cell dict of a logic cell from its chunks' results."""
+    inputs, outputs = signal_pins(cell)
+    shape = (len(slews), len(loads))
+    per_edge = {}        # (output, input, output edge) -> [(input edge, delay table, slew table, energy table)]
+    charges = {}         # (input, input edge) -> [charge at the first grid point]
+    leakage = []
+    tables = {}          # (case, input edge) -> np arrays [3, outputs...]
+    for chunk, found in zip(chunks, results):
+        if chunk.kind == "leakage":
+            leakage += [{"when": when(state), "value": watts} for state, watts in zip(chunk.points, found)]
+            continue
+        for point, (figures, charge) in zip(chunk.points, found):
+            entry = tables.setdefault((point.case, point.rise), {pin: np.full((3, *shape), np.nan) for pin in point.case.switched})
+            for pin, values in figures.items():
+                entry[pin][(slice(None), *point.at)] = values
+            if point.at == (0, 0):
+                charges.setdefault((point.case.pin, point.rise), []).append(charge)
+    trees = functions(cell)
+    for (case, rise), entry in tables.items():
+        levels = dict(case.side)
+        for pin, values in entry.items():
+            if np.isnan(values).any():
+                raise CharacteriseError(f"{cell['name']}: {case.pin} to {pin} lacks grid points")
+            after = liberty.evaluate(trees[pin], dict(levels, **{case.pin: rise}))
+            per_edge.setdefault((pin, case.pin, after), []).append((rise, *values))
+    arcs = []
+    for pin in outputs:
+        for related in [name for name in inputs if name in liberty.variables(trees[pin])]:
+            arc = {"pin": pin, "related": related}
+            pairs = []
+            for out_edge, label in ((1, "rise"), (0, "fall")):
+                found = per_edge.get((pin, related, out_edge))
+                if not found:
+                    raise CharacteriseError(f"{cell['name']}: no run makes {pin} {label} from {related}")
+                pairs += [(rise, out_edge) for rise, *_ in found]
+                arc[f"cell_{label}"] = worst([delay for _, delay, _, _ in found])
+                arc[f"{label}_transition"] = worst([transition for _, _, transition, _ in found])
+                arc[f"{label}_power"] = np.mean([energy for _, _, _, energy in found], axis=0)
+            arc["sense"] = sense(pairs)
+            arcs.append(arc)
+    capacitance = {}
+    for pin in inputs:
+        rises, falls = charges.get((pin, 1)), charges.get((pin, 0))
+        if not rises or not falls:
+            raise CharacteriseError(f"{cell['name']}: no run switches {pin} both ways")
+        capacitance[pin] = {"rise": max(rises) / corner["vdd"], "fall": max(falls) / corner["vdd"]}
+    pg = {pin: entry["use"] for pin, entry in cell["pins"].items() if entry.get("use") in ("power", "ground")}
+    pins = [{"name": pin, "direction": "input"} for pin in inputs]
+    pins += [{"name": pin, "direction": "output", "function": cell["pins"][pin]["function"]} for pin in outputs]
+    return {"name": cell["name"], "kind": "logic", "area": area, "footprint": cell["footprint"], "pg_pins": pg,
+            "pins": pins, "slew_index": slews, "load_index": loads, "capacitance": capacitance, "arcs": arcs,
+            "leakage": leakage}
+
+
+def physical(cell, area):
+    pg = {pin: entry["use"] for pin, entry in cell["pins"].items() if entry.get("use") in ("power", "ground")}
+    return {"name": cell["name"], "kind": cell["kind"], "area": area, "footprint": cell["footprint"], "pg_pins": pg}
+
+
+def header(corner, names, netlists):
+    return [f"Generated by {GENERATOR}; do not edit.",
+            f"Library egret_{corner['name']}: process {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C; "
+            f"models: the kit's cornerMOSlv.lib, section {spice.SECTIONS[corner['process']]}.",
+            "Netlists: " + (", ".join(netlists) if netlists else "none (no logic cell)") + ".",
+            "Driver: an ideal source making a straight ramp from rail to rail; index_1 is the 20-80 % time and",
+            "slew_derate_from_library is 1, so the whole 0-100 % ramp lasts index_1 / 0.6. Load: an ideal capacitor",
+            "of index_2 on each output. Side inputs held at their rails.",
+            "Delay: 50 % of the input to the last 50 % crossing of the output. Transition: the last 20 % and 80 %",
+            "crossings of the output. Each entry is the greatest over the side states that sensitise the arc.",
+            "rise_power / fall_power (pJ): energy from VDD over the edge less its standing current, less",
+            "C * VDD^2 where the output rises; the mean over side states.",
+            "Capacitance: charge from the input's source over a full swing (standing current removed) over VDD, at",
+            "index_1[0] and index_2[0]; the greatest over side states; capacitance is the mean of rise and fall.",
+            "Leakage: DC operating point per input state, power of all sources; cell_leakage_power is their mean.",
+            "Grid: index_1 of the kit's sg13g2_inv_2 cell_rise (typical Liberty); index_2 of the kit counterpart's",
+            "cell_rise, or sg13g2_inv_1's times the drive where a cell has none.",
+            "Cells: " + ", ".join(names) + "."]
+
+
+def characterise(root, names, chosen, out, netlists, gds, work, workers=None, grids=None):
+    """Measure every cell at every chosen corner, then write each corner's Liberty. Returns the written paths.
+    grids: optional {cell: (slews, loads)} in s and F, in place of the kit's grid (for short tests)."""
+    cells = [read_cell(root, name) for name in names]
+    workers = workers or jobs()
+    plans, areas = [], {}
+    for cell in cells:
+        areas[cell["name"]] = cell_area(os.path.join(gds, f"{cell['name']}.gds"), cell["name"])
+        if cell["kind"] == "logic":
+            netlist = os.path.join(netlists, f"{cell['name']}.spice")
+            ports = subckt_ports(netlist, cell["name"])
+            if [port.lower() for port in ports] != [port.lower() for port in cell["ports"]]:
+                raise CharacteriseError(f"{netlist}: .subckt {cell['name']} has ports {ports}, cell.toml {cell['ports']}")
+            slews, loads = (grids or {}).get(cell["name"]) or grid(cell)
+            for corner in chosen:
+                plans.append((cell, corner, netlist, slews, loads,
+                              plan(cell, corner, netlist, work, slews, loads)))
+    chunks = [chunk for *_, found in plans for chunk in found]
+    results = iter(run_all(chunks, workers))
+    measured = {}
+    for cell, corner, netlist, slews, loads, found in plans:
+        outcome = [next(results) for _ in found]
+        measured[cell["name"], corner["name"]] = assemble(cell, corner, slews, loads, found, outcome, areas[cell["name"]])
+    texts = {}
+    for corner in chosen:
+        entries = [measured[cell["name"], corner["name"]] if cell["kind"] == "logic" else physical(cell, areas[cell["name"]])
+                   for cell in cells]
+        used = [os.path.relpath(os.path.join(netlists, f"{cell['name']}.spice"), root) for cell in cells if cell["kind"] == "logic"]
+        library = {"name": f"egret_{corner['name']}", "vdd": corner["vdd"], "temperature": corner["temp"],
+                   "comment": header(corner, names, used), "cells": entries}
+        try:
+            texts[corner["name"]] = liberty.write(library)
+        except liberty.LibertyError as error:
+            raise CharacteriseError(f"corner {corner['name']}: {error}") from None
+    os.makedirs(out, exist_ok=True)
+    written = []
+    for name, text in texts.items():
+        path = os.path.join(out, f"egret_{name}.lib")
+        temporary = f"{path}.tmp{os.getpid()}"
+        with open(temporary, "w") as handle:
+            handle.write(text)
+        os.replace(temporary, path)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m egret.characterise", description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", action="append", help="corner name (repeatable; default: every corner)")
+    parser.add_argument("--cells", nargs="+", help="cells (default: every cell under cells/)")
+    parser.add_argument("--out", default=None, help="folder of the Liberty files (default: build/lib)")
+    parser.add_argument("--netlists", default=None, help="folder of CELL.spice (default: build/extracted)")
+    parser.add_argument("--gds", default=None, help="folder of CELL.gds (default: build/gds)")
+    parser.add_argument("--work", default=None, help="folder of decks and logs (default: build/characterise)")
+    parser.add_argument("--root", default=ROOT, help="the project's root (default: this checkout)")
+    args = parser.parse_args(argv)
+    root = os.path.abspath(args.root)
+
+    def place(given, default):
+        return os.path.abspath(given) if given else os.path.join(root, default)
+
+    try:
+        known = corners(root)
+        by_name = {corner["name"]: corner for corner in known}
+        unknown = [name for name in args.corner or [] if name not in by_name]
+        if unknown:
+            raise CharacteriseError(f"no corner {', '.join(unknown)} in signoff/egret.limits.toml (it has {', '.join(by_name)})")
+        chosen = [by_name[name] for name in args.corner] if args.corner else known
+        names = args.cells or cell_names(root)
+        if not names:
+            raise CharacteriseError("no cell to characterise")
+        written = characterise(root, names, chosen, place(args.out, "build/lib"), place(args.netlists, "build/extracted"),
+                               place(args.gds, "build/gds"), place(args.work, "build/characterise"))
+    except (CharacteriseError, liberty.LibertyError, spice.SpiceError) as error:
+        print(f"egret.characterise: error: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"egret.characterise: wrote {os.path.relpath(path, root)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+"""ngspice helpers for egret-carry: the kit's model lines, one batch run of a deck, and the figures it prints.
+
+A run is `ngspice -b deck.sp` in the deck's folder, beside a copy of the kit's .spiceinit (which loads the
+PSP103 OSDI models), with PDK, PDK_ROOT and OMP_NUM_THREADS=1 in its environment; the deck sets
+num_threads=1 too. There is no time-out: a deck bounds its work by its number of points. A non-zero exit,
+an error line in the log or a figure that is missing or not a number raises SpiceError.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+
+KIT = "ihp-sg13g2"
+SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                    r"no such (command|vector)|could not find|unknown (subckt|model|device)|unable to open|"
+                    r"is not a valid .* line|^too (few|many) (parameters|nodes)|failed!|singular matrix", re.I | re.M)
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not os.path.isdir(os.path.join(root, KIT)):
+        raise SpiceError(f"PDK_ROOT ({root!r}) does not hold {KIT}")
+    return root
+
+
+def model_file():
+    path = os.path.join(pdk_root(), KIT, "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+    if not os.path.isfile(path):
+        raise SpiceError(f"{path} is missing")
+    return path
+
+
+def model_lines(process):
+    """The lines that load the kit's low-voltage MOS models at a process corner (tt, ss, ...)."""
+    if process not in SECTIONS:
+        raise SpiceError(f"process {process!r} is none of {', '.join(SECTIONS)}")
+    return [f'.lib "{model_file()}" {SECTIONS[process]}']
+
+
+def spiceinit():
+    path = os.path.join(pdk_root(), KIT, "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(path):
+        raise SpiceError(f"{path} is missing")
+    return path
+
+
+def errors(text):
+    """The lines of a log that void its results."""
+    return [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+
+
+def run(deck_text, folder, name="deck"):
+    """Write the deck into folder, run ngspice on it there, and return the log's text. Raises SpiceError."""
+    os.makedirs(folder, exist_ok=True)
+    deck, log = os.path.join(folder, f"{name}.sp"), os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    shutil.copyfile(spiceinit(), os.path.join(folder, ".spiceinit"))
+    program = shutil.which("ngspice")
+    if not program:
+        raise SpiceError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=pdk_root(), OMP_NUM_THREADS="1")
+    done = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    with open(log, "w") as handle:
+        handle.write(done.stdout)
+    found = errors(done.stdout)
+    if done.returncode != 0 or found:
+        shown = "; ".join(found[:3]) or f"exit code {done.returncode}"
+        raise SpiceError(f"ngspice failed on {deck}: {shown} (see {log})")
+    return done.stdout
+
+
+def blocks(text, tag="EGRET"):
+    """{point number: {figure: value}} from the lines between 'TAG begin N' and 'TAG end N' (print's 'name = value')."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == tag and words[1] in ("begin", "end"):
+            if words[1] == "begin":
+                current = found.setdefault(int(words[2]), {})
+            else:
+                current = None
+            continue
+        if current is not None:
+            match = _FIGURE.match(line)
+            if match:
+                try:
+                    value = float(match.group(2))
+                except ValueError:
+                    raise SpiceError(f"figure {match.group(1)} reads {match.group(2)!r}, which is no number") from None
+                if not math.isfinite(value):
+                    raise SpiceError(f"figure {match.group(1)} is {value}")
+                current[match.group(1).lower()] = value
+    return found

@@ -1,0 +1,14 @@
+# Test fixture (tests/test_characterise.py, tests/test_verilog.py): a filler's cell.toml.
+name = "egret_fill_1"
+kind = "filler"
+kit_counterpart = "sg13g2_fill_1"
+footprint = "egret_fill_1"
+ports = ["VDD", "VSS"]
+
+[pins.VDD]
+direction = "inout"
+use = "power"
+
+[pins.VSS]
+direction = "inout"
+use = "ground"

@@ -1,0 +1,309 @@
+"""Tests of egret/characterise.py. Every pytest.approx here has abs=0, since its default absolute
+tolerance (1e-12) would pass any figure in SI units. The ngspice tests characterise an inverter fixture on a 1 x 2 grid (never the
+full 7 x 7) and compare each kind of figure with a second, differently written ngspice deck: delay and transition
+(PWL source, .meas trig/targ), energy (one whole cycle from VDD), capacitance (charge through a series resistor,
+from the voltage across it) and leakage (a .dc sweep)."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+import pytest
+
+from egret import characterise as ch
+from egret import liberty
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases", "characterise")
+REPO = os.path.dirname(HERE)
+SLEWS = np.array([0.0966e-9])
+LOADS = np.array([0.001e-12, 0.0468e-12])
+
+
+def make_gds(path, name, width, height):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(189, 4)).insert(db.DBox(0, 0, width, height))
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(str(path))
+
+
+def project(tmp_path, netlist="inv.spice", gds=True):
+    """A small project tree: an inverter and a filler, the corners, layouts and the inverter's netlist."""
+    root = tmp_path / "project"
+    for name in ("egret_inv_2", "egret_fill_1"):
+        (root / "cells" / name).mkdir(parents=True)
+        shutil.copyfile(os.path.join(CASES, f"{name}.toml"), root / "cells" / name / "cell.toml")
+        if gds:
+            make_gds(root / "build" / "gds" / f"{name}.gds", name, 2.40 if name == "egret_inv_2" else 0.48, 5.04)
+    (root / "signoff").mkdir()
+    shutil.copyfile(os.path.join(CASES, "limits.toml"), root / "signoff" / "egret.limits.toml")
+    if netlist:
+        (root / "build" / "extracted").mkdir(parents=True)
+        shutil.copyfile(os.path.join(CASES, netlist), root / "build" / "extracted" / "egret_inv_2.spice")
+    return root
+
+
+def run_cli(root, *words):
+    environment = dict(os.environ, PYTHONPATH=REPO, EGRET_JOBS="2")
+    return subprocess.run([sys.executable, "-m", "egret.characterise", "--root", str(root), *words],
+                          capture_output=True, text=True, env=environment)
+
+
+# ---------------------------------------------------------------- pure parts
+
+def test_worst_is_entry_by_entry_in_either_order():
+    a = np.array([[3.0, 1.0], [2.0, 7.0]])
+    b = np.array([[1.0, 4.0], [2.5, 6.0]])
+    expected = np.array([[3.0, 4.0], [2.5, 7.0]])
+    assert (ch.worst([a, b]) == expected).all()
+    assert (ch.worst([b, a]) == expected).all()
+    with pytest.raises(ch.CharacteriseError):
+        ch.worst([a, np.ones((2, 3))])
+    with pytest.raises(ch.CharacteriseError):
+        ch.worst([a, np.array([[np.nan, 0], [0, 0]])])
+    with pytest.raises(ch.CharacteriseError):
+        ch.worst([])
+
+
+def test_sense():
+    assert ch.sense([(1, 0), (0, 1)]) == "negative_unate"
+    assert ch.sense([(0, 1), (1, 0)]) == "negative_unate"
+    assert ch.sense([(1, 1), (0, 0)]) == "positive_unate"
+    assert ch.sense([(1, 1), (0, 0), (1, 0), (0, 1)]) == "non_unate"
+    with pytest.raises(ch.CharacteriseError):
+        ch.sense([])
+
+
+def two_input(function):
+    return {"name": "x", "ports": ["A", "B", "Y", "VDD", "VSS"],
+            "pins": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                     "Y": {"direction": "output", "function": function},
+                     "VDD": {"direction": "inout", "use": "power"}, "VSS": {"direction": "inout", "use": "ground"}}}
+
+
+def test_side_states():
+    assert [(case.pin, case.side) for case in ch.cases(two_input("!(A&B)"))] == [("A", (("B", 1),)), ("B", (("A", 1),))]
+    assert [(case.pin, case.side) for case in ch.cases(two_input("A|B"))] == [("A", (("B", 0),)), ("B", (("A", 0),))]
+    assert len(ch.cases(two_input("A^B"))) == 4
+    assert [case.side for case in ch.cases(two_input("!A"))] == [(("B", 0),), (("B", 1),)]
+    with pytest.raises(ch.CharacteriseError):
+        ch.cases(two_input("A&C"))
+
+
+def test_jobs(monkeypatch):
+    monkeypatch.setenv("EGRET_JOBS", "3")
+    assert ch.jobs() == 3
+    monkeypatch.delenv("EGRET_JOBS")
+    assert ch.jobs() == (os.cpu_count() or 1)
+    for bad in ("0", "two", ""):
+        monkeypatch.setenv("EGRET_JOBS", bad)
+        with pytest.raises(ch.CharacteriseError):
+            ch.jobs()
+
+
+def test_area_from_the_boundary(tmp_path):
+    make_gds(tmp_path / "a.gds", "egret_inv_2", 2.40, 5.04)
+    assert ch.cell_area(str(tmp_path / "a.gds"), "egret_inv_2") == pytest.approx(12.096, rel=1e-9, abs=0)
+    with pytest.raises(ch.CharacteriseError, match="missing"):
+        ch.cell_area(str(tmp_path / "none.gds"), "egret_inv_2")
+    with pytest.raises(ch.CharacteriseError):
+        ch.cell_area(str(tmp_path / "a.gds"), "egret_inv_4")
+    import klayout.db as db
+    layout = db.Layout()
+    layout.create_cell("egret_inv_2").shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 100, 100))
+    layout.write(str(tmp_path / "b.gds"))
+    with pytest.raises(ch.CharacteriseError, match="prBoundary"):
+        ch.cell_area(str(tmp_path / "b.gds"), "egret_inv_2")
+
+
+def test_subckt_ports(tmp_path):
+    assert ch.subckt_ports(os.path.join(CASES, "inv.spice"), "egret_inv_2") == ["A", "Y", "VDD", "VSS"]
+    with pytest.raises(ch.CharacteriseError):
+        ch.subckt_ports(os.path.join(CASES, "inv.spice"), "egret_inv_4")
+    with pytest.raises(ch.CharacteriseError, match="missing"):
+        ch.subckt_ports(str(tmp_path / "none.spice"), "egret_inv_2")
+
+
+def test_corners_and_cells_are_read_and_checked(tmp_path):
+    root = project(tmp_path, netlist=None, gds=False)
+    assert [(c["name"], c["process"], c["vdd"], c["temp"]) for c in ch.corners(str(root))] == [
+        ("typ_1p20V_25C", "tt", 1.2, 25), ("slow_1p08V_125C", "ss", 1.08, 125)]
+    limits = root / "signoff" / "egret.limits.toml"
+    limits.write_text(limits.read_text().replace('process = "ss"\n', ""))
+    with pytest.raises(ch.CharacteriseError, match="process"):
+        ch.corners(str(root))
+    toml = root / "cells" / "egret_inv_2" / "cell.toml"
+    toml.write_text(toml.read_text().replace('function = "!A"\n', ""))
+    with pytest.raises(ch.CharacteriseError, match="function"):
+        ch.read_cell(str(root), "egret_inv_2")
+
+
+def test_kit_grid():
+    slews, loads = ch.grid({"kit_counterpart": "sg13g2_inv_2", "drive": 2})
+    assert len(slews) == 7 and len(loads) == 7
+    assert slews[0] == pytest.approx(0.0186e-9, rel=1e-9, abs=0) and slews[-1] == pytest.approx(2.5074e-9, rel=1e-9, abs=0)
+    assert loads[0] == pytest.approx(0.001e-12, rel=1e-9, abs=0) and loads[-1] == pytest.approx(0.6e-12, rel=1e-9, abs=0)
+    slews1, loads1 = ch.grid({"kit_counterpart": "", "drive": 3})
+    assert loads1[-1] == pytest.approx(3 * 0.3e-12, rel=1e-9, abs=0)
+    with pytest.raises(ch.CharacteriseError):
+        ch.grid({"kit_counterpart": "nokit_inv_2", "drive": 2})
+
+
+def synthetic(begin=None, end=None):
+    """A point whose input falls (so the inverter's output rises into 10 fF), and printed figures for it."""
+    with open(os.path.join(CASES, "egret_inv_2.toml"), "rb") as handle:
+        cell = tomllib.load(handle)
+    corner = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+    point = ch.Point(ch.cases(cell)[0], 0, 0.1e-9, 10e-15, (0, 0))
+    found = {"tin": 1.0e-10, "tmid0": 1.3e-10, "tlow0": 1.2e-10, "thigh0": 1.5e-10,
+             "vbegin0": 0.0 if begin is None else begin, "vend0": 1.2 if end is None else end,
+             "qdd": -20e-15, "idd": 0.0, "qin": 7e-15, "iin": 0.0}
+    return cell, corner, point, found
+
+
+def test_transient_figures_by_hand():
+    cell, corner, point, found = synthetic()
+    figures, charge = ch.transient_figures(cell, corner, point, found)
+    delay, transition, energy = figures["Y"]
+    assert delay == pytest.approx(30e-12, rel=1e-9, abs=0)
+    assert transition == pytest.approx(30e-12, rel=1e-9, abs=0)
+    # VDD gave 20 fC at 1.2 V = 24 fJ; the output rose into 10 fF: 10 fF * 1.44 V^2 = 14.4 fJ is the load's.
+    assert energy == pytest.approx(24e-15 - 14.4e-15, rel=1e-9, abs=0)
+    assert charge == pytest.approx(7e-15, rel=1e-9, abs=0)
+
+
+def test_settling_and_start_limits():
+    for end, ok in ((1.2 - 0.0009 * 1.2, True), (1.2 - 0.0011 * 1.2, False)):
+        cell, corner, point, found = synthetic(end=end)
+        if ok:
+            ch.transient_figures(cell, corner, point, found)
+        else:
+            with pytest.raises(ch.CharacteriseError, match="settled"):
+                ch.transient_figures(cell, corner, point, found)
+    for begin, ok in ((0.099 * 1.2, True), (0.101 * 1.2, False)):
+        cell, corner, point, found = synthetic(begin=begin)
+        if ok:
+            ch.transient_figures(cell, corner, point, found)
+        else:
+            with pytest.raises(ch.CharacteriseError, match="starts"):
+                ch.transient_figures(cell, corner, point, found)
+
+
+# ---------------------------------------------------------------- ngspice
+
+@pytest.fixture(scope="module")
+def characterised(tmp_path_factory):
+    """The inverter fixture characterised once at the typical corner on the 1 x 2 grid."""
+    root = project(tmp_path_factory.mktemp("characterised"))
+    corner = ch.corners(str(root))[0]
+    out = root / "build" / "lib"
+    paths = ch.characterise(str(root), ["egret_inv_2", "egret_fill_1"], [corner], str(out), str(root / "build" / "extracted"),
+                            str(root / "build" / "gds"), str(root / "build" / "work"), workers=2,
+                            grids={"egret_inv_2": (SLEWS, LOADS)})
+    assert [os.path.basename(path) for path in paths] == ["egret_typ_1p20V_25C.lib"]
+    return root, liberty.read_file(paths[0])
+
+
+def second_run(root, tmp_path, body, name):
+    """Run an independent deck (netlist-level .meas), and return {name: value} of what it measured."""
+    folder = tmp_path / name
+    folder.mkdir()
+    pdk = os.environ["PDK_ROOT"]
+    shutil.copyfile(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
+    models = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+    deck = (f"* second run: {name}\n.lib {models} mos_tt\n.include {root}/build/extracted/egret_inv_2.spice\n.temp 25\n"
+            ".option method=gear reltol=1e-5\nvdd vdd 0 1.2\nvss vss 0 0\n" + body + "\n.end\n")
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    text = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?im)^\s*error|failed", text), text
+    return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)", text)}
+
+
+def test_one_point_against_a_second_simulation(characterised, tmp_path):
+    root, library = characterised
+    cell = library.find("cell", "egret_inv_2")
+    timing = cell.find("pin", "Y").all("timing")[0]
+    tables = {kind: timing.all(kind)[0].table()[2] * 1e-9 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    ramp = SLEWS[0] / 0.6                        # the whole ramp of a 20-80 % slew
+    heavy, light = LOADS[1], LOADS[0]
+    body = (f"vin a 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2 2n 1.2 {2e-9 + ramp:.6g} 0)\n"
+            f"cl y 0 {heavy:.6g}\nx1 a y vdd vss egret_inv_2\n.tran 0.5p 4n\n"
+            ".meas tran fall_delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1\n"
+            ".meas tran rise_delay trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1\n"
+            ".meas tran fall_slew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1\n"
+            ".meas tran rise_slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1\n")
+    found = second_run(root, tmp_path, body, "timing")
+    for kind, name in (("cell_rise", "rise_delay"), ("cell_fall", "fall_delay"),
+                       ("rise_transition", "rise_slew"), ("fall_transition", "fall_slew")):
+        assert tables[kind][0, 1] == pytest.approx(found[name], rel=0.02, abs=0), kind
+    # Rise and fall differ here, so a swap would show.
+    assert abs(found["rise_delay"] / found["fall_delay"] - 1) > 0.1
+    assert abs(tables["cell_rise"][0, 1] / tables["cell_fall"][0, 1] - 1) > 0.1
+
+
+def test_energy_capacitance_and_leakage_against_second_simulations(characterised, tmp_path):
+    root, library = characterised
+    cell = library.find("cell", "egret_inv_2")
+    power = cell.find("pin", "Y").all("internal_power")[0]
+    rise_power = power.all("rise_power")[0].table()[2][0, 0] * 1e-12          # pJ -> J
+    fall_power = power.all("fall_power")[0].table()[2][0, 0] * 1e-12
+    ramp, load = SLEWS[0] / 0.6, LOADS[0]
+    # Energy: one whole cycle, as VDD gives it: both internal energies plus C * V^2 of the load.
+    body = (f"vin a 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2 2n 1.2 {2e-9 + ramp:.6g} 0)\n"
+            f"cl y 0 {load:.6g}\nx1 a y vdd vss egret_inv_2\n.tran 0.5p 4n\n.meas tran qcycle integ i(vdd) from=0 to=4n\n")
+    cycle = -1.2 * second_run(root, tmp_path, body, "energy")["qcycle"]
+    assert rise_power + fall_power + load * 1.44 == pytest.approx(cycle, rel=0.03, abs=0)
+    # Capacitance: the charge through a 10 kOhm resistor, from the voltage across it, over a full swing each way.
+    body = ("vs s 0 pwl(0 0 100p 0 110p 1.2 3n 1.2 3.01n 0)\nrs s a 10k\nbacross across 0 v=v(s)-v(a)\n"
+            f"cl y 0 {load:.6g}\nx1 a y vdd vss egret_inv_2\n.tran 0.5p 6n\n"
+            ".meas tran vrise integ v(across) from=0 to=3n\n.meas tran vfall integ v(across) from=3n to=6n\n")
+    found = second_run(root, tmp_path, body, "capacitance")
+    pin = cell.find("pin", "A")
+    assert float(pin.attributes["rise_capacitance"]) * 1e-12 == pytest.approx(found["vrise"] / 10e3 / 1.2, rel=0.02, abs=0)
+    assert float(pin.attributes["fall_capacitance"]) * 1e-12 == pytest.approx(-found["vfall"] / 10e3 / 1.2, rel=0.02, abs=0)
+    # Leakage: a DC sweep of the input over both levels; the power of every source.
+    body = ("vin a 0 0\nx1 a y vdd vss egret_inv_2\n.dc vin 0 1.2 1.2\n"
+            ".meas dc idd0 find i(vdd) at=0\n.meas dc idd1 find i(vdd) at=1.2\n.meas dc iin1 find i(vin) at=1.2\n")
+    found = second_run(root, tmp_path, body, "leakage")
+    states = {group.attributes["when"]: float(group.attributes["value"]) * 1e-12 for group in cell.all("leakage_power")}
+    assert states["!A"] == pytest.approx(-1.2 * found["idd0"], rel=0.02, abs=0)
+    assert states["A"] == pytest.approx(-1.2 * (found["idd1"] + found["iin1"]), rel=0.02, abs=0)
+    assert float(cell.attributes["cell_leakage_power"]) * 1e-12 == pytest.approx((states["A"] + states["!A"]) / 2, rel=1e-4, abs=0)
+    assert float(cell.attributes["area"]) == pytest.approx(12.096, rel=1e-9, abs=0)
+    assert float(library.find("cell", "egret_fill_1").attributes["area"]) == pytest.approx(0.48 * 5.04, rel=1e-9, abs=0)
+
+
+def test_ngspice_error_fails_and_writes_no_liberty(tmp_path):
+    root = project(tmp_path, netlist="nokit_inv.spice")
+    done = run_cli(root, "--corner", "typ_1p20V_25C")
+    assert done.returncode != 0
+    assert "ngspice failed" in done.stderr
+    out = root / "build" / "lib"
+    assert not out.exists() or os.listdir(out) == []
+
+
+def test_failed_measurement_fails_and_writes_no_liberty(tmp_path):
+    root = project(tmp_path, netlist="stuck_inv.spice")
+    done = run_cli(root, "--corner", "typ_1p20V_25C", "--cells", "egret_inv_2")
+    assert done.returncode != 0, done.stdout
+    out = root / "build" / "lib"
+    assert not out.exists() or os.listdir(out) == []
+
+
+def test_missing_inputs_fail(tmp_path):
+    root = project(tmp_path, netlist=None)
+    done = run_cli(root, "--corner", "typ_1p20V_25C")
+    assert done.returncode != 0 and "netlist" in done.stderr and "missing" in done.stderr
+    root = project(tmp_path / "second", gds=False)
+    done = run_cli(root, "--corner", "typ_1p20V_25C")
+    assert done.returncode != 0 and "layout" in done.stderr and "missing" in done.stderr
+    done = run_cli(root, "--corner", "nokit_corner")
+    assert done.returncode != 0 and "no corner" in done.stderr
