@@ -423,15 +423,22 @@ def plan(cell, corner, netlist, work, slews, loads):
     return chunks
 
 
-def run_chunk(chunk):
+def deck(chunk):
+    """The ngspice deck of one chunk: one .control loop over its points, saving only stimulus,
+    outputs and supply current, with `destroy all` after each point and no raw file (B4)."""
     cell, corner = chunk.cell, chunk.corner
     title = f"egret.characterise: {cell['name']} at {corner['name']}, {os.path.basename(chunk.folder)}"
     lines = deck_head(cell, corner, chunk.netlist, title)
     for number, point in enumerate(chunk.points):
         lines += (transient_lines if chunk.kind == "transient" else leakage_lines)(cell, corner, point, number)
     lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_chunk(chunk):
+    cell, corner = chunk.cell, chunk.corner
     try:
-        text = spice.run("\n".join(lines), chunk.folder)
+        text = spice.run(deck(chunk), chunk.folder)
         printed = spice.blocks(text)
     except spice.SpiceError as error:
         raise CharacteriseError(str(error)) from None

@@ -307,3 +307,27 @@ def test_missing_inputs_fail(tmp_path):
     assert done.returncode != 0 and "layout" in done.stderr and "missing" in done.stderr
     done = run_cli(root, "--corner", "nokit_corner")
     assert done.returncode != 0 and "no corner" in done.stderr
+
+
+def test_decks_keep_memory_bounded(tmp_path):
+    """Design review B4: each chunk's deck saves only stimulus, outputs and supply current, destroys
+    every plot after its point, and writes no raw file; each chunk is its own ngspice process."""
+    root = project(tmp_path)
+    cell = ch.read_cell(str(root), "egret_inv_2")
+    corner = ch.corners(str(root))[0]
+    chunks = ch.plan(cell, corner, str(root / "build" / "extracted" / "egret_inv_2.spice"), str(tmp_path / "w"),
+                     SLEWS, LOADS)
+    assert len({chunk.folder for chunk in chunks}) == len(chunks)
+    for chunk in chunks:
+        text = ch.deck(chunk)
+        lines = [line.strip() for line in text.splitlines()]
+        saves = [line for line in lines if line.startswith("save ")]
+        assert saves == ["save v(n_a) v(n_y) i(v_a) i(v_vdd)"], saves
+        analyses = [line for line in lines if line.startswith(("tran ", "op"))]
+        destroys = [line for line in lines if line == "destroy all"]
+        assert len(analyses) == len(chunk.points) == len(destroys)
+        assert not any(line.startswith(("write", "set filetype", ".save", "rawfile")) for line in lines)
+        # destroy all follows each analysis before the next one starts
+        order = ["run" if line.startswith(("tran ", "op")) else "destroy"
+                 for line in lines if line.startswith(("tran ", "op")) or line == "destroy all"]
+        assert order == ["run", "destroy"] * len(chunk.points)

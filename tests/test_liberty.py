@@ -2,6 +2,7 @@
 OpenSTA reads what it writes with no warning; the reader and the Boolean function syntax."""
 import copy
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -215,3 +216,23 @@ def test_reader_refuses_garbled_text():
         liberty.read(text[:-3])
     with pytest.raises(liberty.LibertyError):
         liberty.read(text.replace("/*", "/* unclosed", 1).replace(" */", "", 1))
+
+
+def test_every_cell_has_its_own_footprint():
+    """Design review O1: each cell's footprint is its own name, in cell.toml and in the committed
+    Liberty of each corner, so no tool swaps one cell for another of the same function."""
+    import glob
+    import tomllib
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    names = set()
+    for path in glob.glob(os.path.join(root, "cells", "*", "cell.toml")):
+        with open(path, "rb") as handle:
+            cell = tomllib.load(handle)
+        assert cell["footprint"] == cell["name"]
+        names.add(cell["name"])
+    libs = sorted(glob.glob(os.path.join(root, "lib", "egret_*.lib")))
+    assert len(libs) == 2
+    for path in libs:
+        found = {group.name: group.attributes["cell_footprint"].strip('"') for group in liberty.read_file(path).all("cell")}
+        assert set(found) == names
+        assert all(found[name] == name for name in names)
