@@ -8,7 +8,7 @@ of the plan, each with the test or run that shows it handled, or the step of the
 |---|---|---|---|
 | B1 | hardening bisection over every net and vector is far over budget | sensitised vectors only, one shot at the ceiling, 8-step log bisection on the worst vector: the hardening study, step 8 | not built yet (`plan:study:hardening`) |
 | B2 | slowest-side-state characterisation point by point is far over budget | screening at the grid's four corner points, full grid for the slowest state and any within 3 %: comes with XOR2_1/XNOR2_1, step 3; egret_inv_2 has one arc and no side state | not built yet (step 3) |
-| B3 | `signoff run` hides fixed work; fault builds would re-characterise and re-route | measured in step 1: `signoff run --only drc,abutment,lvs,pex,lef,original` on the four cells of step 1 took 13 s wall (44 s of CPU) on 8 cores; the whole `.ci/run` took 42 s on 8 cores and 71 s on 2 (taskset -c 0,1), each stage printed by `.ci/run` (runs of 2026-12-19 on a clean clone of commit c6de1d8); each fault gets the narrowest build when it is added | measured; faults not built yet |
+| B3 | `signoff run` hides fixed work; fault builds would re-characterise and re-route | measured in step 1: `signoff run --only drc,abutment,lvs,pex,lef,original` on the four cells of step 1 took 13 s wall (44 s of CPU) on 8 cores; the whole `.ci/run` took 42 s on 8 cores and 71 s on 2 (taskset -c 0,1), each stage printed by `.ci/run` (runs of 2026-12-19: the subset in the working checkout at commit c6de1d8, `.ci/run` on clean clones of c6de1d8); each fault gets the narrowest build when it is added | measured; faults not built yet |
 | B4 | a `.control` loop keeping every `tran` plot exhausts memory | the characteriser saves only stimulus, output and supply current, runs `destroy all` after each point, writes no raw file and starts a fresh ngspice per cell-and-corner chunk: `tests/test_characterise.py::test_decks_keep_memory_bounded` | handled |
 | B5 | CMP42_1's sizing study inside CI would take over an hour | `make sizing`, outside `make` and CI, step 11 | not built yet (`plan:study:sizing`) |
 | O1 | cells of the same function swapped by the resizer; operand buffers removed | every Liberty cell carries its own `cell_footprint` (its own name): `tests/test_liberty.py::test_every_cell_has_its_own_footprint`; the no-resize, no-buffer-removal flow and the routed-netlist comparison come with the block, step 6 | footprints handled; flow not built yet (`plan:block:adder4`) |
