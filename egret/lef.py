@@ -12,11 +12,11 @@ python3 -m egret.lef [--out lef] [CELL ...]     (default: every cell under cells
 import argparse
 import os
 import sys
-import tomllib
 
 import klayout.db as db
 
 from egret import rules as _rules
+from egret.characterise import CharacteriseError, cell_names, read_cell
 from egret.template import LAYERS
 
 ROOT = _rules.ROOT
@@ -26,19 +26,6 @@ CLASSES = {"logic": "CORE", "filler": "CORE SPACER", "tapcap": "CORE WELLTAP"}
 
 class LefError(Exception):
     pass
-
-
-def cell_names():
-    d = os.path.join(ROOT, "cells")
-    return sorted(n for n in os.listdir(d) if os.path.isfile(os.path.join(d, n, "cell.toml")))
-
-
-def read_cell_toml(name, root=ROOT):
-    path = os.path.join(root, "cells", name, "cell.toml")
-    if not os.path.isfile(path):
-        raise LefError(f"{path} is missing")
-    with open(path, "rb") as f:
-        return tomllib.load(f)
 
 
 def fmt(v):
@@ -219,11 +206,11 @@ def main(argv=None):
     table = _rules.Table()
     try:
         write(os.path.join(a.out, "egret_site.lef"), site_lef(table))
-        for name in a.cells or cell_names():
-            info = read_cell_toml(name)
+        for name in a.cells or cell_names(ROOT):
+            info = read_cell(ROOT, name)
             write(os.path.join(a.out, name + ".lef"),
                   cell_lef(name, os.path.join(a.gds, name + ".gds"), table, info))
-    except (LefError, _rules.RuleTableError) as e:
+    except (LefError, _rules.RuleTableError, CharacteriseError) as e:
         print(f"egret.lef: {e}", file=sys.stderr)
         return 1
     return 0

@@ -517,11 +517,11 @@ def write(library):
         if kind in ("filler", "tapcap"):
             bodies.append(_filler(cell, what))
         elif kind == "logic":
-            for slews, loads in [(cell.get("slew_index"), cell.get("load_index"))]:
-                if slews is not None and loads is not None:
-                    shape = (len(slews), len(loads))
-                    for form in ("delay", "power"):
-                        templates.setdefault((form, shape), f"{form}_{shape[0]}x{shape[1]}")
+            slews, loads = cell.get("slew_index"), cell.get("load_index")
+            if slews is not None and loads is not None:
+                shape = (len(slews), len(loads))
+                for form in ("delay", "power"):
+                    templates.setdefault((form, shape), f"{form}_{shape[0]}x{shape[1]}")
             body, index = _logic(cell, what, templates)
             if index is not None:
                 indices.setdefault((len(index[0]), len(index[1])), index)

@@ -7,7 +7,8 @@ import klayout.db as db
 import pytest
 
 from egret import lef, rules, template
-from conftest import CELLS
+from egret.characterise import read_cell
+from conftest import CELLS, ROOT
 
 T = rules.Table()
 
@@ -40,7 +41,7 @@ def via_fits(rect, x):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_cell_lef(built, name):
-    info = lef.read_cell_toml(name)
+    info = read_cell(ROOT, name)
     m = parse(lef.cell_lef(name, built[name], T, info))
     ly = db.Layout()
     ly.read(built[name])
@@ -85,18 +86,18 @@ def test_pin_access_at_and_just_past_limit():
 
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(lef.LefError, match="missing"):
-        lef.cell_lef("egret_inv_2", str(tmp_path / "none.gds"), T, lef.read_cell_toml("egret_inv_2"))
+        lef.cell_lef("egret_inv_2", str(tmp_path / "none.gds"), T, read_cell(ROOT, "egret_inv_2"))
 
 
 def test_pin_named_in_toml_but_absent_fails(built):
-    info = lef.read_cell_toml("egret_inv_2")
+    info = read_cell(ROOT, "egret_inv_2")
     info["pins"]["B"] = {"direction": "input"}
     with pytest.raises(lef.LefError, match=r"pins \['B'\] that the layout lacks"):
         lef.cell_lef("egret_inv_2", built["egret_inv_2"], T, info)
 
 
 def test_pin_in_layout_but_not_toml_fails(built):
-    info = lef.read_cell_toml("egret_inv_2")
+    info = read_cell(ROOT, "egret_inv_2")
     del info["pins"]["A"]
     with pytest.raises(lef.LefError, match=r"labels pins \['A'\]"):
         lef.cell_lef("egret_inv_2", built["egret_inv_2"], T, info)
@@ -111,7 +112,7 @@ def test_unlabelled_pin_shape_fails(built, tmp_path):
     p = str(tmp_path / "egret_inv_2.gds")
     ly.write(p)
     with pytest.raises(lef.LefError, match="labels"):
-        lef.cell_lef("egret_inv_2", p, T, lef.read_cell_toml("egret_inv_2"))
+        lef.cell_lef("egret_inv_2", p, T, read_cell(ROOT, "egret_inv_2"))
 
 
 def test_pin_without_track_access_fails(built, tmp_path):
@@ -128,4 +129,4 @@ def test_pin_without_track_access_fails(built, tmp_path):
     p = str(tmp_path / "egret_inv_2.gds")
     ly.write(p)
     with pytest.raises(lef.LefError, match="pin Y covers no Metal2 track"):
-        lef.cell_lef("egret_inv_2", p, T, lef.read_cell_toml("egret_inv_2"))
+        lef.cell_lef("egret_inv_2", p, T, read_cell(ROOT, "egret_inv_2"))

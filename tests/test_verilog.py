@@ -130,3 +130,18 @@ def test_greatest_of_two_timing_groups_in_either_order():
     for values in ({"a": 0.3, "b": 0.1, "c": 0.2, "d": 0.4}, {"a": 0.2, "b": 0.4, "c": 0.3, "d": 0.1}):
         found = verilog.delays(liberty.read(TWO_ARCS.format(**values)), cell)
         assert found == {("A", "Y"): (0.3, 0.4)}
+
+
+def test_out_writes_the_build_and_leaves_the_committed_files(tmp_path):
+    """--out (the build that signoff's rebuilt check compares) writes OUT/NAME.v and OUT/egret.v, the
+    same text as the committed files, and touches no file under cells/ or verilog/."""
+    root = project(tmp_path)
+    out = tmp_path / "built"
+    assert verilog.main(["--root", str(root), "--out", str(out)]) == 0
+    assert sorted(os.listdir(out)) == ["egret.v", "egret_fill_1.v", "egret_inv_2.v"]
+    assert not (root / "cells" / "egret_inv_2" / "egret_inv_2.v").exists()
+    assert not (root / "verilog").exists()
+    assert verilog.main(["--root", str(root)]) == 0
+    for name in ("egret_inv_2", "egret_fill_1"):
+        assert (out / f"{name}.v").read_text() == (root / "cells" / name / f"{name}.v").read_text()
+    assert (out / "egret.v").read_text() == (root / "verilog" / "egret.v").read_text()
