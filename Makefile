@@ -1,9 +1,3 @@
-# egret-carry: one Makefile drives it all.
-#   make              every view of every cell (GDS, LEF, extraction, Liberty, Verilog)
-#   make test         builds, runs the project's tests, then `signoff run signoff/egret.toml`
-#   make gds | lef | extract | lib | verilog     one view for every cell
-#   make cell CELL=egret_inv_2                    GDS, LEF and extraction of one cell
-#   make release-views   copy the built LEF, Liberty and Verilog over the committed ones
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := $(sort $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml))))
@@ -11,8 +5,11 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all gds lef extract lib verilog cell test pytest signoff release-views clean
+.PHONY: all func gds lef extract lib verilog cell test pytest signoff release-views clean
 all: gds lef extract lib verilog
+
+func:
+	$(PYTHON) -m func.check
 
 .SECONDEXPANSION:
 build/gds/%.gds: cells/$$*/$$*.py egret/template.py egret/rules.py rules/rule_table.csv
@@ -53,6 +50,7 @@ signoff:
 
 test:
 	@mkdir -p build && rm -f build/stage-times.txt
+	$(STAGE) "functional checker" $(MAKE) --no-print-directory func
 	$(STAGE) "layouts, LEF, signoff extract" $(MAKE) --no-print-directory gds lef extract
 	$(STAGE) "characterisation, 2 corners" $(MAKE) --no-print-directory lib verilog
 	$(STAGE) "unit tests" $(MAKE) --no-print-directory pytest

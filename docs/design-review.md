@@ -17,6 +17,6 @@ of the plan, each with the test or run that shows it handled, or the step of the
 | O4, L1 | unbuilt parts as `egret:` rows cover nothing; study misses outside the lock | `signoff/pending` keeps `egret:` rows only for items that fail in a run, `plan:` rows for unbuilt parts and own misses; `signoff lock` passes (CI runs it inside `signoff run`) | handled |
 | L2 | the hardening method does not scale to the next release | sensitised vectors only; sequential cells by stored state with paired DICE injection: step 8 and the next release | not built yet |
 | L3 | a bracket that never flips reports the ceiling as a critical charge | both ends simulated first; "no upset up to 200 fC" kept out of the minimum; tests for a masked net, a 0 fC upset and a missing measure: step 8 | not built yet |
-| L4 | unreadable equation text becomes a listed disagreement and CI stays green | the functional checker fails on any unread token, missing fixture or incomplete set: step 2 | not built yet (`plan:func:checker`) |
+| L4 | unreadable equation text becomes a listed disagreement and CI stays green | `make func`, the first stage of `make test`, exits 2 on an unread token, a missing text copy or anchor, a set lacking SUM, CARRY or COUT, or a display equation in no set (`tests/test_func.py`: `test_private_use_glyph_fails`, `test_missing_fixture_fails`, `test_set_without_cout_fails`, and `test_bad_text_fails` with `unknown_macro` and `equation_in_no_set`). Only a fully read set can disagree, and each disagreement needs its `plan:func:SET` row, checked both ways (`test_disagreement_without_its_row_fails`, `test_row_naming_no_disagreement_fails`) | handled; the run of `make func` on commit "Functional checker" lists 7 disagreements in `func/disagreements.md` |
 | L5 | a two-site gap between cells leaves NWells under NW.b | FILL_1, FILL_4 and the tapcap are drawn with the template in step 1 (the one departure from the specification's order of cells); their NWell overhangs the sides as every cell's does; signoff's abutment check passes on all pairs and flips of the four cells, and `tests/test_template.py` merges the rings and wells of fillers abutted to cells | handled |
 | S1 | second review, case 1: CMP42_1's SUM and COUT hang unbuffered on internal nodes, so one output's load slows another and Liberty cannot show it | rule for CMP42_1 (and any cell with two outputs, FA_1 first): every output is driven by its own output stage, no output pin feeds internal logic, and each arc is characterised with the other outputs at their maximum load; the bench that would show the case (CI-to-CARRY delay with SUM at its maximum load against SUM lightly loaded) comes with the cell, step 5 | not built yet (`plan:cell:egret_cmp42_1`, `plan:case:cmp42_1_sum_load_on_carry`) |
