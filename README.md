@@ -58,6 +58,9 @@ abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specifica
 views, goals, planted faults and the lock) and builds nothing itself. Its last line is the verdict:
 only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list `signoff/pending`, which CI prints on every run; no release is made while it holds a row.
+Rows keyed `egret:CHECK:ITEM` are signoff items that fail in this run. Rows keyed `plan:AREA:ITEM`
+are parts of the plan not built yet and the project's own listed misses, which signoff skips.
+`signoff lock` keeps the list within the specification's locked list.
 
 ## Layout of the repository
 
