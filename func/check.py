@@ -184,22 +184,22 @@ class EquationSet:
     section: str
     kind: str
     equations: list
+    outs: dict                         # output -> node over inputs only
+    other_outs: dict                   # the same, read with + binding tighter than the XOR signs
 
     def outputs(self, env, other=False):
-        defs = {normal(e.defines): e for e in self.equations if e.defines not in SPELLINGS}
+        return {role: evaluate(node, env) for role, node in (self.other_outs if other else self.outs).items()}
 
-        def expand(node, stack):
-            if node[0] == "ref":
-                if node[1] in stack:
-                    raise ReadError(f"{self.id}: {node[1]} is defined through itself")
-                eq = defs[node[1]]
-                return expand(eq.other_node if other else eq.node, stack | {node[1]})
-            if node[0] == "var":
-                return node
-            return (node[0],) + tuple(expand(n, stack) for n in node[1:])
 
-        return {e.defines: evaluate(expand(e.other_node if other else e.node, frozenset()), env)
-                for e in self.equations if e.defines in SPELLINGS}
+def expand(node, defs, sid, stack=frozenset()):
+    """The node with every intermediate replaced by its definition."""
+    if node[0] == "ref":
+        if node[1] in stack:
+            raise ReadError(f"set {sid}: {node[1]} is defined through itself")
+        return expand(defs[node[1]], defs, sid, stack | {node[1]})
+    if node[0] == "var":
+        return node
+    return (node[0],) + tuple(expand(n, defs, sid, stack) for n in node[1:])
 
 
 def read_lhs(text, paper, line):
@@ -301,7 +301,13 @@ def build_set(spec, papers, claimed):
                 paper.fail(lines, f"{where}: {e} in: {text}")
             nodes.append(("not", node) if inverted else node)
         equations.append(Equation(defines, text, lines, nodes[0], nodes[1]))
-    return EquationSet(sid, paper, spec["section"], kind, equations)
+    outs = []
+    for other in (False, True):
+        defs = {normal(e.defines): e.other_node if other else e.node
+                for e in equations if e.defines not in SPELLINGS}
+        outs.append({e.defines: expand(e.other_node if other else e.node, defs, sid)
+                     for e in equations if e.defines in SPELLINGS})
+    return EquationSet(sid, paper, spec["section"], kind, equations, outs[0], outs[1])
 
 
 def read_identity(paper, entry, claimed):

@@ -71,7 +71,6 @@ class Parser:
     """
 
     def __init__(self, text, resolve, precedence=PRECEDENCE):
-        self.text = text
         self.toks = tokens(text, BOOLEAN_MACROS)
         self.pos = 0
         self.resolve = resolve
