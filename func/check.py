@@ -263,6 +263,8 @@ def build_set(spec, papers, claimed):
             raise ReadError(f"index: {where} has no defines")
         group, line = locate(paper, eq, where)
         if "form" in eq:
+            if type(eq["form"]) is not int:
+                raise ReadError(f"index: {where}: form {eq['form']!r} is not a whole number")
             if not 1 <= eq["form"] <= len(group.forms):
                 paper.fail(line, f"{where}: form {eq['form']} asked, {len(group.forms)} printed")
             index = eq["form"] - 1

@@ -134,6 +134,7 @@ def test_set_without_cout_fails(tmp_path):
     (lambda t: t.replace('label = "4"', 'anchor = "no such text"'), "occurs 0 times"),
     (lambda t: t.replace('label = "4", defines = "SUM"', 'label = "4", defines = "CARRY"'), "does not name CARRY"),
     (lambda t: t.replace('label = "2", defines = "s"', 'label = "2", form = 2, defines = "s"'), "form 2 asked, 1 printed"),
+    (lambda t: t.replace('label = "2", defines = "s"', 'label = "2", form = "1", defines = "s"'), "not a whole number"),
     (lambda t: t.replace('file = "conventional.txt"', 'file = "conventional.txt"\nshelf = 3'), "unknown keys"),
 ])
 def test_bad_index_fails(tmp_path, index_edit, message):
@@ -153,6 +154,12 @@ def test_bad_index_fails(tmp_path, index_edit, message):
                  "2 printed forms; the index must name one", id="chain_without_form"),
     pytest.param(lambda t: t.replace("Sum + 2.(Carry", "Sum + 3.(Carry"),
                  "not as the 4:2 identity", id="garbled_identity"),
+    pytest.param(lambda t: t.replace("$$Sum = s", "$$OR$$\n\n$$Sum = s"),
+                 "OR is followed by a new equation", id="or_without_a_form"),
+    pytest.param(lambda t: t.replace("s x_4 \\quad (5)$$", "s x_4 \\quad (5)"),
+                 "does not close on its line", id="unclosed_display"),
+    pytest.param(lambda t: t.replace("$$s = x_1 \\oplus", "$$s = s \\oplus"),
+                 "s is defined through itself", id="intermediate_through_itself"),
     (lambda t: t.replace("1\t1\t1\t1\tX_1\tX_4\tX_2\n", ""), "15 rows"),
     (lambda t: t.replace("1\t1\t1\t1\tX_1", "1\t1\t1\t2\tX_1"), "not 0 and 1"),
     (lambda t: t.replace("1\t1\t1\t1\tX_1\tX_4", "1\t1\t1\t1\tX_1\tY_4"), "unknown name 'Y_4'"),
