@@ -12,8 +12,15 @@ func:
 	$(PYTHON) -m func.check
 
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.py egret/template.py egret/rules.py rules/rule_table.csv
+build/gds/%.gds: cells/$$*/$$*.py cells/$$*/cell.toml egret/template.py egret/cell.py egret/rules.py rules/rule_table.csv
 	$(PYTHON) cells/$*/$*.py $@
+
+# A missing input would make make drop the pattern rule and keep a stale GDS.
+rules/rule_table.csv egret/template.py egret/cell.py egret/rules.py:
+	@echo "make: $@ is missing" >&2; exit 1
+
+cells/%/cell.toml:
+	@echo "make: $@ is missing" >&2; exit 1
 
 gds: $(GDS)
 	$(PYTHON) -m egret.gds $(GDS)
@@ -31,7 +38,8 @@ verilog: lib
 	$(PYTHON) -m egret.verilog --out build/verilog
 
 cell:
-	@test -n "$(CELL)" || { echo "make cell CELL=NAME"; exit 2; }
+	@test -n "$(CELL)" || { echo "make cell CELL=NAME, one of: $(CELLS)" >&2; exit 2; }
+	@test -f cells/$(CELL)/cell.toml || { echo "make: no cell $(CELL); the cells are: $(CELLS)" >&2; exit 2; }
 	$(PYTHON) cells/$(CELL)/$(CELL).py build/gds/$(CELL).gds
 	$(PYTHON) -m egret.lef --out build/lef $(CELL)
 	signoff extract signoff/egret.toml $(CELL)

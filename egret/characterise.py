@@ -43,7 +43,9 @@ import tomllib
 
 import numpy as np
 
+from egret import cell as _cell
 from egret import liberty, spice
+from egret.cell import signal_pins
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_LIB = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -86,39 +88,6 @@ def corners(root):
         if corner["process"] not in spice.SECTIONS or not corner["vdd"] > 0:
             raise CharacteriseError(f"{path}: corner {corner['name']} has process {corner['process']!r}, vdd {corner['vdd']!r}")
     return found
-
-
-def cell_names(root):
-    folder = os.path.join(root, "cells")
-    if not os.path.isdir(folder):
-        raise CharacteriseError(f"{folder} is missing")
-    return sorted(name for name in os.listdir(folder) if os.path.isfile(os.path.join(folder, name, "cell.toml")))
-
-
-def read_cell(root, name):
-    """cell.toml, checked: {name, kind, kit_counterpart, drive, footprint, ports, pins}."""
-    path = os.path.join(root, "cells", name, "cell.toml")
-    cell = read_toml(path)
-    for key in ("name", "kind", "footprint", "ports", "pins"):
-        if key not in cell:
-            raise CharacteriseError(f"{path}: {key} is missing")
-    if cell["name"] != name:
-        raise CharacteriseError(f"{path}: name is {cell['name']!r}")
-    if cell["kind"] not in ("logic", "filler", "tapcap"):
-        raise CharacteriseError(f"{path}: kind {cell['kind']!r} is not logic, filler or tapcap")
-    if sorted(cell["ports"]) != sorted(cell["pins"]) or len(set(cell["ports"])) != len(cell["ports"]):
-        raise CharacteriseError(f"{path}: ports {cell['ports']} and [pins] {sorted(cell['pins'])} differ")
-    for pin, entry in cell["pins"].items():
-        if entry.get("direction") not in ("input", "output", "inout"):
-            raise CharacteriseError(f"{path}: pin {pin} has direction {entry.get('direction')!r}")
-        if entry.get("direction") == "output" and "function" not in entry:
-            raise CharacteriseError(f"{path}: output {pin} has no function")
-    uses = sorted(entry.get("use") for entry in cell["pins"].values() if entry.get("use") in ("power", "ground"))
-    if uses != ["ground", "power"]:
-        raise CharacteriseError(f"{path}: needs one pin of use power and one of use ground")
-    if cell["kind"] == "logic" and not (isinstance(cell.get("drive"), (int, float)) and cell["drive"] > 0):
-        raise CharacteriseError(f"{path}: a logic cell needs a positive drive")
-    return cell
 
 
 def cell_area(gds, name):
@@ -204,21 +173,8 @@ class Case:
     switched: tuple      # outputs that the input switches from this side state
 
 
-def signal_pins(cell):
-    pins = cell["pins"]
-    inputs = [port for port in cell["ports"] if pins[port]["direction"] == "input" and not pins[port].get("use")]
-    outputs = [port for port in cell["ports"] if pins[port]["direction"] == "output"]
-    return inputs, outputs
-
-
 def functions(cell):
-    inputs, outputs = signal_pins(cell)
-    trees = {pin: liberty.parse_function(cell["pins"][pin]["function"]) for pin in outputs}
-    for pin, tree in trees.items():
-        unknown = [name for name in liberty.variables(tree) if name not in inputs]
-        if unknown:
-            raise CharacteriseError(f"{cell['name']}: the function of {pin} reads {unknown}, which are no inputs")
-    return trees
+    return _cell.functions(cell)
 
 
 def cases(cell):
@@ -564,7 +520,7 @@ def header(corner, names, netlists):
 def characterise(root, names, chosen, out, netlists, gds, work, workers=None, grids=None):
     """Measure every cell at every chosen corner, then write each corner's Liberty. Returns the written paths.
     grids: optional {cell: (slews, loads)} in s and F, in place of the kit's grid (for short tests)."""
-    cells = [read_cell(root, name) for name in names]
+    cells = [_cell.read(root, name) for name in names]
     workers = workers or jobs()
     plans, areas = [], {}
     for cell in cells:
@@ -629,12 +585,12 @@ def main(argv=None):
         if unknown:
             raise CharacteriseError(f"no corner {', '.join(unknown)} in signoff/egret.limits.toml (it has {', '.join(by_name)})")
         chosen = [by_name[name] for name in args.corner] if args.corner else known
-        names = args.cells or cell_names(root)
+        names = args.cells or _cell.names(root)
         if not names:
             raise CharacteriseError("no cell to characterise")
         written = characterise(root, names, chosen, place(args.out, "build/lib"), place(args.netlists, "build/extracted"),
                                place(args.gds, "build/gds"), place(args.work, "build/characterise"))
-    except (CharacteriseError, liberty.LibertyError, spice.SpiceError) as error:
+    except (CharacteriseError, _cell.CellError, liberty.LibertyError, spice.SpiceError) as error:
         print(f"egret.characterise: error: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -16,7 +16,7 @@ import sys
 import klayout.db as db
 
 from egret import rules as _rules
-from egret.characterise import CharacteriseError, cell_names, read_cell
+from egret import cell as _cell
 from egret.template import LAYERS
 
 ROOT = _rules.ROOT
@@ -206,11 +206,11 @@ def main(argv=None):
     table = _rules.Table()
     try:
         write(os.path.join(a.out, "egret_site.lef"), site_lef(table))
-        for name in a.cells or cell_names(ROOT):
-            info = read_cell(ROOT, name)
+        for name in a.cells or _cell.names(ROOT):
+            info = _cell.read(ROOT, name)
             write(os.path.join(a.out, name + ".lef"),
                   cell_lef(name, os.path.join(a.gds, name + ".gds"), table, info))
-    except (LefError, _rules.RuleTableError, CharacteriseError) as e:
+    except (LefError, _rules.RuleTableError, _cell.CellError) as e:
         print(f"egret.lef: {e}", file=sys.stderr)
         return 1
     return 0

@@ -17,9 +17,11 @@ Each GDS is flat: one top cell named as the cell, no subcells.
 """
 import math
 import os
+import sys
 
 import klayout.db as db
 
+from egret import cell as _cell
 from egret import rules as _rules
 
 # The kit's GDS layers (layer, datatype), as in its KLayout layer definitions.
@@ -114,7 +116,7 @@ class Template:
         bad = [f"{what}: {got:.3f} um < {need:.3f} um ({rule})"
                for what, got, need, rule in self.spacings() if got < need - 1e-9]
         if bad:
-            raise TemplateError("template breaks the rule table:\n  " + "\n  ".join(bad))
+            raise TemplateError("the template breaks the rule table: " + "; ".join(bad))
         steps = self.site / self.r["pin_grid"]
         if abs(steps - round(steps)) > 1e-9:
             raise TemplateError("site_width is no whole number of pin_grid steps")
@@ -123,15 +125,16 @@ class Template:
 class CellLayout:
     """One flat cell drawn on the template: frame() draws rails, rings, wells and implants."""
 
-    def __init__(self, name, sites, template=None):
+    def __init__(self, cell, template=None):
         self.t = template or Template()
         self.r = self.t.r
-        self.name = name
-        self.sites = sites
-        self.width = sites * self.t.site
+        self.cell = cell
+        self.name = cell["name"]
+        self.sites = cell["sites"]
+        self.width = self.sites * self.t.site
         self.layout = db.Layout()
         self.layout.dbu = DBU
-        self.top = self.layout.create_cell(name)
+        self.top = self.layout.create_cell(self.name)
         self.li = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
 
     # --- primitives -------------------------------------------------------------------------
@@ -307,13 +310,20 @@ def out_path(name, argv):
     return os.path.join(_rules.ROOT, "build", "gds", name + ".gds")
 
 
-def filler(name, sites):
+def filler(cell):
     """A filler: rails, NWell and the horizontal ring segments only (no device)."""
-    c = CellLayout(name, sites)
-    c.frame(closed=False)
-    return c
+    layout = CellLayout(cell)
+    layout.frame(closed=False)
+    return layout
 
 
-def main(build, name, argv):
-    """Entry point of a cell script: build the cell and write its GDS."""
-    build().write(out_path(name, argv))
+def main(build, script, argv):
+    """Entry point of a cell script: read the cell.toml beside it, build the cell, write its GDS.
+    A fault of the rule table, the cell.toml or the template ends in one line and exit code 1."""
+    name = os.path.basename(os.path.dirname(os.path.abspath(script)))
+    try:
+        cell = _cell.read(_rules.ROOT, name)
+        build(cell).write(out_path(name, argv))
+    except (_rules.RuleTableError, _cell.CellError, TemplateError) as error:
+        print(f"{os.path.basename(script)}: error: {error}", file=sys.stderr)
+        sys.exit(1)

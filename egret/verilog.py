@@ -17,7 +17,9 @@ import os
 import sys
 
 from egret import liberty
-from egret.characterise import CharacteriseError, cell_names, corners, read_cell, signal_pins
+from egret import cell as _cell
+from egret.cell import signal_pins
+from egret.characterise import CharacteriseError, corners
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GENERATOR = "egret.verilog (egret/verilog.py)"
@@ -100,7 +102,7 @@ def write_all(root, names, lib_path, out=None):
     """Write cells/NAME/NAME.v for each of names, and verilog/egret.v from every cell under cells/;
     with out, write OUT/NAME.v and OUT/egret.v instead (a build, which signoff's rebuilt check
     compares with the committed files)."""
-    cells = [read_cell(root, name) for name in cell_names(root)]
+    cells = [_cell.read(root, name) for name in _cell.names(root)]
     unknown = sorted(set(names) - {cell["name"] for cell in cells})
     if unknown:
         raise VerilogError(f"no cells/{unknown[0]}/cell.toml")
@@ -142,10 +144,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = os.path.abspath(args.root)
     try:
-        names = args.cells or cell_names(root)
+        names = args.cells or _cell.names(root)
         written = write_all(root, names, os.path.abspath(args.lib) if args.lib else typical_lib(root),
                             os.path.abspath(args.out) if args.out else None)
-    except (VerilogError, CharacteriseError, liberty.LibertyError) as error:
+    except (VerilogError, CharacteriseError, _cell.CellError, liberty.LibertyError) as error:
         print(f"egret.verilog: error: {error}", file=sys.stderr)
         return 1
     for path in written:

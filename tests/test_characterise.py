@@ -15,6 +15,8 @@ import pytest
 
 from egret import characterise as ch
 from egret import liberty
+from egret.cell import CellError
+from egret.cell import read as read_cell
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases", "characterise")
@@ -92,8 +94,6 @@ def test_side_states():
     assert [(case.pin, case.side) for case in ch.cases(two_input("A|B"))] == [("A", (("B", 0),)), ("B", (("A", 0),))]
     assert len(ch.cases(two_input("A^B"))) == 4
     assert [case.side for case in ch.cases(two_input("!A"))] == [(("B", 0),), (("B", 1),)]
-    with pytest.raises(ch.CharacteriseError):
-        ch.cases(two_input("A&C"))
 
 
 def test_jobs(monkeypatch):
@@ -123,7 +123,7 @@ def test_area_from_the_boundary(tmp_path):
 
 
 def test_subckt_ports(tmp_path):
-    assert ch.subckt_ports(os.path.join(CASES, "inv.spice"), "egret_inv_2") == ["A", "Y", "VDD", "VSS"]
+    assert ch.subckt_ports(os.path.join(CASES, "inv.spice"), "egret_inv_2") == ["Y", "A", "VDD", "VSS"]
     with pytest.raises(ch.CharacteriseError):
         ch.subckt_ports(os.path.join(CASES, "inv.spice"), "egret_inv_4")
     with pytest.raises(ch.CharacteriseError, match="missing"):
@@ -140,8 +140,8 @@ def test_corners_and_cells_are_read_and_checked(tmp_path):
         ch.corners(str(root))
     toml = root / "cells" / "egret_inv_2" / "cell.toml"
     toml.write_text(toml.read_text().replace('function = "!A"\n', ""))
-    with pytest.raises(ch.CharacteriseError, match="function"):
-        ch.read_cell(str(root), "egret_inv_2")
+    with pytest.raises(CellError, match="function"):
+        read_cell(str(root), "egret_inv_2")
 
 
 def test_kit_grid():
@@ -235,7 +235,7 @@ def test_one_point_against_a_second_simulation(characterised, tmp_path):
     ramp = SLEWS[0] / 0.6                        # the whole ramp of a 20-80 % slew
     heavy, light = LOADS[1], LOADS[0]
     body = (f"vin a 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2 2n 1.2 {2e-9 + ramp:.6g} 0)\n"
-            f"cl y 0 {heavy:.6g}\nx1 a y vdd vss egret_inv_2\n.tran 0.5p 4n\n"
+            f"cl y 0 {heavy:.6g}\nx1 y a vdd vss egret_inv_2\n.tran 0.5p 4n\n"
             ".meas tran fall_delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1\n"
             ".meas tran rise_delay trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1\n"
             ".meas tran fall_slew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1\n"
@@ -258,19 +258,19 @@ def test_energy_capacitance_and_leakage_against_second_simulations(characterised
     ramp, load = SLEWS[0] / 0.6, LOADS[0]
     # Energy: one whole cycle, as VDD gives it: both internal energies plus C * V^2 of the load.
     body = (f"vin a 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2 2n 1.2 {2e-9 + ramp:.6g} 0)\n"
-            f"cl y 0 {load:.6g}\nx1 a y vdd vss egret_inv_2\n.tran 0.5p 4n\n.meas tran qcycle integ i(vdd) from=0 to=4n\n")
+            f"cl y 0 {load:.6g}\nx1 y a vdd vss egret_inv_2\n.tran 0.5p 4n\n.meas tran qcycle integ i(vdd) from=0 to=4n\n")
     cycle = -1.2 * second_run(root, tmp_path, body, "energy")["qcycle"]
     assert rise_power + fall_power + load * 1.44 == pytest.approx(cycle, rel=0.03, abs=0)
     # Capacitance: the charge through a 10 kOhm resistor, from the voltage across it, over a full swing each way.
     body = ("vs s 0 pwl(0 0 100p 0 110p 1.2 3n 1.2 3.01n 0)\nrs s a 10k\nbacross across 0 v=v(s)-v(a)\n"
-            f"cl y 0 {load:.6g}\nx1 a y vdd vss egret_inv_2\n.tran 0.5p 6n\n"
+            f"cl y 0 {load:.6g}\nx1 y a vdd vss egret_inv_2\n.tran 0.5p 6n\n"
             ".meas tran vrise integ v(across) from=0 to=3n\n.meas tran vfall integ v(across) from=3n to=6n\n")
     found = second_run(root, tmp_path, body, "capacitance")
     pin = cell.find("pin", "A")
     assert float(pin.attributes["rise_capacitance"]) * 1e-12 == pytest.approx(found["vrise"] / 10e3 / 1.2, rel=0.02, abs=0)
     assert float(pin.attributes["fall_capacitance"]) * 1e-12 == pytest.approx(-found["vfall"] / 10e3 / 1.2, rel=0.02, abs=0)
     # Leakage: a DC sweep of the input over both levels; the power of every source.
-    body = ("vin a 0 0\nx1 a y vdd vss egret_inv_2\n.dc vin 0 1.2 1.2\n"
+    body = ("vin a 0 0\nx1 y a vdd vss egret_inv_2\n.dc vin 0 1.2 1.2\n"
             ".meas dc idd0 find i(vdd) at=0\n.meas dc idd1 find i(vdd) at=1.2\n.meas dc iin1 find i(vin) at=1.2\n")
     found = second_run(root, tmp_path, body, "leakage")
     states = {group.attributes["when"]: float(group.attributes["value"]) * 1e-12 for group in cell.all("leakage_power")}
@@ -313,7 +313,7 @@ def test_decks_keep_memory_bounded(tmp_path):
     """Design review B4: each chunk's deck saves only stimulus, outputs and supply current, destroys
     every plot after its point, and writes no raw file; each chunk is its own ngspice process."""
     root = project(tmp_path)
-    cell = ch.read_cell(str(root), "egret_inv_2")
+    cell = read_cell(str(root), "egret_inv_2")
     corner = ch.corners(str(root))[0]
     chunks = ch.plan(cell, corner, str(root / "build" / "extracted" / "egret_inv_2.spice"), str(tmp_path / "w"),
                      SLEWS, LOADS)

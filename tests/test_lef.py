@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from egret import lef, rules, template
-from egret.characterise import read_cell
+from egret.cell import read as read_cell
 from conftest import CELLS, ROOT
 
 T = rules.Table()

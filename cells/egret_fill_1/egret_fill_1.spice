@@ -1,3 +1,3 @@
-* egret_fill_1: no device; rails, wells and ring segments only. Written by hand.
+* egret_fill_1 filler, one site
 .subckt egret_fill_1 VDD VSS
 .ends egret_fill_1

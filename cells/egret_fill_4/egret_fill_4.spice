@@ -1,3 +1,3 @@
-* egret_fill_4: no device; rails, wells and ring segments only. Written by hand.
+* egret_fill_4 filler, four sites
 .subckt egret_fill_4 VDD VSS
 .ends egret_fill_4

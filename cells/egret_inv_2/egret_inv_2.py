@@ -1,63 +1,55 @@
-"""Layout of egret_inv_2 (A -> Y, Y = !A), drive 2, on the egret template.
-
-Two NMOS fingers of 0.74 um and two PMOS fingers of 1.12 um (as sg13g2_inv_2: 1.48u and 2.24u),
-sources outside, one shared drain in the middle. Input A: one gate contact on each gate band,
-joined by a Metal1 stripe on the Metal2 track x = 1 * pin_grid. Output Y: the drain stripe, with a
-pad on the Metal2 track x = 3 * pin_grid between the rings.
-Run: python3 cells/egret_inv_2/egret_inv_2.py [out.gds]   (default build/gds/egret_inv_2.gds)
-"""
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+from egret.cell import signal_pins  # noqa: E402
 from egret.template import CellLayout, main  # noqa: E402
 
-NAME = "egret_inv_2"
-SITES = 5
-WN, WP, FINGERS = 0.74, 1.12, 2
+NMOS_WIDTH, PMOS_WIDTH, FINGERS = 0.74, 1.12, 2  # um per finger, as sg13g2_inv_2
 
 
-def build():
-    c = CellLayout(NAME, SITES)
-    t, r = c.t, c.r
-    c.frame()
-    c.psd_pmos()
-    x0 = t.x_in
-    n = c.mos_row("n", x0, WN, FINGERS)
-    p = c.mos_row("p", x0, WP, FINGERS)
-    grid, m1, cap = r["pin_grid"], r["m1_width"], r["m1_endcap"]
-    half = m1 / 2.0
-    # Sources: straps to the rails. Drain: one stripe from the NMOS to the PMOS contacts (Y).
-    for xs in (n["columns"][0], n["columns"][-1]):
-        c.box("Metal1", xs - half, 0, xs + half, n["cont"][1] + cap)
-    for xs in (p["columns"][0], p["columns"][-1]):
-        c.box("Metal1", xs - half, p["cont"][0] - cap, xs + half, t.height)
-    xd = n["columns"][1]
-    y_lo, y_hi = n["cont"][0] - cap, p["cont"][1] + cap
-    c.pin("Y", xd - half, y_lo, xd + half, y_hi)
-    # Y pad over the Metal2 track at 3 * grid, between the rings.
-    xt = 3 * grid
-    pad_w = r["via1_size"] / 2.0 + r["via1_m1_enclosure"]
-    ymid = (t.pring_high[1] + t.nring_low[0]) / 2.0
-    pad_h = r["via1_size"] / 2.0 + r["via1_m1_endcap"]
-    c.pin("Y", xd - half, ymid - pad_h, xt + pad_w, ymid + pad_h)
-    # Gates: band over both fingers, one contact on the A track at 1 * grid.
-    xa = grid
-    cpe = r["cont_poly_enclosure"]
-    for kind in ("n", "p"):
-        g = n["gates"] if kind == "n" else p["gates"]
-        xc = max(xa, t.x_in - r["ring_diff_space"] + r["poly_diff_space"] + cpe + r["cont_size"] / 2.0)
-        c.gate_band(kind, xc - r["cont_size"] / 2.0 - cpe, g[-1][1])
-        box = c.gate_contact(kind, xc)
+def build(cell):
+    (data,), (output,) = signal_pins(cell)
+    layout = CellLayout(cell)
+    template, rules = layout.t, layout.r
+    layout.frame()
+    layout.psd_pmos()
+    nmos = layout.mos_row("n", template.x_in, NMOS_WIDTH, FINGERS)
+    pmos = layout.mos_row("p", template.x_in, PMOS_WIDTH, FINGERS)
+    grid, endcap = rules["pin_grid"], rules["m1_endcap"]
+    half = rules["m1_width"] / 2.0
+
+    # SOURCE STRAPS TO THE RAILS
+    for x in (nmos["columns"][0], nmos["columns"][-1]):
+        layout.box("Metal1", x - half, 0, x + half, nmos["cont"][1] + endcap)
+    for x in (pmos["columns"][0], pmos["columns"][-1]):
+        layout.box("Metal1", x - half, pmos["cont"][0] - endcap, x + half, template.height)
+
+    # OUTPUT: DRAIN STRIPE AND A PAD ON THE METAL2 TRACK AT 3 * GRID
+    drain = nmos["columns"][1]
+    layout.pin(output, drain - half, nmos["cont"][0] - endcap, drain + half, pmos["cont"][1] + endcap)
+    track = 3 * grid
+    pad_half_width = rules["via1_size"] / 2.0 + rules["via1_m1_enclosure"]
+    pad_half_height = rules["via1_size"] / 2.0 + rules["via1_m1_endcap"]
+    middle = (template.pring_high[1] + template.nring_low[0]) / 2.0
+    layout.pin(output, drain - half, middle - pad_half_height, track + pad_half_width, middle + pad_half_height)
+
+    # INPUT: ONE GATE CONTACT PER BAND, JOINED ON THE METAL1 TRACK AT 1 * GRID
+    track = grid
+    size, enclosure = rules["cont_size"], rules["cont_poly_enclosure"]
+    centre = max(track, template.x_in - rules["ring_diff_space"] + rules["poly_diff_space"] + enclosure + size / 2.0)
+    for kind, row in (("n", nmos), ("p", pmos)):
+        layout.gate_band(kind, centre - size / 2.0 - enclosure, row["gates"][-1][1])
+        contact = layout.gate_contact(kind, centre)
         if kind == "n":
-            ya0 = box[1] - cap
+            bottom = contact[1] - endcap
         else:
-            ya1 = box[3] + cap
-    ax0 = min(xa - pad_w, box[0])
-    ax1 = max(xa + pad_w, box[2])
-    c.pin("A", ax0, ya0, ax1, ya1)
-    return c
+            top = contact[3] + endcap
+    left = min(track - pad_half_width, contact[0])
+    right = max(track + pad_half_width, contact[2])
+    layout.pin(data, left, bottom, right, top)
+    return layout
 
 
 if __name__ == "__main__":
-    main(build, NAME, sys.argv)
+    main(build, __file__, sys.argv)

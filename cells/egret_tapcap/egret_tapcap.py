@@ -1,25 +1,17 @@
-"""Layout of egret_tapcap: the row end, two sites, no device.
-
-Closed p+ and n+ rings contacted to the rails under them, NWell and pSD as in every cell; the p+
-ring's hole is covered by pSD (no NMOS there, and no pSD notch under pSD.b).
-Run: python3 cells/egret_tapcap/egret_tapcap.py [out.gds]   (default build/gds/egret_tapcap.gds)
-"""
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 from egret.template import CellLayout, main  # noqa: E402
 
-NAME = "egret_tapcap"
-SITES = 2
 
-
-def build():
-    c = CellLayout(NAME, SITES)
-    c.frame(closed=True)
-    c.psd_fill_pring()
-    return c
+def build(cell):
+    layout = CellLayout(cell)
+    layout.frame(closed=True)
+    # No NMOS in the p+ ring: pSD fills its hole, so there is no pSD notch (pSD.b).
+    layout.psd_fill_pring()
+    return layout
 
 
 if __name__ == "__main__":
-    main(build, NAME, sys.argv)
+    main(build, __file__, sys.argv)

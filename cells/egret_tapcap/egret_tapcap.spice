@@ -1,3 +1,3 @@
-* egret_tapcap: no device; rails, wells and ring segments only. Written by hand.
+* egret_tapcap row end: closed rings, no device
 .subckt egret_tapcap VDD VSS
 .ends egret_tapcap

@@ -1,7 +1,7 @@
-# Test fixture (tests/test_characterise.py, tests/test_verilog.py): a filler's cell.toml.
 name = "egret_fill_1"
 kind = "filler"
 kit_counterpart = "sg13g2_fill_1"
+sites = 1
 footprint = "egret_fill_1"
 ports = ["VDD", "VSS"]
 

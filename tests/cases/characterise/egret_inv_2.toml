@@ -1,17 +1,17 @@
-# Test fixture (tests/test_characterise.py, tests/test_verilog.py): an inverter's cell.toml.
 name = "egret_inv_2"
 kind = "logic"
 kit_counterpart = "sg13g2_inv_2"
 drive = 2
+sites = 5
 footprint = "egret_inv_2"
-ports = ["A", "Y", "VDD", "VSS"]
-
-[pins.A]
-direction = "input"
+ports = ["Y", "A", "VDD", "VSS"]
 
 [pins.Y]
 direction = "output"
 function = "!A"
+
+[pins.A]
+direction = "input"
 
 [pins.VDD]
 direction = "inout"

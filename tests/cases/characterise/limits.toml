@@ -1,4 +1,3 @@
-# Test fixture (tests/test_characterise.py, tests/test_verilog.py): the corners of signoff/egret.limits.toml.
 kind = "cells"
 kit = "ihp-sg13g2"
 

@@ -1,6 +1,5 @@
-* Test fixture (tests/test_characterise.py): a broken "inverter" whose output is held at VDD by a resistor
-* and never switches, so that its delay measurements fail.
-.subckt egret_inv_2 A Y VDD VSS
+* broken inverter: a resistor holds its output at VDD, so no edge is measured
+.subckt egret_inv_2 Y A VDD VSS
 R0 Y VDD 100
 C0 A VSS 5f
 .ends egret_inv_2

@@ -1,0 +1,61 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+
+def tree(tmp_path):
+    """A copy of what `make gds` reads, so a test can break it."""
+    root = tmp_path / "project"
+    for part in ("cells", "egret", "rules"):
+        shutil.copytree(os.path.join(ROOT, part), root / part, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copyfile(os.path.join(ROOT, "Makefile"), root / "Makefile")
+    return root
+
+
+def make(root, *words):
+    return subprocess.run(["make", "--no-print-directory", "-C", str(root), f"PYTHON={sys.executable}", *words],
+                          capture_output=True, text=True)
+
+
+def test_gds_fails_when_the_rule_table_is_missing(tmp_path):
+    root = tree(tmp_path)
+    assert make(root, "gds").returncode == 0
+    os.remove(root / "rules" / "rule_table.csv")
+    done = make(root, "gds")
+    assert done.returncode != 0 and "rules/rule_table.csv is missing" in done.stderr
+
+
+def test_cell_names_the_known_cells_for_an_unknown_one():
+    done = make(ROOT, "cell", "CELL=egret_nothing")
+    assert done.returncode != 0
+    assert "no cell egret_nothing" in done.stderr and "egret_inv_2" in done.stderr and "egret_tapcap" in done.stderr
+
+
+def table_row(text, name, value):
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        if line.startswith(name + ","):
+            lines[k] = value(line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: table_row(t, "poly_space", lambda line: line.replace("poly_space,0.18,", "poly_space,0.175,")), "below"),
+    (lambda t: table_row(t, "ring_width", lambda line: line.replace("ring_width,0.30,", "ring_width,0.302,")), "off the 5 nm grid"),
+    (lambda t: table_row(t, "m1_space", lambda line: "m1_space,0.18"), "fields"),
+])
+def test_layout_script_ends_in_one_line_on_a_bad_rule_table(tmp_path, edit, message):
+    root = tree(tmp_path)
+    table = root / "rules" / "rule_table.csv"
+    table.write_text(edit(table.read_text()))
+    done = subprocess.run([sys.executable, str(root / "cells" / "egret_inv_2" / "egret_inv_2.py"), str(tmp_path / "x.gds")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "Traceback" not in done.stderr and len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith("egret_inv_2.py: error: ") and message in done.stderr
+    assert not (tmp_path / "x.gds").exists()
