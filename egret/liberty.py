@@ -1,30 +1,3 @@
-"""Liberty for egret-carry: a writer (a pure function from measured data to text), a small reader, and
-Liberty's Boolean function syntax.
-
-write(library) takes figures in SI units (seconds, farads, joules, watts, um2) and writes them in the
-kit's units (time 1ns, capacitance 1pF, voltage 1V, current 1uA, leakage 1pW; energy in tables is then
-1pF * 1V^2 = 1pJ). It checks what it is given and raises LibertyError on a missing entry, a value that
-is not a finite number, a delay or slew of zero or less, a negative capacitance or leakage, an index
-that does not rise, or a table whose shape is not that of its indices. It writes nothing by itself.
-
-The library given to write():
-
-    {"name": "egret_typ_1p20V_25C", "vdd": 1.2, "temperature": 25,
-     "comment": ["lines for the header comment"],
-     "cells": [cell, ...]}
-
-A cell of kind "filler" or "tapcap": {"name", "kind", "area", "footprint", "pg_pins": {"VDD": "power", "VSS": "ground"}}.
-A cell of kind "logic":
-
-    {"name", "kind": "logic", "area", "footprint", "pg_pins": {...},
-     "pins": [{"name": "A", "direction": "input"}, {"name": "Y", "direction": "output", "function": "!A"}],
-     "slew_index": [s, ...], "load_index": [F, ...],          # the tables' index_1 and index_2
-     "capacitance": {"A": {"rise": F, "fall": F}},            # every input
-     "arcs": [{"pin": "Y", "related": "A", "sense": "negative_unate",
-               "cell_rise": table, "cell_fall": table, "rise_transition": table, "fall_transition": table,
-               "rise_power": table, "fall_power": table}],      # tables: len(slew_index) x len(load_index)
-     "leakage": [{"when": "!A", "value": W}, ...]}             # cell_leakage_power is their mean
-"""
 import math
 import re
 
@@ -41,7 +14,7 @@ class LibertyError(ValueError):
     pass
 
 
-# ---------------------------------------------------------------- Boolean functions (Liberty syntax)
+# BOOLEAN FUNCTIONS
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])(?![A-Za-z0-9_])|(\S))")
 
@@ -157,7 +130,7 @@ def to_verilog(tree):
     return f"({to_verilog(tree[1])} {OPERATORS[kind]} {to_verilog(tree[2])})"
 
 
-# ---------------------------------------------------------------- reader
+# READER
 
 class Group:
     """A Liberty group: kind (cell, pin, ...), its arguments, simple attributes (last wins), complex ones, child groups."""
@@ -275,7 +248,7 @@ def read_file(path):
         return read(handle.read())
 
 
-# ---------------------------------------------------------------- writer
+# WRITER
 
 def _finite(value, what):
     try:
@@ -497,7 +470,19 @@ def _logic(cell, what, templates):
 
 
 def write(library):
-    """The Liberty text of a library (see the module's docstring). Raises LibertyError on a bad or missing figure."""
+    """The Liberty text of a library, from figures in SI units (s, F, J, W, um2), written in the kit's
+    units (ns, pF, pJ, uW, pW). Raises LibertyError on a missing figure, a value that is no finite
+    number, a delay or slew of zero or less, a negative capacitance or leakage, an index that does not
+    rise, or a table that does not match its indices.
+
+        {"name": "egret_typ_1p20V_25C", "vdd": 1.2, "temperature": 25, "comment": [lines],
+         "cells": [cell, ...]}
+
+    A filler or tap cell holds name, kind, area, footprint and pg_pins ({"VDD": "power", ...}). A
+    logic cell adds pins ([{"name", "direction", "function"}]), slew_index and load_index, capacitance
+    ({pin: {"rise", "fall"}}), arcs ([{"pin", "related", "sense", "cell_rise", "cell_fall",
+    "rise_transition", "fall_transition", "rise_power", "fall_power"}], each table slews x loads) and
+    leakage ([{"when", "value"}], whose mean is cell_leakage_power)."""
     name = _check_name(_need(library, "name", "library"), "library name")
     vdd = _finite(_need(library, "vdd", "library"), "library vdd")
     temperature = _finite(_need(library, "temperature", "library"), "library temperature")

@@ -1,17 +1,3 @@
-"""Verilog writer: a behavioural model of each egret cell, cells/NAME/NAME.v, and verilog/egret.v, every cell's
-model in one file.
-
-    python3 -m egret.verilog [--cells CELL ...] [--lib build/lib/egret_typ_1p20V_25C.lib]
-
-Ports as the kit writes them: outputs first, then inputs, each in the order of cell.toml's ports; no supply
-ports. A logic cell's function is cell.toml's (Liberty syntax), written as one continuous assignment per output.
-Its `specify` block holds one path (INPUT => OUTPUT) = (rise, fall) for each arc, in ns, rounded to 1 ps:
-rise is the centre entry of cell_rise, fall that of cell_fall, in the typical corner's Liberty (the corner of
-signoff/egret.limits.toml with process tt). The centre entry is index_1[n // 2], index_2[m // 2] of an n x m
-table: for the 7 x 7 grid, the 4th entry (index 3 counted from 0) on both axes. Where several timing groups
-join the same pins, the greatest is taken. Fillers and tap cells are empty modules with no port, as the kit's
-sg13g2_fill_1. A logic cell missing from the Liberty, an arc missing, or a delay that rounds to 0 fails.
-"""
 import argparse
 import os
 import sys
@@ -30,6 +16,7 @@ class VerilogError(RuntimeError):
 
 
 def centre(table_group):
+    """The specify entry of a table: index_1[n // 2], index_2[m // 2] (index 3 of 7 on both axes)."""
     first, second, values = table_group.table()
     return float(values[len(first) // 2, len(second) // 2]), (len(first) // 2, len(second) // 2), values.shape
 
@@ -55,7 +42,8 @@ def delays(library, cell):
 
 
 def module(cell, library):
-    """The text of one cell's module (after the file header)."""
+    """One cell's module: outputs first, then inputs, no supply ports, as the kit writes them. A filler
+    or tap cell is an empty module with no port, as sg13g2_fill_1."""
     name = cell["name"]
     if cell["kind"] != "logic":
         return f"`timescale 1ns/1ps\n`celldefine\nmodule {name} ();\nendmodule\n`endcelldefine\n"
@@ -136,7 +124,7 @@ def write_all(root, names, lib_path, out=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m egret.verilog", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="python3 -m egret.verilog", description="Write the behavioural Verilog model of each egret cell and verilog/egret.v.")
     parser.add_argument("--cells", nargs="+", help="cells whose NAME.v to write (default: every cell under cells/); verilog/egret.v always holds every cell")
     parser.add_argument("--lib", default=None, help="the typical Liberty (default: build/lib/egret_<tt corner>.lib)")
     parser.add_argument("--root", default=ROOT, help="the project's root (default: this checkout)")

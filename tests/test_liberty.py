@@ -1,5 +1,3 @@
-"""Tests of egret/liberty.py: the writer refuses garbled or missing figures, writes the kit's units, and
-OpenSTA reads what it writes with no warning; the reader and the Boolean function syntax."""
 import copy
 import math
 import os
@@ -236,3 +234,20 @@ def test_every_cell_has_its_own_footprint():
         found = {group.name: group.attributes["cell_footprint"].strip('"') for group in liberty.read_file(path).all("cell")}
         assert set(found) == names
         assert all(found[name] == name for name in names)
+
+
+def test_table_with_too_few_values_for_its_index_fails():
+    text = ('library (x) {\n  cell (y) {\n    t () {\n      index_1 ("1, 2");\n      index_2 ("1, 2, 3");\n'
+            '      values ("1, 2, 3", "4, 5");\n    }\n  }\n}\n')
+    group = liberty.read(text).all("cell")[0].all("t")[0]
+    with pytest.raises(liberty.LibertyError, match="5 values for a 2 x 3 table"):
+        group.table()
+
+
+def test_cell_with_no_input_has_one_leakage_figure():
+    library = good()
+    tie = library["cells"][0]
+    tie["pins"] = [{"name": "Y", "direction": "output", "function": "1"}]
+    tie["capacitance"], tie["arcs"] = {}, []
+    with pytest.raises(liberty.LibertyError, match="a cell with no input has one leakage figure, not 2"):
+        liberty.write(library)

@@ -1,5 +1,3 @@
-"""Tests of egret/verilog.py: each specify delay is the named Liberty entry (the centre of cell_rise and cell_fall),
-fillers are empty modules, the files say they are generated, Icarus reads them, and missing inputs fail."""
 import os
 import re
 import shutil
