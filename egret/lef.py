@@ -1,14 +1,3 @@
-"""LEF writer: the site and each cell's abstract, written from the cell's GDS and its cell.toml.
-
-For each cell: SIZE and SITE from the prBoundary (189/4) and the rule table; pins from Metal1 pin
-shapes (8/2) named by the Metal1 labels (8/25) inside them; each pin's PORT is the whole piece of
-merged Metal1 that its pin shape touches (so straps joined to a rail belong to the rail's pin);
-Metal1 that touches no pin goes to OBS. Directions and uses come from cell.toml; a pin that
-cell.toml names and the layout lacks, a labelled pin that cell.toml lacks, a pin shape without a
-label, a missing boundary or a size that is not whole sites fails.
-
-python3 -m egret.lef [--out lef] [CELL ...]     (default: every cell under cells/)
-"""
 import argparse
 import os
 import sys
@@ -22,15 +11,22 @@ from egret.template import LAYERS
 ROOT = _rules.ROOT
 SITE_NAME = "EgretSite"
 CLASSES = {"logic": "CORE", "filler": "CORE SPACER", "tapcap": "CORE WELLTAP"}
+SUPPLY_USES = ("power", "ground")
 
 
 class LefError(Exception):
     pass
 
 
-def fmt(v):
-    s = f"{v:.3f}".rstrip("0").rstrip(".")
-    return "0" if s in ("-0", "") else s
+def fmt(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def fmt_area(dbu_area, dbu):
+    """dbu2 -> um2 in six decimals, exact for a 1 nm database unit."""
+    text = f"{dbu_area * dbu * dbu:.6f}".rstrip("0").rstrip(".")
+    return "0" if text == "" else text
 
 
 def site_lef(table):
@@ -50,82 +46,139 @@ def site_lef(table):
 
 
 def _boxes(region):
-    """Manhattan region -> list of boxes (um-free, dbu)."""
-    out = []
-    for poly in region.each_merged():
-        for trap in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
-            b = trap.bbox()
-            if db.Polygon(b).area() != trap.area():
-                raise LefError(f"non-rectangular Metal1 piece at {b}: the LEF writer takes Manhattan shapes")
-            out.append(b)
-    return sorted(out, key=lambda b: (b.bottom, b.left, b.top, b.right))
+    boxes = []
+    for polygon in region.each_merged():
+        for trapezoid in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = trapezoid.bbox()
+            if db.Polygon(box).area() != trapezoid.area():
+                raise LefError(f"non-rectangular Metal1 piece at {box}: the LEF writer takes Manhattan shapes")
+            boxes.append(box)
+    return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def _layer_region(layout, cell, index):
+    region = db.Region()
+    if index is not None:
+        region.insert(cell.begin_shapes_rec(index))
+    return region
+
+
+def net_areas(layout, cell, index):
+    """[(Metal1, gate area, diffusion area)] for every net of the flat cell, areas in dbu2."""
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    activ, poly, contact, metal1 = (
+        extractor.make_polygon_layer(layout.layer() if index[name] is None else index[name], name)
+        for name in ("Activ", "GatPoly", "Cont", "Metal1"))
+    channel = activ & poly
+    # Diffusion as the kit's LEF counts it: Activ of a transistor off its channels (no tap ring).
+    diffusion = activ.interacting(channel) - poly
+    extractor.register(channel, "channel")
+    extractor.register(diffusion, "diffusion")
+
+    # CONNECTIVITY
+    for layer in (diffusion, poly, contact, metal1):
+        extractor.connect(layer)
+    for layer in (diffusion, poly, metal1):
+        extractor.connect(contact, layer)
+    extractor.connect(channel, poly)
+    extractor.extract_netlist()
+
+    circuit = extractor.netlist().circuit_by_name(cell.name)
+    nets = []
+    if circuit is None:
+        return nets
+    for net in circuit.each_net():
+        wire = extractor.shapes_of_net(net, metal1, True)
+        gate = extractor.shapes_of_net(net, channel, True).area()
+        source_drain = extractor.shapes_of_net(net, diffusion, True).area()
+        nets.append((wire, gate, source_drain))
+    return nets
 
 
 def read_gds(gds, name):
     if not os.path.isfile(gds):
         raise LefError(f"layout {gds} is missing")
-    ly = db.Layout()
-    ly.read(gds)
-    cell = ly.cell(name)
+    layout = db.Layout()
+    try:
+        layout.read(gds)
+    except RuntimeError as error:
+        raise LefError(f"{gds} is no readable GDS: {str(error).splitlines()[0]}") from None
+    cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{gds} has no cell {name}")
-    li = {k: ly.find_layer(*v) for k, v in LAYERS.items()}
-    if li["prBoundary"] is None or cell.bbox_per_layer(li["prBoundary"]).empty():
+    index = {key: layout.find_layer(*pair) for key, pair in LAYERS.items()}
+    if index["prBoundary"] is None or cell.bbox_per_layer(index["prBoundary"]).empty():
         raise LefError(f"{gds}: {name} has no prBoundary (189/4)")
-    bnd = cell.bbox_per_layer(li["prBoundary"])
-    m1, pins = db.Region(), db.Region()   # copies: a Region built on an iterator dies with the Layout
-    if li["Metal1"] is not None:
-        m1.insert(cell.begin_shapes_rec(li["Metal1"]))
-    if li["Metal1.pin"] is not None:
-        pins.insert(cell.begin_shapes_rec(li["Metal1.pin"]))
+    boundary = cell.bbox_per_layer(index["prBoundary"])
+
+    # Regions are copied out because a Region built on an iterator dies with its Layout.
+    metal1 = _layer_region(layout, cell, index["Metal1"])
+    pins = _layer_region(layout, cell, index["Metal1.pin"])
     texts = []
-    if li["Metal1.text"] is not None:
-        it = cell.begin_shapes_rec(li["Metal1.text"])
-        while not it.at_end():
-            s = it.shape()
-            if s.is_text():
-                texts.append((s.text_string, it.trans() * db.Point(s.text.x, s.text.y)))
-            it.next()
-    return ly.dbu, bnd, m1, pins, texts
+    if index["Metal1.text"] is not None:
+        shapes = cell.begin_shapes_rec(index["Metal1.text"])
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                texts.append((shape.text_string, shapes.trans() * db.Point(shape.text.x, shape.text.y)))
+            shapes.next()
+    return layout.dbu, boundary, metal1, pins, texts, net_areas(layout, cell, index)
 
 
 def pin_access(pin, width_dbu, table, dbu):
-    """x (um) of the Metal2 tracks where the pin's Metal1 holds a Via1 with its Metal1 enclosure
-    (V1.c on the sides, V1.c1 at the ends), away from the rails by rail_space. The cell's edges are
-    no access: a Via1 there would straddle the neighbour."""
-    pw = table.via1_size / 2.0 + table.via1_m1_enclosure
-    ph = table.via1_size / 2.0 + table.via1_m1_endcap
-    ylo = table.rail_width / 2.0 + table.rail_space
-    yhi = table.row_height - ylo
+    """x (um) of the Metal2 tracks where the pin's Metal1 holds a Via1 with its enclosure."""
+    half_width = table.via1_size / 2.0 + table.via1_m1_enclosure
+    half_height = table.via1_size / 2.0 + table.via1_m1_endcap
+    low = table.rail_width / 2.0 + table.rail_space
+    high = table.row_height - low
     grid = int(round(table.pin_grid / dbu))
     found = []
-    for k in range(1, int(round(width_dbu / grid))):
-        x = k * grid
-        strip = db.Region(db.Box(x - int(round(pw / dbu)), int(round(ylo / dbu)),
-                                 x + int(round(pw / dbu)), int(round(yhi / dbu))))
-        inter = (pin & strip).merged()
-        # A (2 pw x 2 ph) pad fits where the piece survives erosion by one dbu less on each side.
-        core = inter.sized(-(int(round(pw / dbu)) - 1), -(int(round(ph / dbu)) - 1), 2)
+    # The cell's edges are skipped, because a Via1 there would straddle the neighbour.
+    for step in range(1, int(round(width_dbu / grid))):
+        x = step * grid
+        strip = db.Region(db.Box(x - int(round(half_width / dbu)), int(round(low / dbu)),
+                                 x + int(round(half_width / dbu)), int(round(high / dbu))))
+        inside = (pin & strip).merged()
+        # The pad fits where the piece survives erosion by one dbu less than its half sizes.
+        core = inside.sized(-(int(round(half_width / dbu)) - 1), -(int(round(half_height / dbu)) - 1), 2)
         if not core.is_empty():
             found.append(x * dbu)
     return found
 
 
+def antenna(name, pin, direction, port, nets):
+    """(gate area, diffusion area) in dbu2 reached from the pin's Metal1."""
+    reached = [(gate, diffusion) for wire, gate, diffusion in nets if not wire.interacting(port).is_empty()]
+    gate = sum(area for area, _ in reached)
+    diffusion = sum(area for _, area in reached)
+    if direction == "INPUT" and gate == 0:
+        raise LefError(f"{name}: input {pin} connects to no gate")
+    if direction == "OUTPUT" and diffusion == 0:
+        raise LefError(f"{name}: output {pin} connects to no diffusion")
+    return gate, diffusion
+
+
 def cell_abstract(name, gds, table, info):
-    dbu, bnd, m1, pins, texts = read_gds(gds, name)
-    if bnd.left != 0 or bnd.bottom != 0:
-        raise LefError(f"{name}: boundary {bnd} does not start at the origin")
-    w, h = bnd.width() * dbu, bnd.height() * dbu
-    sites = w / table.site_width
-    if abs(sites - round(sites)) > 1e-6 or abs(h - table.row_height) > 1e-6:
-        raise LefError(f"{name}: size {w} x {h} um is not whole sites of {table.site_width} x {table.row_height}")
-    # Name each pin shape by the label inside it.
+    dbu, boundary, metal1, pin_shapes, texts, nets = read_gds(gds, name)
+
+    # SIZE
+    if boundary.left != 0 or boundary.bottom != 0:
+        raise LefError(f"{name}: boundary {boundary} does not start at the origin")
+    width, height = boundary.width() * dbu, boundary.height() * dbu
+    sites = width / table.site_width
+    if abs(sites - round(sites)) > 1e-6 or abs(height - table.row_height) > 1e-6:
+        raise LefError(f"{name}: size {width} x {height} um is not whole sites of "
+                       f"{table.site_width} x {table.row_height}")
+    if round(sites) != info["sites"]:
+        raise LefError(f"{name}: the layout is {round(sites)} sites wide, cell.toml says {info['sites']}")
+
+    # PINS BY LABEL
     named = {}
-    for poly in pins.each_merged():
-        inside = sorted({t for t, p in texts if poly.inside(p)})
+    for polygon in pin_shapes.each_merged():
+        inside = sorted({text for text, point in texts if polygon.inside(point)})
         if len(inside) != 1:
-            raise LefError(f"{name}: pin shape {poly.bbox()} has labels {inside}, expected one")
-        named.setdefault(inside[0], db.Region()).insert(poly)
+            raise LefError(f"{name}: pin shape {polygon.bbox()} has labels {inside}, expected one")
+        named.setdefault(inside[0], db.Region()).insert(polygon)
     declared = info.get("pins", {})
     missing = sorted(set(declared) - set(named))
     extra = sorted(set(named) - set(declared))
@@ -133,51 +186,63 @@ def cell_abstract(name, gds, table, info):
         raise LefError(f"{name}: cell.toml names pins {missing} that the layout lacks")
     if extra:
         raise LefError(f"{name}: the layout labels pins {extra} that cell.toml lacks")
-    pieces = list(m1.merged().each())
+
+    # PORTS AND OBSTRUCTIONS
+    pieces = list(metal1.merged().each())
     used = set()
     ports = {}
-    for net, reg in named.items():
-        got = db.Region()
-        for i, piece in enumerate(pieces):
-            if not (db.Region(piece) & reg).is_empty():
-                if i in used:
+    for pin, region in named.items():
+        port = db.Region()
+        for number, piece in enumerate(pieces):
+            if not (db.Region(piece) & region).is_empty():
+                if number in used:
                     raise LefError(f"{name}: one Metal1 piece touches two pins (a short)")
-                used.add(i)
-                got.insert(piece)
-        ports[net] = got
-    for net, reg in ports.items():
-        if declared[net].get("use") in ("power", "ground"):
+                used.add(number)
+                port.insert(piece)
+        ports[pin] = port
+    for pin, port in ports.items():
+        if declared[pin].get("use") in SUPPLY_USES:
             continue
-        if not pin_access(reg, bnd.width(), table, dbu):
-            raise LefError(f"{name}: pin {net} covers no Metal2 track crossing with room for a Via1")
-    obs = db.Region()
-    for i, piece in enumerate(pieces):
-        if i not in used:
-            obs.insert(piece)
+        if not pin_access(port, boundary.width(), table, dbu):
+            raise LefError(f"{name}: pin {pin} covers no Metal2 track crossing with room for a Via1")
+    obstruction = db.Region()
+    for number, piece in enumerate(pieces):
+        if number not in used:
+            obstruction.insert(piece)
+
+    # MACRO
     kind = info.get("kind", "logic")
     if kind not in CLASSES:
         raise LefError(f"{name}: unknown kind {kind!r}")
     lines = [f"MACRO {name}", f"  CLASS {CLASSES[kind]} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
-             f"  SIZE {fmt(w)} BY {fmt(h)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE_NAME} ;"]
-    order = [p for p in declared if declared[p].get("use") not in ("power", "ground")] + \
-            [p for p in declared if declared[p].get("use") in ("power", "ground")]
-    for p in order:
-        d = declared[p]
-        direction = d.get("direction", "").upper()
+             f"  SIZE {fmt(width)} BY {fmt(height)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE_NAME} ;"]
+    signals = [pin for pin in declared if declared[pin].get("use") not in SUPPLY_USES]
+    supplies = [pin for pin in declared if declared[pin].get("use") in SUPPLY_USES]
+    for pin in signals + supplies:
+        entry = declared[pin]
+        direction = entry.get("direction", "").upper()
         if direction not in ("INPUT", "OUTPUT", "INOUT"):
-            raise LefError(f"{name}: pin {p} has direction {d.get('direction')!r}")
-        use = d.get("use", "signal").upper()
-        lines += [f"  PIN {p}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+            raise LefError(f"{name}: pin {pin} has direction {entry.get('direction')!r}")
+        use = entry.get("use", "signal").upper()
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            gate, diffusion = antenna(name, pin, direction, ports[pin], nets)
+            if diffusion:
+                lines.append(f"    ANTENNADIFFAREA {fmt_area(diffusion, dbu)} LAYER Metal1 ;")
+            if gate:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {fmt_area(gate, dbu)} LAYER Metal1 ;"]
         lines += ["    PORT", "      LAYER Metal1 ;"]
-        for b in _boxes(ports[p]):
-            lines.append(f"        RECT {fmt(b.left * dbu)} {fmt(b.bottom * dbu)} {fmt(b.right * dbu)} {fmt(b.top * dbu)} ;")
-        lines += ["    END", f"  END {p}"]
-    if not obs.is_empty():
+        for box in _boxes(ports[pin]):
+            lines.append(f"        RECT {fmt(box.left * dbu)} {fmt(box.bottom * dbu)} "
+                         f"{fmt(box.right * dbu)} {fmt(box.top * dbu)} ;")
+        lines += ["    END", f"  END {pin}"]
+    if not obstruction.is_empty():
         lines += ["  OBS", "    LAYER Metal1 ;"]
-        for b in _boxes(obs):
-            lines.append(f"      RECT {fmt(b.left * dbu)} {fmt(b.bottom * dbu)} {fmt(b.right * dbu)} {fmt(b.top * dbu)} ;")
+        for box in _boxes(obstruction):
+            lines.append(f"      RECT {fmt(box.left * dbu)} {fmt(box.bottom * dbu)} "
+                         f"{fmt(box.right * dbu)} {fmt(box.top * dbu)} ;")
         lines.append("  END")
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"
@@ -191,27 +256,27 @@ def cell_lef(name, gds, table, info):
 
 def write(path, text):
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    tmp = path + ".tmp"
-    with open(tmp, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
+    temporary = path + ".tmp"
+    with open(temporary, "w") as handle:
+        handle.write(text)
+    os.replace(temporary, path)
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=os.path.join(ROOT, "build", "lef"))
-    ap.add_argument("--gds", default=os.path.join(ROOT, "build", "gds"))
-    ap.add_argument("cells", nargs="*")
-    a = ap.parse_args(argv)
-    table = _rules.Table()
+    parser = argparse.ArgumentParser(description="Write the site LEF and each cell's LEF abstract from its GDS.")
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "lef"))
+    parser.add_argument("--gds", default=os.path.join(ROOT, "build", "gds"))
+    parser.add_argument("cells", nargs="*")
+    arguments = parser.parse_args(argv)
     try:
-        write(os.path.join(a.out, "egret_site.lef"), site_lef(table))
-        for name in a.cells or _cell.names(ROOT):
+        table = _rules.Table()
+        write(os.path.join(arguments.out, "egret_site.lef"), site_lef(table))
+        for name in arguments.cells or _cell.names(ROOT):
             info = _cell.read(ROOT, name)
-            write(os.path.join(a.out, name + ".lef"),
-                  cell_lef(name, os.path.join(a.gds, name + ".gds"), table, info))
-    except (LefError, _rules.RuleTableError, _cell.CellError) as e:
-        print(f"egret.lef: {e}", file=sys.stderr)
+            write(os.path.join(arguments.out, name + ".lef"),
+                  cell_lef(name, os.path.join(arguments.gds, name + ".gds"), table, info))
+    except (LefError, _rules.RuleTableError, _cell.CellError) as error:
+        print(f"egret.lef: {error}", file=sys.stderr)
         return 1
     return 0
 

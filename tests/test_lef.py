@@ -1,7 +1,7 @@
-"""LEF writer: size, site and class from the layout; every signal pin on Metal1 covering a Metal2
-track crossing with room for a Via1; faults in the inputs fail."""
 import os
 import re
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -11,6 +11,8 @@ from egret.cell import read as read_cell
 from conftest import CELLS, ROOT
 
 T = rules.Table()
+TEMPLATE = template.Template()
+INVERTER = "egret_inv_2"
 
 
 def parse(text):
@@ -21,10 +23,13 @@ def parse(text):
     macro["class"] = re.search(r"CLASS ([A-Z ]+) ;", text).group(1)
     pins = {}
     for name, body in re.findall(r"PIN (\S+)\n(.*?)END \1\n", text, re.S):
-        layers = re.findall(r"LAYER (\S+) ;", body)
+        layers = re.findall(r"^ *LAYER (\S+) ;", body, re.M)
         rects = [tuple(map(float, r)) for r in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", body)]
         use = re.search(r"USE (\S+) ;", body).group(1)
-        pins[name] = {"layers": layers, "rects": rects, "use": use}
+        gate = re.search(r"ANTENNAGATEAREA (\S+) LAYER Metal1 ;", body)
+        diffusion = re.search(r"ANTENNADIFFAREA (\S+) LAYER Metal1 ;", body)
+        pins[name] = {"layers": layers, "rects": rects, "use": use,
+                      "gate": gate and gate.group(1), "diffusion": diffusion and diffusion.group(1)}
     macro["pins"] = pins
     return macro
 
@@ -116,7 +121,7 @@ def test_unlabelled_pin_shape_fails(built, tmp_path):
 
 
 def test_pin_without_track_access_fails(built, tmp_path):
-    """Cut the Y pad back by one grid step: Y no longer holds a Via1 on a Metal2 track."""
+    # Y's pad cut back by 5 nm holds no Via1 on its Metal2 track
     ly = db.Layout()
     ly.read(built["egret_inv_2"])
     c = ly.top_cell()
@@ -130,3 +135,118 @@ def test_pin_without_track_access_fails(built, tmp_path):
     ly.write(p)
     with pytest.raises(lef.LefError, match="pin Y covers no Metal2 track"):
         lef.cell_lef("egret_inv_2", p, T, read_cell(ROOT, "egret_inv_2"))
+
+
+def edited(built, tmp_path, layer, change):
+    """The inverter's GDS with one layer replaced by change(layout, cell, region)."""
+    layout = db.Layout()
+    layout.read(built[INVERTER])
+    cell = layout.top_cell()
+    index = layout.find_layer(*template.LAYERS[layer])
+    region = db.Region(cell.shapes(index))
+    region = change(layout, cell, region)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
+    path = str(tmp_path / f"{INVERTER}.gds")
+    layout.write(path)
+    return path
+
+
+def inverter(path, info=None):
+    return parse(lef.cell_lef(INVERTER, path, T, info or read_cell(ROOT, INVERTER)))
+
+
+def channels(layout, cell):
+    activ = db.Region(cell.shapes(layout.find_layer(*template.LAYERS["Activ"])))
+    poly = db.Region(cell.shapes(layout.find_layer(*template.LAYERS["GatPoly"])))
+    return sorted((activ & poly).each(), key=lambda polygon: polygon.bbox().left)
+
+
+def cut_from_band(layout, cell, channel):
+    # 20 nm of poly is left on the channel side, the rest of the gap to the band is removed
+    box = channel.bbox()
+    if box.top <= template.um(TEMPLATE.nmos[1]):
+        return db.Box(box.left - 10, box.top + 20, box.right + 10, template.um(TEMPLATE.nband[0]))
+    return db.Box(box.left - 10, template.um(TEMPLATE.pband[1]), box.right + 10, box.bottom - 20)
+
+
+def test_inverter_gate_area(built):
+    pins = inverter(built[INVERTER])["pins"]
+    hand = 2 * 0.74 * 0.13 + 2 * 1.12 * 0.13   # 0.1924 + 0.2912
+    assert pins["A"]["gate"] == f"{hand:.4f}" == "0.4836"
+    assert pins["A"]["diffusion"] is None
+
+
+def test_inverter_drain_area(built):
+    pins = inverter(built[INVERTER])["pins"]
+    drain = 2 * T.cont_gate_space + T.cont_size   # Cnt.f, Cont, Cnt.f between the fingers: 0.38
+    hand = drain * 0.74 + drain * 1.12            # 0.2812 + 0.4256
+    assert drain == pytest.approx(0.38)
+    assert pins["Y"]["diffusion"] == f"{hand:.4f}" == "0.7068"
+    assert pins["Y"]["gate"] is None
+
+
+@pytest.mark.parametrize("name", [name for name in CELLS if read_cell(ROOT, name)["kind"] != "logic"])
+def test_no_antenna_without_signal_pins(built, name):
+    assert "ANTENNA" not in lef.cell_lef(name, built[name], T, read_cell(ROOT, name))
+
+
+def test_finger_cut_from_gate_contact_drops_its_area(built, tmp_path):
+    def cut(layout, cell, poly):
+        return poly - db.Region(cut_from_band(layout, cell, channels(layout, cell)[0]))
+
+    pins = inverter(edited(built, tmp_path, "GatPoly", cut))["pins"]
+    hand = 0.74 * 0.13 + 2 * 1.12 * 0.13       # one NMOS finger left of two
+    assert pins["A"]["gate"] == f"{hand:.4f}" == "0.3874"
+
+
+def test_input_without_gate_fails(built, tmp_path):
+    def cut(layout, cell, poly):
+        for channel in channels(layout, cell):
+            poly -= db.Region(cut_from_band(layout, cell, channel))
+        return poly
+
+    with pytest.raises(lef.LefError, match="input A connects to no gate"):
+        inverter(edited(built, tmp_path, "GatPoly", cut))
+
+
+def test_output_without_diffusion_fails(built, tmp_path):
+    def uncontact(layout, cell, contacts):
+        pins = db.Region(cell.shapes(layout.find_layer(*template.LAYERS["Metal1.pin"])))
+        labels = db.Texts(cell.shapes(layout.find_layer(*template.LAYERS["Metal1.text"])))
+        return contacts - contacts.interacting(pins.interacting(labels.with_text("Y", False)))
+
+    with pytest.raises(lef.LefError, match="output Y connects to no diffusion"):
+        inverter(edited(built, tmp_path, "Cont", uncontact))
+
+
+@pytest.mark.parametrize("sites", [4, 6])
+def test_width_other_than_cell_toml_fails(built, sites):
+    info = read_cell(ROOT, INVERTER)
+    info["sites"] = sites
+    with pytest.raises(lef.LefError, match=f"5 sites wide, cell.toml says {sites}$"):
+        inverter(built[INVERTER], info)
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / f"{INVERTER}.gds"
+    path.write_bytes(b"\x00\x06\x00\x02garbage")
+    with pytest.raises(lef.LefError, match="no readable GDS"):
+        inverter(str(path))
+
+
+def test_main_on_missing_gds(tmp_path):
+    command = [sys.executable, "-m", "egret.lef", "--gds", str(tmp_path), "--out", str(tmp_path / "lef"), INVERTER]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert (run.returncode, run.stderr) == (1, f"egret.lef: layout {tmp_path}/{INVERTER}.gds is missing\n")
+
+
+def test_tap_ring_is_no_diffusion(built):
+    layout = db.Layout()
+    layout.read(built[INVERTER])
+    cell = layout.top_cell()
+    index = {key: layout.find_layer(*pair) for key, pair in template.LAYERS.items()}
+    ground = [diffusion for wire, _, diffusion in lef.net_areas(layout, cell, index) if wire.bbox().bottom < 0]
+    source = T.cont_diff_enclosure + T.cont_size + T.cont_gate_space   # 0.07 + 0.16 + 0.11 = 0.34
+    assert source == pytest.approx(0.34)
+    assert ground == [round(2 * source * 0.74 * 1e6)]                  # 0.5032 um2, the p+ ring left out
