@@ -1,22 +1,29 @@
-"""Reader of the rule table, rules/rule_table.csv: every template number and every own rule.
-
-Each row: name, own value, the kit rule it extends, the kit value, unit, why. The reader fails with
-a clear message on a missing file, a garbled row (wrong column count, a value that is no number,
-an empty field, a repeated name), an own value off the 5 nm manufacturing grid, or an own value
-below the kit value it extends. Equality with the kit value is allowed: pitches and the device
-rules that the device helpers draw at the kit's own minimum.
-"""
 import csv
+import json
 import os
+import re
 from dataclasses import dataclass
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "rules", "rule_table.csv")
-COLUMNS = ["name", "value", "kit_rule", "kit_value", "unit", "why"]
+COLUMNS = ["name", "value", "source", "kit_value", "unit", "why"]
 GRID_NM = 5
+
+# KIT FILES, RELATIVE TO PDK_ROOT
+KIT = "ihp-sg13g2"
+DRC_VALUES = os.path.join(KIT, "libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
+TECH_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+CELL_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+
+SOURCE = re.compile(r"drc:(?P<key>\w+)|lef:SITE (?P<site>\S+) (?P<side>width|height)|lef:(?P<layer>\S+) PITCH")
+SOURCE_FORMS = "drc:KEY, lef:LAYER PITCH or lef:SITE NAME width|height"
 
 
 class RuleTableError(Exception):
+    pass
+
+
+class KitError(Exception):
     pass
 
 
@@ -24,10 +31,15 @@ class RuleTableError(Exception):
 class Rule:
     name: str
     value: float
-    kit_rule: str
+    source: str
     kit_value: float
     unit: str
     why: str
+
+    @property
+    def kit_rule(self):
+        kind, _, key = self.source.partition(":")
+        return key.replace("_", ".", 1) if kind == "drc" else key
 
 
 def _number(text, what, where):
@@ -45,37 +57,163 @@ def on_grid(value_um):
     return abs(nm - round(nm)) < 1e-6 and round(nm) % GRID_NM == 0
 
 
-def read(path=TABLE):
-    """Return {name: Rule}; raise RuleTableError on any fault of the table."""
+# KIT SOURCES
+def _unique_keys(pairs):
+    out = {}
+    for key, value in pairs:
+        if key in out:
+            raise ValueError(f"key {key!r} appears twice")
+        out[key] = value
+    return out
+
+
+def _lef_blocks(text, word):
+    """{name: body} of every `WORD name ... END name` block; a name given twice maps to None."""
+    text = re.sub(r"#.*", "", text)
+    out = {}
+    for match in re.finditer(rf"^\s*{word}\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        out[match.group(1)] = None if match.group(1) in out else match.group(2)
+    return out
+
+
+def _statement(body, word, path, what):
+    found = re.findall(rf"^\s*{word}\s+([^;]*);", body, re.M)
+    if len(found) != 1:
+        raise KitError(f"{what} in {path} has {len(found)} {word} statements, expected one")
+    return found[0].split()
+
+
+def _lef_number(text, path, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"{what} in {path} is {text!r}, not a number") from None
+
+
+class Kit:
+    """The kit's values behind the table's sources, each file read once on first use."""
+
+    def __init__(self, pdk_root=None):
+        self.root = os.environ.get("PDK_ROOT") if pdk_root is None else pdk_root
+        self.files = {}
+
+    def path(self, relative):
+        if not self.root:
+            raise KitError(f"PDK_ROOT is not set, so {relative} cannot be read")
+        path = os.path.join(self.root, relative)
+        if not os.path.isfile(path):
+            raise KitError(f"kit file {path} is missing")
+        return path
+
+    def drc_values(self):
+        if DRC_VALUES not in self.files:
+            path = self.path(DRC_VALUES)
+            try:
+                with open(path, encoding="utf-8") as f:
+                    values = json.load(f, object_pairs_hook=_unique_keys).get("drc_rules")
+            except (ValueError, AttributeError) as error:
+                raise KitError(f"{path} is no JSON object of drc_rules: {error}") from None
+            if not isinstance(values, dict):
+                raise KitError(f"{path} holds no drc_rules object")
+            self.files[DRC_VALUES] = (path, values)
+        return self.files[DRC_VALUES]
+
+    def lef_blocks(self, relative, word):
+        if (relative, word) not in self.files:
+            path = self.path(relative)
+            try:
+                with open(path, encoding="utf-8") as f:
+                    text = f.read()
+            except UnicodeDecodeError as error:
+                raise KitError(f"{path} is no text file: {error}") from None
+            self.files[(relative, word)] = (path, _lef_blocks(text, word))
+        return self.files[(relative, word)]
+
+    def lookup(self, source):
+        """(value in um, kit file) for a source such as drc:Cnt_a, lef:Metal2 PITCH or lef:SITE CoreSite height."""
+        match = SOURCE.fullmatch(source)
+        if not match:
+            raise KitError(f"source {source!r} is none of {SOURCE_FORMS}")
+
+        if match["key"]:
+            path, values = self.drc_values()
+            value = values.get(match["key"])
+            if value is None:
+                raise KitError(f"{path} has no drc_rules key {match['key']}")
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise KitError(f"drc_rules key {match['key']} in {path} is {value!r}, not a number")
+            return float(value), path
+
+        if match["layer"]:
+            what = f"LAYER {match['layer']}"
+            path, blocks = self.lef_blocks(TECH_LEF, "LAYER")
+            body = blocks.get(match["layer"], "")
+            if match["layer"] not in blocks:
+                raise KitError(f"{path} has no {what}")
+            if body is None:
+                raise KitError(f"{path} defines {what} twice")
+            pitch = _statement(body, "PITCH", path, what)
+            if len(pitch) != 1:
+                raise KitError(f"{what} in {path} has PITCH {' '.join(pitch)!r}, not one number")
+            return _lef_number(pitch[0], path, f"{what} PITCH"), path
+
+        what = f"SITE {match['site']}"
+        path, blocks = self.lef_blocks(CELL_LEF, "SITE")
+        body = blocks.get(match["site"], "")
+        if match["site"] not in blocks:
+            raise KitError(f"{path} has no {what}")
+        if body is None:
+            raise KitError(f"{path} defines {what} twice")
+        size = _statement(body, "SIZE", path, what)
+        if len(size) != 3 or size[1] != "BY":
+            raise KitError(f"{what} in {path} has SIZE {' '.join(size)!r}, not W BY H")
+        return _lef_number(size[0] if match["side"] == "width" else size[2], path, f"{what} SIZE"), path
+
+
+# TABLE
+def read(path=TABLE, kit=None):
+    """Return {name: Rule}; raise RuleTableError on any fault of the table or of a kit value it cites."""
     if not os.path.isfile(path):
         raise RuleTableError(f"rule table {path} is missing")
+    kit = kit or Kit()
     rules = {}
     with open(path, newline="", encoding="utf-8") as f:
         rows = list(csv.reader(f))
     if not rows or [c.strip() for c in rows[0]] != COLUMNS:
         raise RuleTableError(f"{path}:1: header must be {','.join(COLUMNS)}")
+
     for n, row in enumerate(rows[1:], start=2):
         where = f"{path}:{n}"
         if not row or all(not c.strip() for c in row):
             raise RuleTableError(f"{where}: empty row")
         if len(row) != len(COLUMNS):
             raise RuleTableError(f"{where}: {len(row)} fields, expected {len(COLUMNS)}: {row!r}")
-        name, value, kit_rule, kit_value, unit, why = (c.strip() for c in row)
-        for field, text in zip(COLUMNS, (name, value, kit_rule, kit_value, unit, why)):
+        name, value, source, kit_value, unit, why = (c.strip() for c in row)
+        for field, text in zip(COLUMNS, (name, value, source, kit_value, unit, why)):
             if not text:
-                raise RuleTableError(f"{where}: field {field} is empty")
+                raise RuleTableError(f"{where}: {name or 'row'}: field {field} is empty")
+        where = f"{where}: {name}"
         if name in rules:
-            raise RuleTableError(f"{where}: {name} appears twice")
+            raise RuleTableError(f"{where} appears twice")
         v = _number(value, "value", where)
         kv = _number(kit_value, "kit value", where)
         if unit != "um":
             raise RuleTableError(f"{where}: unit {unit!r}; the table holds lengths in um")
         if not on_grid(v):
-            raise RuleTableError(f"{where}: {name} = {value} um is off the {GRID_NM} nm grid")
+            raise RuleTableError(f"{where} = {value} um is off the {GRID_NM} nm grid")
+
+        try:
+            held, kit_file = kit.lookup(source)
+        except KitError as error:
+            raise RuleTableError(f"{where}: {error}") from None
+        if abs(held - kv) > 1e-9:
+            raise RuleTableError(f"{where}: kit value {kit_value} um differs from {source} = {held:g} um in {kit_file}")
+
+        rule = Rule(name, v, source, kv, unit, why)
         if v < kv - 1e-9:
             raise RuleTableError(
-                f"{where}: {name} = {value} um is below {kit_rule} = {kit_value} um, the kit rule it extends")
-        rules[name] = Rule(name, v, kit_rule, kv, unit, why)
+                f"{where} = {value} um is below {rule.kit_rule} = {kit_value} um, the kit rule it extends")
+        rules[name] = rule
     return rules
 
 
