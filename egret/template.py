@@ -1,30 +1,15 @@
-"""The release-1 cell template on IHP SG13G2, drawn with klayout.db.
-
-Every number comes from the rule table (rules/rule_table.csv, read by egret.rules); none is typed
-here. Coordinates are in um, origin at the cell's lower left corner; VSS runs along y = 0 and VDD
-along y = row_height, each rail centred on the cell edge.
-
-From the bottom edge up, every cell holds:
-  the p+ ring's lower segment under the VSS rail (centred on the edge, contacted to the rail),
-  the NMOS region, a GatPoly band for the NMOS gate contacts,
-  the p+ ring's upper segment, the NWell edge at nwell_y,
-  the n+ ring's lower segment, a GatPoly band for the PMOS gate contacts, the PMOS region,
-  the n+ ring's upper segment under the VDD rail (contacted to the rail).
-The left and right ring segments lie flush with the cell's side edges, so abutted rings merge;
-each cell's rings are closed on their own. NWell overhangs the sides by nwell_overhang.
-Poly never crosses a ring: an input's NMOS and PMOS gates join on Metal1 across the ring segments.
-Each GDS is flat: one top cell named as the cell, no subcells.
-"""
 import math
 import os
+import re
 import sys
+import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
 from egret import cell as _cell
 from egret import rules as _rules
 
-# The kit's GDS layers (layer, datatype), as in its KLayout layer definitions.
+# LAYERS
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -38,6 +23,20 @@ LAYERS = {
     "NWell": (31, 0),
     "prBoundary": (189, 4),
 }
+KIT_NAMES = {
+    "Activ": "Activ.drawing",
+    "GatPoly": "GatPoly.drawing",
+    "Cont": "Cont.drawing",
+    "Metal1": "Metal1.drawing",
+    "Metal1.pin": "Metal1.pin",
+    "Metal1.text": "Metal1.text",
+    "pSD": "pSD.drawing",
+    "Via1": "Via1.drawing",
+    "Metal2": "Metal2.drawing",
+    "NWell": "NWell.drawing",
+    "prBoundary": "prBoundary.boundary",   # the kit's cells carry their outline on 189/4, not prBoundary.drawing
+}
+LAYER_PROPERTIES = os.path.join(_rules.KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp")
 DBU = 0.001
 
 
@@ -50,10 +49,51 @@ class TemplateError(Exception):
     pass
 
 
+def kit_layers(pdk_root=None):
+    """(path, {kit name: [source, ...]}) from the kit's KLayout layer properties."""
+    root = os.environ.get("PDK_ROOT") if pdk_root is None else pdk_root
+    if not root:
+        raise TemplateError(f"PDK_ROOT is not set, so {LAYER_PROPERTIES} cannot be read")
+    path = os.path.join(root, LAYER_PROPERTIES)
+    if not os.path.isfile(path):
+        raise TemplateError(f"kit layer file {path} is missing")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise TemplateError(f"kit layer file {path} is no XML: {error}") from None
+    out = {}
+    for entry in tree.getroot().iter("properties"):
+        name = (entry.findtext("name") or "").strip()
+        if name:
+            out.setdefault(name, []).append((entry.findtext("source") or "").strip())
+    return path, out
+
+
+def check_layers(pdk_root=None):
+    path, kit = kit_layers(pdk_root)
+    for name, number in LAYERS.items():
+        kit_name = KIT_NAMES.get(name)
+        if kit_name is None:
+            raise TemplateError(f"layer {name} has no kit name")
+        sources = sorted(set(kit.get(kit_name, [])))
+        if not sources:
+            raise TemplateError(f"layer {name}: {path} has no layer {kit_name}")
+        if len(sources) > 1:
+            raise TemplateError(f"layer {name}: {path} gives {kit_name} as {' and '.join(sources)}")
+        match = re.fullmatch(r"(\d+)/(\d+)", sources[0])
+        if not match:
+            raise TemplateError(f"layer {name}: {path} gives {kit_name} as {sources[0]!r}, not LAYER/DATATYPE")
+        held = (int(match[1]), int(match[2]))
+        if tuple(number) != held:
+            raise TemplateError(
+                f"layer {name} is {number[0]}/{number[1]} but {path} gives {kit_name} as {held[0]}/{held[1]}")
+
+
 class Template:
     """Derived heights of the template; check() holds each derived spacing to its kit value."""
 
     def __init__(self, table_path=_rules.TABLE):
+        check_layers()
         self.rules = _rules.read(table_path)
         r = {k: v.value for k, v in self.rules.items()}
         self.r = r
@@ -61,30 +101,30 @@ class Template:
         self.height = h
         self.site = r["site_width"]
         half = rw / 2.0
-        # p+ ring: lower segment under VSS, upper segment below the NWell.
+        # p+ ring segments
         self.pring_low = (-half, half)
         top = r["nwell_y"] - r["nwell_pring_space"]
         self.pring_high = (top - rw, top)
-        # n+ ring: lower segment above the NWell edge, upper segment under VDD.
+        # n+ ring segments
         low = r["nwell_y"] + r["nwell_overhang"]
         self.nring_low = (low, low + rw)
         self.nring_high = (h - half, h + half)
-        # Device regions (diffusion may sit anywhere inside; gates reach the edges facing the rails).
+        # Device regions
         self.nmos = (half + r["gate_end_space"], self.pring_high[0] - r["gate_contact_space"])
         self.pmos = (self.nring_low[1] + r["gate_contact_space"], h - half - r["gate_end_space"])
-        # GatPoly bands holding the gate contacts: one Cont high, polycont_diff_space off the region.
+        # Gate contact bands
         band = r["cont_size"] + 2 * r["cont_poly_enclosure"]
         self.nband = (self.nmos[1] + r["polycont_diff_space"],
                       self.nmos[1] + r["polycont_diff_space"] + band)
         self.pband = (self.pmos[0] - r["polycont_diff_space"] - band,
                       self.pmos[0] - r["polycont_diff_space"])
-        # pSD: a frame around the p+ ring, and the PMOS region inside the n+ ring.
+        # Implant and well
         e = r["ring_psd_enclosure"]
         self.psd_frame = (self.pring_low[0] - e, self.pring_high[1] + e)
         self.psd_pmos = (self.nring_low[1] + r["psd_ntie_space"],
                          self.nring_high[0] - r["psd_ntie_space"])
         self.nwell = (r["nwell_y"], self.nring_high[1] + r["nwell_overhang"])
-        # First x of device diffusion past the left ring.
+        # First device x past the left ring
         self.x_in = rw + r["ring_diff_space"]
         self.check()
 
@@ -137,7 +177,7 @@ class CellLayout:
         self.top = self.layout.create_cell(self.name)
         self.li = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
 
-    # --- primitives -------------------------------------------------------------------------
+    # PRIMITIVES
     def box(self, layer, x0, y0, x1, y1):
         if x1 < x0:
             x0, x1 = x1, x0
@@ -173,7 +213,7 @@ class CellLayout:
             self.contact(xc, yb + size / 2.0)
         return start, start + used
 
-    # --- the frame --------------------------------------------------------------------------
+    # FRAME
     def frame(self, closed=True, tap_contacts=True):
         """Rails, rings, NWell, pSD and boundary. closed=False draws only the horizontal ring
         segments (fillers carry them across)."""
@@ -187,14 +227,14 @@ class CellLayout:
         self.box("Metal1.pin", 0, h - half_rail, w, h + half_rail)
         self.label("VSS", w / 2.0, 0)
         self.label("VDD", w / 2.0, h)
-        # Ring segments on Activ.
+        # Ring segments
         for y0, y1 in (t.pring_low, t.pring_high, t.nring_low, t.nring_high):
             self.box("Activ", 0, y0, w, y1)
         if closed:
             for y0, y1 in ((t.pring_low[0], t.pring_high[1]), (t.nring_low[0], t.nring_high[1])):
                 self.box("Activ", 0, y0, rw, y1)
                 self.box("Activ", w - rw, y0, w, y1)
-        # Ring contacts under the rails: one per site, at the site's centre.
+        # Ring contacts under the rails, one per site
         if tap_contacts:
             for k in range(self.sites):
                 xc = (k + 0.5) * t.site
@@ -212,14 +252,14 @@ class CellLayout:
                 self.contact(xc, yn)
                 self.box("Metal1", xc - half_m1, 0, xc + half_m1, yp + half_m1 + cap)
                 self.box("Metal1", xc - half_m1, yn - half_m1 - cap, xc + half_m1, h)
-        # pSD: frame around the p+ ring.
+        # pSD frame around the p+ ring
         e = r["ring_psd_enclosure"]
         for y0, y1 in (t.pring_low, t.pring_high):
             self.box("pSD", -e, y0 - e, w + e, y1 + e)
         if closed:
             self.box("pSD", -e, t.psd_frame[0], rw + e, t.psd_frame[1])
             self.box("pSD", w - rw - e, t.psd_frame[0], w + e, t.psd_frame[1])
-        # NWell: over the sides and the top edge by nwell_overhang past the n+ ring.
+        # NWell past the sides and the top edge
         o = r["nwell_overhang"]
         self.box("NWell", -o, t.nwell[0], w + o, t.nwell[1])
 
@@ -235,7 +275,7 @@ class CellLayout:
         e = r["ring_psd_enclosure"]
         self.box("pSD", -e, t.psd_frame[0], self.width + e, t.psd_frame[1])
 
-    # --- devices ----------------------------------------------------------------------------
+    # DEVICES
     def mos_row(self, kind, x0, w, fingers):
         """A row of fingers on one diffusion starting at x0, width w per finger.
         NMOS diffusion hangs from the top of the NMOS region (next to its gate band), PMOS from the
@@ -273,7 +313,7 @@ class CellLayout:
         cont = None
         for xc in columns:
             cont = self.contact_column(xc, y0, y1)
-        # Gate fingers from the far end cap into the gate band.
+        # Gate fingers into the gate band
         band = t.nband if kind == "n" else t.pband
         for g0, g1 in gates:
             if kind == "n":
@@ -295,7 +335,7 @@ class CellLayout:
         self.contact(xc, yc)
         return (xc - s, yc - s, xc + s, yc + s)
 
-    # --- output -----------------------------------------------------------------------------
+    # OUTPUT
     def write(self, path):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         opt = db.SaveLayoutOptions()

@@ -59,3 +59,17 @@ def test_layout_script_ends_in_one_line_on_a_bad_rule_table(tmp_path, edit, mess
     assert "Traceback" not in done.stderr and len(done.stderr.strip().splitlines()) == 1
     assert done.stderr.startswith("egret_inv_2.py: error: ") and message in done.stderr
     assert not (tmp_path / "x.gds").exists()
+
+
+def test_layout_script_ends_in_one_line_on_a_moved_layer(tmp_path):
+    root = tree(tmp_path)
+    script = root / "egret" / "template.py"
+    text = script.read_text()
+    assert '"Metal1.pin": (8, 2),' in text
+    script.write_text(text.replace('"Metal1.pin": (8, 2),', '"Metal1.pin": (16, 2),'))
+    done = subprocess.run([sys.executable, str(root / "cells" / "egret_inv_2" / "egret_inv_2.py"), str(tmp_path / "x.gds")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "Traceback" not in done.stderr and len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith("egret_inv_2.py: error: layer Metal1.pin is 16/2 but ")
+    assert not (tmp_path / "x.gds").exists()

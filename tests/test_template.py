@@ -1,8 +1,6 @@
-"""Template: closed rings holding every device of their type, side segments that merge when cells
-abut, the same NWell and implant heights in every cell so flipped rows meet, no poly over a ring,
-and the template's own check of derived spacings just past and at its limit."""
 import os
 import tomllib
+import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 import pytest
@@ -170,3 +168,92 @@ def test_template_check_at_and_just_past_limit(tmp_path):
 def test_template_check_empty_region_fails(tmp_path):
     with pytest.raises(template.TemplateError, match="NMOS region"):
         template.Template(edit_table(tmp_path, "gate_contact_space", "1.70"))
+
+
+# KIT LAYERS
+def kit_number(kit_name):
+    path = os.path.join(os.environ["PDK_ROOT"], template.LAYER_PROPERTIES)
+    for entry in ElementTree.parse(path).getroot().iter("properties"):
+        if entry.findtext("name") == kit_name:
+            layer, datatype = entry.findtext("source").split("/")
+            return int(layer), int(datatype)
+    raise AssertionError(f"{path} has no {kit_name}")
+
+
+def lyp_copy(tmp_path, old, new):
+    root = tmp_path / "pdk"
+    target = root / template.LAYER_PROPERTIES
+    target.parent.mkdir(parents=True)
+    text = open(os.path.join(os.environ["PDK_ROOT"], template.LAYER_PROPERTIES)).read()
+    assert old in text
+    target.write_text(text.replace(old, new, 1))
+    return str(root)
+
+
+def test_template_layers_match_the_kit():
+    template.check_layers()
+    assert template.LAYERS["Metal1.pin"] == kit_number("Metal1.pin")
+    assert template.LAYERS["prBoundary"] == kit_number("prBoundary.boundary")
+
+
+@pytest.mark.parametrize("name, number, message", [
+    ("Metal1.pin", (16, 2), "layer Metal1.pin is 16/2 but .*sg13g2.lyp gives Metal1.pin as 8/2"),
+    ("Metal1.pin", (8, 3), "layer Metal1.pin is 8/3 but"),
+    ("prBoundary", (189, 0), "layer prBoundary is 189/0 but .* gives prBoundary.boundary as 189/4"),
+])
+def test_layer_moved_to_another_number_fails(monkeypatch, name, number, message):
+    monkeypatch.setitem(template.LAYERS, name, number)
+    with pytest.raises(template.TemplateError, match=message):
+        template.Template()
+
+
+def test_unknown_layer_name_fails(monkeypatch):
+    monkeypatch.setitem(template.KIT_NAMES, "Metal1.pin", "Metal1.pins")
+    with pytest.raises(template.TemplateError, match="layer Metal1.pin: .*sg13g2.lyp has no layer Metal1.pins"):
+        template.Template()
+
+
+def test_layer_without_kit_name_fails(monkeypatch):
+    monkeypatch.setitem(template.LAYERS, "Metal9", (67, 0))
+    with pytest.raises(template.TemplateError, match="layer Metal9 has no kit name"):
+        template.Template()
+
+
+def test_missing_kit_layer_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(template.TemplateError, match="kit layer file .*sg13g2.lyp is missing"):
+        template.Template()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(template.TemplateError, match="PDK_ROOT is not set"):
+        template.Template()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("<source>8/2</source>", "<source>8/2@1</source>", "gives Metal1.pin as '8/2@1', not LAYER/DATATYPE"),
+    ("<name>Metal1.label</name>", "<name>Metal1.pin</name>", "gives Metal1.pin as 8/1 and 8/2"),
+    ("</layer-properties>", "", "is no XML"),
+])
+def test_garbled_kit_layer_file_fails(tmp_path, old, new, message):
+    with pytest.raises(template.TemplateError, match=message):
+        template.check_layers(lyp_copy(tmp_path, old, new))
+
+
+def test_inv_2_pins_lie_on_the_kit_metal1_pin_layer(built):
+    ly = db.Layout()
+    ly.read(built["egret_inv_2"])
+    top = ly.top_cell()
+    pin_layer = ly.find_layer(*kit_number("Metal1.pin"))
+    text_layer = ly.find_layer(*kit_number("Metal1.text"))
+    assert pin_layer is not None and text_layer is not None
+    pins = db.Region(top.begin_shapes_rec(pin_layer)).merged()
+    width = top.bbox_per_layer(ly.find_layer(*kit_number("prBoundary.boundary"))).right
+    labels = {}
+    for shape in top.shapes(text_layer).each():
+        if shape.is_text():
+            labels[shape.text_string] = shape.text_pos
+    assert sorted(labels) == ["A", "VDD", "VSS", "Y"]
+    for net, point in labels.items():
+        under = pins.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+        assert under.count() == 1, f"{net}: no Metal1 pin shape under its label"
+        if net in ("VDD", "VSS"):
+            assert under.bbox().left <= 0 and under.bbox().right >= width, f"{net}: the pin shape is not the whole rail"
