@@ -214,6 +214,13 @@ def read(path=TABLE, kit=None):
             raise RuleTableError(
                 f"{where} = {value} um is below {rule.kit_rule} = {kit_value} um, the kit rule it extends")
         rules[name] = rule
+
+    try:
+        grid, kit_file = kit.lookup("drc:grid")
+    except KitError as error:
+        raise RuleTableError(f"manufacturing grid: {error}") from None
+    if abs(grid * 1000.0 - GRID_NM) > 1e-9:
+        raise RuleTableError(f"the table's grid of {GRID_NM} nm differs from drc:grid = {grid:g} um in {kit_file}")
     return rules
 
 

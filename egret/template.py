@@ -89,13 +89,18 @@ def check_layers(pdk_root=None):
                 f"layer {name} is {number[0]}/{number[1]} but {path} gives {kit_name} as {held[0]}/{held[1]}")
 
 
+class _Values(dict):
+    def __missing__(self, name):
+        raise TemplateError(f"the rule table has no row {name}")
+
+
 class Template:
     """Derived heights of the template; check() holds each derived spacing to its kit value."""
 
     def __init__(self, table_path=_rules.TABLE):
         check_layers()
         self.rules = _rules.read(table_path)
-        r = {k: v.value for k, v in self.rules.items()}
+        r = _Values((k, v.value) for k, v in self.rules.items())
         self.r = r
         h, rw = r["row_height"], r["ring_width"]
         self.height = h

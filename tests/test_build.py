@@ -48,6 +48,9 @@ def table_row(text, name, value):
     (lambda t: table_row(t, "poly_space", lambda line: line.replace("poly_space,0.18,", "poly_space,0.175,")), "below"),
     (lambda t: table_row(t, "ring_width", lambda line: line.replace("ring_width,0.30,", "ring_width,0.302,")), "off the 5 nm grid"),
     (lambda t: table_row(t, "m1_space", lambda line: "m1_space,0.18"), "fields"),
+    (lambda t: table_row(t, "ring_width", lambda line: ""), "empty row"),
+    (lambda t: t.replace(next(line for line in t.splitlines() if line.startswith("ring_width,")) + "\n", ""),
+     "the rule table has no row ring_width"),
 ])
 def test_layout_script_ends_in_one_line_on_a_bad_rule_table(tmp_path, edit, message):
     root = tree(tmp_path)

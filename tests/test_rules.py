@@ -148,6 +148,7 @@ def test_kit_copy_reads(tmp_path, monkeypatch):
     (rules.TECH_LEF, "PITCH\t\t0.42 ;", "PITCH\t\tO.42 ;", "LAYER Metal1 PITCH in .* is 'O.42', not a number"),
     (rules.TECH_LEF, "PITCH\t\t0.42 ;", "PITCH\t\t0.42 0.42 ;", "not one number"),
     (rules.CELL_LEF, "SIZE        0.48 BY 3.78 ;", "SIZE        0.48 3.78 ;", "not W BY H"),
+    (rules.DRC_VALUES, '"grid": 0.005', '"grid": 0.001', "grid of 5 nm differs from drc:grid = 0.001 um"),
 ])
 def test_garbled_kit_file_fails(tmp_path, monkeypatch, relative, old, new, message):
     def edit(name, text):
