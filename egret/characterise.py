@@ -1,42 +1,8 @@
-"""Characteriser: Liberty timing, power, capacitance and leakage of the egret cells, from ngspice on each cell's
-extracted netlist, at the corners of signoff/egret.limits.toml.
-
-    python3 -m egret.characterise [--corner NAME ...] [--cells CELL ...] [--out build/lib]
-                                  [--netlists build/extracted] [--gds build/gds] [--work build/characterise]
-
-Default: every cell under cells/ and every corner. Writes OUT/egret_<corner>.lib for each corner, each through
-a temporary file in OUT and a rename, and only once every cell of every corner asked for has been measured.
-
-What is measured, on build/extracted/CELL.spice (flat, the schematic's port order) with the kit's
-cornerMOSlv.lib section mos_<process>, at the corner's VDD and temperature:
-- Grid: index_1 (input transition) is the kit's, read from sg13g2_inv_2's cell_rise in the kit's typical Liberty;
-  index_2 (load) is that of the cell's kit counterpart read the same way, or sg13g2_inv_1's times the cell's drive
-  where it has none. The same grid serves every corner.
-- Driver: an ideal voltage source making a straight ramp from rail to rail. An index_1 entry is the 20-80 % time
-  (thresholds 20/80 %, slew_derate_from_library 1), so the whole ramp lasts index_1 / 0.6. The load: an ideal
-  capacitor of index_2 on every output. Side inputs are held at their rails.
-- Delay: 50 % of the input to the last 50 % crossing of the output; transition: the last 20 % and 80 % crossings
-  of the output. Each table entry is the greatest over the side states that let the input switch the output.
-- Internal energy (rise_power, fall_power on the output, related to the input; pJ): the energy that VDD delivers
-  from the start of the edge until the end of the run, less its standing current over that time, less C*VDD^2
-  for each output that rises (the load's share, which the supply gives). Shared equally by the outputs that
-  switch; the mean over the side states.
-- Pin capacitance: the charge that the input's source delivers over the whole swing, less its standing current,
-  over VDD, at the grid's first slew and first load; the greatest over side states. capacitance is the mean of
-  rise_capacitance and fall_capacitance.
-- Leakage: the DC operating point at each input state; the power that all sources deliver (VDD and the inputs);
-  cell_leakage_power is the mean over the states.
-Each run ends where the outputs have settled (checked: within 0.1 % of the swing), and starts at the right level
-(checked: within 10 % of the swing); a failed check, a failed measure or an ngspice error fails the whole run.
-
-Work: one ngspice process (one thread) per chunk, a chunk being one cell, corner, input, side state and slew
-(both edges, every load), or one cell and corner's leakage; a pool of os.cpu_count() workers (or EGRET_JOBS)
-runs them, and the results are gathered in a fixed order. Decks and logs go under WORK; no raw file is written.
-"""
 import argparse
 import concurrent.futures
 import dataclasses
 import itertools
+import math
 import os
 import sys
 import tomllib
@@ -45,11 +11,14 @@ import numpy as np
 
 from egret import cell as _cell
 from egret import liberty, spice
-from egret.cell import signal_pins
+from egret.cell import signal_pins, supply_pins
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DESCRIPTION = "Characterise the egret cells in ngspice and write one Liberty file per corner."
 KIT_LIB = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 SLEW_CELL, X1_CELL = "sg13g2_inv_2", "sg13g2_inv_1"
+ADDED = {"added_slews_ns": liberty.TIME, "added_loads_pf": liberty.CAP}  # grid.toml keys and their units
+SAME_POINT = 1e-9                  # relative distance under which two index points are one
 RAMP_PER_SLEW = 1 / 0.6            # 0-100 % ramp time per 20-80 % slew
 LEAD = 20e-12                      # quiet time before each edge
 R_X1 = 8e3                         # a generous output resistance of a drive-1 cell, only for the run's length
@@ -63,7 +32,7 @@ class CharacteriseError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------- inputs
+# INPUTS
 
 def read_toml(path):
     if not os.path.isfile(path):
@@ -153,17 +122,40 @@ def kit_index(cell_name):
     raise CharacteriseError(f"{cell_name} has no cell_rise table in the kit's typical Liberty")
 
 
-def grid(cell):
-    """(slew index in s, load index in F) for a logic cell."""
+def grid(root, cell):
+    """(slew index in s, load index in F): the kit's points, and those of cells/NAME/grid.toml where it exists."""
     slews = kit_index(SLEW_CELL)[0]
     if cell.get("kit_counterpart"):
         loads = kit_index(cell["kit_counterpart"])[1]
     else:
         loads = kit_index(X1_CELL)[1] * cell["drive"]
-    return slews, loads
+    path = os.path.join(root, "cells", cell["name"], "grid.toml")
+    if not os.path.isfile(path):
+        return slews, loads
+    found = read_toml(path)
+    unknown = sorted(set(found) - set(ADDED))
+    if unknown:
+        raise CharacteriseError(f"{path}: unknown key {', '.join(unknown)} (it may hold {', '.join(ADDED)})")
+    merged = []
+    for (key, unit), kit in zip(ADDED.items(), (slews, loads)):
+        values = found.get(key)
+        if not isinstance(values, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                                   and math.isfinite(value) for value in values):
+            raise CharacteriseError(f"{path}: {key} must be a list of numbers, has {values!r}")
+        points = list(kit)
+        for value in values:
+            point = value * unit
+            if not kit[0] < point < kit[-1]:
+                raise CharacteriseError(f"{path}: {key} has {value:g}, not strictly between the kit's "
+                                        f"{kit[0] / unit:g} and {kit[-1] / unit:g}")
+            if any(math.isclose(point, other, rel_tol=SAME_POINT) for other in points):
+                raise CharacteriseError(f"{path}: {key} repeats {value:g}")
+            points.append(point)
+        merged.append(np.array(sorted(points)))
+    return tuple(merged)
 
 
-# ---------------------------------------------------------------- what to simulate
+# CASES
 
 @dataclasses.dataclass(frozen=True)
 class Case:
@@ -217,7 +209,7 @@ def worst(tables):
     return stack.max(axis=0)
 
 
-# ---------------------------------------------------------------- decks
+# DECKS
 
 def node(pin):
     return f"n_{pin.lower()}"
@@ -227,8 +219,12 @@ def source(pin):
     return f"v_{pin.lower()}"
 
 
+def rail(cell, use):
+    return next(pin for pin, kind in supply_pins(cell).items() if kind == use)
+
+
 def supplies(cell, vdd):
-    return {pin: (vdd if entry["use"] == "power" else 0.0) for pin, entry in cell["pins"].items() if entry.get("use") in ("power", "ground")}
+    return {pin: (vdd if use == "power" else 0.0) for pin, use in supply_pins(cell).items()}
 
 
 def deck_head(cell, corner, netlist, title):
@@ -241,8 +237,8 @@ def deck_head(cell, corner, netlist, title):
     lines += [f"{source(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
     lines += [f"c_{pin.lower()} {node(pin)} 0 1f" for pin in outputs]
     lines.append(f"xdut {' '.join(node(port) for port in cell['ports'])} {cell['name']}")
-    power = next(pin for pin, entry in cell["pins"].items() if entry.get("use") == "power")
-    saved = [f"v({node(pin)})" for pin in inputs + outputs] + [f"i({source(pin)})" for pin in inputs + [power]]
+    saved = [f"v({node(pin)})" for pin in inputs + outputs]
+    saved += [f"i({source(pin)})" for pin in inputs + [rail(cell, "power"), rail(cell, "ground")]]
     lines += [".control", "set num_threads=1", "set numdgt=12", f"save {' '.join(saved)}"]
     return lines
 
@@ -269,10 +265,17 @@ def timing(cell, point):
     return start, end, stop, max(ramp, tau) / STEPS
 
 
+def transient_names(case):
+    names = ["tin"]
+    for k in range(len(case.switched)):
+        names += [f"tmid{k}", f"tlow{k}", f"thigh{k}", f"vbegin{k}", f"vend{k}"]
+    return names + ["qdd", "idd", "qss", "iss", "qin", "iin"]
+
+
 def transient_lines(cell, corner, point, number):
     inputs, outputs = signal_pins(cell)
     vdd, case = corner["vdd"], point.case
-    power = next(pin for pin, entry in cell["pins"].items() if entry.get("use") == "power")
+    power, ground = rail(cell, "power"), rail(cell, "ground")
     start, end, stop, step = timing(cell, point)
     low, high = (0.0, vdd) if point.rise else (vdd, 0.0)
     lines = [f"alter @{source(case.pin)}[pwl] = {pwl([(0, low), (start, low), (end, high)])}"]
@@ -281,7 +284,6 @@ def transient_lines(cell, corner, point, number):
     lines.append(f"tran {step:.6g} {stop + 2 * step:.12g} 0 {step:.6g}")  # a little past stop, where the figures are taken
     edge = "rise" if point.rise else "fall"
     lines.append(f"meas tran tin when v({node(case.pin)})={vdd / 2:.9g} {edge}=1")
-    names = ["tin"]
     trees, levels = functions(cell), dict(case.side)
     for k, pin in enumerate(case.switched):
         after = liberty.evaluate(trees[pin], dict(levels, **{case.pin: point.rise}))
@@ -291,27 +293,45 @@ def transient_lines(cell, corner, point, number):
                   f"meas tran thigh{k} when v({node(pin)})={0.8 * vdd:.9g} {out}=LAST",
                   f"meas tran vbegin{k} find v({node(pin)}) at={start:.12g}",
                   f"meas tran vend{k} find v({node(pin)}) at={stop:.12g}"]
-        names += [f"tmid{k}", f"tlow{k}", f"thigh{k}", f"vbegin{k}", f"vend{k}"]
-    lines += [f"meas tran qdd integ i({source(power)}) from={start:.12g} to={stop:.12g}",
-              f"meas tran idd find i({source(power)}) at={stop:.12g}",
-              f"meas tran qin integ i({source(case.pin)}) from={start:.12g} to={stop:.12g}",
-              f"meas tran iin find i({source(case.pin)}) at={stop:.12g}"]
-    names += ["qdd", "idd", "qin", "iin"]
-    return lines + [f"echo EGRET begin {number}", f"print {' '.join(names)}", f"echo EGRET end {number}", "destroy all"]
+    for name, pin in (("dd", power), ("ss", ground), ("in", case.pin)):
+        lines += [f"meas tran q{name} integ i({source(pin)}) from={start:.12g} to={stop:.12g}",
+                  f"meas tran i{name} find i({source(pin)}) at={stop:.12g}"]
+    names = " ".join(transient_names(case))
+    return lines + [f"echo EGRET begin {number}", f"print {names}", f"echo EGRET end {number}", "destroy all"]
 
 
-def transient_figures(cell, corner, point, found):
-    """{output: (delay, transition, share of internal energy)} and the input's charge, from a point's printed figures."""
+def require(found, names, deck, what):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacteriseError(f"{deck}: {what} lacks the figure{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
+
+
+# ENERGY
+
+def split_energy(supplied, taken, loads, vdd, pin):
+    """Internal energy of one input edge: {output: J} for the outputs it switches, or {input pin: J} when none.
+    supplied is what VDD gives and taken what VSS takes over the edge (J, standing current removed); loads is
+    {switching output: F}."""
+    internal = (supplied + taken) / 2
+    if not loads:
+        return {pin: internal}
+    internal -= sum(load * vdd ** 2 / 2 for load in loads.values())
+    return {output: internal / len(loads) for output in loads}
+
+
+# FIGURES
+
+def transient_figures(cell, corner, point, found, deck):
+    """{output: [delay, transition, internal energy]} and the input's charge, from a point's printed figures."""
     vdd, case = corner["vdd"], point.case
     start, end, stop, _ = timing(cell, point)
     trees, levels = functions(cell), dict(case.side)
     what = f"{cell['name']} {case.pin} {'rise' if point.rise else 'fall'} side {dict(case.side)} at {point.at}"
+    require(found, transient_names(case), deck, what)
     figures = {}
-    rising = 0
     for k, pin in enumerate(case.switched):
         before = liberty.evaluate(trees[pin], dict(levels, **{case.pin: 1 - point.rise}))
         after = 1 - before
-        rising += after
         if abs(found[f"vbegin{k}"] - before * vdd) > STARTED * vdd:
             raise CharacteriseError(f"{what}: {pin} starts at {found[f'vbegin{k}']:.4g} V, not at {before * vdd:g} V")
         if abs(found[f"vend{k}"] - after * vdd) > SETTLED * vdd:
@@ -319,13 +339,19 @@ def transient_figures(cell, corner, point, found):
         delay = found[f"tmid{k}"] - found["tin"]
         transition = abs(found[f"thigh{k}"] - found[f"tlow{k}"])
         figures[pin] = [delay, transition]
-    supplied = -vdd * (found["qdd"] - found["idd"] * (stop - start))
-    internal = supplied - rising * point.load * vdd ** 2
+
+    # Source currents are positive into the source's + node: VDD's is negative while it gives.
+    span = stop - start
+    supplied = -vdd * (found["qdd"] - found["idd"] * span)
+    taken = vdd * (found["qss"] - found["iss"] * span)
+    energies = split_energy(supplied, taken, {pin: point.load for pin in case.switched}, vdd, case.pin)
     for pin in case.switched:
-        figures[pin].append(internal / len(case.switched))
-    charge = -(found["qin"] - found["iin"] * (stop - start))
+        figures[pin].append(energies[pin])
+    charge = -(found["qin"] - found["iin"] * span)
     return figures, abs(charge)
 
+
+# LEAKAGE
 
 def leakage_states(cell):
     inputs, _ = signal_pins(cell)
@@ -336,25 +362,29 @@ def when(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
+def leakage_names(cell, state):
+    return [f"i_{pin.lower()}" for pin in [*state, rail(cell, "power")]]
+
+
 def leakage_lines(cell, corner, state, number):
     vdd = corner["vdd"]
-    power = next(pin for pin, entry in cell["pins"].items() if entry.get("use") == "power")
     lines = [f"alter @{source(pin)}[pwl] = {pwl([(0, level * vdd), (1e-3, level * vdd)])}" for pin, level in state.items()]
-    names = [f"i_{pin.lower()}" for pin in [*state, power]]
-    lines += ["op"] + [f"let i_{pin.lower()} = i({source(pin)})" for pin in [*state, power]]
-    return lines + [f"echo EGRET begin {number}", f"print {' '.join(names)}", f"echo EGRET end {number}", "destroy all"]
+    lines += ["op"] + [f"let i_{pin.lower()} = i({source(pin)})" for pin in [*state, rail(cell, "power")]]
+    names = " ".join(leakage_names(cell, state))
+    return lines + [f"echo EGRET begin {number}", f"print {names}", f"echo EGRET end {number}", "destroy all"]
 
 
-def leakage_figure(cell, corner, state, found):
+def leakage_figure(cell, corner, state, found, deck):
     vdd = corner["vdd"]
-    power = next(pin for pin, entry in cell["pins"].items() if entry.get("use") == "power")
+    require(found, leakage_names(cell, state), deck, f"{cell['name']} leakage at {when(state)}")
+    power = rail(cell, "power")
     watts = -vdd * found[f"i_{power.lower()}"] - sum(level * vdd * found[f"i_{pin.lower()}"] for pin, level in state.items())
     if watts < 0:
         raise CharacteriseError(f"{cell['name']} leakage at {when(state)}: the sources take {-watts:.4g} W back")
     return watts
 
 
-# ---------------------------------------------------------------- chunks
+# CHUNKS
 
 @dataclasses.dataclass
 class Chunk:
@@ -380,8 +410,8 @@ def plan(cell, corner, netlist, work, slews, loads):
 
 
 def deck(chunk):
-    """The ngspice deck of one chunk: one .control loop over its points, saving only stimulus,
-    outputs and supply current, with `destroy all` after each point and no raw file (B4)."""
+    """One ngspice deck per chunk, a .control loop over its points. Only stimulus, outputs and supply
+    currents are saved and every plot is destroyed after its point, to keep long chunks in bounded memory."""
     cell, corner = chunk.cell, chunk.corner
     title = f"egret.characterise: {cell['name']} at {corner['name']}, {os.path.basename(chunk.folder)}"
     lines = deck_head(cell, corner, chunk.netlist, title)
@@ -391,23 +421,34 @@ def deck(chunk):
     return "\n".join(lines)
 
 
-def run_chunk(chunk):
-    cell, corner = chunk.cell, chunk.corner
+def deck_path(chunk):
+    return os.path.join(chunk.folder, "deck.sp")
+
+
+def read_log(chunk, text):
+    """The figures of every point of a chunk from its ngspice log."""
     try:
-        text = spice.run(deck(chunk), chunk.folder)
         printed = spice.blocks(text)
     except spice.SpiceError as error:
-        raise CharacteriseError(str(error)) from None
+        raise CharacteriseError(f"{deck_path(chunk)}: {error}") from None
     results = []
     for number, point in enumerate(chunk.points):
         found = printed.get(number)
         if found is None:
-            raise CharacteriseError(f"{chunk.folder}: point {number} printed nothing")
+            raise CharacteriseError(f"{deck_path(chunk)}: point {number} printed nothing")
         if chunk.kind == "transient":
-            results.append(transient_figures(cell, corner, point, found))
+            results.append(transient_figures(chunk.cell, chunk.corner, point, found, deck_path(chunk)))
         else:
-            results.append(leakage_figure(cell, corner, point, found))
+            results.append(leakage_figure(chunk.cell, chunk.corner, point, found, deck_path(chunk)))
     return results
+
+
+def run_chunk(chunk):
+    try:
+        text = spice.run(deck(chunk), chunk.folder, "deck")
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
+    return read_log(chunk, text)
 
 
 def jobs():
@@ -435,7 +476,7 @@ def run_all(chunks, workers):
             raise
 
 
-# ---------------------------------------------------------------- assembly
+# ASSEMBLY
 
 def assemble(cell, corner, slews, loads, chunks, results, area):
     """The Liberty cell dict of a logic cell from its chunks' results."""
@@ -493,8 +534,7 @@ def assemble(cell, corner, slews, loads, chunks, results, area):
 
 
 def physical(cell, area):
-    pg = {pin: entry["use"] for pin, entry in cell["pins"].items() if entry.get("use") in ("power", "ground")}
-    return {"name": cell["name"], "kind": cell["kind"], "area": area, "footprint": cell["footprint"], "pg_pins": pg}
+    return {"name": cell["name"], "kind": cell["kind"], "area": area, "footprint": cell["footprint"], "pg_pins": supply_pins(cell)}
 
 
 def header(corner, names, netlists):
@@ -507,19 +547,20 @@ def header(corner, names, netlists):
             "of index_2 on each output. Side inputs held at their rails.",
             "Delay: 50 % of the input to the last 50 % crossing of the output. Transition: the last 20 % and 80 %",
             "crossings of the output. Each entry is the greatest over the side states that sensitise the arc.",
-            "rise_power / fall_power (pJ): energy from VDD over the edge less its standing current, less",
-            "C * VDD^2 where the output rises; the mean over side states.",
+            "rise_power / fall_power (pJ), per edge: the mean of the energy VDD gives and VSS takes (each less its",
+            "standing current), less half C * VDD^2 of each output that switches, at its own load; outputs that",
+            "switch together share the rest equally; the mean over side states.",
             "Capacitance: charge from the input's source over a full swing (standing current removed) over VDD, at",
             "index_1[0] and index_2[0]; the greatest over side states; capacitance is the mean of rise and fall.",
             "Leakage: DC operating point per input state, power of all sources; cell_leakage_power is their mean.",
             "Grid: index_1 of the kit's sg13g2_inv_2 cell_rise (typical Liberty); index_2 of the kit counterpart's",
-            "cell_rise, or sg13g2_inv_1's times the drive where a cell has none.",
+            "cell_rise, or sg13g2_inv_1's times the drive where a cell has none; points of cells/NAME/grid.toml added.",
             "Cells: " + ", ".join(names) + "."]
 
 
 def characterise(root, names, chosen, out, netlists, gds, work, workers=None, grids=None):
     """Measure every cell at every chosen corner, then write each corner's Liberty. Returns the written paths.
-    grids: optional {cell: (slews, loads)} in s and F, in place of the kit's grid (for short tests)."""
+    grids ({cell: (slews, loads)} in s and F) replaces a cell's grid, to keep tests short."""
     cells = [_cell.read(root, name) for name in names]
     workers = workers or jobs()
     plans, areas = [], {}
@@ -530,7 +571,7 @@ def characterise(root, names, chosen, out, netlists, gds, work, workers=None, gr
             ports = subckt_ports(netlist, cell["name"])
             if [port.lower() for port in ports] != [port.lower() for port in cell["ports"]]:
                 raise CharacteriseError(f"{netlist}: .subckt {cell['name']} has ports {ports}, cell.toml {cell['ports']}")
-            slews, loads = (grids or {}).get(cell["name"]) or grid(cell)
+            slews, loads = (grids or {}).get(cell["name"]) or grid(root, cell)
             for corner in chosen:
                 plans.append((cell, corner, netlist, slews, loads,
                               plan(cell, corner, netlist, work, slews, loads)))
@@ -564,7 +605,7 @@ def characterise(root, names, chosen, out, netlists, gds, work, workers=None, gr
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m egret.characterise", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="python3 -m egret.characterise", description=DESCRIPTION)
     parser.add_argument("--corner", action="append", help="corner name (repeatable; default: every corner)")
     parser.add_argument("--cells", nargs="+", help="cells (default: every cell under cells/)")
     parser.add_argument("--out", default=None, help="folder of the Liberty files (default: build/lib)")

@@ -1,0 +1,120 @@
+# Characterisation
+
+We characterise every logic cell in ngspice on the netlist that `signoff extract` writes
+(`build/extracted/NAME.spice`), with the kit's cornerMOSlv.lib section for the corner's process and
+the kit's `.spiceinit`. Each corner of the limits file gives the process, VDD and temperature, and
+one Liberty file is written per corner. Fillers and the tapcap get their area and supply pins only.
+
+## Grid
+
+The slew index is the kit's, taken from the first `cell_rise` table of sg13g2_inv_2 in the kit's
+typical Liberty (0.0186 to 2.5074 ns). The load index is that of the cell's kit counterpart read the
+same way, or sg13g2_inv_1's scaled by the cell's drive where there is no counterpart. The same grid
+serves every corner, so our tables and the kit's compare point for point.
+
+Where Liberty's interpolation between two kit points misses ngspice, the grid study writes
+`cells/NAME/grid.toml` (generated) with extra points:
+
+| key | unit | meaning |
+|---|---|---|
+| `added_slews_ns` | ns | points added to the slew index |
+| `added_loads_pf` | pF | points added to the load index |
+
+Both keys must be present, and either list may be empty. The points are merged into the kit's
+index and sorted. Every added point must lie strictly between the kit's first and last points and
+must not repeat a kit point or another added point (two points closer than 1e-9 relative are one).
+Any other key, a value that is not a number or a file that TOML cannot read stops the run. Without
+the file the kit's index is used as it is.
+
+## Stimulus and timing
+
+The input is driven by an ideal source making a straight ramp from rail to rail. An index_1 entry
+is the 20-80 % time and `slew_derate_from_library` is 1, so the whole ramp lasts index_1 / 0.6.
+Every output carries an ideal capacitor of the index_2 value. Inputs that do not switch are held at
+their rails.
+
+| figure | measured |
+|---|---|
+| delay | 50 % of the input to the last 50 % crossing of the output |
+| transition | between the last 20 % and 80 % crossings of the output |
+
+A side state is a level of every other input. For each input we run every side state in which
+that input switches some output. Each delay and transition table is the greatest over those side
+states, point by point, and each power table is their mean.
+
+## Internal energy
+
+The deck saves the currents of both supply sources. For every edge we integrate them from the start
+of the input ramp to the stop time, and remove the standing current of each source (its current at
+the stop time, taken over the same span). VDD's charge times VDD is the energy it gives, and VSS's
+charge times VDD the energy it takes.
+
+Each edge's internal energy is the mean of the two, less half of C * VDD^2 for each output that
+switches, at its own load. On a rising output VDD gives the load's C * VDD^2 while VSS takes none of
+it, and on a falling output the reverse holds, so half of it in the mean belongs to the load on
+either edge. This is how the kit splits its energy. An earlier split by VDD alone put the whole
+cycle on the rising output and left fall_power negative in most of INV_2's table.
+
+When one input edge switches several outputs (FA_1 with S and CO together), we subtract each
+output's own half C * VDD^2 and share the rest equally between the switching outputs. The rest is
+short-circuit and internal-node energy that flows through shared supplies, and the supply currents
+do not say which output stage drew it. An equal share keeps the sum over the switching outputs
+exact, which is the figure a power tool adds up for the edge.
+
+An input edge that switches no output (MUX2_1's S with A0 = A1) keeps the mean of the two supply
+energies with no load term, and the figure belongs on the input pin. The split already returns it,
+but no cell built so far has such an edge, and the Liberty writer cannot yet write an input pin's
+`internal_power`.
+
+Over a full cycle VDD gives what VSS takes, so rise_power plus fall_power equals VDD's energy over
+the cycle less C * VDD^2, as before the split. Note that the charge the input source drives into
+the gate leaves through VDD and VSS, so part of it shows in each edge's figure. It cancels over a
+cycle.
+
+In INV_2's tables at the typical corner the two cycle sums differ by at most 0.15 fJ (2 %, at
+96.6 ps and 0.6 pF), and by under 0.5 % at 46 of the 49 points. This is the error of integrating the
+supply currents at the run's largest time step where a fast input drives a heavy load. The VSS
+integral now adds its own share of it.
+
+## Pin capacitance and leakage
+
+Pin capacitance is the charge that the input's source delivers over the edge, less its standing
+current, over VDD. It is taken at the first slew and the first load, as the greatest over side
+states, separately for the rising and the falling input. `capacitance` is the mean of the two.
+
+Leakage is a DC operating point at every input state. The figure is the power that all sources
+deliver (VDD and the inputs held high), and `cell_leakage_power` is the mean over the states.
+
+## Run length and checks
+
+| quantity | value |
+|---|---|
+| quiet time before the edge | 20 ps |
+| stop time | end of the ramp + 200 ps + 12 tau |
+| tau | 8 kOhm / drive x (load + 10 fF) |
+| largest time step | max(ramp, tau) / 200 |
+| start check | every switching output within 10 % of the swing of its rail at the edge's start |
+| settling check | every switching output within 0.1 % of the swing of its final rail at the stop time |
+
+The figures are read at the stop time, so a run that has not settled fails the settling check
+rather than giving a short energy. Every figure that a point needs must be printed. A missing or
+unreadable figure, a failed check, a failed `meas` or any ngspice error stops the whole run with an
+error that names the deck, and no Liberty file is written.
+
+## Workers
+
+A chunk is one cell, corner, input, side state and slew (both input edges at every load), or one
+cell and corner's leakage states. Each chunk is one ngspice process in batch mode with one thread,
+and runs its points in a `.control` loop. Only the stimulus, the outputs and the supply currents are
+saved, every plot is destroyed after its point and no raw file is written, so memory stays bounded.
+A pool of `EGRET_JOBS` workers (the number of cores when unset) runs the chunks, and the results are
+gathered in the chunks' fixed order. Decks and logs go under `build/characterise`.
+
+## What is not simulated
+
+- The driver is an ideal ramp, not the output of a real cell.
+- The load is an ideal capacitor with no wire resistance, and every output carries the same load.
+- Side states are not screened at the grid's corners. Every state runs on the full grid, and no
+  per-state `when` groups are written.
+- There are no input-pin power groups, no sequential constraints and no current-source models.
+- Only the corners of the limits file are run (no fast corner yet).
