@@ -1,0 +1,147 @@
+Design review findings
+======================
+
+Each finding of the plan's design review (B1-B5, O1-O4, L1-L5, S1) and of the review of the
+changed plan (R1-R5), with the case that fails, how bad it is, what we did about it, and the test
+or run that covers it. Where the part is not built yet, the last column names the step of the
+plan's order of work that brings it, and the pending row that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - Hardening bisection over every net and vector, both corners, our cells and the kit's: about
+       41,000 transients, far over the CI budget.
+     - high
+     - Only the vectors that sensitise a net, one shot at the ceiling, 8-step log bisection on the
+       widest glitch and a confirming shot on the rest.
+     - Step 5, the hardening study (``plan:study:hardening``).
+   * - B2
+     - Slowest side state point by point on the full grid at two corners: about 37,000 transients.
+     - high
+     - Side states screened at the grid's four corner points, full grid only for the slowest state
+       and any within 3 %. INV_2 has one arc and no side state.
+     - Step 4, with XOR2_1 and XNOR2_1 (``plan:cell:egret_xor2_1``).
+   * - B3
+     - ``signoff run`` hides fixed work, and a fault build that re-characterises or re-routes would
+       pass the budget.
+     - medium
+     - Stage times are printed by ``.ci/run`` on every run. Each planted fault gets the narrowest
+       build when it is added.
+     - ``.ci/run`` stage table (closing note of this issue); faults from step 5 on.
+   * - B4
+     - A ``.control`` loop that keeps every ``tran`` plot runs out of memory.
+     - high
+     - Decks save only stimulus, outputs and supply currents, run ``destroy all`` after each point,
+       write no raw file, and each chunk is a fresh ngspice.
+     - ``tests/test_characterise.py::test_decks_keep_memory_bounded``
+   * - B5
+     - CMP42_1's sizing study inside CI would take over an hour.
+     - medium
+     - ``make sizing`` runs outside ``make`` and CI.
+     - Step 8 (``plan:study:sizing``).
+   * - O1
+     - Cells of one function swapped by the resizer, and operand buffers removed, so the block no
+       longer uses every cell.
+     - high
+     - Every Liberty cell carries its own ``cell_footprint``. The block is placed as written, with
+       a comparison of the routed netlist against the generated one.
+     - ``tests/test_liberty.py::test_every_cell_has_its_own_footprint``; the flow in step 6
+       (``plan:block:xor_circuit``).
+   * - O2
+     - ORFS merges cell GDS by cell name, so a subcell name shared by two cells merges wrong devices.
+     - high
+     - Every cell's GDS is flat, and ``make gds`` fails on a subcell or a name in two files.
+     - ``tests/test_gds.py``
+   * - O3
+     - One shared load grid makes comparisons with the kit wrong by 2x and 4x.
+     - medium
+     - Each cell takes the load index of its kit counterpart (the x1 grid times the drive where it
+       has none).
+     - ``tests/test_characterise.py::test_kit_grid``
+   * - O4, L1
+     - Unbuilt parts listed as ``egret:`` rows cover nothing, and study misses fall outside the
+       locked list.
+     - medium
+     - ``egret:`` rows only for signoff items that fail in a run, ``plan:`` rows for unbuilt parts
+       and own misses.
+     - ``signoff lock`` inside every ``signoff run``.
+   * - L2
+     - The hardening method does not scale to the next release (a 5:2 compressor).
+     - low
+     - Sensitised vectors only; sequential cells judged by stored state, with paired injection on
+       DICE node pairs.
+     - Step 5 and the next release (``plan:study:hardening``).
+   * - L3
+     - A bracket that never flips reports the 200 fC ceiling as a critical charge.
+     - high
+     - Both ends simulated first. No upset at the ceiling is recorded as such and kept out of the
+       minimum. Glitch width at a reference charge of 50 fC.
+     - Step 5, with tests for a masked net, a 0 fC upset and a missing measure.
+   * - L4
+     - Equation text that the checker cannot read becomes a listed disagreement and CI stays green.
+     - high
+     - An unread token, a missing text copy or anchor, or a set without SUM, CARRY or COUT stops the
+       checker with exit code 2. Only a fully read set can disagree.
+     - ``tests/test_func.py`` (``test_private_use_glyph_fails``, ``test_missing_fixture_fails``,
+       ``test_set_without_cout_fails``, ``test_bad_text_fails``)
+   * - L5
+     - A two-site gap between cells leaves their NWells closer than NW.b.
+     - high
+     - FILL_1, FILL_4 and the tapcap were drawn with the template, ahead of the specification's
+       order of cells. This is the one departure from that order.
+     - signoff's abutment check on every pair and flip; ``tests/test_template.py``
+   * - S1
+     - CMP42_1's SUM and COUT hang on internal nodes, so one output's load slows another and
+       Liberty cannot show it.
+     - high
+     - Every output gets its own output stage, no output pin feeds internal logic, and each arc is
+       characterised with the other outputs at their largest load.
+     - Step 8 (``plan:cell:egret_cmp42_1``, ``plan:case:cmp42_1_sum_load_on_carry``).
+   * - R1
+     - ``when`` groups on every multi-input cell need a full table per side state: about 20,000
+       transients, 109 min on 2 cores.
+     - high
+     - ``when`` groups only for cells of up to three inputs. CMP42_1 and CMP42T_1 keep one
+       slowest-state group per arc. Points are added to the grid only where a midpoint misses.
+     - Step 4 for the ``when`` groups; the added points: @R1TEST@
+   * - R2
+     - FA_1 switches S and CO together, so subtracting only the related output's CV2 leaves S's
+       energy in CO's table, and MUX2_1's S with A0 = A1 switches nothing and turns the table
+       negative.
+     - medium
+     - Each edge's energy is the mean of what VDD gives and VSS takes, less half the CV2 of each
+       output that switches at its own load. An edge that switches nothing puts its energy on the
+       input pin with no load term.
+     - ``tests/test_characterise.py`` (``test_split_energy_with_two_outputs_at_their_own_loads``,
+       ``test_split_energy_with_no_output_goes_on_the_input``,
+       ``test_cycle_energy_keeps_the_sum_of_the_vdd_only_split``, and the per-edge second
+       simulation in ``test_energy_capacitance_and_leakage_against_second_simulations``). The
+       Liberty writer has no input-pin power group yet, which MUX2_1 (step 11) needs.
+   * - R3
+     - A later adder block of CMP42_1 and FA_1 alone drops INV_2, XOR2_1 and XNOR2_1, and ORFS runs
+       ``repair_tie_fanout`` on kit tie cells that are not in our views.
+     - medium
+     - The block grows with the library, and each new cell joins it in its own issue.
+       ``SKIP_REPAIR_TIE_FANOUT=1``.
+     - Step 6 (``plan:block:xor_circuit``) and later blocks.
+   * - R4
+     - Four rule-table rows (site width, pin grid, Metal1 pitch, row height) have no DRC rule key,
+       so a comparison by key fails or skips them without notice.
+     - medium
+     - Every kit value names its source, a key of the kit's DRC deck JSON or a PITCH or SITE of the
+       kit's LEF, and is compared with it on every read. A row without a source fails.
+     - ``tests/test_rules.py`` (``test_kit_value_one_grid_step_off_its_source_fails``,
+       ``test_row_without_a_source_fails``, ``test_unknown_source_key_fails``); every layout
+       script reads the table, so ``make gds`` runs the comparison first.
+   * - R5
+     - A sizing study late in the plan would reopen CMP42_1's views after other cells exist.
+     - medium
+     - The sizing study runs with CMP42_1, outside CI.
+     - Step 8 (``plan:study:sizing``).
