@@ -129,6 +129,15 @@ class Kit:
             self.files[(relative, word)] = (path, _lef_blocks(text, word))
         return self.files[(relative, word)]
 
+    def lef_block(self, relative, word, name):
+        """(path, body) of the one WORD NAME block of a kit LEF."""
+        path, blocks = self.lef_blocks(relative, word)
+        if name not in blocks:
+            raise KitError(f"{path} has no {word} {name}")
+        if blocks[name] is None:
+            raise KitError(f"{path} defines {word} {name} twice")
+        return path, blocks[name]
+
     def lookup(self, source):
         """(value in um, kit file) for a source such as drc:Cnt_a, lef:Metal2 PITCH or lef:SITE CoreSite height."""
         match = SOURCE.fullmatch(source)
@@ -146,24 +155,14 @@ class Kit:
 
         if match["layer"]:
             what = f"LAYER {match['layer']}"
-            path, blocks = self.lef_blocks(TECH_LEF, "LAYER")
-            body = blocks.get(match["layer"], "")
-            if match["layer"] not in blocks:
-                raise KitError(f"{path} has no {what}")
-            if body is None:
-                raise KitError(f"{path} defines {what} twice")
+            path, body = self.lef_block(TECH_LEF, "LAYER", match["layer"])
             pitch = _statement(body, "PITCH", path, what)
             if len(pitch) != 1:
                 raise KitError(f"{what} in {path} has PITCH {' '.join(pitch)!r}, not one number")
             return _lef_number(pitch[0], path, f"{what} PITCH"), path
 
         what = f"SITE {match['site']}"
-        path, blocks = self.lef_blocks(CELL_LEF, "SITE")
-        body = blocks.get(match["site"], "")
-        if match["site"] not in blocks:
-            raise KitError(f"{path} has no {what}")
-        if body is None:
-            raise KitError(f"{path} defines {what} twice")
+        path, body = self.lef_block(CELL_LEF, "SITE", match["site"])
         size = _statement(body, "SIZE", path, what)
         if len(size) != 3 or size[1] != "BY":
             raise KitError(f"{what} in {path} has SIZE {' '.join(size)!r}, not W BY H")
