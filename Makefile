@@ -5,7 +5,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all func gds lef extract lib verilog cell test pytest signoff release-views clean
+.PHONY: all func gds lef extract lib verilog grid cell test pytest signoff release-views clean
 all: gds lef extract lib verilog
 
 func:
@@ -36,6 +36,10 @@ lib: extract
 
 verilog: lib
 	$(PYTHON) -m egret.verilog --out build/verilog
+
+# A study, outside CI: it writes cells/NAME/grid.toml and reports/grid.md.
+grid: extract
+	$(PYTHON) -m egret.grid
 
 cell:
 	@test -n "$(CELL)" || { echo "make cell CELL=NAME, one of: $(CELLS)" >&2; exit 2; }
