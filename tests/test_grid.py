@@ -185,9 +185,11 @@ def committed_tables():
 
 def test_committed_index_holds_the_added_points():
     added_slews, added_loads = grid.read_grid(os.path.join(REPO, "cells", "egret_inv_2", "grid.toml"))
-    for kind, (slews, loads, _) in committed_tables().items():
-        assert slews == pytest.approx(sorted([*KIT_SLEWS, *added_slews]), rel=1e-6, abs=0), kind
-        assert loads == pytest.approx(sorted([*KIT_LOADS, *added_loads]), rel=1e-6, abs=0), kind
+    wanted = (sorted([*KIT_SLEWS, *added_slews]), sorted([*KIT_LOADS, *added_loads]))
+    for kind, index in committed_tables().items():
+        for found, points, name in zip(index, wanted, ("index_1", "index_2")):
+            assert len(found) == len(points) and np.allclose(found, points, rtol=1e-6, atol=0), (
+                f"{kind} {name} of the committed Liberty is {list(found)}, grid.toml makes {points}")
 
 
 def centre(index, value):
