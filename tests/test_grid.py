@@ -187,9 +187,10 @@ def test_committed_index_holds_the_added_points():
     added_slews, added_loads = grid.read_grid(os.path.join(REPO, "cells", "egret_inv_2", "grid.toml"))
     wanted = (sorted([*KIT_SLEWS, *added_slews]), sorted([*KIT_LOADS, *added_loads]))
     for kind, index in committed_tables().items():
-        for found, points, name in zip(index, wanted, ("index_1", "index_2")):
+        for found, points, name, scale in zip(index, wanted, ("index_1", "index_2"), (liberty.TIME, liberty.CAP)):
+            shown = [", ".join(f"{value / scale:.6g}" for value in values) for values in (found, points)]
             assert len(found) == len(points) and np.allclose(found, points, rtol=1e-6, atol=0), (
-                f"{kind} {name} of the committed Liberty is {list(found)}, grid.toml makes {points}")
+                f"{kind} {name} of the committed Liberty is ({shown[0]}), and grid.toml makes ({shown[1]})")
 
 
 def centre(index, value):
