@@ -122,13 +122,17 @@ def kit_index(cell_name):
     raise CharacteriseError(f"{cell_name} has no cell_rise table in the kit's typical Liberty")
 
 
-def grid(root, cell):
-    """(slew index in s, load index in F): the kit's points, and those of cells/NAME/grid.toml where it exists."""
+def kit_grid(cell):
+    """(slew index in s, load index in F) of the kit: sg13g2_inv_2's slews, the counterpart's loads."""
     slews = kit_index(SLEW_CELL)[0]
     if cell.get("kit_counterpart"):
-        loads = kit_index(cell["kit_counterpart"])[1]
-    else:
-        loads = kit_index(X1_CELL)[1] * cell["drive"]
+        return slews, kit_index(cell["kit_counterpart"])[1]
+    return slews, kit_index(X1_CELL)[1] * cell["drive"]
+
+
+def grid(root, cell):
+    """The kit's grid with the points of cells/NAME/grid.toml added, where that file exists."""
+    slews, loads = kit_grid(cell)
     path = os.path.join(root, "cells", cell["name"], "grid.toml")
     if not os.path.isfile(path):
         return slews, loads

@@ -277,7 +277,7 @@ def study(root, cell, corners, folder, workers, rounds=ROUNDS):
 
 
 def characteriser_grid(cell):
-    slews, loads = characterise.grid(cell)
+    slews, loads = characterise.kit_grid(cell)
     return np.asarray(slews, float), np.asarray(loads, float)
 
 
