@@ -110,7 +110,10 @@ plan's order of work that brings it, and the pending row that keeps it open.
      - high
      - ``when`` groups only for cells of up to three inputs. CMP42_1 and CMP42T_1 keep one
        slowest-state group per arc. Points are added to the grid only where a midpoint misses.
-     - Step 4 for the ``when`` groups; the added points: @R1TEST@
+     - Step 4 for the ``when`` groups. The added points come from ``make grid``
+       (``reports/grid.md``), and
+       ``tests/test_grid.py::test_between_points_against_a_second_simulation`` checks points
+       between them against a second simulation.
    * - R2
      - FA_1 switches S and CO together, so subtracting only the related output's CV2 leaves S's
        energy in CO's table, and MUX2_1's S with A0 = A1 switches nothing and turns the table

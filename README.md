@@ -13,18 +13,40 @@ Release 1 so far: `egret_inv_2`, the fillers `egret_fill_1` and `egret_fill_4`, 
 
 ## Set-up on a fresh machine
 
-The machine needs the open-source EDA tools of the `chip` kind (KLayout, Magic, Netgen, ngspice,
-OpenSTA, Yosys), the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command (see below).
+The machine needs the open-source EDA tools (KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys), the
+IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command (see below). Every Python step runs
+`$(PYTHON)`, by default `python3`, which must import `klayout.db` and `numpy`. Where the system
+`python3` lacks them, point the variable at the kit tools' interpreter, for example
+`make PYTHON=$PYTHON_EXE`. The tests need pytest 9.2.0, pinned as `.ci/run` installs it.
 
-    make          # builds every view: GDS, LEF, extraction, Liberty at both corners, Verilog
-    make test     # functional checker, build, the project's tests, then `signoff run signoff/egret.toml`
+    python3 -m pip install pytest==9.2.0
+    make          # every view: GDS, LEF, extraction, Liberty at both corners, Verilog
+    make test     # functional checker, the same build, the project's tests, then signoff run
 
-`make test` needs pytest (`python3 -m pip install pytest`); `.ci/run` installs it.
+`make test` runs `signoff run signoff/egret.toml`, which judges the files under `build/` (it
+builds nothing), so the build stages come first. While `signoff/pending` holds rows, `make test`
+ends in `SIGNOFF OPEN` with exit code 0.
 
-Per view and per cell: `make gds`, `make lef`, `make extract`, `make lib`, `make verilog`,
-`make cell CELL=egret_inv_2`. `make release-views` copies the built LEF, Liberty and Verilog over the
-committed ones (`lef/`, `lib/`, `cells/NAME/NAME.v`, `verilog/egret.v`); `signoff run` compares them
-with a fresh build on every run.
+On a clean clone of commit fafd3a3, `make` took 18 s on 8 cores and 43 s on 2
+(`taskset -c 0,1`), and `make test` inside `.ci/run` took 65 s and 111 s.
+
+Built views go to `build/`, which is never committed:
+
+| target | output |
+|---|---|
+| `make gds` | `build/gds/NAME.gds`, one flat top cell each |
+| `make lef` | `build/lef/NAME.lef` and `build/lef/egret_site.lef` |
+| `make extract` | `build/extracted/NAME.spice` (by `signoff extract`) |
+| `make lib` | `build/lib/egret_typ_1p20V_25C.lib`, `build/lib/egret_slow_1p08V_125C.lib` |
+| `make verilog` | `build/verilog/NAME.v`, `build/verilog/egret.v` |
+| `make cell CELL=NAME` | one cell's GDS, LEF and extraction (no Liberty) |
+
+`make grid` runs the index refinement study outside CI (about 6 minutes with EGRET_JOBS=3). It writes the points
+added to a cell's Liberty index in `cells/NAME/grid.toml` and its report in `reports/grid.md`, and
+`doc/characterisation.md` describes the method.
+
+`make release-views` copies the built LEF, Liberty and Verilog over the committed ones (`lef/`,
+`lib/`, `cells/NAME/NAME.v`, `verilog/egret.v`), and `signoff run` compares the two on every run.
 
 ## Functional checker
 
@@ -64,16 +86,22 @@ are parts of the plan not built yet and the project's own listed misses, which s
 
 ## Layout of the repository
 
-- `cells/NAME/`: `cell.toml` (pins, function, kit counterpart, drive), `NAME.spice` (schematic,
-  written by hand), `NAME.py` (layout script on the template), `NAME.v` (generated Verilog model).
+- `cells/NAME/`: `cell.toml` (ports in the kit's order with outputs first, function, kit
+  counterpart, drive, width in sites), `NAME.spice` (schematic, written by hand), `NAME.py` (layout
+  script on the template), `NAME.v` (generated Verilog model).
 - `func/`: the functional checker of the papers' compressor equations, its index
   (`equation_sets.toml`) and its report (`disagreements.md`, generated).
-- `egret/`: the rule-table reader (`rules.py`), the template and device helpers (`template.py`), the
-  LEF writer (`lef.py`), the characteriser (`characterise.py`), the Liberty and Verilog writers.
-- `rules/rule_table.csv`: every template number and own rule with the kit rule it extends.
+- `egret/`: the cell reader (`cell.py`), the rule-table reader (`rules.py`), the template and
+  device helpers (`template.py`), the LEF writer (`lef.py`), the characteriser (`characterise.py`),
+  the Liberty and Verilog writers.
+- `rules/rule_table.csv`: every template number and own rule, with the kit value it extends and
+  that value's source (a key of the kit's DRC values, or a PITCH or SITE of its LEF), checked on
+  every read.
 - `signoff/`: the sign-off configuration (`egret.toml`), the locked limits (`egret.limits.toml`, a
   copy of the specification's), the benches and the pending list.
 - `lef/`, `lib/`, `verilog/`: committed release views, generated.
-- `docs/design-review.md`: for each finding of the design review, the test or run that handles it.
+- `doc/`: the characterisation method (`characterisation.md`) and the design-review table
+  (`design_review.rst`).
+- `reports/`: generated reports, each naming the run that made it.
 - `tests/`: pytest tests (`make pytest`). `tests/cases/` holds inputs the project writes and
   `tests/fixtures/papers/` the text copies of the reference papers.
