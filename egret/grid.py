@@ -167,7 +167,6 @@ def grid_text(added_slews, added_loads):
     def row(values, scale):
         return ", ".join(f"{value / scale:.6g}" for value in sorted(values))
     return (f"# {GENERATED}\n"
-            "# Points added to the kit's index where a midpoint between two grid points missed ngspice (reports/grid.md).\n"
             f"added_slews_ns = [{row(added_slews, liberty.TIME)}]\n"
             f"added_loads_pf = [{row(added_loads, liberty.CAP)}]\n")
 

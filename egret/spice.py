@@ -1,10 +1,3 @@
-"""ngspice helpers for egret-carry: the kit's model lines, one batch run of a deck, and the figures it prints.
-
-A run is `ngspice -b deck.sp` in the deck's folder, beside a copy of the kit's .spiceinit (which loads the
-PSP103 OSDI models), with PDK, PDK_ROOT and OMP_NUM_THREADS=1 in its environment; the deck sets
-num_threads=1 too. There is no time-out: a deck bounds its work by its number of points. A non-zero exit,
-an error line in the log or a figure that is missing or not a number raises SpiceError.
-"""
 import math
 import os
 import re
@@ -57,7 +50,9 @@ def errors(text):
 
 
 def run(deck_text, folder, name="deck"):
-    """Write the deck into folder, run ngspice on it there, and return the log's text. Raises SpiceError."""
+    """Write the deck into folder and run `ngspice -b` on it there, beside a copy of the kit's
+    .spiceinit, with one thread. Return the log's text. A non-zero exit or an error line in the log
+    raises SpiceError. There is no time-out, because a deck bounds its work by its number of points."""
     os.makedirs(folder, exist_ok=True)
     deck, log = os.path.join(folder, f"{name}.sp"), os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
