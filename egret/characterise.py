@@ -130,30 +130,37 @@ def kit_grid(cell):
     return slews, kit_index(X1_CELL)[1] * cell["drive"]
 
 
+def added_points(path):
+    """{key: [points in s or F]} of a grid.toml, in the file's order."""
+    found = read_toml(path)
+    unknown = sorted(set(found) - set(ADDED))
+    if unknown:
+        raise CharacteriseError(f"{path}: unknown key {', '.join(unknown)} (it may hold {', '.join(ADDED)})")
+    points = {}
+    for key, unit in ADDED.items():
+        values = found.get(key)
+        if not isinstance(values, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                                   and math.isfinite(value) for value in values):
+            raise CharacteriseError(f"{path}: {key} must be a list of numbers, has {values!r}")
+        points[key] = [value * unit for value in values]
+    return points
+
+
 def grid(root, cell):
     """The kit's grid with the points of cells/NAME/grid.toml added, where that file exists."""
     slews, loads = kit_grid(cell)
     path = os.path.join(root, "cells", cell["name"], "grid.toml")
     if not os.path.isfile(path):
         return slews, loads
-    found = read_toml(path)
-    unknown = sorted(set(found) - set(ADDED))
-    if unknown:
-        raise CharacteriseError(f"{path}: unknown key {', '.join(unknown)} (it may hold {', '.join(ADDED)})")
     merged = []
-    for (key, unit), kit in zip(ADDED.items(), (slews, loads)):
-        values = found.get(key)
-        if not isinstance(values, list) or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
-                                                   and math.isfinite(value) for value in values):
-            raise CharacteriseError(f"{path}: {key} must be a list of numbers, has {values!r}")
+    for (key, values), (unit, kit) in zip(added_points(path).items(), zip(ADDED.values(), (slews, loads))):
         points = list(kit)
-        for value in values:
-            point = value * unit
+        for point in values:
             if not kit[0] < point < kit[-1]:
-                raise CharacteriseError(f"{path}: {key} has {value:g}, not strictly between the kit's "
+                raise CharacteriseError(f"{path}: {key} has {point / unit:g}, not strictly between the kit's "
                                         f"{kit[0] / unit:g} and {kit[-1] / unit:g}")
             if any(math.isclose(point, other, rel_tol=SAME_POINT) for other in points):
-                raise CharacteriseError(f"{path}: {key} repeats {value:g}")
+                raise CharacteriseError(f"{path}: {key} repeats {point / unit:g}")
             points.append(point)
         merged.append(np.array(sorted(points)))
     return tuple(merged)

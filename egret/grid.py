@@ -5,7 +5,6 @@ import os
 import subprocess
 import sys
 import time
-import tomllib
 
 import numpy as np
 
@@ -172,28 +171,18 @@ def grid_text(added_slews, added_loads):
 
 
 def read_grid(path):
-    """(added slews in s, added loads in F) of a grid.toml. Raises GridError on a file that is not one."""
-    if not os.path.isfile(path):
-        raise GridError(f"{path} is missing")
-    with open(path, "rb") as handle:
-        try:
-            found = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise GridError(f"{path}: {error}") from None
-    extra = sorted(set(found) - set(KEYS))
-    if extra:
-        raise GridError(f"{path}: unknown key {', '.join(extra)}")
+    """(added slews in s, added loads in F) of a grid.toml, read as the characteriser reads it, each list
+    also rising. Raises GridError on a file that is not one."""
+    try:
+        found = characterise.added_points(path)
+    except characterise.CharacteriseError as error:
+        raise GridError(str(error)) from None
     values = []
-    for key, scale in zip(KEYS, (liberty.TIME, liberty.CAP)):
-        entry = found.get(key)
-        if not isinstance(entry, list):
-            raise GridError(f"{path}: {key} is missing or no list")
-        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in entry):
-            raise GridError(f"{path}: {key} holds an entry that is no number")
-        numbers = np.array(entry, float)
-        if not np.isfinite(numbers).all() or (numbers <= 0).any() or (np.diff(numbers) <= 0).any():
+    for key in KEYS:
+        numbers = np.array(found[key], float)
+        if (numbers <= 0).any() or (np.diff(numbers) <= 0).any():
             raise GridError(f"{path}: {key} must hold positive numbers, each above the last")
-        values.append(numbers * scale)
+        values.append(numbers)
     return tuple(values)
 
 

@@ -156,10 +156,10 @@ def test_grid_file_reads_back(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ("added_slews_ns = [0.0576\nadded_loads_pf = []\n", "grid.toml"),
-    ("added_slews_ns = [0.0576]\n", "added_loads_pf is missing"),
+    ("added_slews_ns = [0.0576]\n", "added_loads_pf must be a list of numbers, has None"),
     ("added_slews_ns = [0.1353, 0.0576]\nadded_loads_pf = []\n", "each above the last"),
     ("added_slews_ns = [0.0576]\nadded_loads_pf = [-0.01]\n", "positive"),
-    ("added_slews_ns = [\"0.0576\"]\nadded_loads_pf = []\n", "no number"),
+    ("added_slews_ns = [\"0.0576\"]\nadded_loads_pf = []\n", "added_slews_ns must be a list of numbers"),
     ("added_slews_ns = []\nadded_loads_pf = []\nslews_ns = [0.0186]\n", "unknown key"),
 ])
 def test_garbled_grid_file_fails(tmp_path, text, message):
