@@ -25,6 +25,8 @@ R_X1 = 8e3                         # a generous output resistance of a drive-1 c
 SELF_CAP = 10e-15                  # and a generous self-loading
 SETTLED, STARTED = 0.001, 0.10     # share of the swing
 STEPS = 200                        # least number of time steps over the ramp and the output's edge
+PER_STATE_INPUTS = 3               # cells of up to three inputs get a group per side state
+NEAR_SLOWEST = 0.03                # the screen keeps states within 3 % of the slowest
 GENERATOR = "egret.characterise (egret/characterise.py, Liberty text by egret/liberty.py)"
 
 
@@ -408,20 +410,80 @@ class Chunk:
     netlist: str
     folder: str
     points: list         # Points, or leakage states (dicts)
-    kind: str            # "transient" or "leakage"
+    kind: str            # "transient", "screen" (transients at the grid's corners) or "leakage"
 
 
-def plan(cell, corner, netlist, work, slews, loads):
-    """The chunks of one cell at one corner, in a fixed order."""
+def plan(cell, corner, netlist, work, slews, loads, chosen=None):
+    """The full-grid chunks of one cell at one corner, in a fixed order, and its leakage chunk. chosen, a
+    set of (case, input edge), limits the runs to those (the screen's pick); None runs every one."""
     chunks = []
     for number, case in enumerate(cases(cell)):
+        edges = [rise for rise in (1, 0) if chosen is None or (case, rise) in chosen]
+        if not edges:
+            continue
         for i, slew in enumerate(slews):
-            points = [Point(case, rise, slew, load, (i, j)) for rise in (1, 0) for j, load in enumerate(loads)]
+            points = [Point(case, rise, slew, load, (i, j)) for rise in edges for j, load in enumerate(loads)]
             folder = os.path.join(work, corner["name"], cell["name"], f"case{number:03d}_slew{i}")
             chunks.append(Chunk(cell, corner, netlist, folder, points, "transient"))
     states = leakage_states(cell)
     chunks.append(Chunk(cell, corner, netlist, os.path.join(work, corner["name"], cell["name"], "leakage"), states, "leakage"))
     return chunks
+
+
+# SIDE STATES
+
+def per_state(cell):
+    """True for a cell that gets one timing and power group per side state. Wider cells keep one group
+    per arc, the slowest state found by the screen, because every per-state group needs its full table."""
+    return len(signal_pins(cell)[0]) <= PER_STATE_INPUTS
+
+
+def corner_points(slews, loads):
+    """(slew index, load index) of the grid's four corners."""
+    return sorted({(i, j) for i in (0, len(slews) - 1) for j in (0, len(loads) - 1)})
+
+
+def screen_plan(cell, corner, netlist, work, slews, loads):
+    """One chunk per side state: both input edges at the grid's four corner points."""
+    chunks = []
+    for number, case in enumerate(cases(cell)):
+        points = [Point(case, rise, slews[i], loads[j], (i, j)) for rise in (1, 0) for i, j in corner_points(slews, loads)]
+        folder = os.path.join(work, corner["name"], cell["name"], f"screen{number:03d}")
+        chunks.append(Chunk(cell, corner, netlist, folder, points, "screen"))
+    return chunks
+
+
+def output_edge(cell, case, rise, pin):
+    """1 where the output rises on this input edge in this side state, else 0."""
+    return liberty.evaluate(functions(cell)[pin], dict(case.side, **{case.pin: rise}))
+
+
+def slowest(cell, screened):
+    """The (case, input edge) pairs to run on the full grid: for each arc and output edge, the side state
+    with the greatest delay or slew at any of the screen's points, and every state within NEAR_SLOWEST of
+    it there. screened is {(case, input edge): {output: {point: (delay, slew)}}}."""
+    candidates = {}
+    for (case, rise), outputs in screened.items():
+        for pin in outputs:
+            key = (pin, case.pin, output_edge(cell, case, rise, pin))
+            candidates.setdefault(key, []).append((case, rise))
+    chosen = set()
+    for (pin, _, _), pairs in candidates.items():
+        for point in sorted(screened[pairs[0]][pin]):
+            for figure in (0, 1):
+                top = max(screened[pair][pin][point][figure] for pair in pairs)
+                chosen.update(pair for pair in pairs if screened[pair][pin][point][figure] >= (1 - NEAR_SLOWEST) * top)
+    return chosen
+
+
+def screened_figures(chunks, results):
+    """{(case, input edge): {output: {point: (delay, slew)}}} from the screen's chunks."""
+    screened = {}
+    for chunk, found in zip(chunks, results):
+        for point, (figures, _) in zip(chunk.points, found):
+            for pin, (delay, transition, _) in figures.items():
+                screened.setdefault((point.case, point.rise), {}).setdefault(pin, {})[point.at] = (delay, transition)
+    return screened
 
 
 def deck(chunk):
@@ -431,7 +493,7 @@ def deck(chunk):
     title = f"egret.characterise: {cell['name']} at {corner['name']}, {os.path.basename(chunk.folder)}"
     lines = deck_head(cell, corner, chunk.netlist, title)
     for number, point in enumerate(chunk.points):
-        lines += (transient_lines if chunk.kind == "transient" else leakage_lines)(cell, corner, point, number)
+        lines += (leakage_lines if chunk.kind == "leakage" else transient_lines)(cell, corner, point, number)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -451,10 +513,10 @@ def read_log(chunk, text):
         found = printed.get(number)
         if found is None:
             raise CharacteriseError(f"{deck_path(chunk)}: point {number} printed nothing")
-        if chunk.kind == "transient":
-            results.append(transient_figures(chunk.cell, chunk.corner, point, found, deck_path(chunk)))
-        else:
+        if chunk.kind == "leakage":
             results.append(leakage_figure(chunk.cell, chunk.corner, point, found, deck_path(chunk)))
+        else:
+            results.append(transient_figures(chunk.cell, chunk.corner, point, found, deck_path(chunk)))
     return results
 
 
@@ -494,46 +556,45 @@ def run_all(chunks, workers):
 # ASSEMBLY
 
 def assemble(cell, corner, slews, loads, chunks, results, area):
-    """The Liberty cell dict of a logic cell from its chunks' results."""
+    """The Liberty cell dict of a logic cell from its chunks' results (the screen's chunks may be among
+    them: their corner points give capacitance but no table)."""
     inputs, outputs = signal_pins(cell)
     shape = (len(slews), len(loads))
-    per_edge = {}        # (output, input, output edge) -> [(input edge, delay table, slew table, energy table)]
+    trees = functions(cell)
     charges = {}         # (input, input edge) -> [charge at the first grid point]
     leakage = []
-    tables = {}          # (case, input edge) -> np arrays [3, outputs...]
+    tables = {}          # (case, input edge) -> {output: array [delay, transition, energy] x slews x loads}
     for chunk, found in zip(chunks, results):
         if chunk.kind == "leakage":
             leakage += [{"when": when(state), "value": watts} for state, watts in zip(chunk.points, found)]
             continue
         for point, (figures, charge) in zip(chunk.points, found):
+            if point.at == (0, 0):
+                charges.setdefault((point.case.pin, point.rise), []).append(charge)
+            if chunk.kind == "screen":
+                continue
             entry = tables.setdefault((point.case, point.rise), {pin: np.full((3, *shape), np.nan) for pin in point.case.switched})
             for pin, values in figures.items():
                 entry[pin][(slice(None), *point.at)] = values
-            if point.at == (0, 0):
-                charges.setdefault((point.case.pin, point.rise), []).append(charge)
-    trees = functions(cell)
+
+    # Side states of each arc: the other inputs that the output's function reads
+    states = {}          # (output, input) -> {side: {output edge: [(input edge, tables)]}}
     for (case, rise), entry in tables.items():
-        levels = dict(case.side)
         for pin, values in entry.items():
             if np.isnan(values).any():
                 raise CharacteriseError(f"{cell['name']}: {case.pin} to {pin} lacks grid points")
-            after = liberty.evaluate(trees[pin], dict(levels, **{case.pin: rise}))
-            per_edge.setdefault((pin, case.pin, after), []).append((rise, *values))
+            read = liberty.variables(trees[pin])
+            side = tuple((other, level) for other, level in case.side if other in read)
+            edges = states.setdefault((pin, case.pin), {}).setdefault(side, {})
+            edges.setdefault(output_edge(cell, case, rise, pin), []).append((rise, values))
     arcs = []
     for pin in outputs:
         for related in [name for name in inputs if name in liberty.variables(trees[pin])]:
-            arc = {"pin": pin, "related": related}
-            pairs = []
-            for out_edge, label in ((1, "rise"), (0, "fall")):
-                found = per_edge.get((pin, related, out_edge))
-                if not found:
-                    raise CharacteriseError(f"{cell['name']}: no run makes {pin} {label} from {related}")
-                pairs += [(rise, out_edge) for rise, *_ in found]
-                arc[f"cell_{label}"] = worst([delay for _, delay, _, _ in found])
-                arc[f"{label}_transition"] = worst([transition for _, _, transition, _ in found])
-                arc[f"{label}_power"] = np.mean([energy for _, _, _, energy in found], axis=0)
-            arc["sense"] = sense(pairs)
-            arcs.append(arc)
+            found = states.get((pin, related), {})
+            merged = {edge: [run for side in found.values() for run in side.get(edge, [])] for edge in (1, 0)}
+            arcs.append(arc_group(cell, pin, related, None, merged))
+            if per_state(cell) and len(found) > 1:
+                arcs += [arc_group(cell, pin, related, dict(side), found[side]) for side in sorted(found)]
     capacitance = {}
     for pin in inputs:
         rises, falls = charges.get((pin, 1)), charges.get((pin, 0))
@@ -546,6 +607,35 @@ def assemble(cell, corner, slews, loads, chunks, results, area):
     return {"name": cell["name"], "kind": "logic", "area": area, "footprint": cell["footprint"], "pg_pins": pg,
             "pins": pins, "slew_index": slews, "load_index": loads, "capacitance": capacitance, "arcs": arcs,
             "leakage": leakage}
+
+
+def arc_group(cell, pin, related, side, runs):
+    """One timing and power group: runs is {output edge: [(input edge, tables)]}. Delay and slew are the
+    greatest over the runs, entry by entry (the slowest side state); energy is their mean. side is the
+    group's `when` ({input: level}), or None for the default group."""
+    group = {"pin": pin, "related": related, "when": side}
+    pairs = []
+    for out_edge, label in ((1, "rise"), (0, "fall")):
+        found = runs.get(out_edge)
+        if not found:
+            state = f" when {when(side)}" if side else ""
+            raise CharacteriseError(f"{cell['name']}: no run makes {pin} {label} from {related}{state}")
+        pairs += [(rise, out_edge) for rise, _ in found]
+        group[f"cell_{label}"] = worst([values[0] for _, values in found])
+        group[f"{label}_transition"] = worst([values[1] for _, values in found])
+        group[f"{label}_power"] = np.mean([values[2] for _, values in found], axis=0)
+    group["sense"] = sense(pairs)
+    return group
+
+
+def count_line(cell, corner, slews, loads, chunks):
+    """How many transients a cell took at a corner, against the full product of its side states."""
+    screen = sum(len(chunk.points) for chunk in chunks if chunk.kind == "screen")
+    full = sum(len(chunk.points) for chunk in chunks if chunk.kind == "transient")
+    product = len(cases(cell)) * 2 * len(slews) * len(loads)
+    way = "one group per side state" if per_state(cell) else "the slowest side states"
+    return (f"{cell['name']} at {corner['name']}: {len(cases(cell))} side states, {screen} screen and {full} "
+            f"full-grid transients of a full product of {product} ({way})")
 
 
 def physical(cell, area):
@@ -561,10 +651,14 @@ def header(corner, names, netlists, library=LIBRARY):
             "slew_derate_from_library is 1, so the whole 0-100 % ramp lasts index_1 / 0.6. Load: an ideal capacitor",
             "of index_2 on each output. Side inputs held at their rails.",
             "Delay: 50 % of the input to the last 50 % crossing of the output. Transition: the last 20 % and 80 %",
-            "crossings of the output. Each entry is the greatest over the side states that sensitise the arc.",
+            "crossings of the output. Each point starts from the DC operating point of its side state.",
             "rise_power / fall_power (pJ), per edge: the mean of the energy VDD gives and VSS takes (each less its",
             "standing current), less half C * VDD^2 of each output that switches, at its own load; outputs that",
-            "switch together share the rest equally; the mean over side states.",
+            "switch together share the rest equally.",
+            "Groups: cells of up to three inputs have one timing and internal_power group per side state (when,",
+            "sdf_cond). The group without when holds, entry by entry, the greatest delay and transition over the",
+            "side states and their mean energy. Wider cells have only that group, over the side states that a",
+            "screen at the grid's four corner points finds within 3 % of the slowest delay or transition.",
             "Capacitance: charge from the input's source over a full swing (standing current removed) over VDD, at",
             "index_1[0] and index_2[0]; the greatest over side states; capacitance is the mean of rise and fall.",
             "Leakage: DC operating point per input state, power of all sources; cell_leakage_power is their mean.",
@@ -588,15 +682,26 @@ def characterise(root, names, chosen, out, netlists, gds, work, workers=None, gr
             if [port.lower() for port in ports] != [port.lower() for port in cell["ports"]]:
                 raise CharacteriseError(f"{netlist}: .subckt {cell['name']} has ports {ports}, cell.toml {cell['ports']}")
             slews, loads = (grids or {}).get(cell["name"]) or grid(root, cell)
-            for corner in chosen:
-                plans.append((cell, corner, netlist, slews, loads,
-                              plan(cell, corner, netlist, work, slews, loads)))
-    chunks = [chunk for *_, found in plans for chunk in found]
-    results = iter(run_all(chunks, workers))
+            plans += [[cell, corner, netlist, slews, loads, []] for corner in chosen]
+
+    # Screen of the wide cells, then the full grid of every cell
+    screens = [screen_plan(cell, corner, netlist, work, slews, loads) if not per_state(cell) else []
+               for cell, corner, netlist, slews, loads, _ in plans]
+    results = iter(run_all([chunk for found in screens for chunk in found], workers))
+    for entry, found in zip(plans, screens):
+        cell, corner, netlist, slews, loads, _ = entry
+        outcome = [next(results) for _ in found]
+        chosen_runs = slowest(cell, screened_figures(found, outcome)) if found else None
+        entry[5] = list(zip(found, outcome)) + [(chunk, None) for chunk in plan(cell, corner, netlist, work, slews, loads, chosen_runs)]
+    pending = [chunk for *_, found in plans for chunk, outcome in found if outcome is None]
+    results = iter(run_all(pending, workers))
     measured = {}
     for cell, corner, netlist, slews, loads, found in plans:
-        outcome = [next(results) for _ in found]
-        measured[cell["name"], corner["name"]] = assemble(cell, corner, slews, loads, found, outcome, areas[cell["name"]])
+        found = [(chunk, next(results) if outcome is None else outcome) for chunk, outcome in found]
+        runs = [chunk for chunk, _ in found]
+        measured[cell["name"], corner["name"]] = assemble(cell, corner, slews, loads, runs, [outcome for _, outcome in found],
+                                                          areas[cell["name"]])
+        print(f"egret.characterise: {count_line(cell, corner, slews, loads, runs)}")
     texts = {}
     for corner in chosen:
         entries = [measured[cell["name"], corner["name"]] if cell["kind"] == "logic" else physical(cell, areas[cell["name"]])

@@ -359,6 +359,33 @@ def _filler(cell, what):
     return text + _pg_text(pg) + "  }\n"
 
 
+def _side(given, inputs, related, what):
+    """A group's side state as ((input, level), ...) in port order; () for the default group."""
+    if given is None:
+        return ()
+    if not isinstance(given, dict) or not given:
+        raise LibertyError(f"{what}: when must be a table of input levels, has {given!r}")
+    for pin, level in given.items():
+        if pin not in inputs or pin == related:
+            raise LibertyError(f"{what}: when names {pin}, which is no other input of the cell")
+        if level not in (0, 1) or isinstance(level, bool):
+            raise LibertyError(f"{what}: when gives {pin} the level {level!r}, not 0 or 1")
+    return tuple((pin, given[pin]) for pin in inputs if pin in given)
+
+
+def _when(side):
+    return "&".join(pin if level else f"!{pin}" for pin, level in side)
+
+
+def _conditions(side, indent):
+    """The when and sdf_cond lines of a group, in the kit's forms ("!B", "(B == 1'b0)")."""
+    if not side:
+        return ""
+    pad = " " * indent
+    condition = " && ".join(f"{pin} == 1'b{level}" for pin, level in side)
+    return f"{pad}when : \"{_when(side)}\";\n{pad}sdf_cond : \"({condition})\";\n"
+
+
 def _logic(cell, what, templates):
     area, footprint = _cell_head(cell, what)
     pg = _pg_pins(cell, what)
@@ -395,23 +422,24 @@ def _logic(cell, what, templates):
     arcs = _need(cell, "arcs", what) if timed else []
     if not isinstance(arcs, list):
         raise LibertyError(f"{what}: arcs is not a list")
-    found = {}
+    found = {}           # (output, input, side) -> (arc, tables); side () is the default group
     for arc in arcs:
-        key = (_need(arc, "pin", f"{what} arc"), _need(arc, "related", f"{what} arc"))
-        label = f"{what} arc {key[1]} to {key[0]}"
-        if key in found:
+        pin, related = _need(arc, "pin", f"{what} arc"), _need(arc, "related", f"{what} arc")
+        side = _side(arc.get("when"), inputs, related, f"{what} arc {related} to {pin}")
+        label = f"{what} arc {related} to {pin}" + (f" when {_when(side)}" if side else "")
+        if (pin, related, side) in found:
             raise LibertyError(f"{label}: given twice")
-        if key[0] not in outputs or key[1] not in inputs:
+        if pin not in outputs or related not in inputs:
             raise LibertyError(f"{label}: not from an input to an output of the cell")
-        if key[1] not in variables(functions[key[0]]):
-            raise LibertyError(f"{label}: the function of {key[0]} does not read {key[1]}")
+        if related not in variables(functions[pin]):
+            raise LibertyError(f"{label}: the function of {pin} does not read {related}")
         if _need(arc, "sense", label) not in SENSES:
             raise LibertyError(f"{label}: sense {arc['sense']!r} is not one of {SENSES}")
-        found[key] = {name: _table(_need(arc, name, label), shape, f"{label} {name}", positive=not name.endswith("power"))
-                      for name in TABLES}
-    missing = [f"{related} to {pin}" for pin in outputs for related in variables(functions[pin]) if (pin, related) not in found]
+        found[pin, related, side] = (arc, {name: _table(_need(arc, name, label), shape, f"{label} {name}",
+                                                        positive=not name.endswith("power")) for name in TABLES})
+    missing = [f"{related} to {pin}" for pin in outputs for related in variables(functions[pin]) if (pin, related, ()) not in found]
     if missing:
-        raise LibertyError(f"{what}: arcs are missing: {', '.join(missing)}")
+        raise LibertyError(f"{what}: arcs are missing their group without when: {', '.join(missing)}")
     leakage = _need(cell, "leakage", what)
     if not isinstance(leakage, list) or not leakage:
         raise LibertyError(f"{what}: no leakage state")
@@ -450,17 +478,21 @@ def _logic(cell, what, templates):
         related = variables(functions[pin])
         if related:
             text.append(f"      max_capacitance : {_number(second[-1] / CAP)};\n")
-        for name in related:
-            arc = next(arc for arc in arcs if (arc["pin"], arc["related"]) == (pin, name))
-            tables = found[pin, name]
-            text.append(f"      timing () {{\n        related_pin : \"{name}\";\n        timing_sense : {arc['sense']};\n"
-                        "        timing_type : combinational;\n")
+        # The default group first, then one per side state in the order given
+        groups = [(name, side) for name in related for key_pin, key_related, side in found
+                  if (key_pin, key_related) == (pin, name)]
+        groups.sort(key=lambda group: (related.index(group[0]), group[1] != ()))
+        for name, side in groups:
+            arc, tables = found[pin, name, side]
+            text.append(f"      timing () {{\n        related_pin : \"{name}\";\n" + _conditions(side, 8)
+                        + f"        timing_sense : {arc['sense']};\n        timing_type : combinational;\n")
             for kind, scale in (("cell_rise", TIME), ("rise_transition", TIME), ("cell_fall", TIME), ("fall_transition", TIME)):
                 text.append(_group_table(kind, templates["delay", shape], first, second, tables[kind], scale, 8))
             text.append("      }\n")
-        for name in related:
-            tables = found[pin, name]
-            text.append(f"      internal_power () {{\n        related_pin : \"{name}\";\n")
+        for name, side in groups:
+            tables = found[pin, name, side][1]
+            text.append(f"      internal_power () {{\n        related_pin : \"{name}\";\n"
+                        + (f"        when : \"{_when(side)}\";\n" if side else ""))
             for kind in ("rise_power", "fall_power"):
                 text.append(_group_table(kind, templates["power", shape], first, second, tables[kind], ENERGY, 8))
             text.append("      }\n")
@@ -480,9 +512,11 @@ def write(library):
 
     A filler or tap cell holds name, kind, area, footprint and pg_pins ({"VDD": "power", ...}). A
     logic cell adds pins ([{"name", "direction", "function"}]), slew_index and load_index, capacitance
-    ({pin: {"rise", "fall"}}), arcs ([{"pin", "related", "sense", "cell_rise", "cell_fall",
+    ({pin: {"rise", "fall"}}), arcs ([{"pin", "related", "when", "sense", "cell_rise", "cell_fall",
     "rise_transition", "fall_transition", "rise_power", "fall_power"}], each table slews x loads) and
-    leakage ([{"when", "value"}], whose mean is cell_leakage_power)."""
+    leakage ([{"when", "value"}], whose mean is cell_leakage_power). An arc's when is None for the
+    group every arc must have, or {input: 0 or 1} for a group of one side state, which is written with
+    its when and sdf_cond."""
     name = _check_name(_need(library, "name", "library"), "library name")
     vdd = _finite(_need(library, "vdd", "library"), "library vdd")
     temperature = _finite(_need(library, "temperature", "library"), "library temperature")

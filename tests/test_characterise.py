@@ -94,6 +94,69 @@ def test_side_states():
     assert [case.side for case in ch.cases(two_input("!A"))] == [(("B", 0),), (("B", 1),)]
 
 
+def test_per_state_groups_up_to_three_inputs():
+    for count, expected in ((1, True), (2, True), (3, True), (4, False), (5, False)):
+        names = [f"I{k}" for k in range(count)]
+        cell = {"ports": ["Y", *names, "VDD", "VSS"],
+                "pins": {"Y": {"direction": "output", "function": "&".join(names)}, **{name: {"direction": "input"} for name in names},
+                         "VDD": {"direction": "inout", "use": "power"}, "VSS": {"direction": "inout", "use": "ground"}}}
+        assert ch.per_state(cell) is expected, count
+
+
+def test_corner_points():
+    assert ch.corner_points(np.zeros(3), np.zeros(4)) == [(0, 0), (0, 3), (2, 0), (2, 3)]
+    assert ch.corner_points(np.zeros(1), np.zeros(2)) == [(0, 0), (0, 1)]
+
+
+def screened(cell, rising, falling, slews=None):
+    """Screen figures of an XOR's A to Y arcs: rising holds the delays of Y's rising edge at two points for
+    B = 0 and B = 1, slews their slews (default: half the delay); falling the delays of Y's falling edge."""
+    by_side = {case.side: case for case in ch.cases(cell) if case.pin == "A"}
+    low, high = by_side[(("B", 0),)], by_side[(("B", 1),)]
+
+    def figures(delays, slews=None):
+        slews = slews or [delay / 2 for delay in delays]
+        return {"Y": {point: (delay, slew) for point, delay, slew in zip([(0, 0), (1, 1)], delays, slews)}}
+
+    slews = slews or (None, None)
+    return {(low, 1): figures(rising[0], slews[0]), (high, 0): figures(rising[1], slews[1]),
+            (low, 0): figures(falling[0]), (high, 1): figures(falling[1])}, low, high
+
+
+def test_screen_keeps_the_slowest_state_and_those_within_three_percent():
+    cell = two_input("A^B")
+    falling = ([50e-12, 80e-12], [10e-12, 20e-12])             # B = 0 is slowest at both points
+    slow_slew = ((20e-12, 20e-12), (30e-12, 10e-12))
+    for rising, slews, kept in ((([100e-12, 50e-12], [97.1e-12, 40e-12]), None, {0, 1}),   # 2.9 % short of the slowest
+                                (([100e-12, 50e-12], [96.9e-12, 40e-12]), None, {0}),      # 3.1 % short
+                                (([100e-12, 50e-12], [80e-12, 60e-12]), None, {0, 1}),     # each the slowest at one point
+                                (([80e-12, 40e-12], [100e-12, 60e-12]), None, {1}),        # the other order
+                                (([100e-12, 50e-12], [80e-12, 40e-12]), slow_slew, {0, 1})):  # the faster has the slower slew
+        delays, low, high = screened(cell, rising, falling, *([slews] if slews else []))
+        chosen = ch.slowest(cell, delays)
+        assert {1 if case is high else 0 for case, rise in chosen if (case is low) == (rise == 1)} == kept, rising
+        assert (low, 0) in chosen and (high, 1) not in chosen
+        assert ch.slowest(cell, dict(reversed(list(delays.items())))) == chosen
+
+
+def test_a_group_takes_the_slowest_state_entry_by_entry():
+    cell = two_input("A^B")
+    fast, slow = np.full((2, 2), 10e-12), np.full((2, 2), 10e-12)
+    slow[0, 1], fast[1, 0] = 30e-12, 20e-12
+    energy = np.full((2, 2), 4e-15)
+    runs = {1: [(1, np.array([fast, fast, energy])), (0, np.array([slow, slow, 3 * energy]))],
+            0: [(0, np.array([fast, fast, energy])), (1, np.array([slow, slow, energy]))]}
+    group = ch.arc_group(cell, "Y", "A", None, runs)
+    expected = np.maximum(fast, slow)
+    assert (group["cell_rise"] == expected).all() and (group["fall_transition"] == expected).all()
+    assert group["rise_power"] == pytest.approx(np.full((2, 2), 8e-15), rel=1e-12, abs=0)
+    assert group["sense"] == "non_unate" and group["when"] is None
+    group = ch.arc_group(cell, "Y", "A", {"B": 0}, {1: runs[1][:1], 0: runs[0][:1]})
+    assert group["sense"] == "positive_unate" and group["when"] == {"B": 0}
+    with pytest.raises(ch.CharacteriseError, match="no run makes Y fall from A when !B"):
+        ch.arc_group(cell, "Y", "A", {"B": 0}, {1: runs[1][:1]})
+
+
 def test_jobs(monkeypatch):
     monkeypatch.setenv("EGRET_JOBS", "3")
     assert ch.jobs() == 3
@@ -330,14 +393,14 @@ def characterised(tmp_path_factory):
     return root, liberty.read_file(paths[0])
 
 
-def second_run(root, tmp_path, body, name):
+def second_run(root, tmp_path, body, name, cell="egret_inv_2"):
     """Run an independent deck (netlist-level .meas), and return {name: value} of what it measured."""
     folder = tmp_path / name
     folder.mkdir()
     pdk = os.environ["PDK_ROOT"]
     shutil.copyfile(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
     models = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
-    deck = (f"* second run: {name}\n.lib {models} mos_tt\n.include {root}/build/extracted/egret_inv_2.spice\n.temp 25\n"
+    deck = (f"* second run: {name}\n.lib {models} mos_tt\n.include {root}/build/extracted/{cell}.spice\n.temp 25\n"
             ".option method=gear reltol=1e-5\nvdd vdd 0 1.2\nvss vss 0 0\n" + body + "\n.end\n")
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -491,3 +554,95 @@ def test_decks_keep_memory_bounded(tmp_path):
         order = ["run" if line.startswith(("tran ", "op")) else "destroy"
                  for line in lines if line.startswith(("tran ", "op")) or line == "destroy all"]
         assert order == ["run", "destroy"] * len(chunk.points)
+
+
+# SIDE STATES IN NGSPICE
+
+def xor_project(tmp_path):
+    root = tmp_path / "project"
+    (root / "cells" / "egret_xor2_1").mkdir(parents=True)
+    shutil.copyfile(os.path.join(CASES, "egret_xor2_1.toml"), root / "cells" / "egret_xor2_1" / "cell.toml")
+    make_gds(root / "build" / "gds" / "egret_xor2_1.gds", "egret_xor2_1", 4.80, 5.04)
+    (root / "signoff").mkdir()
+    shutil.copyfile(os.path.join(CASES, "limits.toml"), root / "signoff" / "egret.limits.toml")
+    (root / "build" / "extracted").mkdir(parents=True)
+    shutil.copyfile(os.path.join(CASES, "xor.spice"), root / "build" / "extracted" / "egret_xor2_1.spice")
+    return root
+
+
+def xor_library(root):
+    corner = ch.corners(str(root))[0]
+    paths = ch.characterise(str(root), ["egret_xor2_1"], [corner], str(root / "build" / "lib"), str(root / "build" / "extracted"),
+                            str(root / "build" / "gds"), str(root / "build" / "work"), workers=2,
+                            grids={"egret_xor2_1": (SLEWS, LOADS)})
+    return liberty.read_file(paths[0]).find("cell", "egret_xor2_1").find("pin", "X")
+
+
+def groups(pin, kind):
+    """{(related pin, when): group} of one kind of group."""
+    return {(group.attributes["related_pin"].strip('"'), group.attributes.get("when", "").strip('"')): group
+            for group in pin.all(kind)}
+
+
+@pytest.fixture(scope="module")
+def xor_characterised(tmp_path_factory):
+    root = xor_project(tmp_path_factory.mktemp("xor"))
+    return root, xor_library(root)
+
+
+def test_xor_has_a_group_per_side_state_and_a_slowest_default(xor_characterised):
+    _, pin = xor_characterised
+    timing, power = groups(pin, "timing"), groups(pin, "internal_power")
+    assert sorted(timing) == sorted(power) == [("A", ""), ("A", "!B"), ("A", "B"), ("B", ""), ("B", "!A"), ("B", "A")]
+    for related, other in (("A", "B"), ("B", "A")):
+        low, high, default = timing[related, f"!{other}"], timing[related, other], timing[related, ""]
+        assert low.attributes["timing_sense"] == "positive_unate" and high.attributes["timing_sense"] == "negative_unate"
+        assert default.attributes["timing_sense"] == "non_unate"
+        assert low.attributes["sdf_cond"] == f"({other} == 1'b0)"
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            states = [group.all(kind)[0].table()[2] for group in (low, high)]
+            assert (default.all(kind)[0].table()[2] == np.maximum(*states)).all(), kind
+        # The side state changes the energy of an edge by far more than the figures' accuracy.
+        falls = [power[related, state].all("fall_power")[0].table()[2][0, 0] for state in (f"!{other}", other)]
+        assert max(falls) / min(falls) > 1.5
+
+
+def test_xor_state_energy_against_a_second_simulation(xor_characterised, tmp_path):
+    root, pin = xor_characterised
+    state = groups(pin, "internal_power")["A", "B"]
+    rise_power = state.all("rise_power")[0].table()[2][0, 0] * 1e-12          # A falls, X rises
+    fall_power = state.all("fall_power")[0].table()[2][0, 0] * 1e-12          # A rises, X falls
+    ramp, load = SLEWS[0] / 0.6, LOADS[0]
+    # B held high; A falls at 100 ps and rises at 2 ns. Each edge: the mean of VDD's and VSS's energy over
+    # its window, standing current removed, less half C * V^2 of the load. A starts high because the NOR2's
+    # series node floats there: the characteriser starts each edge from the operating point, where that
+    # node sits at its leakage level, and a preceding edge would leave it elsewhere.
+    body = (f"vb b 0 1.2\nva a 0 pwl(0 1.2 100p 1.2 {100e-12 + ramp:.6g} 0 2n 0 {2e-9 + ramp:.6g} 1.2)\n"
+            f"cl x 0 {load:.6g}\nx1 x a b vdd vss egret_xor2_1\n.tran 0.5p 4n\n"
+            ".meas tran qdddown integ i(vdd) from=100p to=2n\n.meas tran qssdown integ i(vss) from=100p to=2n\n"
+            ".meas tran idddown find i(vdd) at=2n\n.meas tran issdown find i(vss) at=2n\n"
+            ".meas tran qddup integ i(vdd) from=2n to=4n\n.meas tran qssup integ i(vss) from=2n to=4n\n"
+            ".meas tran iddup find i(vdd) at=4n\n.meas tran issup find i(vss) at=4n\n")
+    found = second_run(root, tmp_path, body, "xor_edges", cell="egret_xor2_1")
+    edge = {}
+    for name, span in (("down", 1.9e-9), ("up", 2e-9)):
+        supplied = -1.2 * (found[f"qdd{name}"] - found[f"idd{name}"] * span)
+        taken = 1.2 * (found[f"qss{name}"] - found[f"iss{name}"] * span)
+        edge[name] = (supplied + taken) / 2 - load * 1.44 / 2
+    assert fall_power == pytest.approx(edge["up"], rel=0.05, abs=0)
+    assert rise_power == pytest.approx(edge["down"], rel=0.05, abs=0)
+    # The edges differ by far more than the tolerance, so a swap would show.
+    assert edge["down"] / edge["up"] > 1.3
+
+
+def test_screen_of_a_wide_cell_keeps_one_group_of_the_slowest_states(xor_characterised, tmp_path, monkeypatch, capsys):
+    _, per_state = xor_characterised
+    monkeypatch.setattr(ch, "PER_STATE_INPUTS", 1)
+    pin = xor_library(xor_project(tmp_path))
+    assert "4 side states, 16 screen and" in capsys.readouterr().out
+    timing = groups(pin, "timing")
+    assert sorted(timing) == [("A", ""), ("B", "")]
+    for related in ("A", "B"):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            expected = groups(per_state, "timing")[related, ""].all(kind)[0].table()[2]
+            assert timing[related, ""].all(kind)[0].table()[2] == pytest.approx(expected, rel=1e-6, abs=0), kind

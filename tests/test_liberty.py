@@ -251,3 +251,90 @@ def test_cell_with_no_input_has_one_leakage_figure():
     tie["capacitance"], tie["arcs"] = {}, []
     with pytest.raises(liberty.LibertyError, match="a cell with no input has one leakage figure, not 2"):
         liberty.write(library)
+
+
+# SIDE-STATE GROUPS
+
+def xor_cell():
+    """An XOR with a default group and one group per side state on each arc."""
+    def arc(related, side, sense, base):
+        return {"pin": "X", "related": related, "when": side, "sense": sense,
+                "cell_rise": table(base), "cell_fall": table(base * 0.9), "rise_transition": table(40e-12),
+                "fall_transition": table(30e-12), "rise_power": table(base * 1e-4), "fall_power": table(base * 5e-5)}
+    arcs = []
+    for related, other in (("A", "B"), ("B", "A")):
+        arcs += [arc(related, None, "non_unate", 50e-12), arc(related, {other: 0}, "positive_unate", 50e-12),
+                 arc(related, {other: 1}, "negative_unate", 40e-12)]
+    return {"name": "egret_xor2_1", "kind": "logic", "area": 24.192, "footprint": "egret_xor2_1",
+            "pg_pins": {"VDD": "power", "VSS": "ground"},
+            "pins": [{"name": "A", "direction": "input"}, {"name": "B", "direction": "input"},
+                     {"name": "X", "direction": "output", "function": "A^B"}],
+            "slew_index": SLEWS, "load_index": LOADS,
+            "capacitance": {"A": {"rise": 6e-15, "fall": 5e-15}, "B": {"rise": 6e-15, "fall": 5e-15}},
+            "arcs": arcs, "leakage": [{"when": "!A&!B", "value": 80e-12}, {"when": "A&B", "value": 90e-12}]}
+
+
+def with_xor(cell=None):
+    library = good()
+    library["cells"].append(cell or xor_cell())
+    return library
+
+
+def test_side_state_groups_carry_when_and_sdf_cond(tmp_path):
+    text = liberty.write(with_xor())
+    pin = cell_of(text, "egret_xor2_1").find("pin", "X")
+    timings = [(group.attributes["related_pin"].strip('"'), group.attributes.get("when", "").strip('"'),
+                group.attributes.get("sdf_cond", "").strip('"'), group.attributes["timing_sense"]) for group in pin.all("timing")]
+    assert timings == [("A", "", "", "non_unate"), ("A", "!B", "(B == 1'b0)", "positive_unate"),
+                       ("A", "B", "(B == 1'b1)", "negative_unate"), ("B", "", "", "non_unate"),
+                       ("B", "!A", "(A == 1'b0)", "positive_unate"), ("B", "A", "(A == 1'b1)", "negative_unate")]
+    powers = [(group.attributes["related_pin"].strip('"'), group.attributes.get("when", "").strip('"'))
+              for group in pin.all("internal_power")]
+    assert powers == [("A", ""), ("A", "!B"), ("A", "B"), ("B", ""), ("B", "!A"), ("B", "A")]
+    # each group keeps its own tables: B's group of A is 40 ps at the first point
+    assert pin.all("timing")[2].all("cell_rise")[0].table()[2][0, 0] == pytest.approx(0.040, rel=1e-5)
+    assert pin.all("internal_power")[2].all("rise_power")[0].table()[2][0, 0] == pytest.approx(0.004, rel=1e-5)
+    path = tmp_path / "egret_typ_1p20V_25C.lib"
+    path.write_text(text)
+    complaints, _ = opensta_complaints(path, tmp_path)
+    assert complaints == []
+
+
+def test_two_side_inputs_join_in_port_order():
+    cell = xor_cell()
+    cell["pins"].insert(2, {"name": "C", "direction": "input"})
+    cell["pins"][-1]["function"] = "A^B^C"
+    cell["capacitance"]["C"] = {"rise": 6e-15, "fall": 5e-15}
+    cell["arcs"] = [dict(arc, when=None) for arc in cell["arcs"] if arc["when"] is None]
+    cell["arcs"].append({**cell["arcs"][0], "related": "C"})
+    cell["arcs"].append({**cell["arcs"][0], "when": {"C": 1, "B": 0}})
+    pin = cell_of(liberty.write(with_xor(cell)), "egret_xor2_1").find("pin", "X")
+    conditional = [group for group in pin.all("timing") if "when" in group.attributes]
+    assert [(group.attributes["when"], group.attributes["sdf_cond"]) for group in conditional] == [
+        ("!B&C", "(B == 1'b0 && C == 1'b1)")]
+
+
+@pytest.mark.parametrize("side, message", [
+    ({"A": 0}, "names A, which is no other input"),
+    ({"Q": 1}, "names Q, which is no other input"),
+    ({"B": 2}, "the level 2"),
+    ({"B": True}, "the level True"),
+    ({}, "when must be a table"),
+    ("!B", "when must be a table"),
+])
+def test_bad_side_state_fails(side, message):
+    cell = xor_cell()
+    cell["arcs"][1]["when"] = side
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.write(with_xor(cell))
+
+
+def test_side_state_groups_need_the_default_group_and_differ():
+    cell = xor_cell()
+    del cell["arcs"][3]
+    with pytest.raises(liberty.LibertyError, match="missing their group without when: B to X"):
+        liberty.write(with_xor(cell))
+    cell = xor_cell()
+    cell["arcs"][2]["when"] = {"B": 0}
+    with pytest.raises(liberty.LibertyError, match="when !B: given twice"):
+        liberty.write(with_xor(cell))

@@ -39,8 +39,33 @@ their rails.
 | transition | between the last 20 % and 80 % crossings of the output |
 
 A side state is a level of every other input. For each input we run every side state in which
-that input switches some output. Each delay and transition table is the greatest over those side
-states, point by point, and each power table is their mean.
+that input switches some output. Every point starts from the DC operating point of its side state
+and the input's first level.
+
+## Side states and groups
+
+Cells of up to three inputs (XOR2_1, XNOR2_1 and later MUX2_1, AND2_1, FA_1) get one timing group
+and one `internal_power` group per side state, with its `when` and `sdf_cond` in the kit's forms
+(`!B`, `(B == 1'b0)`). Each such group needs its full table, so every side state runs on the full
+grid. A group without `when` comes first for every arc, as in the kit's XOR2_1. It holds, point by
+point, the greatest delay and transition over the side states (the slowest state, which STA uses
+without case analysis) and the mean of their energies.
+
+Wider cells (CMP42_1 and CMP42T_1, with 80 side states each) keep only the group without `when`. A
+screen runs every side state at the grid's four corner points, both input edges. For each arc and
+output edge it keeps the state with the greatest delay or transition at any of those points, and
+every state within 3 % of it there. Only the kept states run on the full grid, and the group takes
+the greatest over them point by point. The limit of three inputs is `PER_STATE_INPUTS` in
+`egret/characterise.py`, the one place where the choice is made.
+
+The characteriser prints, for each cell and corner, its side states and how many screen and
+full-grid transients it ran against the full product (side states x 2 edges x grid points).
+
+Each point starts from the operating point, so a node that the side state leaves floating starts at
+its leakage level. XOR2_1's NOR2 series node floats with A and B high. A falling edge of A from that
+state takes about 6 % less energy when the node starts where a preceding rising edge of A left it (the
+schematic netlist at the typical corner, 18.6 ps and 1 fF). The figures follow the operating point,
+and the second simulation in the tests starts there too.
 
 ## Internal energy
 
@@ -114,7 +139,7 @@ gathered in the chunks' fixed order. Decks and logs go under `build/characterise
 
 - The driver is an ideal ramp, not the output of a real cell.
 - The load is an ideal capacitor with no wire resistance, and every output carries the same load.
-- Side states are not screened at the grid's corners. Every state runs on the full grid, and no
-  per-state `when` groups are written.
+- The Verilog models carry one unconditional specify path per arc, not the conditional paths of
+  the `when` groups.
 - There are no input-pin power groups, no sequential constraints and no current-source models.
 - Only the corners of the limits file are run (no fast corner yet).
