@@ -25,9 +25,13 @@ plan's order of work that brings it, and the pending row that keeps it open.
    * - B2
      - Slowest side state point by point on the full grid at two corners: about 37,000 transients.
      - high
-     - Side states screened at the grid's four corner points, full grid only for the slowest state
-       and any within 3 %. INV_2 has one arc and no side state.
-     - Step 4, with XOR2_1 and XNOR2_1 (``plan:cell:egret_xor2_1``).
+     - Cells over three inputs screen their side states at the grid's four corner points and run the
+       full grid only for the state with the greatest delay or transition and any within 3 %. Cells
+       of up to three inputs need every state's full table for their ``when`` groups (R1), so they
+       skip the screen. The characteriser prints each cell's transient count against the full product.
+     - ``tests/test_characterise.py::test_screen_keeps_the_slowest_state_and_those_within_three_percent``
+       and ``::test_screen_of_a_wide_cell_keeps_one_group_of_the_slowest_states``. signoff's arcs
+       check simulates every side state at its grid point.
    * - B3
      - ``signoff run`` hides fixed work, and a fault build that re-characterises or re-routes would
        pass the budget.
@@ -110,7 +114,9 @@ plan's order of work that brings it, and the pending row that keeps it open.
      - high
      - ``when`` groups only for cells of up to three inputs. CMP42_1 and CMP42T_1 keep one
        slowest-state group per arc. Points are added to the grid only where a midpoint misses.
-     - Step 4 for the ``when`` groups. The added points come from ``make grid``
+     - ``tests/test_characterise.py::test_xor_has_a_group_per_side_state_and_a_slowest_default``
+       and ``tests/test_liberty.py::test_side_state_groups_carry_when_and_sdf_cond``; signoff's arcs
+       check on XOR2_1 and XNOR2_1. The added points come from ``make grid``
        (``reports/grid.md``), and
        ``tests/test_grid.py::test_between_points_against_a_second_simulation`` checks points
        between them against a second simulation.
