@@ -5,7 +5,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all func gds lef extract lib verilog grid cell test pytest signoff release-views clean
+.PHONY: all func gds lef extract lib verilog grid compare cell test pytest signoff release-views clean
 all: gds lef extract lib verilog
 
 func:
@@ -40,6 +40,15 @@ verilog: lib
 # A study, outside CI: it writes cells/NAME/grid.toml and reports/grid.md.
 grid: extract
 	$(PYTHON) -m egret.grid
+
+# A study, outside CI: the kit's own cells characterised on our bench beside ours, in
+# reports/kit_comparison.md. KIT_CELLS=NAME... narrows it to some kit cells of signoff/kit.toml.
+compare: lib
+	signoff extract signoff/kit.toml --to build/kit/extracted $(KIT_CELLS)
+	$(PYTHON) -m egret.compare prepare $(KIT_CELLS)
+	$(PYTHON) -m egret.characterise --root build/kit --limits signoff/egret.limits.toml --library kit \
+		--netlists build/kit/extracted --gds build/kit/gds --out build/kit/lib --work build/kit/characterise
+	$(PYTHON) -m egret.compare report --run "make compare$(if $(KIT_CELLS), KIT_CELLS='$(KIT_CELLS)')" $(KIT_CELLS)
 
 cell:
 	@test -n "$(CELL)" || { echo "make cell CELL=NAME, one of: $(CELLS)" >&2; exit 2; }

@@ -1,0 +1,222 @@
+import hashlib
+import os
+import shutil
+
+import pytest
+
+from egret import cell as _cell
+from egret import characterise
+from egret import compare as cmp
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases", "compare")
+REPO = os.path.dirname(HERE)
+SMALL = os.path.join(CASES, "small.lib")
+MIDDLE = (0.3294e-9, 0.0648e-12)
+
+# Every pytest.approx here has abs=0, since its default absolute tolerance (1e-12) would pass any figure in SI units.
+
+
+def small(tmp_path, edit=None):
+    """small.lib, or a copy of it with edit(text) applied."""
+    if edit is None:
+        return cmp.Library(SMALL)
+    with open(SMALL) as handle:
+        text = edit(handle.read())
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+    return cmp.Library(str(path))
+
+
+# RATIO
+
+def test_ratio_is_ours_over_kit_in_either_order():
+    assert cmp.ratio(3e-12, 2e-12) == pytest.approx(1.5, rel=1e-12)
+    assert cmp.ratio(2e-12, 3e-12) == pytest.approx(2 / 3, rel=1e-12)
+    for kit in (0.0, -1e-12, float("nan")):
+        with pytest.raises(cmp.CompareError, match="no ratio"):
+            cmp.ratio(1e-12, kit)
+
+
+def test_rows_put_ours_over_kit():
+    library = small(None)
+    points, ours, kit, published = cmp.compare_pair(library, library, library, "egret_xor2_1", "sg13g2_xor2_1")
+    rows = cmp.pair_table(ours, kit, published, points)
+    delay = next(row for row in rows if row.startswith("| delay, output falling (ps) | A to X | middle |"))
+    assert delay.split("|")[4:8] == [" 91.2 ", " 45.6 ", " 2.000 ", " 45.6 "]
+
+    points, ours, kit, published = cmp.compare_pair(library, library, library, "sg13g2_xor2_1", "egret_xor2_1")
+    rows = cmp.pair_table(ours, kit, published, points)
+    delay = next(row for row in rows if row.startswith("| delay, output falling (ps) | A to X | middle |"))
+    assert delay.split("|")[4:8] == [" 45.6 ", " 91.2 ", " 0.500 ", " 91.2 "]
+
+
+# TABLE LOOKUP
+
+def test_value_at_a_named_point_is_the_default_groups():
+    library = small(None)
+    cell = library.cell("sg13g2_xor2_1")
+    timing = cmp.default_group(library, cell, "X", "timing", "A")
+    assert cmp.value_at(library, timing, "cell_fall", MIDDLE, "x") == pytest.approx(0.0456e-9, rel=1e-9, abs=0)
+    power = cmp.default_group(library, cell, "X", "internal_power", "A")
+    assert cmp.value_at(library, power, "rise_power", (2.5074e-9, 0.3e-12), "x") == pytest.approx(0.082e-12, rel=1e-9, abs=0)
+    points = cmp.named_points(library, cell)
+    assert list(points) == ["first", "middle", "last"]
+    assert [value for point in points.values() for value in point] == pytest.approx(
+        [0.0186e-9, 0.001e-12, *MIDDLE, 2.5074e-9, 0.3e-12], rel=1e-9, abs=0)
+
+
+def test_a_point_off_the_index_fails():
+    library = small(None)
+    timing = cmp.default_group(library, library.cell("sg13g2_xor2_1"), "X", "timing", "A")
+    with pytest.raises(cmp.CompareError, match="no point at 0.3294 ns, 0.065 pF"):
+        cmp.value_at(library, timing, "cell_fall", (0.3294e-9, 0.065e-12), "x")
+
+
+# MISSING PARTS
+
+def test_missing_default_group_fails(tmp_path):
+    library = small(tmp_path, lambda text: text.replace("timing_sense : non_unate;", 'timing_sense : non_unate;\n        when : "B";'))
+    with pytest.raises(cmp.CompareError, match="has 0 timing groups from A without when"):
+        cmp.default_group(library, library.cell("sg13g2_xor2_1"), "X", "timing", "A")
+
+
+def test_two_default_groups_fail(tmp_path):
+    library = small(tmp_path, lambda text: text.replace('when : "!B";', ""))
+    with pytest.raises(cmp.CompareError, match="has 2 timing groups from A without when"):
+        cmp.default_group(library, library.cell("sg13g2_xor2_1"), "X", "timing", "A")
+
+
+def test_missing_table_cell_or_file_fails(tmp_path):
+    library = small(tmp_path, lambda text: text.replace("cell_fall (delay_3x3)", "cell_fell (delay_3x3)"))
+    with pytest.raises(cmp.CompareError, match="0 cell_fall tables"):
+        cmp.compare_pair(library, library, library, "egret_xor2_1", "sg13g2_xor2_1")
+    with pytest.raises(cmp.CompareError, match="0 cells nokit_xor2_1"):
+        small(None).cell("nokit_xor2_1")
+    with pytest.raises(cmp.CompareError, match="missing"):
+        cmp.Library(str(tmp_path / "none.lib"))
+    with pytest.raises(cmp.CompareError, match="time_unit"):
+        small(tmp_path, lambda text: text.replace('time_unit : "1ns";', ""))
+
+
+# CELL.TOML OF A KIT CELL
+
+def test_cell_toml_of_a_kit_cell(tmp_path):
+    netlist = os.path.join(CASES, "sg13g2_xor2_1.spice")
+    ports = characterise.subckt_ports(netlist, "sg13g2_xor2_1")
+    sites, uses = cmp.macro(cmp.rules.Kit(), "sg13g2_xor2_1")
+    kit = characterise.kit_library()
+    text = cmp.cell_toml("sg13g2_xor2_1", ports, cmp.library_cell(kit, "sg13g2_xor2_1", "kit"), sites, uses)
+    assert text.startswith(f"# {cmp.GENERATED}\n")
+    folder = tmp_path / "cells" / "sg13g2_xor2_1"
+    folder.mkdir(parents=True)
+    (folder / "cell.toml").write_text(text)
+    cell = _cell.read(str(tmp_path), "sg13g2_xor2_1")
+    assert cell["ports"] == ["X", "A", "B", "VDD", "VSS"]
+    assert (cell["kit_counterpart"], cell["drive"], cell["sites"], cell["footprint"]) == ("sg13g2_xor2_1", 1, 8, "xor2")
+    assert cell["pins"]["X"] == {"direction": "output", "function": "(A^B)"}
+    assert _cell.supply_pins(cell) == {"VDD": "power", "VSS": "ground"}
+
+
+def test_a_port_of_no_kind_fails():
+    kit = characterise.kit_library()
+    sites, uses = cmp.macro(cmp.rules.Kit(), "sg13g2_inv_2")
+    with pytest.raises(cmp.CompareError, match="port VPW is neither"):
+        cmp.cell_toml("sg13g2_inv_2", ["Y", "A", "VDD", "VSS", "VPW"], cmp.library_cell(kit, "sg13g2_inv_2", "kit"), sites, uses)
+    with pytest.raises(cmp.CompareError, match="lacks the Liberty pins A"):
+        cmp.cell_toml("sg13g2_inv_2", ["Y", "VDD", "VSS"], cmp.library_cell(kit, "sg13g2_inv_2", "kit"), sites, uses)
+
+
+def project(tmp_path, kit_cell="sg13g2_inv_2", parasitics="c"):
+    """Our INV_2 with its grid.toml, the kit configuration and the kit cell's netlist."""
+    root = tmp_path / "project"
+    (root / "cells" / "egret_inv_2").mkdir(parents=True)
+    for name in ("cell.toml", "grid.toml"):
+        shutil.copyfile(os.path.join(REPO, "cells", "egret_inv_2", name), root / "cells" / "egret_inv_2" / name)
+    (root / "signoff").mkdir()
+    (root / "signoff" / "kit.toml").write_text(f'kind = "models"\nkit = "ihp-sg13g2"\n\n[library]\n'
+                                               f'cells = ["{kit_cell}"]\nparasitics = "{parasitics}"\n')
+    (root / "build" / "kit" / "extracted").mkdir(parents=True)
+    (root / "build" / "kit" / "extracted" / f"{kit_cell}.spice").write_text(
+        f"* {kit_cell}\n.subckt {kit_cell} Y A VDD VSS\n.ends {kit_cell}\n")
+    return root
+
+
+def test_prepare_writes_the_kit_cells_root(tmp_path):
+    root = project(tmp_path)
+    kit = root / "build" / "kit"
+    assert cmp.prepare(str(root), str(root / "signoff" / "kit.toml"), str(kit)) == ["sg13g2_inv_2"]
+    assert (kit / "cells" / "sg13g2_inv_2" / "grid.toml").read_bytes() == (root / "cells" / "egret_inv_2" / "grid.toml").read_bytes()
+    assert _cell.read(str(kit), "sg13g2_inv_2")["sites"] == 4
+    area = characterise.cell_area(str(kit / "gds" / "sg13g2_inv_2.gds"), "sg13g2_inv_2")
+    assert area == pytest.approx(1.92 * 3.78, rel=1e-9, abs=0)
+
+
+def test_prepare_needs_a_counterpart_and_c_parasitics(tmp_path):
+    root = project(tmp_path, kit_cell="sg13g2_inv_4")
+    with pytest.raises(cmp.CompareError, match="no cell of ours names sg13g2_inv_4"):
+        cmp.prepare(str(root), str(root / "signoff" / "kit.toml"), str(root / "build" / "kit"))
+    root = project(tmp_path / "rc", parasitics="rc")
+    with pytest.raises(cmp.CompareError, match="parasitics is 'rc'"):
+        cmp.prepare(str(root), str(root / "signoff" / "kit.toml"), str(root / "build" / "kit"))
+
+
+# REPORT
+
+def report_project(tmp_path):
+    """A project of XOR2_1 whose own, kit and published Liberty files are all small.lib."""
+    root = tmp_path / "project"
+    (root / "cells" / "egret_xor2_1").mkdir(parents=True)
+    shutil.copyfile(os.path.join(REPO, "cells", "egret_xor2_1", "cell.toml"), root / "cells" / "egret_xor2_1" / "cell.toml")
+    (root / "signoff").mkdir()
+    (root / "signoff" / "egret.limits.toml").write_text('[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    (root / "signoff" / "kit.toml").write_text('kind = "models"\nkit = "ihp-sg13g2"\n\n[library]\ncells = ["sg13g2_xor2_1"]\nparasitics = "c"\n')
+    for folder in ("build/lib", "build/kit/lib", "build/kit/extracted", "published"):
+        (root / folder).mkdir(parents=True)
+    shutil.copyfile(os.path.join(CASES, "sg13g2_xor2_1.spice"), root / "build" / "kit" / "extracted" / "sg13g2_xor2_1.spice")
+    for path in ("build/lib/egret_typ_1p20V_25C.lib", "build/kit/lib/kit_typ_1p20V_25C.lib", "published/typ_1p20V_25C.lib"):
+        shutil.copyfile(SMALL, root / path)
+    return root
+
+
+def run_report(root, published="{corner}.lib"):
+    return cmp.report(str(root), str(root / "signoff" / "kit.toml"), str(root / "build" / "kit"), str(root / "build" / "lib"),
+                      run="make compare", published=str(root / "published" / published))
+
+
+def test_report_names_command_and_netlist_hash(tmp_path):
+    root = report_project(tmp_path)
+    text = run_report(root)
+    digest = hashlib.sha256((root / "build" / "kit" / "extracted" / "sg13g2_xor2_1.spice").read_bytes()).hexdigest()
+    lines = text.splitlines()
+    assert lines[0] == f"<!-- {cmp.GENERATED} -->"
+    assert lines[4].startswith("Run: `make compare` at commit ")
+    assert f"| build/kit/extracted/sg13g2_xor2_1.spice | {digest} |" in lines[:10]
+    assert "| delay, output falling (ps) | A to X | middle | 91.2 | 45.6 | 2.000 | 45.6 |" in lines
+    assert "| pin capacitance (fF) | B |  | 11.4 | 5.7 | 2.000 | 5.7 |" in lines
+
+
+def test_report_fails_on_a_missing_or_stale_file(tmp_path):
+    root = report_project(tmp_path)
+    with pytest.raises(cmp.CompareError, match="nokit.lib is missing"):
+        run_report(root, published="nokit.lib")
+    netlist = root / "build" / "kit" / "extracted" / "sg13g2_xor2_1.spice"
+    library = root / "build" / "kit" / "lib" / "kit_typ_1p20V_25C.lib"
+    os.utime(library, (1000, 1000))
+    os.utime(netlist, (1000, 1000))
+    run_report(root)
+    os.utime(netlist, (1001, 1001))
+    with pytest.raises(cmp.CompareError, match="is older than"):
+        run_report(root)
+    netlist.unlink()
+    with pytest.raises(cmp.CompareError, match="sg13g2_xor2_1.spice is missing"):
+        run_report(root)
+
+
+def test_main_fails_in_one_line(tmp_path, capsys):
+    root = report_project(tmp_path)
+    (root / "build" / "lib" / "egret_typ_1p20V_25C.lib").unlink()
+    assert cmp.main(["report", "--root", str(root), "--out", str(tmp_path / "out.md")]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "egret_typ_1p20V_25C.lib is missing" in error
+    assert not (tmp_path / "out.md").exists()
