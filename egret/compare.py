@@ -422,7 +422,7 @@ def main(argv=None):
     parser.add_argument("--ours", default=None, help=f"the folder of our Liberty files (default: ROOT/{OURS})")
     parser.add_argument("--out", default=None, help=f"the report (default: ROOT/{REPORT})")
     parser.add_argument("--run", default=None, help="the command named in the report (default: this one)")
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
     root = os.path.abspath(args.root)
 
     def place(given, default):

@@ -216,7 +216,7 @@ def test_report_fails_on_a_missing_or_stale_file(tmp_path):
 def test_main_fails_in_one_line(tmp_path, capsys):
     root = report_project(tmp_path)
     (root / "build" / "lib" / "egret_typ_1p20V_25C.lib").unlink()
-    assert cmp.main(["report", "--root", str(root), "--out", str(tmp_path / "out.md")]) == 1
+    assert cmp.main(["report", "--root", str(root), "--out", str(tmp_path / "out.md"), "sg13g2_xor2_1"]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "egret_typ_1p20V_25C.lib is missing" in error
     assert not (tmp_path / "out.md").exists()
