@@ -22,6 +22,8 @@ LIBRARY = "kit"                    # the kit cells on our bench: build/kit/lib/k
 PUBLISHED = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_{corner}.lib")
 KIT_GDS = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 SAME = 1e-6                        # relative distance under which an index entry is the named point
+SLOWER = 0.01                      # share by which a published when group must exceed the default one to be listed
+DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POINTS = ("first", "middle", "last")
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLE = "total_output_net_capacitance"
@@ -304,13 +306,34 @@ def figures(library, name, timed, pins, points):
         power = default_group(library, cell, output, "internal_power", related)
         what = f"cell {name} {arc}"
         for label, point in points.items():
-            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for kind in DELAYS:
                 found[kind, arc, label] = value_at(library, timing, kind, point, what)
             found["energy", arc, label] = sum(value_at(library, power, kind, point, what)
                                               for kind in ("rise_power", "fall_power"))
     for input_pin in pins:
         found["capacitance", input_pin, ""] = library.number(pin(library, cell, input_pin), "capacitance",
                                                              f"cell {name} pin {input_pin}") * library.cap
+    return found
+
+
+def slower_states(library, name, timed, points):
+    """[(figure, arc, point, default, slowest, when)] where a timing group with `when` exceeds the group
+    without `when` by more than SLOWER, so the latter is not the slowest side state there."""
+    cell = library.cell(name)
+    found = []
+    for related, output in timed:
+        arc = f"{related} to {output}"
+        default = default_group(library, cell, output, "timing", related)
+        states = [group for group in pin(library, cell, output).all("timing")
+                  if group.attributes.get("related_pin") == related and "when" in group.attributes]
+        for label, point in points.items():
+            for kind in DELAYS:
+                base = value_at(library, default, kind, point, f"cell {name} {arc}")
+                values = [(value_at(library, group, kind, point, f"cell {name} {arc} when {group.attributes['when']}"),
+                           group.attributes["when"]) for group in states]
+                slowest = max(values, default=(base, ""))
+                if slowest[0] > base * (1 + SLOWER):
+                    found.append((kind, arc, label, base, *slowest))
     return found
 
 
@@ -349,12 +372,26 @@ def pair_table(ours, kit, published, points):
 
 
 def compare_pair(our_library, kit_library, published_library, our_name, kit_name):
-    """(points, ours, kit, published) of one pair at one corner; arcs and pins are the published cell's."""
+    """(points, ours, kit, published, the published states slower than its default group) of one pair at one
+    corner; arcs and pins are the published cell's."""
     cell = published_library.cell(kit_name)
     points = named_points(published_library, cell)
     timed, pins = arcs(published_library, cell), inputs(cell)
     return (points, *(figures(library, name, timed, pins, points) for library, name in
-                      ((our_library, our_name), (kit_library, kit_name), (published_library, kit_name))))
+                      ((our_library, our_name), (kit_library, kit_name), (published_library, kit_name))),
+            slower_states(published_library, kit_name, timed, points))
+
+
+def slower_table(found):
+    if not found:
+        return ["In the kit's published Liberty the group without `when` is the slowest state at these points."]
+    lines = [f"In the kit's published Liberty a `when` group is more than {SLOWER:.0%} slower than the group without "
+             "`when` at these points, so the published figure above is not that of the slowest state:", "",
+             "| figure | arc | point | without when | slowest state | its when |", "| --- | --- | --- | --- | --- | --- |"]
+    for kind, arc, label, base, slowest, when in found:
+        name, scale, unit = ROWS[kind]
+        lines.append(f"| {name} ({unit}) | {arc} | {label} | {base / scale:.4g} | {slowest / scale:.4g} | {when} |")
+    return lines
 
 
 def stale(library, netlists):
@@ -402,10 +439,11 @@ def report(root, config, kit, ours, given=(), run="python3 -m egret.compare repo
               "the kit's sg13g2_stdcell_CORNER.lib.", ""]
     for name, by_corner in sections.items():
         lines += [f"## {partners[name]} and {name}", ""]
-        for corner, (points, our_figures, kit_figures, published_figures) in by_corner.items():
+        for corner, (points, our_figures, kit_figures, published_figures, slower) in by_corner.items():
             lines += [f"### {corner}", "", "| point | slew (ns) | load (pF) |", "| --- | --- | --- |"]
             lines += [f"| {label} | {slew / 1e-9:g} | {load / 1e-12:g} |" for label, (slew, load) in points.items()]
             lines += [""] + pair_table(our_figures, kit_figures, published_figures, points) + [""]
+            lines += slower_table(slower) + [""]
     return "\n".join(lines)
 
 

@@ -40,12 +40,12 @@ def test_ratio_is_ours_over_kit_in_either_order():
 
 def test_rows_put_ours_over_kit():
     library = small(None)
-    points, ours, kit, published = cmp.compare_pair(library, library, library, "egret_xor2_1", "sg13g2_xor2_1")
+    points, ours, kit, published, _ = cmp.compare_pair(library, library, library, "egret_xor2_1", "sg13g2_xor2_1")
     rows = cmp.pair_table(ours, kit, published, points)
     delay = next(row for row in rows if row.startswith("| delay, output falling (ps) | A to X | middle |"))
     assert delay.split("|")[4:8] == [" 91.2 ", " 45.6 ", " 2.000 ", " 45.6 "]
 
-    points, ours, kit, published = cmp.compare_pair(library, library, library, "sg13g2_xor2_1", "egret_xor2_1")
+    points, ours, kit, published, _ = cmp.compare_pair(library, library, library, "sg13g2_xor2_1", "egret_xor2_1")
     rows = cmp.pair_table(ours, kit, published, points)
     delay = next(row for row in rows if row.startswith("| delay, output falling (ps) | A to X | middle |"))
     assert delay.split("|")[4:8] == [" 45.6 ", " 91.2 ", " 0.500 ", " 91.2 "]
@@ -71,6 +71,16 @@ def test_a_point_off_the_index_fails():
     timing = cmp.default_group(library, library.cell("sg13g2_xor2_1"), "X", "timing", "A")
     with pytest.raises(cmp.CompareError, match="no point at 0.3294 ns, 0.065 pF"):
         cmp.value_at(library, timing, "cell_fall", (0.3294e-9, 0.065e-12), "x")
+
+
+@pytest.mark.parametrize("value, listed", [("0.01011", True), ("0.01009", False)])
+def test_a_published_state_just_past_one_percent_is_listed(tmp_path, value, listed):
+    library = small(tmp_path, lambda text: text.replace("0.0999", value))
+    points = cmp.named_points(library, library.cell("sg13g2_xor2_1"))
+    found = cmp.slower_states(library, "sg13g2_xor2_1", [("A", "X")], points)
+    first = [entry for entry in found if entry[:3] == ("cell_rise", "A to X", "first")]
+    assert first == ([("cell_rise", "A to X", "first", pytest.approx(0.01e-9, rel=1e-9, abs=0),
+                       pytest.approx(float(value) * 1e-9, rel=1e-9, abs=0), "!B")] if listed else [])
 
 
 # MISSING PARTS
@@ -194,6 +204,7 @@ def test_report_names_command_and_netlist_hash(tmp_path):
     assert f"| build/kit/extracted/sg13g2_xor2_1.spice | {digest} |" in lines[:10]
     assert "| delay, output falling (ps) | A to X | middle | 91.2 | 45.6 | 2.000 | 45.6 |" in lines
     assert "| pin capacitance (fF) | B |  | 11.4 | 5.7 | 2.000 | 5.7 |" in lines
+    assert "| delay, output rising (ps) | A to X | first | 10 | 99.9 | !B |" in lines
 
 
 def test_report_fails_on_a_missing_or_stale_file(tmp_path):
