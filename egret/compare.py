@@ -384,7 +384,8 @@ def compare_pair(our_library, kit_library, published_library, our_name, kit_name
 
 def slower_table(found):
     if not found:
-        return ["In the kit's published Liberty the group without `when` is the slowest state at these points."]
+        return [f"No `when` group of the kit's published Liberty is more than {SLOWER:.0%} slower than its group without "
+                "`when` at these points."]
     lines = [f"In the kit's published Liberty a `when` group is more than {SLOWER:.0%} slower than the group without "
              "`when` at these points, so the published figure above is not that of the slowest state:", "",
              "| figure | arc | point | without when | slowest state | its when |", "| --- | --- | --- | --- | --- | --- |"]
