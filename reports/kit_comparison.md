@@ -2,7 +2,7 @@
 
 # Comparison with the kit's cells
 
-Run: `make -o lib compare KIT_CELLS='sg13g2_inv_2' EGRET_JOBS=3, with build/lib from python3 -m egret.characterise --cells egret_inv_2 egret_fill_1 egret_fill_4 egret_tapcap (no XOR2_1 or XNOR2_1 layout yet)` at commit 053f6090d5db with uncommitted changes, 2026-12-19 23:07 UTC.
+Run: `make -o lib compare KIT_CELLS='sg13g2_inv_2' EGRET_JOBS=3, with build/lib from python3 -m egret.characterise --cells egret_inv_2 egret_fill_1 egret_fill_4 egret_tapcap (no XOR2_1 or XNOR2_1 layout yet)` at commit 6fa7f8010832, 2026-12-19 23:07 UTC.
 
 | kit netlist | sha256 |
 | --- | --- |
@@ -45,7 +45,7 @@ Ours are read from build/lib/egret_CORNER.lib, the kit cells on our bench from b
 | energy per cycle (fJ) | A to Y | middle | 6.311 | 6.364 | 0.992 | 6.068 |
 | energy per cycle (fJ) | A to Y | last | 12.78 | 12.85 | 0.995 | 11.25 |
 
-In the kit's published Liberty the group without `when` is the slowest state at these points.
+No `when` group of the kit's published Liberty is more than 1% slower than its group without `when` at these points.
 
 ### slow_1p08V_125C
 
@@ -76,4 +76,4 @@ In the kit's published Liberty the group without `when` is the slowest state at 
 | energy per cycle (fJ) | A to Y | middle | 5.037 | 5.068 | 0.994 | 4.904 |
 | energy per cycle (fJ) | A to Y | last | 6.551 | 6.593 | 0.994 | 4.293 |
 
-In the kit's published Liberty the group without `when` is the slowest state at these points.
+No `when` group of the kit's published Liberty is more than 1% slower than its group without `when` at these points.
