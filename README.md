@@ -7,9 +7,17 @@ rails centred on the cell edges, and a closed p+ ring around all NMOS and a clos
 PMOS in every cell, contacted to the rails, so that each cell carries its own taps and abutted
 cells merge their rings.
 
-Release 1 so far: `egret_inv_2`, the fillers `egret_fill_1` and `egret_fill_4`, and the row end
-`egret_tapcap`. What is not built yet, and every figure not met yet, is listed in
-`signoff/pending`.
+Release 1 so far:
+
+| cell | function | kit counterpart |
+|---|---|---|
+| `egret_inv_2` | Y = !A | sg13g2_inv_2 |
+| `egret_xor2_1` | X = A ^ B | sg13g2_xor2_1 |
+| `egret_xnor2_1` | Y = !(A ^ B) | sg13g2_xnor2_1 |
+| `egret_fill_1`, `egret_fill_4` | filler | sg13g2_fill_1, sg13g2_fill_4 |
+| `egret_tapcap` | row end and tap | none |
+
+What is not built yet, and every figure not met yet, is listed in `signoff/pending`.
 
 ## Set-up on a fresh machine
 
@@ -44,6 +52,12 @@ Built views go to `build/`, which is never committed:
 `make grid` runs the index refinement study outside CI (about 6 minutes with EGRET_JOBS=3). It writes the points
 added to a cell's Liberty index in `cells/NAME/grid.toml` and its report in `reports/grid.md`, and
 `doc/characterisation.md` describes the method.
+
+`make compare` characterises the kit's sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_xnor2_1 on our bench,
+outside CI. It extracts the kit's layouts with `signoff extract signoff/kit.toml` (C-only
+parasitics) into `build/kit/`, runs our characteriser on them at both corners on our counterpart's
+grid, and writes `reports/kit_comparison.md` with our figures over the kit's from that bench and
+the kit's published Liberty figures beside them.
 
 `make release-views` copies the built LEF, Liberty and Verilog over the committed ones (`lef/`,
 `lib/`, `cells/NAME/NAME.v`, `verilog/egret.v`), and `signoff run` compares the two on every run.
@@ -93,12 +107,14 @@ are parts of the plan not built yet and the project's own listed misses, which s
   (`equation_sets.toml`) and its report (`disagreements.md`, generated).
 - `egret/`: the cell reader (`cell.py`), the rule-table reader (`rules.py`), the template and
   device helpers (`template.py`), the LEF writer (`lef.py`), the characteriser (`characterise.py`),
-  the Liberty and Verilog writers.
+  the Liberty and Verilog writers, the grid study (`grid.py`) and the kit comparison
+  (`compare.py`).
 - `rules/rule_table.csv`: every template number and own rule, with the kit value it extends and
   that value's source (a key of the kit's DRC values, or a PITCH or SITE of its LEF), checked on
   every read.
 - `signoff/`: the sign-off configuration (`egret.toml`), the locked limits (`egret.limits.toml`, a
-  copy of the specification's), the benches and the pending list.
+  copy of the specification's), the benches, the pending list, and the kit cells that `make
+  compare` extracts (`kit.toml`).
 - `lef/`, `lib/`, `verilog/`: committed release views, generated.
 - `doc/`: the characterisation method (`characterisation.md`) and the design-review table
   (`design_review.rst`).
