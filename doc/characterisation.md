@@ -135,6 +135,21 @@ saved, every plot is destroyed after its point and no raw file is written, so me
 A pool of `EGRET_JOBS` workers (the number of cores when unset) runs the chunks, and the results are
 gathered in the chunks' fixed order. Decks and logs go under `build/characterise`.
 
+## Comparison with the kit
+
+`make compare` runs this characteriser on the kit's sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_xnor2_1,
+extracted from the kit's layout by `signoff extract` with C-only parasitics, at both corners and on
+our counterpart's grid. `reports/kit_comparison.md` gives our figures over the kit cell's from that
+bench and quotes the kit's published Liberty beside them. The published tables read 6 to 25 %
+slower than ngspice on the kit's own netlists, so they never enter a ratio.
+
+Two differences in the kit's published XOR2_1 and XNOR2_1 matter when reading the quoted figures:
+- The timing group without `when` copies one side state (for XOR2_1 the `when B` group), not the
+  slowest. At the first point the other state is up to twice as slow, and the report lists those
+  points.
+- The `internal_power` group without `when` holds the costliest side state, where ours holds the
+  mean over the side states. The ratios compare our mean with the kit cell's mean from our bench.
+
 ## What is not simulated
 
 - The driver is an ideal ramp, not the output of a real cell.
