@@ -131,6 +131,8 @@ class Template:
         self.nwell = (r["nwell_y"], self.nring_high[1] + r["nwell_overhang"])
         # First device x past the left ring
         self.x_in = rw + r["ring_diff_space"]
+        # Poly jumper track between the rings
+        self.jumper = (self.pring_high[1] + r["poly_diff_space"], self.nring_low[0] - r["poly_diff_space"])
         self.check()
 
     def spacings(self):
@@ -155,6 +157,9 @@ class Template:
             ("ring to diffusion (own rule), lower", self.nmos[0] - self.pring_low[1], v["ring_diff_space"], "ring_diff_space"),
             ("ring to diffusion (own rule), upper", self.nring_high[0] - self.pmos[1], v["ring_diff_space"], "ring_diff_space"),
             ("Metal1 track count", v["row_height"] / v["metal1_pitch"], 12.0, "row_height"),
+            ("poly jumper holds a contact", self.jumper[1] - self.jumper[0], v["cont_size"] + 2 * v["cont_poly_enclosure"], "Cnt.d"),
+            ("jumper contact to the p+ ring", sum(self.jumper) / 2.0 - v["cont_size"] / 2.0 - self.pring_high[1], v["polycont_diff_space"], "Cnt.e"),
+            ("jumper contact to the n+ ring", self.nring_low[0] - sum(self.jumper) / 2.0 - v["cont_size"] / 2.0, v["polycont_diff_space"], "Cnt.e"),
         ]
 
     def check(self):
@@ -203,8 +208,8 @@ class CellLayout:
         s = self.r["cont_size"] / 2.0
         self.box("Cont", xc - s, yc - s, xc + s, yc + s)
 
-    def contact_column(self, xc, y0, y1):
-        """Contacts on diffusion [y0, y1] at x centre xc; returns (lowest, highest) Cont edge."""
+    def contact_span(self, y0, y1):
+        """(lowest, highest Cont edge, count) of a contact column on diffusion [y0, y1]."""
         enc, size, space = self.r["cont_diff_enclosure"], self.r["cont_size"], self.r["cont_space"]
         room = (y1 - y0) - 2 * enc
         n = int(math.floor((room + space) / (size + space) + 1e-9))
@@ -213,10 +218,16 @@ class CellLayout:
         used = n * size + (n - 1) * space
         start = y0 + (y1 - y0 - used) / 2.0
         start = round(round(start / 0.005) * 0.005, 4)
+        return start, start + used, n
+
+    def contact_column(self, xc, y0, y1):
+        """Contacts on diffusion [y0, y1] at x centre xc; returns (lowest, highest) Cont edge."""
+        size, space = self.r["cont_size"], self.r["cont_space"]
+        start, end, n = self.contact_span(y0, y1)
         for i in range(n):
             yb = start + i * (size + space)
             self.contact(xc, yb + size / 2.0)
-        return start, start + used
+        return start, end
 
     # FRAME
     def frame(self, closed=True, tap_contacts=True):
@@ -326,6 +337,82 @@ class CellLayout:
             else:
                 self.box("GatPoly", g0, band[0], g1, y1 + r["poly_endcap"])
         return {"columns": columns, "gates": gates, "y": (y0, y1), "cont": cont}
+
+    def strip(self, kind, x0, w, items, draw=True):
+        """One diffusion strip from x0, w wide, hung as mos_row hangs its fingers. items run left to right:
+        "c" a contacted column, "u" a junction of two gates with no contact, a number that much more
+        diffusion, any other string a gate of that name. The strip starts and ends with "c". Returns dict
+        columns (x centres), gates ({name: (x0, x1)}), y (diffusion y0, y1), x (x0, x1) and cont (lowest,
+        highest Cont edge). draw=False only places it."""
+        r, t = self.r, self.t
+        if not items or items[0] != "c" or items[-1] != "c":
+            raise TemplateError(f"{self.name}: a strip starts and ends with a contacted column, not {items}")
+        y0, y1 = self._rows(kind, w)
+        size, enclosure, to_gate = r["cont_size"], r["cont_diff_enclosure"], r["cont_gate_space"]
+        columns, gates, x, last = [], [], x0, None
+        for item in items:
+            if isinstance(item, (int, float)):
+                x += item
+            elif item == "c":
+                x += enclosure if last is None else to_gate
+                columns.append(x + size / 2.0)
+                x += size
+                last = "c"
+            elif item == "u":
+                if last != "gate":
+                    raise TemplateError(f"{self.name}: a junction with no contact must follow a gate")
+                x += r["poly_space"]
+                last = "u"
+            else:
+                if last == "c":
+                    x += to_gate
+                elif last != "u":
+                    raise TemplateError(f"{self.name}: gate {item} must follow a column or a junction")
+                gates.append((item, x, x + r["gate_length"]))
+                x += r["gate_length"]
+                last = "gate"
+        x += enclosure
+        names = [name for name, _, _ in gates]
+        if len(set(names)) != len(names):
+            raise TemplateError(f"{self.name}: a strip names a gate twice: {names}")
+        placed = {"columns": columns, "gates": {name: (g0, g1) for name, g0, g1 in gates}, "y": (y0, y1), "x": (x0, x),
+                  "cont": self.contact_span(y0, y1)}
+        if not draw:
+            return placed
+        if x0 < t.x_in - 1e-9 or x > self.width - t.x_in + 1e-9:
+            raise TemplateError(f"{self.name}: diffusion {x0:.3f}..{x:.3f} breaks ring_diff_space")
+        self.box("Activ", x0, y0, x, y1)
+        for xc in columns:
+            self.contact_column(xc, y0, y1)
+        band = t.nband if kind == "n" else t.pband
+        for _, g0, g1 in gates:
+            if kind == "n":
+                self.box("GatPoly", g0, y0 - r["poly_endcap"], g1, band[1])
+            else:
+                self.box("GatPoly", g0, band[0], g1, y1 + r["poly_endcap"])
+        return placed
+
+    def _rows(self, kind, w):
+        t = self.t
+        if kind == "n":
+            if t.nmos[1] - w < t.nmos[0] - 1e-9:
+                raise TemplateError(f"{self.name}: NMOS finger {w} um exceeds the NMOS region")
+            return t.nmos[1] - w, t.nmos[1]
+        if t.pmos[0] + w > t.pmos[1] + 1e-9:
+            raise TemplateError(f"{self.name}: PMOS finger {w} um exceeds the PMOS region")
+        return t.pmos[0], t.pmos[0] + w
+
+    def jumper(self, x0, x1):
+        """Field poly in the gap between the p+ ring and the n+ ring, to pass one net under Metal1."""
+        y0, y1 = self.t.jumper
+        self.box("GatPoly", x0, y0, x1, y1)
+
+    def jumper_contact(self, xc):
+        """One Cont on the jumper at x centre xc; returns the Cont box."""
+        yc = sum(self.t.jumper) / 2.0
+        s = self.r["cont_size"] / 2.0
+        self.contact(xc, yc)
+        return (xc - s, yc - s, xc + s, yc + s)
 
     def gate_band(self, kind, x0, x1):
         """GatPoly band joining fingers in the gate band of the NMOS or PMOS region."""

@@ -186,6 +186,14 @@ def test_inverter_drain_area(built):
     assert pins["Y"]["gate"] is None
 
 
+def test_xor_gate_area(built):
+    pins = parse(lef.cell_lef("egret_xor2_1", built["egret_xor2_1"], T, read_cell(ROOT, "egret_xor2_1")))["pins"]
+    hand = 2 * 0.74 * 0.13 + 2 * 1.12 * 0.13   # A1 and A2 in each row; A2's NMOS joins through the poly jumper
+    for pin in ("A", "B"):
+        assert pins[pin]["gate"] == f"{hand:.4f}" == "0.4836"
+    assert pins["X"]["gate"] is None
+
+
 @pytest.mark.parametrize("name", [name for name in CELLS if read_cell(ROOT, name)["kind"] != "logic"])
 def test_no_antenna_without_signal_pins(built, name):
     assert "ANTENNA" not in lef.cell_lef(name, built[name], T, read_cell(ROOT, name))

@@ -257,3 +257,65 @@ def test_inv_2_pins_lie_on_the_kit_metal1_pin_layer(built):
         assert under.count() == 1, f"{net}: no Metal1 pin shape under its label"
         if net in ("VDD", "VSS"):
             assert under.bbox().left <= 0 and under.bbox().right >= width, f"{net}: the pin shape is not the whole rail"
+
+
+# STRIPS AND THE JUMPER
+def scratch_cell(sites=12):
+    return {"name": "egret_scratch", "sites": sites}
+
+
+def test_strip_places_columns_gates_and_junctions_by_hand():
+    layout = template.CellLayout(scratch_cell())
+    placed = layout.strip("n", T.x_in, 0.74, ["c", "A", "u", "B", 0.1, "c"])
+    first = T.x_in + 0.07 + 0.08                  # Cnt.c, half a Cont
+    a0 = first + 0.08 + 0.11                      # half a Cont, Cnt.f
+    b0 = a0 + 0.13 + 0.18                         # gate length, Gat.b
+    last = b0 + 0.13 + 0.1 + 0.11 + 0.08          # gate, added length, Cnt.f, half a Cont
+    assert placed["columns"] == [pytest.approx(first), pytest.approx(last)]
+    assert placed["gates"]["A"] == (pytest.approx(a0), pytest.approx(a0 + 0.13))
+    assert placed["gates"]["B"] == (pytest.approx(b0), pytest.approx(b0 + 0.13))
+    assert placed["x"] == (T.x_in, pytest.approx(last + 0.08 + 0.07))
+    assert placed["y"] == (pytest.approx(T.nmos[1] - 0.74), pytest.approx(T.nmos[1]))
+    assert layout.strip("p", T.x_in, 1.12, ["c", "A", "c"], draw=False)["y"] == (T.pmos[0], pytest.approx(T.pmos[0] + 1.12))
+
+
+@pytest.mark.parametrize("kind, width, items, message", [
+    ("n", 0.74, ["A", "c"], "starts and ends with a contacted column"),
+    ("n", 0.74, ["c", "A"], "starts and ends with a contacted column"),
+    ("n", 0.74, ["c", "u", "A", "c"], "must follow a gate"),
+    ("n", 0.74, ["c", "A", "B", "c"], "gate B must follow a column or a junction"),
+    ("n", 0.74, ["c", "A", "c", "A", "c"], "names a gate twice"),
+    ("n", 0.745, ["c", "A", "c"], "NMOS finger 0.745 um exceeds"),
+    ("p", 1.145, ["c", "A", "c"], "PMOS finger 1.145 um exceeds"),
+    ("n", 0.74, ["c", "A", 4.0, "c"], "breaks ring_diff_space"),
+])
+def test_bad_strip_fails(kind, width, items, message):
+    with pytest.raises(template.TemplateError, match=message):
+        template.CellLayout(scratch_cell(sites=5)).strip(kind, T.x_in, width, items)
+
+
+def test_jumper_lies_between_the_rings():
+    assert T.jumper == (pytest.approx(T.pring_high[1] + 0.07), pytest.approx(T.nring_low[0] - 0.07))   # Gat.d
+    assert T.jumper[1] - T.jumper[0] >= 0.16 + 2 * 0.07 - 1e-9                                          # Cnt.d
+    centre = sum(T.jumper) / 2.0
+    assert centre - 0.08 - T.pring_high[1] >= 0.14 - 1e-9 and T.nring_low[0] - centre - 0.08 >= 0.14 - 1e-9   # Cnt.e
+
+
+def test_template_check_fails_when_the_jumper_contact_meets_a_ring(tmp_path):
+    # The contact stands 0.17 um from each ring; an own Cnt.e of 0.18 leaves no room.
+    with pytest.raises(template.TemplateError, match="jumper contact to the p\\+ ring"):
+        template.Template(edit_table(tmp_path, "polycont_diff_space", "0.18"))
+
+
+def test_exclusive_cells_refuse_a_wrong_size_or_row(monkeypatch):
+    from egret import cell, exclusive
+    xor = cell.read(ROOT, "egret_xor2_1")
+    monkeypatch.setitem(exclusive.WIDTH, "n", 0.75)
+    with pytest.raises(template.TemplateError, match="NMOS finger 0.75 um exceeds"):
+        exclusive.build(xor, "n")
+    monkeypatch.setitem(exclusive.WIDTH, "n", 0.74)
+    with pytest.raises(template.TemplateError, match="pair row"):
+        exclusive.build(xor, "x")
+    narrow = dict(xor, sites=11)
+    with pytest.raises(template.TemplateError, match="breaks ring_diff_space"):
+        exclusive.build(narrow, "n")
