@@ -634,7 +634,8 @@ def count_line(cell, corner, slews, loads, chunks):
     full = sum(len(chunk.points) for chunk in chunks if chunk.kind == "transient")
     product = len(cases(cell)) * 2 * len(slews) * len(loads)
     way = "one group per side state" if per_state(cell) else "the slowest side states"
-    return (f"{cell['name']} at {corner['name']}: {len(cases(cell))} side states, {screen} screen and {full} "
+    count = len(cases(cell))
+    return (f"{cell['name']} at {corner['name']}: {count} side state{'' if count == 1 else 's'}, {screen} screen and {full} "
             f"full-grid transients of a full product of {product} ({way})")
 
 
