@@ -62,7 +62,7 @@ def build(cell, pair):
     # stubs stand 2 * reach apart.
     stage = layout.strip(stack, 0.0, WIDTH[stack], stage_items, draw=False)
     offset = stage["columns"][2] + reach
-    stage_left = grid(max(first["x"][1] + r["ring_diff_space"], x_a2_pair + 2 * reach - offset))
+    stage_left = grid(max(first["x"][1] + r["diffusion_space"], x_a2_pair + 2 * reach - offset))
     stage = layout.strip(stack, stage_left, WIDTH[stack], stage_items)
     x_a2_stack = stage["columns"][2] + reach
     x_n_stack = sum(stage["gates"]["N"]) / 2.0

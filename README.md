@@ -5,7 +5,9 @@ An open library of upset-tolerant arithmetic cells for IHP SG13G2 (sg13_lv_nmos 
 sg13g2_stdcell gates. Every cell sits on one template: a 0.48 x 5.04 um site (`EgretSite`), Metal1
 rails centred on the cell edges, and a closed p+ ring around all NMOS and a closed n+ ring around all
 PMOS in every cell, contacted to the rails, so that each cell carries its own taps and abutted
-cells merge their rings.
+cells merge their rings. Poly never crosses a ring, so an input's NMOS and PMOS gates meet on
+Metal1. Where a cell's wiring cannot stay planar on Metal1, a poly jumper in the gap between the two
+rings carries one net under it (XOR2_1 and XNOR2_1 take input A through one).
 
 Release 1 so far:
 
