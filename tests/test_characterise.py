@@ -646,3 +646,16 @@ def test_screen_of_a_wide_cell_keeps_one_group_of_the_slowest_states(xor_charact
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             expected = groups(per_state, "timing")[related, ""].all(kind)[0].table()[2]
             assert timing[related, ""].all(kind)[0].table()[2] == pytest.approx(expected, rel=1e-6, abs=0), kind
+
+
+def test_another_limits_file_and_library_name(tmp_path):
+    root = project(tmp_path)
+    limits = tmp_path / "kit.limits.toml"
+    limits.write_text('[[corner]]\nname = "slow_1p08V_125C"\nprocess = "ss"\nvdd = 1.08\ntemp = 125\n')
+    done = run_cli(root, "--limits", str(limits), "--library", "kit", "--cells", "egret_fill_1", "--out", str(tmp_path / "lib"))
+    assert done.returncode == 0, done.stderr
+    assert os.listdir(tmp_path / "lib") == ["kit_slow_1p08V_125C.lib"]
+    text = (tmp_path / "lib" / "kit_slow_1p08V_125C.lib").read_text()
+    assert "library (kit_slow_1p08V_125C)" in text and "Library kit_slow_1p08V_125C:" in text
+    done = run_cli(root, "--limits", str(tmp_path / "none.toml"), "--cells", "egret_fill_1")
+    assert done.returncode == 1 and "none.toml is missing" in done.stderr
