@@ -40,8 +40,8 @@ module egret_xnor2_1 (Y, A, B);
   input B;
   assign Y = ~((A ^ B));
   specify
-    (A => Y) = (0.537, 0.436);
-    (B => Y) = (0.527, 0.426);
+    (A => Y) = (0.389, 0.332);
+    (B => Y) = (0.379, 0.321);
   endspecify
 endmodule
 `endcelldefine
@@ -54,8 +54,8 @@ module egret_xor2_1 (X, A, B);
   input B;
   assign X = (A ^ B);
   specify
-    (A => X) = (0.541, 0.428);
-    (B => X) = (0.530, 0.422);
+    (A => X) = (0.393, 0.323);
+    (B => X) = (0.382, 0.316);
   endspecify
 endmodule
 `endcelldefine

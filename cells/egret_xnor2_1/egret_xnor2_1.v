@@ -10,8 +10,8 @@ module egret_xnor2_1 (Y, A, B);
   input B;
   assign Y = ~((A ^ B));
   specify
-    (A => Y) = (0.537, 0.436);
-    (B => Y) = (0.527, 0.426);
+    (A => Y) = (0.389, 0.332);
+    (B => Y) = (0.379, 0.321);
   endspecify
 endmodule
 `endcelldefine

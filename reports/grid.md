@@ -2,7 +2,7 @@
 
 # Index refinement
 
-Run: `python3 -m egret.grid` at commit ddd128b4c9a5, 2026-12-19 22:13 UTC, EGRET_JOBS=3 on 8 cores (load average 0.9 at the start).
+Run: `python3 -m egret.grid` at commit 9f298c67067f, 2026-12-20 00:13 UTC, EGRET_JOBS=6 on 8 cores (load average 2.9 at the start).
 
 We keep the kit's index points and add a slew or a load only where a point between two of them misses ngspice. Each round characterises the grid together with the midpoint of every interval, and compares each between-point with the bilinear interpolation of the grid's own tables. The between-points are the slew midpoints at each load, the load midpoints at each slew and the centre of each grid cell. A point misses where the interpolation is further from ngspice than 5% of the ngspice figure or 2 ps, whichever is looser. This covers every delay and transition table of every arc at every corner.
 
@@ -45,11 +45,79 @@ Delays and transitions are in ps, and the error is the interpolation less ngspic
 
 None. Every between-point of the final grid is within its bound.
 
+## egret_xnor2_1
+
+| index | points |
+| --- | --- |
+| slew (ns) | 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
+| load (pF) | 0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+
+The added points are in the cell's grid.toml.
+
+### Rounds
+
+| round | grid | between-points | misses | added slews (ns) | added loads (pF) |
+| --- | --- | --- | --- | --- | --- |
+| 1 | 7 x 7 | 5760 | 118 | 0.0576 | 0.0122 |
+| 2 | 8 x 8 | 7728 | 12 | none | 0.0066 |
+| 3 | 8 x 9 | 8784 | 0 | none | none |
+
+### Largest between-point errors
+
+Delays and transitions are in ps, and the error is the interpolation less ngspice.
+
+| grid | table | arc | edge | corner | slew (ns) | load (pF) | interpolated | ngspice | error | % | share |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| kit | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 0.0186 | 0.0122 | 134.32 | 119.74 | +14.58 | +12.2 | 2.43 |
+| kit | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 0.0186 | 0.0122 | 212.51 | 190.67 | +21.84 | +11.5 | 2.29 |
+| round 2 | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 2.5074 | 0.0066 | 462.41 | 429.90 | +32.51 | +7.6 | 1.51 |
+| round 2 | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 2.5074 | 0.0066 | 663.85 | 628.02 | +35.83 | +5.7 | 1.14 |
+| final | fall_transition | A -> Y | Y fall | typ_1p20V_25C | 0.1353 | 0.001 | 37.87 | 36.06 | +1.81 | +5.0 | 0.91 |
+| final | fall_transition | A -> Y | Y fall | slow_1p08V_125C | 0.2517 | 0.0066 | 112.36 | 107.70 | +4.66 | +4.3 | 0.86 |
+
+### Out of bounds after the last round
+
+None. Every between-point of the final grid is within its bound.
+
+## egret_xor2_1
+
+| index | points |
+| --- | --- |
+| slew (ns) | 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
+| load (pF) | 0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+
+The added points are in the cell's grid.toml.
+
+### Rounds
+
+| round | grid | between-points | misses | added slews (ns) | added loads (pF) |
+| --- | --- | --- | --- | --- | --- |
+| 1 | 7 x 7 | 5760 | 94 | 0.0576 | 0.0122 |
+| 2 | 8 x 8 | 7728 | 9 | none | 0.0066 |
+| 3 | 8 x 9 | 8784 | 0 | none | none |
+
+### Largest between-point errors
+
+Delays and transitions are in ps, and the error is the interpolation less ngspice.
+
+| grid | table | arc | edge | corner | slew (ns) | load (pF) | interpolated | ngspice | error | % | share |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| kit | cell_rise | A -> X when B | X rise | typ_1p20V_25C | 1.8852 | 0.0122 | 371.02 | 410.05 | -39.03 | -9.5 | 1.90 |
+| kit | cell_rise | A -> X when B | X rise | slow_1p08V_125C | 1.8852 | 0.0122 | 550.70 | 606.67 | -55.97 | -9.2 | 1.85 |
+| round 2 | cell_fall | A -> X | X fall | typ_1p20V_25C | 1.263 | 0.0066 | 330.89 | 311.34 | +19.55 | +6.3 | 1.26 |
+| round 2 | cell_fall | A -> X | X fall | slow_1p08V_125C | 2.5074 | 0.0066 | 627.02 | 591.14 | +35.88 | +6.1 | 1.21 |
+| final | rise_transition | A -> X | X rise | typ_1p20V_25C | 0.1353 | 0.001 | 47.58 | 45.78 | +1.80 | +3.9 | 0.79 |
+| final | rise_transition | A -> X | X rise | slow_1p08V_125C | 0.2517 | 0.0038 | 110.85 | 106.17 | +4.68 | +4.4 | 0.88 |
+
+### Out of bounds after the last round
+
+None. Every between-point of the final grid is within its bound.
+
 ## Characterisation time
 
 Each figure is the wall time of one characterisation of every cell at one corner, which is the work of `python3 -m egret.characterise --corner NAME`. It is run through `characterise.characterise` with the grid passed in, in the same process as the study.
 
 | corner | kit grid (s) | final grid (s) |
 | --- | --- | --- |
-| typ_1p20V_25C | 8.3 | 12.1 |
-| slow_1p08V_125C | 7.4 | 12.6 |
+| typ_1p20V_25C | 68.1 | 103.1 |
+| slow_1p08V_125C | 75.4 | 98.6 |
