@@ -6,7 +6,6 @@ import os
 import re
 import shutil
 import sys
-import tomllib
 
 from egret import cell as _cell
 from egret import characterise, liberty, rules, spice
@@ -38,13 +37,10 @@ class CompareError(RuntimeError):
 
 def kit_cells(path):
     """The kit cells of the comparison configuration, which must extract with C-only parasitics."""
-    if not os.path.isfile(path):
-        raise CompareError(f"{path} is missing")
-    with open(path, "rb") as handle:
-        try:
-            found = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise CompareError(f"{path}: {error}") from None
+    try:
+        found = characterise.read_toml(path)
+    except characterise.CharacteriseError as error:
+        raise CompareError(str(error)) from None
     library = found.get("library", {})
     cells = library.get("cells")
     if not isinstance(cells, list) or not cells:
