@@ -86,11 +86,11 @@ def build(cell, pair):
     rail = {"n": 0.0, "p": t.height}
 
     def inner(kind):
-        low, high = rows[kind]["cont"][:2]
+        low, high = rows[kind]["cont"]
         return high + endcap if kind == "n" else low - endcap
 
     def outer(kind):
-        low, high = rows[kind]["cont"][:2]
+        low, high = rows[kind]["cont"]
         return low - endcap if kind == "n" else high + endcap
 
     y_jumper = sum(t.jumper) / 2.0

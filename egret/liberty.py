@@ -479,9 +479,8 @@ def _logic(cell, what, templates):
         if related:
             text.append(f"      max_capacitance : {_number(second[-1] / CAP)};\n")
         # The default group first, then one per side state in the order given
-        groups = [(name, side) for name in related for key_pin, key_related, side in found
-                  if (key_pin, key_related) == (pin, name)]
-        groups.sort(key=lambda group: (related.index(group[0]), group[1] != ()))
+        groups = sorted(((name, side) for output, name, side in found if output == pin),
+                        key=lambda group: (related.index(group[0]), group[1] != ()))
         for name, side in groups:
             arc, tables = found[pin, name, side]
             text.append(f"      timing () {{\n        related_pin : \"{name}\";\n" + _conditions(side, 8)

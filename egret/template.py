@@ -293,50 +293,15 @@ class CellLayout:
 
     # DEVICES
     def mos_row(self, kind, x0, w, fingers):
-        """A row of fingers on one diffusion starting at x0, width w per finger.
-        NMOS diffusion hangs from the top of the NMOS region (next to its gate band), PMOS from the
-        bottom of the PMOS region. Returns dict: columns (x centres of S/D contact columns),
+        """A row of fingers on one diffusion starting at x0, width w per finger, a contact column between
+        every two. NMOS diffusion hangs from the top of the NMOS region (next to its gate band), PMOS from
+        the bottom of the PMOS region. Returns dict: columns (x centres of S/D contact columns),
         gates (x0, x1 of each finger), y (diffusion y0, y1), cont (lowest, highest Cont edge)."""
-        r, t = self.r, self.t
-        if kind == "n":
-            y1 = t.nmos[1]
-            y0 = y1 - w
-            if y0 < t.nmos[0] - 1e-9:
-                raise TemplateError(f"{self.name}: NMOS finger {w} um exceeds the NMOS region")
-        else:
-            y0 = t.pmos[0]
-            y1 = y0 + w
-            if y1 > t.pmos[1] + 1e-9:
-                raise TemplateError(f"{self.name}: PMOS finger {w} um exceeds the PMOS region")
-        end = r["cont_diff_enclosure"] + r["cont_size"] + r["cont_gate_space"]
-        inner = 2 * r["cont_gate_space"] + r["cont_size"]
-        gl = r["gate_length"]
-        length = 2 * end + fingers * gl + (fingers - 1) * inner
-        if x0 < self.t.x_in - 1e-9 or x0 + length > self.width - self.t.x_in + 1e-9:
-            raise TemplateError(f"{self.name}: diffusion {x0:.3f}..{x0 + length:.3f} breaks ring_diff_space")
-        self.box("Activ", x0, y0, x0 + length, y1)
-        columns, gates = [], []
-        x = x0
-        columns.append(x + r["cont_diff_enclosure"] + r["cont_size"] / 2.0)
-        x += end
-        for i in range(fingers):
-            gates.append((x, x + gl))
-            x += gl
-            if i < fingers - 1:
-                columns.append(x + inner / 2.0)
-                x += inner
-        columns.append(x + r["cont_gate_space"] + r["cont_size"] / 2.0)
-        cont = None
-        for xc in columns:
-            cont = self.contact_column(xc, y0, y1)
-        # Gate fingers into the gate band
-        band = t.nband if kind == "n" else t.pband
-        for g0, g1 in gates:
-            if kind == "n":
-                self.box("GatPoly", g0, y0 - r["poly_endcap"], g1, band[1])
-            else:
-                self.box("GatPoly", g0, band[0], g1, y1 + r["poly_endcap"])
-        return {"columns": columns, "gates": gates, "y": (y0, y1), "cont": cont}
+        items = ["c"]
+        for finger in range(fingers):
+            items += [f"finger{finger}", "c"]
+        placed = self.strip(kind, x0, w, items)
+        return {"columns": placed["columns"], "gates": list(placed["gates"].values()), "y": placed["y"], "cont": placed["cont"]}
 
     def strip(self, kind, x0, w, items, draw=True):
         """One diffusion strip from x0, w wide, hung as mos_row hangs its fingers. items run left to right:
@@ -376,7 +341,7 @@ class CellLayout:
         if len(set(names)) != len(names):
             raise TemplateError(f"{self.name}: a strip names a gate twice: {names}")
         placed = {"columns": columns, "gates": {name: (g0, g1) for name, g0, g1 in gates}, "y": (y0, y1), "x": (x0, x),
-                  "cont": self.contact_span(y0, y1)}
+                  "cont": self.contact_span(y0, y1)[:2]}
         if not draw:
             return placed
         if x0 < t.x_in - 1e-9 or x > self.width - t.x_in + 1e-9:
