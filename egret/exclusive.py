@@ -1,12 +1,13 @@
 from egret.cell import signal_pins
+from egret.rules import GRID_NM
 from egret.template import CellLayout, TemplateError
 
 WIDTH = {"n": 0.74, "p": 1.12}           # um, one finger of each device
-STEP = 0.005
 
 
 def grid(value):
-    return round(round(value / STEP) * STEP, 4)
+    step = GRID_NM / 1000.0
+    return round(round(value / step) * step, 4)
 
 
 def build(cell, pair):
