@@ -1,174 +1,115 @@
+import math
+
 from egret.cell import signal_pins
-from egret.rules import GRID_NM
 from egret.template import CellLayout, TemplateError
 
-WIDTH = {"n": 0.74, "p": 1.12}           # um, one finger of each device
-
-
-def grid(value):
-    step = GRID_NM / 1000.0
-    return round(round(value / step) * step, 4)
+WIDTH = {"n": 0.74, "p": 1.12}           # um, one finger per device as the schematics
 
 
 def build(cell, pair):
-    """XOR2 or XNOR2: a first gate (NOR2 for pair "n", NAND2 for pair "p") and an AOI21 or OAI21 output
-    stage. The pair row holds the first gate's parallel pair, the output stage's two-input stack and its
-    third device; the other row holds the first gate's stack and the output stage's parallel pair."""
+    """XOR2 or XNOR2: a first gate (NOR2 where pair is "n", NAND2 where it is "p") and an AOI21 or OAI21
+    output stage. The pair row holds the first gate's parallel pair, the output stage's two-input stack
+    and its third device; the other row holds the first gate's stack and the output stage's pair."""
     if pair not in WIDTH:
         raise TemplateError(f"{cell['name']}: the pair row is {pair!r}, not n or p")
-    (a, b), (output,) = signal_pins(cell)
-    stack = "p" if pair == "n" else "n"
+    other = "p" if pair == "n" else "n"
+    (a, b), (out,) = signal_pins(cell)
     layout = CellLayout(cell)
     t, r = layout.t, layout.r
-    half, space, endcap = r["m1_width"] / 2.0, r["m1_space"], r["m1_endcap"]
-    size = r["cont_size"]
-    land = size / 2.0 + r["cont_poly_enclosure"]     # half of a gate contact's poly landing
-    reach = 2 * half + space                         # least distance of two Metal1 centres
-    to_gate = r["cont_gate_space"] + size / 2.0      # gate edge to the centre of its neighbouring column
-    cap = size / 2.0 + endcap                        # Metal1 past a contact's centre, at a line end
     layout.frame()
     layout.psd_pmos()
+    line = r["m1_width"] + r["m1_space"]                       # centre to centre of two Metal1 lines
+    half_pad = r["cont_size"] / 2.0 + r["cont_poly_enclosure"]
+    pads = 2 * half_pad + r["poly_space"]                       # gate contacts of two nets
+    column = r["cont_diff_enclosure"] + r["cont_size"] / 2.0    # strip edge to its end column
+    pitch = r["gate_length"] + 2 * r["cont_gate_space"] + r["cont_size"]
+    edge = r["ring_width"] + r["poly_diff_space"] + half_pad    # leftmost gate contact
+    grid = r["pin_grid"]
 
-    # PLACEMENT
-    # Pair row: rail A1 first B1 rail B2 stack A2 out N rail. B's gate contact sits left of the first gate's
-    # drain, A2's left of A2 over the stack junction, and N's left of the output column, so each of those
-    # diffusions is lengthened for it.
-    gap_first = grid(r["poly_space"] + land + reach - to_gate)
-    gap_junction = grid(half + land)
-    pair_items = ["c", "A1", gap_first, "c", "B1", "c", "B2", "u", gap_junction, "A2", None, "c", "N", "c"]
-    # Other row: the first gate's stack rail A1 B1 first, then the output stage's pair node B2 rail A2 node
-    # N out. B's contact sits on B1, A2's right of the second node column, N's on N.
-    gap_stack = grid(land - r["gate_length"] / 2.0)
-    gap_drain = grid(reach - to_gate - r["gate_length"] / 2.0)
-    gap_node = grid(reach + 2 * land + r["poly_space"] - to_gate - r["gate_length"] / 2.0)
-    first_items = ["c", "A1", "u", gap_stack, "B1", gap_drain, "c"]
-    stage_items = ["c", "B2", "c", "A2", "c", gap_node, "N", gap_drain, "c"]
+    def track(x):
+        return math.ceil(x / grid - 1e-9) * grid
 
-    def pair_row(items, left, draw=False):
-        return layout.strip(pair, left, WIDTH[pair], [0 if item is None else item for item in items], draw=draw)
+    # PAIR ROW: OUT -B- stack -A- rail | OUT -first- rail -A- first -B- rail
+    # The left output column clears the B contact beside the ring and stands on a Metal2 track for the
+    # output pin; the first gate's drain clears the A contact left of it.
+    pair_left = layout.mos_strip(pair, max(t.x_in, track(edge + line) - column), WIDTH[pair], ["all", None, "far"])
+    pair_right = layout.mos_strip(pair, pair_left["x"][1] + r["diff_space"], WIDTH[pair], ["all", "far", "all", "all"],
+                                  space=[0, 0, max(0.0, 2 * line + pads - 2 * pitch), 0])
 
-    left = t.x_in
-    probe = pair_row(pair_items, left)
-    x_b = probe["gates"]["A1"][1] + r["poly_space"] + land
-    first = layout.strip(stack, left, WIDTH[stack], first_items, draw=False)
-    shift = grid(x_b - sum(first["gates"]["B1"]) / 2.0)
-    if shift < 0:
-        left -= shift
-        probe = pair_row(pair_items, left)
-        shift = 0.0
-    first = layout.strip(stack, t.x_in + shift, WIDTH[stack], first_items)
-    x_a2_pair = probe["gates"]["A2"][0] - half
+    # OTHER ROW: rail -B- node | OUT -first- node -A- rail -A- stack -B- first
+    other_left = layout.mos_strip(other, t.x_in, WIDTH[other], ["all", "all"])
+    # The right strip starts where the A contact, two gate contacts past its first column, lands on a
+    # Metal2 track for the A pin; the break that this widens also parts the drains on either side.
+    to_a = column + line + pads
+    other_right = layout.mos_strip(other, track(other_left["x"][1] + r["diff_space"] + to_a) - to_a, WIDTH[other],
+                                   ["near", "far", "far", None, "all"])
 
-    # The first gate's output runs past A2's pair-side stub and back under its other stub, so the two
-    # stubs stand 2 * reach apart.
-    stage = layout.strip(stack, 0.0, WIDTH[stack], stage_items, draw=False)
-    offset = stage["columns"][2] + reach
-    stage_left = grid(max(first["x"][1] + r["diffusion_space"], x_a2_pair + 2 * reach - offset))
-    stage = layout.strip(stack, stage_left, WIDTH[stack], stage_items)
-    x_a2_stack = stage["columns"][2] + reach
-    x_n_stack = sum(stage["gates"]["N"]) / 2.0
-    x_out = stage["columns"][3]
+    # GATE CONTACTS
+    b_left = edge
+    b_right = max(pair_right["columns"][2], other_right["columns"][4]) + line
+    pair_a_left = pair_left["gates"][0][1] + r["poly_space"] + half_pad
+    pair_first = pair_right["columns"][0] + line
+    pair_a_right = pair_first + pads
+    other_first = other_right["columns"][0] + line
+    other_a = other_first + pads
+    segments = [
+        (pair, b_left, pair_left["gates"][0][1], b_left),
+        (pair, *pair_left["gates"][1], pair_a_left),
+        (pair, *pair_right["gates"][0], pair_first),
+        (pair, *pair_right["gates"][1], pair_a_right),
+        (pair, pair_right["gates"][2][0], b_right, b_right),
+        (other, b_left, other_left["gates"][0][1], b_left),
+        (other, *other_right["gates"][0], other_first),
+        (other, other_right["gates"][1][0], other_right["gates"][2][1], other_a),
+        (other, other_right["gates"][3][0], b_right, b_right),
+    ]
+    for kind, x0, x1, xc in segments:
+        for box in layout.gate_segment(kind, x0, x1, [xc]):
+            layout.cont_metal(box)
 
-    # The pair row's output column lines up with the other row's, past N's contact and the low run.
-    gap_out = grid(x_out - probe["columns"][3])
-    if gap_out < grid(land + r["poly_space"] + reach - to_gate):
-        raise TemplateError(f"{cell['name']}: the output drain has no room for N's contact")
-    pair_items[pair_items.index(None)] = gap_out
-    row = pair_row(pair_items, left, draw=True)
-    if abs(row["columns"][3] - x_out) > 1e-6 or abs(row["columns"][1] - first["columns"][1]) > 1e-6:
-        raise TemplateError(f"{cell['name']}: the drains of the two rows do not line up")
-    x_first = first["columns"][1]
-    x_n_pair = row["gates"]["A2"][1] + r["poly_space"] + land
+    # DRAIN COLUMNS AND RAIL STRAPS
+    for row in (pair_left, pair_right, other_left, other_right):
+        for k in row["cont"]:
+            layout.column_metal(row, k)
+    for kind, row, k in ((pair, pair_left, 2), (pair, pair_right, 1), (pair, pair_right, 3), (other, other_left, 0),
+                         (other, other_right, 2)):
+        layout.rail_strap(kind, row, k)
 
-    # LEVELS
-    rows = {pair: row, stack: first}
-    band = {"n": sum(t.nband) / 2.0, "p": sum(t.pband) / 2.0}
-    toward = {"n": 1.0, "p": -1.0}                   # from a row to the space between the rows
-    rail = {"n": 0.0, "p": t.height}
+    # STRIPS OVER THE DIFFUSION
+    # Pair row: the two output columns under the left A contact, and the first gate's drain to its gate
+    # under the right one. Other row: the pair node over the output column, and the first gate's drain to
+    # its gate under the A contact.
+    layout.strip(pair_left, "near", pair_left["columns"][0], pair_right["columns"][0])
+    layout.strip(pair_right, "near", pair_first, pair_right["columns"][2])
+    layout.wire((pair_first, layout.band_y(pair)), (pair_first, sum(pair_right["strips"]["near"]) / 2.0))
+    layout.strip(other_left, "far", other_left["columns"][1], other_right["columns"][1])
+    layout.strip(other_right, "near", other_first, other_right["columns"][4])
+    layout.wire((other_first, layout.band_y(other)), (other_first, sum(other_right["strips"]["near"]) / 2.0))
 
-    def inner(kind):
-        low, high = rows[kind]["cont"]
-        return high + endcap if kind == "n" else low - endcap
+    # GAP: B ON A VERTICAL AT EACH END, JOINED BY THE POLY JUMPER UNDER THE OUTPUT, A AND THE FIRST GATE
+    pair_track, other_track = t.gap_track[pair], t.gap_track[other]
+    # The left B contacts keep Gat.d from the ring, while the wire between them stands on the first
+    # Metal2 track for the B pin.
+    half = r["m1_width"] / 2.0
+    over = r["cont_size"] / 2.0 + r["m1_endcap"]
+    layout.box("Metal1", grid - half, layout.band_y("n") - over, b_left + half, layout.band_y("p") + over)
+    layout.wire((b_right, layout.band_y("n")), (b_right, layout.band_y("p")))
+    for box in layout.poly_jumper(grid, b_right):
+        layout.cont_metal(box)
 
-    def outer(kind):
-        low, high = rows[kind]["cont"]
-        return low - endcap if kind == "n" else high + endcap
+    # GAP: THE OUTPUT AND THE FIRST GATE JOG ON THE OTHER ROW'S TRACK, A JOINS ON THE PAIR ROW'S
+    out_other, out_pair = other_right["columns"][0], pair_left["columns"][0]
+    layout.wire((out_other, layout.facing_gap(other, other_right, 0)), (out_other, other_track), (out_pair, other_track),
+                (out_pair, layout.facing_gap(pair, pair_left, 0)))
+    first_other, first_pair = other_right["columns"][4], pair_right["columns"][2]
+    layout.wire((first_other, layout.facing_gap(other, other_right, 4)), (first_other, other_track),
+                (first_pair, other_track), (first_pair, layout.facing_gap(pair, pair_right, 2)))
+    layout.wire((pair_a_left, layout.band_y(pair)), (pair_a_left, pair_track), (pair_a_right, pair_track),
+                (pair_a_right, layout.band_y(pair)))
+    layout.wire((other_a, layout.band_y(other)), (other_a, pair_track))
 
-    y_jumper = sum(t.jumper) / 2.0
-    level = cap + space + half                       # a run's centre off the jumper's centre
-    run_pair = y_jumper - toward[pair] * level
-    run_stack = y_jumper + toward[pair] * level
-    for kind, centre in ((pair, run_pair), (stack, run_stack)):
-        if abs(band[kind] - centre) < cap + space + half - 1e-9:
-            raise TemplateError(f"{cell['name']}: no room for a run between the jumper and the {kind} band")
-
-    def wire(x, y0, y1):
-        layout.box("Metal1", x - half, min(y0, y1), x + half, max(y0, y1))
-
-    def run(x0, x1, centre):
-        layout.box("Metal1", min(x0, x1) - half, centre - half, max(x0, x1) + half, centre + half)
-
-    def pad(x0, x1, centre, net):
-        height = r["via1_size"] / 2.0 + r["via1_m1_endcap"]
-        layout.pin(net, min(x0, x1), centre - height, max(x0, x1), centre + height)
-
-    track = r["pin_grid"]
-    pad_half = r["via1_size"] / 2.0 + r["via1_m1_enclosure"]
-
-    # RAIL STRAPS
-    for x in (row["columns"][0], row["columns"][2], row["columns"][4]):
-        wire(x, rail[pair], inner(pair))
-    for x in (first["columns"][0], stage["columns"][1]):
-        wire(x, rail[stack], inner(stack))
-
-    # INPUT A: A1'S SPINE AT THE LEFT, A JUMPER TO A2'S TWO STUBS
-    x_a1 = r["ring_width"] + r["polycont_diff_space"] + size / 2.0
-    layout.gate_band(pair, x_a1 - land, row["gates"]["A1"][1])
-    layout.gate_band(stack, x_a1 - land, first["gates"]["A1"][1])
-    layout.gate_band(pair, x_a2_pair - land, row["gates"]["A2"][1])
-    layout.gate_band(stack, stage["gates"]["A2"][0], x_a2_stack + land)
-    layout.jumper(x_a1 - land, x_a2_stack + land)
-    for x, kind in ((x_a1, pair), (x_a1, stack), (x_a2_pair, pair), (x_a2_stack, stack)):
-        layout.gate_contact(kind, x)
-    for x in (x_a1, x_a2_pair, x_a2_stack):
-        layout.jumper_contact(x)
-    wire(x_a2_pair, band[pair] - toward[pair] * cap, y_jumper + toward[pair] * cap)
-    wire(x_a2_stack, y_jumper - toward[pair] * cap, band[stack] - toward[stack] * cap)
-    # Each pad stands out on both sides of its spine, or reaches the track from one side, so that one
-    # rectangle of the LEF pin holds the Via1.
-    layout.pin(a, x_a1 - half, band["n"] - cap, x_a1 + half, band["p"] + cap)
-    pad(track - pad_half, x_a1 + pad_half, run_stack, a)
-
-    # INPUT B: ONE BAND SEGMENT IN EACH ROW, ONE SPINE
-    layout.gate_band(pair, x_b - land, row["gates"]["B2"][1])
-    layout.gate_band(stack, x_b - land, stage["gates"]["B2"][1])
-    layout.gate_contact(pair, x_b)
-    layout.gate_contact(stack, x_b)
-    layout.pin(b, x_b - half, band["n"] - cap, x_b + half, band["p"] + cap)
-    pad(2 * track - pad_half, x_b, run_pair, b)
-
-    # FIRST GATE'S OUTPUT: PAST A2'S PAIR-SIDE STUB, ACROSS BETWEEN THE STUBS, BACK UNDER THE OTHER TO N
-    x_drop = grid((x_a2_pair + x_a2_stack) / 2.0)
-    wire(x_first, outer("n"), outer("p"))
-    run(x_first, x_drop, run_stack)
-    wire(x_drop, run_pair, run_stack)
-    run(min(x_drop, x_n_pair), x_n_stack, run_pair)
-    layout.gate_band(pair, x_n_pair - land, row["gates"]["N"][1])
-    layout.gate_contact(pair, x_n_pair)
-    wire(x_n_pair, band[pair] - toward[pair] * cap, run_pair)
-    layout.gate_band(stack, x_n_stack - land, x_n_stack + land)
-    layout.gate_contact(stack, x_n_stack)
-    wire(x_n_stack, run_pair - toward[pair] * half, band[stack] - toward[stack] * cap)
-
-    # OUTPUT STAGE'S PAIR NODE: JOINED PAST THE RAIL COLUMN, OVER THE BAND POLY OF B2 AND A2
-    near = inner(stack) + toward[stack] * (space + half)
-    run(stage["columns"][0], stage["columns"][2], near)
-    for x in (stage["columns"][0], stage["columns"][2]):
-        wire(x, near, outer(stack))
-
-    # OUTPUT: ONE SPINE FROM COLUMN TO COLUMN, ITS PAD BESIDE THE PAIR ROW
-    layout.pin(output, x_out - half, outer("n"), x_out + half, outer("p"))
-    out_track = round(x_out / track) * track
-    height = r["via1_size"] / 2.0 + r["via1_m1_endcap"]
-    pad(min(out_track, x_out) - pad_half, max(out_track, x_out) + pad_half, inner(pair) + toward[pair] * (space + height), output)
+    # PINS ON METAL2 TRACKS
+    layout.via_pin(a, other_a, other_track)
+    layout.via_pin(b, grid, other_track, wire=(grid - half, b_left + half))
+    layout.via_pin(out, out_pair, pair_track)
     return layout

@@ -131,8 +131,10 @@ class Template:
         self.nwell = (r["nwell_y"], self.nring_high[1] + r["nwell_overhang"])
         # First device x past the left ring
         self.x_in = rw + r["ring_diff_space"]
-        # Poly jumper track between the rings
-        self.jumper = (self.pring_high[1] + r["poly_diff_space"], self.nring_low[0] - r["poly_diff_space"])
+        # Gap between the rings: one poly jumper level and a Metal1 track beside each gate band
+        self.jumper_y = (self.pring_high[1] + self.nring_low[0]) / 2.0
+        reach = r["cont_size"] / 2.0 + r["m1_endcap"] + r["m1_space"] + r["m1_width"] / 2.0
+        self.gap_track = {"n": sum(self.nband) / 2.0 + reach, "p": sum(self.pband) / 2.0 - reach}
         self.check()
 
     def spacings(self):
@@ -157,9 +159,11 @@ class Template:
             ("ring to diffusion (own rule), lower", self.nmos[0] - self.pring_low[1], v["ring_diff_space"], "ring_diff_space"),
             ("ring to diffusion (own rule), upper", self.nring_high[0] - self.pmos[1], v["ring_diff_space"], "ring_diff_space"),
             ("Metal1 track count", v["row_height"] / v["metal1_pitch"], 12.0, "row_height"),
-            ("poly jumper holds a contact", self.jumper[1] - self.jumper[0], v["cont_size"] + 2 * v["cont_poly_enclosure"], "Cnt.d"),
-            ("jumper contact to the p+ ring", sum(self.jumper) / 2.0 - v["cont_size"] / 2.0 - self.pring_high[1], v["polycont_diff_space"], "Cnt.e"),
-            ("jumper contact to the n+ ring", self.nring_low[0] - sum(self.jumper) / 2.0 - v["cont_size"] / 2.0, v["polycont_diff_space"], "Cnt.e"),
+            ("poly jumper to the p+ ring", self.jumper_y - v["cont_size"] / 2.0 - v["cont_poly_enclosure"] - self.pring_high[1],
+             v["poly_diff_space"], "Gat.d"),
+            ("poly jumper contact to the n+ ring", self.nring_low[0] - self.jumper_y - v["cont_size"] / 2.0,
+             v["polycont_diff_space"], "Cnt.e"),
+            ("gap tracks apart", self.gap_track["p"] - self.gap_track["n"], v["m1_width"] + v["m1_space"], "M1.b"),
         ]
 
     def check(self):
@@ -208,8 +212,8 @@ class CellLayout:
         s = self.r["cont_size"] / 2.0
         self.box("Cont", xc - s, yc - s, xc + s, yc + s)
 
-    def contact_span(self, y0, y1):
-        """(lowest, highest Cont edge, count) of a contact column on diffusion [y0, y1]."""
+    def contact_column(self, xc, y0, y1):
+        """Contacts on diffusion [y0, y1] at x centre xc; returns (lowest, highest) Cont edge."""
         enc, size, space = self.r["cont_diff_enclosure"], self.r["cont_size"], self.r["cont_space"]
         room = (y1 - y0) - 2 * enc
         n = int(math.floor((room + space) / (size + space) + 1e-9))
@@ -218,16 +222,10 @@ class CellLayout:
         used = n * size + (n - 1) * space
         start = y0 + (y1 - y0 - used) / 2.0
         start = round(round(start / 0.005) * 0.005, 4)
-        return start, start + used, n
-
-    def contact_column(self, xc, y0, y1):
-        """Contacts on diffusion [y0, y1] at x centre xc; returns (lowest, highest) Cont edge."""
-        size, space = self.r["cont_size"], self.r["cont_space"]
-        start, end, n = self.contact_span(y0, y1)
         for i in range(n):
             yb = start + i * (size + space)
             self.contact(xc, yb + size / 2.0)
-        return start, end
+        return start, start + used
 
     # FRAME
     def frame(self, closed=True, tap_contacts=True):
@@ -293,91 +291,11 @@ class CellLayout:
 
     # DEVICES
     def mos_row(self, kind, x0, w, fingers):
-        """A row of fingers on one diffusion starting at x0, width w per finger, a contact column between
-        every two. NMOS diffusion hangs from the top of the NMOS region (next to its gate band), PMOS from
-        the bottom of the PMOS region. Returns dict: columns (x centres of S/D contact columns),
-        gates (x0, x1 of each finger), y (diffusion y0, y1), cont (lowest, highest Cont edge)."""
-        items = ["c"]
-        for finger in range(fingers):
-            items += [f"finger{finger}", "c"]
-        placed = self.strip(kind, x0, w, items)
-        return {"columns": placed["columns"], "gates": list(placed["gates"].values()), "y": placed["y"], "cont": placed["cont"]}
-
-    def strip(self, kind, x0, w, items, draw=True):
-        """One diffusion strip from x0, w wide, hung as mos_row hangs its fingers. items run left to right:
-        "c" a contacted column, "u" a junction of two gates with no contact, a number that much more
-        diffusion, any other string a gate of that name. The strip starts and ends with "c". Returns dict
-        columns (x centres), gates ({name: (x0, x1)}), y (diffusion y0, y1), x (x0, x1) and cont (lowest,
-        highest Cont edge). draw=False only places it."""
-        r, t = self.r, self.t
-        if not items or items[0] != "c" or items[-1] != "c":
-            raise TemplateError(f"{self.name}: a strip starts and ends with a contacted column, not {items}")
-        y0, y1 = self._rows(kind, w)
-        size, enclosure, to_gate = r["cont_size"], r["cont_diff_enclosure"], r["cont_gate_space"]
-        columns, gates, x, last = [], [], x0, None
-        for item in items:
-            if isinstance(item, (int, float)):
-                x += item
-            elif item == "c":
-                x += enclosure if last is None else to_gate
-                columns.append(x + size / 2.0)
-                x += size
-                last = "c"
-            elif item == "u":
-                if last != "gate":
-                    raise TemplateError(f"{self.name}: a junction with no contact must follow a gate")
-                x += r["poly_space"]
-                last = "u"
-            else:
-                if last == "c":
-                    x += to_gate
-                elif last != "u":
-                    raise TemplateError(f"{self.name}: gate {item} must follow a column or a junction")
-                gates.append((item, x, x + r["gate_length"]))
-                x += r["gate_length"]
-                last = "gate"
-        x += enclosure
-        names = [name for name, _, _ in gates]
-        if len(set(names)) != len(names):
-            raise TemplateError(f"{self.name}: a strip names a gate twice: {names}")
-        placed = {"columns": columns, "gates": {name: (g0, g1) for name, g0, g1 in gates}, "y": (y0, y1), "x": (x0, x),
-                  "cont": self.contact_span(y0, y1)[:2]}
-        if not draw:
-            return placed
-        if x0 < t.x_in - 1e-9 or x > self.width - t.x_in + 1e-9:
-            raise TemplateError(f"{self.name}: diffusion {x0:.3f}..{x:.3f} breaks ring_diff_space")
-        self.box("Activ", x0, y0, x, y1)
-        for xc in columns:
-            self.contact_column(xc, y0, y1)
-        band = t.nband if kind == "n" else t.pband
-        for _, g0, g1 in gates:
-            if kind == "n":
-                self.box("GatPoly", g0, y0 - r["poly_endcap"], g1, band[1])
-            else:
-                self.box("GatPoly", g0, band[0], g1, y1 + r["poly_endcap"])
-        return placed
-
-    def _rows(self, kind, w):
-        t = self.t
-        if kind == "n":
-            if t.nmos[1] - w < t.nmos[0] - 1e-9:
-                raise TemplateError(f"{self.name}: NMOS finger {w} um exceeds the NMOS region")
-            return t.nmos[1] - w, t.nmos[1]
-        if t.pmos[0] + w > t.pmos[1] + 1e-9:
-            raise TemplateError(f"{self.name}: PMOS finger {w} um exceeds the PMOS region")
-        return t.pmos[0], t.pmos[0] + w
-
-    def jumper(self, x0, x1):
-        """Field poly in the gap between the p+ ring and the n+ ring, to pass one net under Metal1."""
-        y0, y1 = self.t.jumper
-        self.box("GatPoly", x0, y0, x1, y1)
-
-    def jumper_contact(self, xc):
-        """One Cont on the jumper at x centre xc; returns the Cont box."""
-        yc = sum(self.t.jumper) / 2.0
-        s = self.r["cont_size"] / 2.0
-        self.contact(xc, yc)
-        return (xc - s, yc - s, xc + s, yc + s)
+        """A row of fingers on one diffusion starting at x0, width w per finger, a centred contact column
+        on every node (mos_strip with "all" throughout). Returns dict: columns (x centres of S/D contact
+        columns), gates (x0, x1 of each finger), y (diffusion y0, y1), cont (lowest, highest Cont edge)."""
+        placed = self.mos_strip(kind, x0, w, ["all"] * (fingers + 1))
+        return {"columns": placed["columns"], "gates": placed["gates"], "y": placed["y"], "cont": placed["cont"][fingers]}
 
     def gate_band(self, kind, x0, x1):
         """GatPoly band joining fingers in the gate band of the NMOS or PMOS region."""
@@ -391,6 +309,186 @@ class CellLayout:
         s = self.r["cont_size"] / 2.0
         self.contact(xc, yc)
         return (xc - s, yc - s, xc + s, yc + s)
+
+    def gate_segment(self, kind, x0, x1, contacts=()):
+        """One net's GatPoly in a gate band from x0 to x1, widened to hold a Cont at each x centre.
+        Returns the Cont boxes."""
+        r = self.r
+        half = r["cont_size"] / 2.0 + r["cont_poly_enclosure"]
+        low = min([x0] + [xc - half for xc in contacts])
+        high = max([x1] + [xc + half for xc in contacts])
+        side = r["ring_width"] + r["poly_diff_space"]
+        if low < side - 1e-9 or high > self.width - side + 1e-9:
+            raise TemplateError(f"{self.name}: gate band {low:.3f}..{high:.3f} comes nearer the ring than Gat.d")
+        self.gate_band(kind, low, high)
+        return [self.gate_contact(kind, xc) for xc in contacts]
+
+    def mos_strip(self, kind, x0, w, contacts, space=None):
+        """One diffusion strip of len(contacts) - 1 fingers, width w each, from x0.
+        contacts holds one entry per diffusion node, left to right: "all" (centred column, as
+        mos_row), "near" (packed from the gate-band edge), "far" (packed from the rail edge) or None
+        for a series node between two fingers, which then sit poly_space apart. "near" and "far"
+        leave the other edge free for a Metal1 strip (see strips). space adds width on the left of
+        each node (space[0] shifts the whole strip). Returns dict: columns (x centre or None),
+        gates (x0, x1 of each finger), y (diffusion), cont ({node: (lowest, highest) Cont edge}),
+        strips ({"near"|"far": (y0, y1)}) and x (x0, x1 of the diffusion)."""
+        r, t = self.r, self.t
+        if len(contacts) < 2 or contacts[0] is None or contacts[-1] is None:
+            raise TemplateError(f"{self.name}: a strip needs a contacted node at each end and a finger between")
+        space = list(space or [0.0] * len(contacts))
+        if len(space) != len(contacts):
+            raise TemplateError(f"{self.name}: space has {len(space)} entries for {len(contacts)} nodes")
+        y0, y1 = self._diffusion_y(kind, w)
+        strips = self._strips(kind, y0, y1)
+        enc, size, cgs, gl = r["cont_diff_enclosure"], r["cont_size"], r["cont_gate_space"], r["gate_length"]
+        start = x0 + space[0]
+        x = start
+        columns, gates = [], []
+        for i, mode in enumerate(contacts):
+            if i == 0:
+                columns.append(x + enc + size / 2.0)
+                x += enc + size + cgs
+            elif mode is None:
+                columns.append(None)
+                x += r["poly_space"] + space[i]
+            else:
+                columns.append(x + space[i] + cgs + size / 2.0)
+                x += space[i] + cgs + size + (cgs if i < len(contacts) - 1 else enc)
+            if i < len(contacts) - 1:
+                gates.append((x, x + gl))
+                x += gl
+        end = x
+        if start < t.x_in - 1e-9 or end > self.width - t.x_in + 1e-9:
+            raise TemplateError(f"{self.name}: diffusion {start:.3f}..{end:.3f} breaks ring_diff_space")
+        self.box("Activ", start, y0, end, y1)
+        cont = {}
+        for i, (mode, xc) in enumerate(zip(contacts, columns)):
+            if mode is not None:
+                cont[i] = self._column(kind, mode, xc, y0, y1, strips)
+        band = t.nband if kind == "n" else t.pband
+        for g0, g1 in gates:
+            if kind == "n":
+                self.box("GatPoly", g0, y0 - r["poly_endcap"], g1, band[1])
+            else:
+                self.box("GatPoly", g0, band[0], g1, y1 + r["poly_endcap"])
+        return {"columns": columns, "gates": gates, "y": (y0, y1), "cont": cont, "strips": strips, "x": (start, end)}
+
+    def _diffusion_y(self, kind, w):
+        t = self.t
+        if kind == "n":
+            if t.nmos[1] - w < t.nmos[0] - 1e-9:
+                raise TemplateError(f"{self.name}: NMOS finger {w} um exceeds the NMOS region")
+            return t.nmos[1] - w, t.nmos[1]
+        if t.pmos[0] + w > t.pmos[1] + 1e-9:
+            raise TemplateError(f"{self.name}: PMOS finger {w} um exceeds the PMOS region")
+        return t.pmos[0], t.pmos[0] + w
+
+    def _strips(self, kind, y0, y1):
+        """Heights of the Metal1 strips over a diffusion: "near" along the gate-band edge, "far"
+        along the rail edge, each as tall as one Cont."""
+        enc, size = self.r["cont_diff_enclosure"], self.r["cont_size"]
+        low = (y0 + enc, y0 + enc + size)
+        high = (y1 - enc - size, y1 - enc)
+        return {"near": high, "far": low} if kind == "n" else {"near": low, "far": high}
+
+    def _column(self, kind, mode, xc, y0, y1, strips):
+        """Conts of one column; "near" and "far" keep m1_space plus m1_endcap from the other strip."""
+        r = self.r
+        if mode == "all":
+            return self.contact_column(xc, y0, y1)
+        if mode not in ("near", "far"):
+            raise TemplateError(f"{self.name}: contact mode {mode!r} is none of all, near, far")
+        enc, size, space = r["cont_diff_enclosure"], r["cont_size"], r["cont_space"]
+        keep = r["m1_space"] + r["m1_endcap"]
+        other = strips["far" if mode == "near" else "near"]
+        from_top = (kind == "n") == (mode == "near")
+        if from_top:
+            top, bottom = y1 - enc, other[1] + keep
+        else:
+            top, bottom = other[0] - keep, y0 + enc
+        n = int(math.floor((top - bottom + space) / (size + space) + 1e-9))
+        if n < 1:
+            raise TemplateError(f"{self.name}: diffusion {y1 - y0:.3f} um holds no {mode} Cont")
+        used = n * size + (n - 1) * space
+        first = top - used if from_top else bottom
+        for i in range(n):
+            self.contact(xc, first + i * (size + space) + size / 2.0)
+        return first, first + used
+
+    def poly_jumper(self, x0, x1):
+        """GatPoly across the gap between the rings, contacted at x0 and x1, at jumper_y. It touches
+        no Activ, so it draws no device. Returns the two Cont boxes."""
+        r, t = self.r, self.t
+        half = r["cont_size"] / 2.0 + r["cont_poly_enclosure"]
+        yc = t.jumper_y
+        self.box("GatPoly", min(x0, x1) - half, yc - half, max(x0, x1) + half, yc + half)
+        s = r["cont_size"] / 2.0
+        boxes = []
+        for xc in (x0, x1):
+            self.contact(xc, yc)
+            boxes.append((xc - s, yc - s, xc + s, yc + s))
+        return boxes
+
+    # METAL1
+    def column_metal(self, row, k):
+        """Metal1 over the Conts of node k of a mos_strip, m1_endcap past the end ones."""
+        half, cap = self.r["m1_width"] / 2.0, self.r["m1_endcap"]
+        low, high = row["cont"][k]
+        xc = row["columns"][k]
+        self.box("Metal1", xc - half, low - cap, xc + half, high + cap)
+
+    def rail_strap(self, kind, row, k):
+        """Metal1 from node k of a mos_strip to its rail: VSS for NMOS, VDD for PMOS."""
+        half, cap = self.r["m1_width"] / 2.0, self.r["m1_endcap"]
+        low, high = row["cont"][k]
+        xc = row["columns"][k]
+        if kind == "n":
+            self.box("Metal1", xc - half, 0, xc + half, high + cap)
+        else:
+            self.box("Metal1", xc - half, low - cap, xc + half, self.t.height)
+
+    def facing_gap(self, kind, row, k):
+        """y of the Cont edge of node k that faces the gap between the rings."""
+        low, high = row["cont"][k]
+        return high if kind == "n" else low
+
+    def band_y(self, kind):
+        band = self.t.nband if kind == "n" else self.t.pband
+        return (band[0] + band[1]) / 2.0
+
+    def strip(self, row, side, x0, x1):
+        """Metal1 along the "near" or "far" strip of a mos_strip, between two x centres."""
+        half = self.r["m1_width"] / 2.0
+        y0, y1 = row["strips"][side]
+        self.box("Metal1", min(x0, x1) - half, y0, max(x0, x1) + half, y1)
+
+    def wire(self, *points):
+        """Metal1 of m1_width along a Manhattan path; each segment runs half a width past its ends
+        so that corners fill."""
+        half = self.r["m1_width"] / 2.0
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise TemplateError(f"{self.name}: wire ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
+            self.box("Metal1", min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def cont_metal(self, box):
+        """Metal1 over one Cont box, m1_endcap past it above and below."""
+        cap = self.r["m1_endcap"]
+        x0, y0, x1, y1 = box
+        self.box("Metal1", x0, y0 - cap, x1, y1 + cap)
+
+    def via_pin(self, net, x, y, wire=None):
+        """A pin pad on the Metal2 track at x: room for one Via1 and its Metal1 enclosure, on the
+        Metal1 and pin layers, labelled at its centre. A pad on a vertical wire (x0, x1) off the track
+        also overhangs the wire's far side, as it would a wire on the track, so that the pad is one
+        rectangle of the LEF port."""
+        half_width = self.r["via1_size"] / 2.0 + self.r["via1_m1_enclosure"]
+        half_height = self.r["via1_size"] / 2.0 + self.r["via1_m1_endcap"]
+        left, right = x - half_width, x + half_width
+        if wire is not None:
+            overhang = half_width - self.r["m1_width"] / 2.0
+            left, right = min(left, wire[0] - overhang), max(right, wire[1] + overhang)
+        self.pin(net, left, y - half_height, right, y + half_height)
 
     # OUTPUT
     def write(self, path):

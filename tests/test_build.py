@@ -76,3 +76,18 @@ def test_layout_script_ends_in_one_line_on_a_moved_layer(tmp_path):
     assert "Traceback" not in done.stderr and len(done.stderr.strip().splitlines()) == 1
     assert done.stderr.startswith("egret_inv_2.py: error: layer Metal1.pin is 16/2 but ")
     assert not (tmp_path / "x.gds").exists()
+
+
+@pytest.mark.parametrize("name", ["egret_xor2_1", "egret_xnor2_1"])
+def test_exclusive_or_one_site_narrower_fails_in_one_line(tmp_path, name):
+    root = tree(tmp_path)
+    toml = root / "cells" / name / "cell.toml"
+    text = toml.read_text()
+    assert "\nsites = 10\n" in text
+    toml.write_text(text.replace("\nsites = 10\n", "\nsites = 9\n"))
+    done = subprocess.run([sys.executable, str(root / "cells" / name / f"{name}.py"), str(tmp_path / "x.gds")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "Traceback" not in done.stderr and len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith(f"{name}.py: error: {name}: diffusion ") and "breaks ring_diff_space" in done.stderr
+    assert not (tmp_path / "x.gds").exists()

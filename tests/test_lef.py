@@ -186,14 +186,6 @@ def test_inverter_drain_area(built):
     assert pins["Y"]["gate"] is None
 
 
-def test_xor_gate_area(built):
-    pins = parse(lef.cell_lef("egret_xor2_1", built["egret_xor2_1"], T, read_cell(ROOT, "egret_xor2_1")))["pins"]
-    hand = 2 * 0.74 * 0.13 + 2 * 1.12 * 0.13   # A1 and A2 in each row; A2's NMOS joins through the poly jumper
-    for pin in ("A", "B"):
-        assert pins[pin]["gate"] == f"{hand:.4f}" == "0.4836"
-    assert pins["X"]["gate"] is None
-
-
 @pytest.mark.parametrize("name", [name for name in CELLS if read_cell(ROOT, name)["kind"] != "logic"])
 def test_no_antenna_without_signal_pins(built, name):
     assert "ANTENNA" not in lef.cell_lef(name, built[name], T, read_cell(ROOT, name))
@@ -258,3 +250,23 @@ def test_tap_ring_is_no_diffusion(built):
     source = T.cont_diff_enclosure + T.cont_size + T.cont_gate_space   # 0.07 + 0.16 + 0.11 = 0.34
     assert source == pytest.approx(0.34)
     assert ground == [round(2 * source * 0.74 * 1e6)]                  # 0.5032 um2, the p+ ring left out
+
+
+XOR = "egret_xor2_1"
+
+
+def test_xor2_1_input_gate_area(built):
+    pins = parse(lef.cell_lef(XOR, built[XOR], T, read_cell(ROOT, XOR)))["pins"]
+    hand = 2 * 0.74 * 0.13 + 2 * 1.12 * 0.13   # two NMOS and two PMOS gates: 0.1924 + 0.2912
+    assert pins["A"]["gate"] == f"{hand:.4f}" == "0.4836"
+    # B reaches the gates at its right-hand end through the poly jumper alone, and they count too
+    assert pins["B"]["gate"] == f"{hand:.4f}"
+    assert pins["A"]["diffusion"] is None and pins["B"]["diffusion"] is None
+
+
+def test_xor2_1_output_drain_area(built):
+    pins = parse(lef.cell_lef(XOR, built[XOR], T, read_cell(ROOT, XOR)))["pins"]
+    end = T.cont_diff_enclosure + T.cont_size + T.cont_gate_space   # 0.34 from a strip end to its finger
+    hand = 2 * end * 0.74 + end * 1.12                              # two NMOS strip ends, one PMOS: 0.5032 + 0.3808
+    assert pins["X"]["diffusion"] == f"{hand:.4f}".rstrip("0") == "0.884"
+    assert pins["X"]["gate"] is None

@@ -259,63 +259,195 @@ def test_inv_2_pins_lie_on_the_kit_metal1_pin_layer(built):
             assert under.bbox().left <= 0 and under.bbox().right >= width, f"{net}: the pin shape is not the whole rail"
 
 
-# STRIPS AND THE JUMPER
-def scratch_cell(sites=12):
-    return {"name": "egret_scratch", "sites": sites}
+# DRAWING HELPERS
+def scratch(sites=10):
+    return template.CellLayout({"name": "egret_scratch", "sites": sites}, T)
 
 
-def test_strip_places_columns_gates_and_junctions_by_hand():
-    layout = template.CellLayout(scratch_cell())
-    placed = layout.strip("n", T.x_in, 0.74, ["c", "A", "u", "B", 0.1, "c"])
-    first = T.x_in + 0.07 + 0.08                  # Cnt.c, half a Cont
-    a0 = first + 0.08 + 0.11                      # half a Cont, Cnt.f
-    b0 = a0 + 0.13 + 0.18                         # gate length, Gat.b
-    last = b0 + 0.13 + 0.1 + 0.11 + 0.08          # gate, added length, Cnt.f, half a Cont
-    assert placed["columns"] == [pytest.approx(first), pytest.approx(last)]
-    assert placed["gates"]["A"] == (pytest.approx(a0), pytest.approx(a0 + 0.13))
-    assert placed["gates"]["B"] == (pytest.approx(b0), pytest.approx(b0 + 0.13))
-    assert placed["x"] == (T.x_in, pytest.approx(last + 0.08 + 0.07))
-    assert placed["y"] == (pytest.approx(T.nmos[1] - 0.74), pytest.approx(T.nmos[1]))
-    assert layout.strip("p", T.x_in, 1.12, ["c", "A", "c"], draw=False)["y"] == (T.pmos[0], pytest.approx(T.pmos[0] + 1.12))
+def shapes(layout, layer):
+    return db.Region(layout.top.shapes(layout.li[layer])).merged()
 
 
-@pytest.mark.parametrize("kind, width, items, message", [
-    ("n", 0.74, ["A", "c"], "starts and ends with a contacted column"),
-    ("n", 0.74, ["c", "A"], "starts and ends with a contacted column"),
-    ("n", 0.74, ["c", "u", "A", "c"], "must follow a gate"),
-    ("n", 0.74, ["c", "A", "B", "c"], "gate B must follow a column or a junction"),
-    ("n", 0.74, ["c", "A", "c", "A", "c"], "names a gate twice"),
-    ("n", 0.745, ["c", "A", "c"], "NMOS finger 0.745 um exceeds"),
-    ("p", 1.145, ["c", "A", "c"], "PMOS finger 1.145 um exceeds"),
-    ("n", 0.74, ["c", "A", 4.0, "c"], "breaks ring_diff_space"),
+def um_box(x0, y0, x1, y1):
+    return db.Region(db.Box(dbu(x0), dbu(y0), dbu(x1), dbu(y1)))
+
+
+def test_gap_tracks_and_jumper_height():
+    assert T.jumper_y == pytest.approx((T.pring_high[1] + T.nring_low[0]) / 2) == pytest.approx(2.32)
+    # band centre, half a Cont, the endcap, M1.b and half a line: 0.08 + 0.05 + 0.18 + 0.08
+    assert T.gap_track["n"] == pytest.approx(sum(T.nband) / 2 + 0.39) == pytest.approx(1.93)
+    assert T.gap_track["p"] == pytest.approx(sum(T.pband) / 2 - 0.39) == pytest.approx(2.71)
+
+
+def test_jumper_check_at_and_just_past_limit(tmp_path):
+    # half the ring gap (0.25) less half a Cont (0.08) and the poly enclosure keeps Gat.d 0.07 up to 0.10
+    with pytest.raises(template.TemplateError) as at:
+        template.Template(edit_table(tmp_path, "cont_poly_enclosure", "0.10"))
+    assert "poly jumper" not in str(at.value)
+    with pytest.raises(template.TemplateError, match="poly jumper to the p\\+ ring"):
+        template.Template(edit_table(tmp_path, "cont_poly_enclosure", "0.105"))
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_mos_strip_positions(kind):
+    layout = scratch()
+    row = layout.mos_strip(kind, T.x_in, 0.74, ["all", None, "all", "all"], space=[0.1, 0, 0.05, 0])
+    (g0, g1), (g2, g3), (g4, g5) = row["gates"]
+    assert row["x"][0] == pytest.approx(T.x_in + 0.1)
+    assert row["columns"][0] == pytest.approx(row["x"][0] + 0.15)
+    assert row["columns"][1] is None and g2 - g1 == pytest.approx(T.r["poly_space"])
+    assert row["columns"][2] - g3 == pytest.approx(0.05 + 0.19) and g4 - row["columns"][2] == pytest.approx(0.19)
+    assert row["x"][1] - row["columns"][3] == pytest.approx(0.15) and row["columns"][3] - g5 == pytest.approx(0.19)
+    assert g1 - g0 == pytest.approx(T.r["gate_length"])
+    assert sorted(row["cont"]) == [0, 2, 3]
+    assert shapes(layout, "Activ").bbox() == um_box(row["x"][0], row["y"][0], row["x"][1], row["y"][1]).bbox()
+
+
+def cont_heights(layout, x):
+    """(bottom, top) of the Conts whose centre lies at x, in um."""
+    out = []
+    for polygon in shapes(layout, "Cont").each():
+        box = polygon.bbox()
+        if box.center().x == dbu(x):
+            out.append((round(box.bottom * template.DBU, 3), round(box.top * template.DBU, 3)))
+    return sorted(out)
+
+
+@pytest.mark.parametrize("kind, width, near, far", [
+    ("n", 0.74, [(1.02, 1.18)], [(0.58, 0.74)]),
+    ("p", 1.12, [(3.46, 3.62), (3.80, 3.96)], [(3.94, 4.10), (4.28, 4.44)]),
 ])
-def test_bad_strip_fails(kind, width, items, message):
+def test_near_and_far_contacts_leave_the_other_strip_free(kind, width, near, far):
+    layout = scratch()
+    row = layout.mos_strip(kind, T.x_in, width, ["near", "far"])
+    assert cont_heights(layout, row["columns"][0]) == near
+    assert cont_heights(layout, row["columns"][1]) == far
+    # each column keeps M1.b plus M1.c1 from the strip it leaves free
+    gap = T.r["m1_space"] + T.r["m1_endcap"]
+    near_strip, far_strip = row["strips"]["near"], row["strips"]["far"]
+    (near_low, near_high), (far_low, far_high) = row["cont"][0], row["cont"][1]
+    if kind == "n":
+        assert near_low - far_strip[1] >= gap - 1e-9 and near_strip[0] - far_high >= gap - 1e-9
+    else:
+        assert far_strip[0] - near_high >= gap - 1e-9 and far_low - near_strip[1] >= gap - 1e-9
+
+
+@pytest.mark.parametrize("contacts, space, message", [
+    ([None, "all"], None, "contacted node at each end"),
+    (["all"], None, "contacted node at each end"),
+    (["all", "all"], [0], "space has 1 entries for 2 nodes"),
+    (["all", "mid"], None, "contact mode 'mid'"),
+])
+def test_mos_strip_refuses_a_bad_plan(contacts, space, message):
     with pytest.raises(template.TemplateError, match=message):
-        template.CellLayout(scratch_cell(sites=5)).strip(kind, T.x_in, width, items)
+        scratch().mos_strip("n", T.x_in, 0.74, contacts, space)
 
 
-def test_jumper_lies_between_the_rings():
-    assert T.jumper == (pytest.approx(T.pring_high[1] + 0.07), pytest.approx(T.nring_low[0] - 0.07))   # Gat.d
-    assert T.jumper[1] - T.jumper[0] >= 0.16 + 2 * 0.07 - 1e-9                                          # Cnt.d
-    centre = sum(T.jumper) / 2.0
-    assert centre - 0.08 - T.pring_high[1] >= 0.14 - 1e-9 and T.nring_low[0] - centre - 0.08 >= 0.14 - 1e-9   # Cnt.e
+@pytest.mark.parametrize("kind, region", [("n", T.nmos), ("p", T.pmos)])
+def test_finger_at_and_just_past_its_region(kind, region):
+    room = round(region[1] - region[0], 3)
+    scratch().mos_strip(kind, T.x_in, room, ["all", "all"])
+    with pytest.raises(template.TemplateError, match="exceeds the"):
+        scratch().mos_strip(kind, T.x_in, room + 0.005, ["all", "all"])
 
 
-def test_template_check_fails_when_the_jumper_contact_meets_a_ring(tmp_path):
-    # The contact stands 0.17 um from each ring; an own Cnt.e of 0.18 leaves no room.
-    with pytest.raises(template.TemplateError, match="jumper contact to the p\\+ ring"):
-        template.Template(edit_table(tmp_path, "polycont_diff_space", "0.18"))
+def test_strip_at_and_just_past_the_right_ring():
+    layout = scratch(sites=4)
+    length = 2 * 0.34 + T.r["gate_length"]
+    end = layout.width - T.x_in
+    layout.mos_strip("n", end - length, 0.74, ["all", "all"])
+    with pytest.raises(template.TemplateError, match="breaks ring_diff_space"):
+        scratch(sites=4).mos_strip("n", end - length + 0.005, 0.74, ["all", "all"])
 
 
-def test_exclusive_cells_refuse_a_wrong_size_or_row(monkeypatch):
+def test_gate_segment_holds_its_contacts_and_keeps_off_the_ring():
+    layout = scratch()
+    edge = T.r["ring_width"] + T.r["poly_diff_space"] + 0.15
+    boxes = layout.gate_segment("p", 1.0, 1.13, [edge, 1.8])
+    assert [round(b[0] + 0.08, 3) for b in boxes] == [edge, 1.8]
+    poly = shapes(layout, "GatPoly")
+    assert poly.count() == 1 and poly.bbox() == um_box(edge - 0.15, T.pband[0], 1.95, T.pband[1]).bbox()
+    with pytest.raises(template.TemplateError, match="nearer the ring than Gat.d"):
+        scratch().gate_segment("p", 1.0, 1.13, [edge - 0.005])
+    with pytest.raises(template.TemplateError, match="nearer the ring than Gat.d"):
+        layout.gate_segment("n", 1.0, layout.width - edge + 0.15 + 0.005)
+
+
+def test_poly_jumper_keeps_off_both_rings():
+    layout = scratch()
+    boxes = layout.poly_jumper(0.48, 4.0)
+    poly = shapes(layout, "GatPoly")
+    assert poly.count() == 1
+    box = poly.bbox()
+    assert box.bottom - dbu(T.pring_high[1]) >= dbu(T.r["poly_diff_space"])
+    assert dbu(T.nring_low[0]) - box.top >= dbu(T.r["poly_diff_space"])
+    assert (box.left, box.right) == (dbu(0.33), dbu(4.15))
+    assert [(round(b[0], 3), round(b[1], 3)) for b in boxes] == [(0.4, 2.24), (3.92, 2.24)]
+    assert shapes(layout, "Cont").count() == 2 and shapes(layout, "Activ").is_empty()
+
+
+def test_wire_fills_its_corners_and_refuses_a_slant():
+    layout = scratch()
+    layout.wire((1.0, 1.0), (1.0, 2.0), (2.0, 2.0))
+    metal = shapes(layout, "Metal1")
+    assert metal.count() == 1
+    assert metal.area() == dbu(1.16) * dbu(0.16) + dbu(1.0) * dbu(0.16)
+    with pytest.raises(template.TemplateError, match="not Manhattan"):
+        layout.wire((1.0, 1.0), (2.0, 2.0))
+
+
+def test_via_pin_pad_and_its_overhang_beside_a_wire():
+    layout = scratch()
+    layout.via_pin("A", 0.96, 2.0)
+    layout.via_pin("B", 0.48, 3.0, wire=(0.40, 0.60))
+    pins = list(shapes(layout, "Metal1.pin").each())
+    boxes = sorted((round(p.bbox().left * template.DBU, 3), round(p.bbox().bottom * template.DBU, 3),
+                    round(p.bbox().right * template.DBU, 3), round(p.bbox().top * template.DBU, 3)) for p in pins)
+    # Via1 0.19 with 0.01 on its sides and 0.05 at its ends; the pad beside a wire overhangs it by 0.025
+    assert boxes == [(0.375, 2.855, 0.625, 3.145), (0.855, 1.855, 1.065, 2.145)]
+    labels = sorted((s.text_string, s.text_pos.x, s.text_pos.y) for s in layout.top.shapes(layout.li["Metal1.text"]).each())
+    assert labels == [("A", 960, 2000), ("B", 500, 3000)]
+
+
+def test_column_metal_strap_and_strip():
+    layout = scratch()
+    n_row = layout.mos_strip("n", T.x_in, 0.74, ["far", "near"])
+    p_row = layout.mos_strip("p", T.x_in, 1.12, ["all", "far"])
+    assert layout.facing_gap("n", n_row, 1) == pytest.approx(n_row["cont"][1][1])
+    assert layout.facing_gap("p", p_row, 0) == pytest.approx(p_row["cont"][0][0])
+    assert layout.band_y("n") == pytest.approx(sum(T.nband) / 2) and layout.band_y("p") == pytest.approx(sum(T.pband) / 2)
+    layout.rail_strap("n", n_row, 0)
+    layout.rail_strap("p", p_row, 1)
+    layout.column_metal(n_row, 1)
+    layout.strip(p_row, "near", p_row["columns"][0], p_row["columns"][1])
+    metal = list(shapes(layout, "Metal1").each())
+    tops = sorted((round(p.bbox().bottom * template.DBU, 3), round(p.bbox().top * template.DBU, 3)) for p in metal)
+    assert (0.0, round(n_row["cont"][0][1] + 0.05, 3)) in tops
+    assert (round(n_row["cont"][1][0] - 0.05, 3), round(n_row["cont"][1][1] + 0.05, 3)) in tops
+    # the far column's strap stops short of the near strip, which it leaves free
+    assert (round(p_row["strips"]["near"][0], 3), round(p_row["strips"]["near"][1], 3)) in tops
+    assert (round(p_row["cont"][1][0] - 0.05, 3), T.height) in tops
+
+
+@pytest.mark.parametrize("kind, width, count", [
+    ("p", 1.03, 2), ("p", 1.025, 1), ("p", 0.69, 1), ("p", 0.685, 0), ("n", 0.69, 1), ("n", 0.685, 0),
+])
+def test_near_contact_count_at_and_just_past_each_step(kind, width, count):
+    # Cnt.c 0.07, then room up to M1.b plus M1.c1 (0.23) past the far strip's Cont (0.23 from its edge)
+    layout = scratch()
+    if count == 0:
+        with pytest.raises(template.TemplateError, match="holds no near Cont"):
+            layout.mos_strip(kind, T.x_in, width, ["near", "all"])
+        return
+    row = layout.mos_strip(kind, T.x_in, width, ["near", "all"])
+    assert len(cont_heights(layout, row["columns"][0])) == count
+
+
+def test_exclusive_cells_refuse_a_wrong_row_or_size(monkeypatch):
     from egret import cell, exclusive
     xor = cell.read(ROOT, "egret_xor2_1")
-    monkeypatch.setitem(exclusive.WIDTH, "n", 0.75)
-    with pytest.raises(template.TemplateError, match="NMOS finger 0.75 um exceeds"):
-        exclusive.build(xor, "n")
-    monkeypatch.setitem(exclusive.WIDTH, "n", 0.74)
-    with pytest.raises(template.TemplateError, match="pair row"):
+    with pytest.raises(template.TemplateError, match="the pair row is 'x', not n or p"):
         exclusive.build(xor, "x")
-    narrow = dict(xor, sites=11)
-    with pytest.raises(template.TemplateError, match="breaks ring_diff_space"):
-        exclusive.build(narrow, "n")
+    monkeypatch.setitem(exclusive.WIDTH, "n", 0.745)
+    with pytest.raises(template.TemplateError, match="NMOS finger 0.745 um exceeds the NMOS region"):
+        exclusive.build(xor, "n")
