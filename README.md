@@ -7,7 +7,7 @@ rails centred on the cell edges, and a closed p+ ring around all NMOS and a clos
 PMOS in every cell, contacted to the rails, so that each cell carries its own taps and abutted
 cells merge their rings. Poly never crosses a ring, so an input's NMOS and PMOS gates meet on
 Metal1. Where a cell's wiring cannot stay planar on Metal1, a poly jumper in the gap between the two
-rings carries one net under it (XOR2_1 and XNOR2_1 take input A through one).
+rings carries one net under it (XOR2_1 and XNOR2_1 take input B through one).
 
 Release 1 so far:
 
