@@ -40,8 +40,8 @@ module egret_xnor2_1 (Y, A, B);
   input B;
   assign Y = ~((A ^ B));
   specify
-    (A => Y) = (0.389, 0.332);
-    (B => Y) = (0.379, 0.321);
+    (A => Y) = (0.374, 0.315);
+    (B => Y) = (0.386, 0.311);
   endspecify
 endmodule
 `endcelldefine
@@ -54,8 +54,8 @@ module egret_xor2_1 (X, A, B);
   input B;
   assign X = (A ^ B);
   specify
-    (A => X) = (0.393, 0.323);
-    (B => X) = (0.382, 0.316);
+    (A => X) = (0.376, 0.313);
+    (B => X) = (0.370, 0.320);
   endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ module egret_xnor2_1 (Y, A, B);
   input B;
   assign Y = ~((A ^ B));
   specify
-    (A => Y) = (0.389, 0.332);
-    (B => Y) = (0.379, 0.321);
+    (A => Y) = (0.374, 0.315);
+    (B => Y) = (0.386, 0.311);
   endspecify
 endmodule
 `endcelldefine

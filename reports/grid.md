@@ -2,7 +2,7 @@
 
 # Index refinement
 
-Run: `python3 -m egret.grid` at commit 9f298c67067f, 2026-12-20 00:13 UTC, EGRET_JOBS=6 on 8 cores (load average 2.9 at the start).
+Run: `python3 -m egret.grid` at commit 9898c5d9c37e, 2026-12-20 01:27 UTC, EGRET_JOBS=8 on 8 cores (load average 5.4 at the start).
 
 We keep the kit's index points and add a slew or a load only where a point between two of them misses ngspice. Each round characterises the grid together with the midpoint of every interval, and compares each between-point with the bilinear interpolation of the grid's own tables. The between-points are the slew midpoints at each load, the load midpoints at each slew and the centre of each grid cell. A point misses where the interpolation is further from ngspice than 5% of the ngspice figure or 2 ps, whichever is looser. This covers every delay and transition table of every arc at every corner.
 
@@ -50,7 +50,7 @@ None. Every between-point of the final grid is within its bound.
 | index | points |
 | --- | --- |
 | slew (ns) | 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
-| load (pF) | 0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+| load (pF) | 0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 
 The added points are in the cell's grid.toml.
 
@@ -58,9 +58,10 @@ The added points are in the cell's grid.toml.
 
 | round | grid | between-points | misses | added slews (ns) | added loads (pF) |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 7 x 7 | 5760 | 118 | 0.0576 | 0.0122 |
-| 2 | 8 x 8 | 7728 | 12 | none | 0.0066 |
-| 3 | 8 x 9 | 8784 | 0 | none | none |
+| 1 | 7 x 7 | 5760 | 137 | 0.0576 | 0.0122 |
+| 2 | 8 x 8 | 7728 | 22 | none | 0.0066 |
+| 3 | 8 x 9 | 8784 | 2 | none | 0.0038 |
+| 4 | 8 x 10 | 9840 | 0 | none | none |
 
 ### Largest between-point errors
 
@@ -68,12 +69,14 @@ Delays and transitions are in ps, and the error is the interpolation less ngspic
 
 | grid | table | arc | edge | corner | slew (ns) | load (pF) | interpolated | ngspice | error | % | share |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| kit | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 0.0186 | 0.0122 | 134.32 | 119.74 | +14.58 | +12.2 | 2.43 |
-| kit | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 0.0186 | 0.0122 | 212.51 | 190.67 | +21.84 | +11.5 | 2.29 |
-| round 2 | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 2.5074 | 0.0066 | 462.41 | 429.90 | +32.51 | +7.6 | 1.51 |
-| round 2 | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 2.5074 | 0.0066 | 663.85 | 628.02 | +35.83 | +5.7 | 1.14 |
-| final | fall_transition | A -> Y | Y fall | typ_1p20V_25C | 0.1353 | 0.001 | 37.87 | 36.06 | +1.81 | +5.0 | 0.91 |
-| final | fall_transition | A -> Y | Y fall | slow_1p08V_125C | 0.2517 | 0.0066 | 112.36 | 107.70 | +4.66 | +4.3 | 0.86 |
+| kit | cell_fall | B -> Y when !A | Y fall | typ_1p20V_25C | 1.8852 | 0.0122 | 370.39 | 411.42 | -41.03 | -10.0 | 1.99 |
+| kit | cell_fall | B -> Y when !A | Y fall | slow_1p08V_125C | 1.8852 | 0.0122 | 538.54 | 596.43 | -57.90 | -9.7 | 1.94 |
+| round 2 | cell_rise | B -> Y | Y rise | typ_1p20V_25C | 0.0186 | 0.0066 | 93.34 | 87.06 | +6.28 | +7.2 | 1.44 |
+| round 2 | cell_rise | B -> Y | Y rise | slow_1p08V_125C | 2.5074 | 0.0066 | 617.06 | 579.73 | +37.33 | +6.4 | 1.29 |
+| round 3 | cell_fall | B -> Y | Y fall | typ_1p20V_25C | 2.5074 | 0.0038 | 318.82 | 303.14 | +15.68 | +5.2 | 1.03 |
+| round 3 | cell_fall | B -> Y | Y fall | slow_1p08V_125C | 2.5074 | 0.0038 | 488.66 | 463.61 | +25.05 | +5.4 | 1.08 |
+| final | fall_transition | B -> Y | Y fall | typ_1p20V_25C | 0.1353 | 0.0066 | 63.81 | 61.19 | +2.62 | +4.3 | 0.85 |
+| final | fall_transition | B -> Y | Y fall | slow_1p08V_125C | 0.2517 | 0.0066 | 108.30 | 104.26 | +4.04 | +3.9 | 0.78 |
 
 ### Out of bounds after the last round
 
@@ -92,8 +95,8 @@ The added points are in the cell's grid.toml.
 
 | round | grid | between-points | misses | added slews (ns) | added loads (pF) |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 7 x 7 | 5760 | 94 | 0.0576 | 0.0122 |
-| 2 | 8 x 8 | 7728 | 9 | none | 0.0066 |
+| 1 | 7 x 7 | 5760 | 109 | 0.0576 | 0.0122 |
+| 2 | 8 x 8 | 7728 | 16 | none | 0.0066 |
 | 3 | 8 x 9 | 8784 | 0 | none | none |
 
 ### Largest between-point errors
@@ -102,12 +105,12 @@ Delays and transitions are in ps, and the error is the interpolation less ngspic
 
 | grid | table | arc | edge | corner | slew (ns) | load (pF) | interpolated | ngspice | error | % | share |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| kit | cell_rise | A -> X when B | X rise | typ_1p20V_25C | 1.8852 | 0.0122 | 371.02 | 410.05 | -39.03 | -9.5 | 1.90 |
-| kit | cell_rise | A -> X when B | X rise | slow_1p08V_125C | 1.8852 | 0.0122 | 550.70 | 606.67 | -55.97 | -9.2 | 1.85 |
-| round 2 | cell_fall | A -> X | X fall | typ_1p20V_25C | 1.263 | 0.0066 | 330.89 | 311.34 | +19.55 | +6.3 | 1.26 |
-| round 2 | cell_fall | A -> X | X fall | slow_1p08V_125C | 2.5074 | 0.0066 | 627.02 | 591.14 | +35.88 | +6.1 | 1.21 |
-| final | rise_transition | A -> X | X rise | typ_1p20V_25C | 0.1353 | 0.001 | 47.58 | 45.78 | +1.80 | +3.9 | 0.79 |
-| final | rise_transition | A -> X | X rise | slow_1p08V_125C | 0.2517 | 0.0038 | 110.85 | 106.17 | +4.68 | +4.4 | 0.88 |
+| kit | cell_rise | B -> X when A | X rise | typ_1p20V_25C | 1.8852 | 0.0122 | 360.66 | 401.19 | -40.53 | -10.1 | 2.02 |
+| kit | cell_rise | B -> X when A | X rise | slow_1p08V_125C | 1.8852 | 0.0122 | 529.46 | 588.37 | -58.91 | -10.0 | 2.00 |
+| round 2 | cell_fall | B -> X | X fall | typ_1p20V_25C | 1.263 | 0.0066 | 321.15 | 301.04 | +20.11 | +6.7 | 1.34 |
+| round 2 | cell_rise | B -> X when A | X rise | slow_1p08V_125C | 1.8852 | 0.0066 | 433.52 | 462.78 | -29.26 | -6.3 | 1.26 |
+| final | cell_fall | A -> X | X fall | typ_1p20V_25C | 2.5074 | 0.0038 | 365.50 | 350.65 | +14.85 | +4.2 | 0.85 |
+| final | cell_fall | A -> X | X fall | slow_1p08V_125C | 2.5074 | 0.0038 | 536.07 | 514.20 | +21.87 | +4.3 | 0.85 |
 
 ### Out of bounds after the last round
 
@@ -119,5 +122,5 @@ Each figure is the wall time of one characterisation of every cell at one corner
 
 | corner | kit grid (s) | final grid (s) |
 | --- | --- | --- |
-| typ_1p20V_25C | 68.1 | 103.1 |
-| slow_1p08V_125C | 75.4 | 98.6 |
+| typ_1p20V_25C | 57.0 | 81.6 |
+| slow_1p08V_125C | 57.4 | 84.6 |
