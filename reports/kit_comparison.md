@@ -2,7 +2,7 @@
 
 # Comparison with the kit's cells
 
-Run: `make compare` at commit b42adbeae08e, 2026-12-20 01:09 UTC.
+Run: `make compare` at commit 60ba6c568976, 2026-12-20 02:16 UTC.
 
 | kit netlist | sha256 |
 | --- | --- |
@@ -92,40 +92,40 @@ No `when` group of the kit's published Liberty is more than 1% slower than its g
 
 | figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |
 | --- | --- | --- | --- | --- | --- | --- |
-| area (um2) |  |  | 29.03 | 14.52 | 2.000 | 14.52 |
+| area (um2) |  |  | 24.19 | 14.52 | 1.667 | 14.52 |
 | cell leakage (pW) |  |  | 181.8 | 166.9 | 1.089 | 184.8 |
-| pin capacitance (fF) | A |  | 6.497 | 4.932 | 1.317 | 5.745 |
-| pin capacitance (fF) | B |  | 6.401 | 4.641 | 1.379 | 5.136 |
-| delay, output rising (ps) | A to X | first | 81.42 | 67.44 | 1.207 | 58.73 |
-| delay, output rising (ps) | A to X | middle | 541.2 | 535.6 | 1.011 | 550.4 |
-| delay, output rising (ps) | A to X | last | 2563 | 2561 | 1.001 | 2710 |
-| delay, output rising (ps) | B to X | first | 71.33 | 71.85 | 0.993 | 50.38 |
-| delay, output rising (ps) | B to X | middle | 530.2 | 527.9 | 1.004 | 540.9 |
-| delay, output rising (ps) | B to X | last | 2571 | 2555 | 1.006 | 2697 |
-| delay, output falling (ps) | A to X | first | 101.1 | 83.45 | 1.212 | 44.25 |
-| delay, output falling (ps) | A to X | middle | 427.5 | 415.6 | 1.029 | 450.6 |
-| delay, output falling (ps) | A to X | last | 2266 | 2175 | 1.042 | 2333 |
-| delay, output falling (ps) | B to X | first | 95.29 | 80.45 | 1.184 | 39.04 |
-| delay, output falling (ps) | B to X | middle | 421.9 | 421.8 | 1.000 | 467.3 |
-| delay, output falling (ps) | B to X | last | 2182 | 2261 | 0.965 | 2484 |
-| slew, output rising (ps) | A to X | first | 44.15 | 36 | 1.226 | 36.81 |
-| slew, output rising (ps) | A to X | middle | 556 | 547.9 | 1.015 | 562.6 |
-| slew, output rising (ps) | A to X | last | 2488 | 2488 | 1.000 | 2626 |
-| slew, output rising (ps) | B to X | first | 44.09 | 36.08 | 1.222 | 29.72 |
-| slew, output rising (ps) | B to X | middle | 556.1 | 547.8 | 1.015 | 553.2 |
-| slew, output rising (ps) | B to X | last | 2495 | 2481 | 1.005 | 2613 |
-| slew, output falling (ps) | A to X | first | 34.08 | 27.41 | 1.243 | 27.78 |
-| slew, output falling (ps) | A to X | middle | 381.5 | 375 | 1.018 | 396.8 |
-| slew, output falling (ps) | A to X | last | 1777 | 1744 | 1.019 | 1927 |
-| slew, output falling (ps) | B to X | first | 34.07 | 27.37 | 1.245 | 27.98 |
-| slew, output falling (ps) | B to X | middle | 381.5 | 375 | 1.017 | 408.3 |
-| slew, output falling (ps) | B to X | last | 1749 | 1772 | 0.988 | 2049 |
-| energy per cycle (fJ) | A to X | first | 15.14 | 11.63 | 1.302 | 15.37 |
-| energy per cycle (fJ) | A to X | middle | 14.92 | 12.06 | 1.238 | 15.86 |
-| energy per cycle (fJ) | A to X | last | 22.88 | 18.54 | 1.234 | 25.36 |
-| energy per cycle (fJ) | B to X | first | 14.33 | 11.19 | 1.280 | 15.19 |
-| energy per cycle (fJ) | B to X | middle | 14.78 | 11.24 | 1.315 | 14.38 |
-| energy per cycle (fJ) | B to X | last | 23.18 | 18.28 | 1.268 | 25.33 |
+| pin capacitance (fF) | A |  | 6.135 | 4.932 | 1.244 | 5.745 |
+| pin capacitance (fF) | B |  | 6.3 | 4.641 | 1.358 | 5.136 |
+| delay, output rising (ps) | A to X | first | 67.07 | 67.44 | 0.995 | 58.73 |
+| delay, output rising (ps) | A to X | middle | 524.4 | 535.6 | 0.979 | 550.4 |
+| delay, output rising (ps) | A to X | last | 2565 | 2561 | 1.001 | 2710 |
+| delay, output rising (ps) | B to X | first | 69.38 | 71.85 | 0.966 | 50.38 |
+| delay, output rising (ps) | B to X | middle | 519.1 | 527.9 | 0.983 | 540.9 |
+| delay, output rising (ps) | B to X | last | 2559 | 2555 | 1.002 | 2697 |
+| delay, output falling (ps) | A to X | first | 89.26 | 83.45 | 1.070 | 44.25 |
+| delay, output falling (ps) | A to X | middle | 418.3 | 415.6 | 1.007 | 450.6 |
+| delay, output falling (ps) | A to X | last | 2178 | 2175 | 1.001 | 2333 |
+| delay, output falling (ps) | B to X | first | 82.58 | 80.45 | 1.027 | 39.04 |
+| delay, output falling (ps) | B to X | middle | 425.4 | 421.8 | 1.008 | 467.3 |
+| delay, output falling (ps) | B to X | last | 2264 | 2261 | 1.001 | 2484 |
+| slew, output rising (ps) | A to X | first | 40.39 | 36 | 1.122 | 36.81 |
+| slew, output rising (ps) | A to X | middle | 552.1 | 547.9 | 1.008 | 562.6 |
+| slew, output rising (ps) | A to X | last | 2492 | 2488 | 1.002 | 2626 |
+| slew, output rising (ps) | B to X | first | 40.43 | 36.08 | 1.121 | 29.72 |
+| slew, output rising (ps) | B to X | middle | 552 | 547.8 | 1.008 | 553.2 |
+| slew, output rising (ps) | B to X | last | 2486 | 2481 | 1.002 | 2613 |
+| slew, output falling (ps) | A to X | first | 30.26 | 27.41 | 1.104 | 27.78 |
+| slew, output falling (ps) | A to X | middle | 377.7 | 375 | 1.007 | 396.8 |
+| slew, output falling (ps) | A to X | last | 1746 | 1744 | 1.001 | 1927 |
+| slew, output falling (ps) | B to X | first | 30.26 | 27.37 | 1.106 | 27.98 |
+| slew, output falling (ps) | B to X | middle | 377.7 | 375 | 1.007 | 408.3 |
+| slew, output falling (ps) | B to X | last | 1774 | 1772 | 1.001 | 2049 |
+| energy per cycle (fJ) | A to X | first | 13.37 | 11.63 | 1.150 | 15.37 |
+| energy per cycle (fJ) | A to X | middle | 13.47 | 12.06 | 1.117 | 15.86 |
+| energy per cycle (fJ) | A to X | last | 21.54 | 18.54 | 1.162 | 25.36 |
+| energy per cycle (fJ) | B to X | first | 12.72 | 11.19 | 1.136 | 15.19 |
+| energy per cycle (fJ) | B to X | middle | 12.61 | 11.24 | 1.122 | 14.38 |
+| energy per cycle (fJ) | B to X | last | 21.3 | 18.28 | 1.165 | 25.33 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
@@ -147,40 +147,40 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 
 | figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |
 | --- | --- | --- | --- | --- | --- | --- |
-| area (um2) |  |  | 29.03 | 14.52 | 2.000 | 14.52 |
+| area (um2) |  |  | 24.19 | 14.52 | 1.667 | 14.52 |
 | cell leakage (pW) |  |  | 909.6 | 851.1 | 1.069 | 861.6 |
-| pin capacitance (fF) | A |  | 6.262 | 4.716 | 1.328 | 5.315 |
-| pin capacitance (fF) | B |  | 6.175 | 4.468 | 1.382 | 4.839 |
-| delay, output rising (ps) | A to X | first | 128.4 | 105.3 | 1.219 | 87.12 |
-| delay, output rising (ps) | A to X | middle | 823 | 811.1 | 1.015 | 807 |
-| delay, output rising (ps) | A to X | last | 3654 | 3648 | 1.002 | 3824 |
-| delay, output rising (ps) | B to X | first | 112.7 | 111.8 | 1.008 | 75.78 |
-| delay, output rising (ps) | B to X | middle | 808.6 | 803 | 1.007 | 794.3 |
-| delay, output rising (ps) | B to X | last | 3665 | 3639 | 1.007 | 3807 |
-| delay, output falling (ps) | A to X | first | 160.3 | 129.6 | 1.237 | 66.76 |
-| delay, output falling (ps) | A to X | middle | 627.4 | 618.1 | 1.015 | 662.8 |
-| delay, output falling (ps) | A to X | last | 3117 | 3065 | 1.017 | 3313 |
-| delay, output falling (ps) | B to X | first | 151.8 | 126.4 | 1.201 | 58.96 |
-| delay, output falling (ps) | B to X | middle | 629.9 | 616.7 | 1.021 | 668.7 |
-| delay, output falling (ps) | B to X | last | 3077 | 3106 | 0.991 | 3432 |
-| slew, output rising (ps) | A to X | first | 69.88 | 55.7 | 1.255 | 55.93 |
-| slew, output rising (ps) | A to X | middle | 864.1 | 849.9 | 1.017 | 857.2 |
-| slew, output rising (ps) | A to X | last | 3784 | 3774 | 1.003 | 3883 |
-| slew, output rising (ps) | B to X | first | 69.81 | 55.84 | 1.250 | 46.16 |
-| slew, output rising (ps) | B to X | middle | 864.1 | 849.9 | 1.017 | 844.5 |
-| slew, output rising (ps) | B to X | last | 3788 | 3770 | 1.005 | 3864 |
-| slew, output falling (ps) | A to X | first | 57.31 | 44.94 | 1.275 | 44.64 |
-| slew, output falling (ps) | A to X | middle | 628.5 | 615.9 | 1.021 | 627.1 |
-| slew, output falling (ps) | A to X | last | 2745 | 2731 | 1.005 | 2909 |
-| slew, output falling (ps) | B to X | first | 57.26 | 44.96 | 1.273 | 44.78 |
-| slew, output falling (ps) | B to X | middle | 628.5 | 615.9 | 1.021 | 631.1 |
-| slew, output falling (ps) | B to X | last | 2743 | 2733 | 1.004 | 2990 |
-| energy per cycle (fJ) | A to X | first | 12.56 | 9.451 | 1.329 | 12.31 |
-| energy per cycle (fJ) | A to X | middle | 12.16 | 9.625 | 1.263 | 12.35 |
-| energy per cycle (fJ) | A to X | last | 14.78 | 11.74 | 1.259 | 15.5 |
-| energy per cycle (fJ) | B to X | first | 11.91 | 9.172 | 1.299 | 12.28 |
-| energy per cycle (fJ) | B to X | middle | 11.96 | 8.914 | 1.341 | 11.12 |
-| energy per cycle (fJ) | B to X | last | 14.96 | 11.36 | 1.317 | 14.73 |
+| pin capacitance (fF) | A |  | 5.903 | 4.716 | 1.252 | 5.315 |
+| pin capacitance (fF) | B |  | 6.114 | 4.468 | 1.368 | 4.839 |
+| delay, output rising (ps) | A to X | first | 104.4 | 105.3 | 0.992 | 87.12 |
+| delay, output rising (ps) | A to X | middle | 798.3 | 811.1 | 0.984 | 807 |
+| delay, output rising (ps) | A to X | last | 3654 | 3648 | 1.001 | 3824 |
+| delay, output rising (ps) | B to X | first | 107.5 | 111.8 | 0.961 | 75.78 |
+| delay, output rising (ps) | B to X | middle | 786.5 | 803 | 0.979 | 794.3 |
+| delay, output rising (ps) | B to X | last | 3646 | 3639 | 1.002 | 3807 |
+| delay, output falling (ps) | A to X | first | 139.8 | 129.6 | 1.078 | 66.76 |
+| delay, output falling (ps) | A to X | middle | 623 | 618.1 | 1.008 | 662.8 |
+| delay, output falling (ps) | A to X | last | 3069 | 3065 | 1.001 | 3313 |
+| delay, output falling (ps) | B to X | first | 130.1 | 126.4 | 1.029 | 58.96 |
+| delay, output falling (ps) | B to X | middle | 622.9 | 616.7 | 1.010 | 668.7 |
+| delay, output falling (ps) | B to X | last | 3112 | 3106 | 1.002 | 3432 |
+| slew, output rising (ps) | A to X | first | 62.82 | 55.7 | 1.128 | 55.93 |
+| slew, output rising (ps) | A to X | middle | 856.8 | 849.9 | 1.008 | 857.2 |
+| slew, output rising (ps) | A to X | last | 3781 | 3774 | 1.002 | 3883 |
+| slew, output rising (ps) | B to X | first | 62.88 | 55.84 | 1.126 | 46.16 |
+| slew, output rising (ps) | B to X | middle | 856.8 | 849.9 | 1.008 | 844.5 |
+| slew, output rising (ps) | B to X | last | 3776 | 3770 | 1.002 | 3864 |
+| slew, output falling (ps) | A to X | first | 49.98 | 44.94 | 1.112 | 44.64 |
+| slew, output falling (ps) | A to X | middle | 620.9 | 615.9 | 1.008 | 627.1 |
+| slew, output falling (ps) | A to X | last | 2735 | 2731 | 1.002 | 2909 |
+| slew, output falling (ps) | B to X | first | 49.99 | 44.96 | 1.112 | 44.78 |
+| slew, output falling (ps) | B to X | middle | 620.9 | 615.9 | 1.008 | 631.1 |
+| slew, output falling (ps) | B to X | last | 2737 | 2733 | 1.002 | 2990 |
+| energy per cycle (fJ) | A to X | first | 10.95 | 9.451 | 1.158 | 12.31 |
+| energy per cycle (fJ) | A to X | middle | 10.78 | 9.625 | 1.120 | 12.35 |
+| energy per cycle (fJ) | A to X | last | 13.49 | 11.74 | 1.149 | 15.5 |
+| energy per cycle (fJ) | B to X | first | 10.48 | 9.172 | 1.142 | 12.28 |
+| energy per cycle (fJ) | B to X | middle | 10.01 | 8.914 | 1.123 | 11.12 |
+| energy per cycle (fJ) | B to X | last | 13.12 | 11.36 | 1.155 | 14.73 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
@@ -207,40 +207,40 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 
 | figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |
 | --- | --- | --- | --- | --- | --- | --- |
-| area (um2) |  |  | 29.03 | 14.52 | 2.000 | 14.52 |
+| area (um2) |  |  | 24.19 | 14.52 | 1.667 | 14.52 |
 | cell leakage (pW) |  |  | 193.2 | 177.8 | 1.087 | 194.8 |
-| pin capacitance (fF) | A |  | 6.506 | 5.025 | 1.295 | 5.622 |
-| pin capacitance (fF) | B |  | 6.4 | 4.934 | 1.297 | 5.088 |
-| delay, output rising (ps) | A to Y | first | 83.94 | 69.73 | 1.204 | 54.4 |
-| delay, output rising (ps) | A to Y | middle | 537 | 518 | 1.037 | 544.3 |
-| delay, output rising (ps) | A to Y | last | 2701 | 2560 | 1.055 | 2700 |
-| delay, output rising (ps) | B to Y | first | 79.34 | 67.29 | 1.179 | 47.14 |
-| delay, output rising (ps) | B to Y | middle | 527.4 | 528.8 | 0.997 | 563.2 |
-| delay, output rising (ps) | B to Y | last | 2569 | 2693 | 0.954 | 2913 |
-| delay, output falling (ps) | A to Y | first | 81.79 | 67.67 | 1.209 | 48.44 |
-| delay, output falling (ps) | A to Y | middle | 436.4 | 427 | 1.022 | 455.5 |
-| delay, output falling (ps) | A to Y | last | 2178 | 2176 | 1.001 | 2344 |
-| delay, output falling (ps) | B to Y | first | 72.98 | 69.51 | 1.050 | 41.72 |
-| delay, output falling (ps) | B to Y | middle | 425.5 | 418.5 | 1.017 | 447 |
-| delay, output falling (ps) | B to Y | last | 2183 | 2171 | 1.005 | 2330 |
-| slew, output rising (ps) | A to Y | first | 50.38 | 39.57 | 1.273 | 39.03 |
-| slew, output rising (ps) | A to Y | middle | 562.7 | 551.6 | 1.020 | 562.3 |
-| slew, output rising (ps) | A to Y | last | 2513 | 2493 | 1.008 | 2619 |
-| slew, output rising (ps) | B to Y | first | 50.41 | 39.48 | 1.277 | 39.01 |
-| slew, output rising (ps) | B to Y | middle | 562.7 | 551.6 | 1.020 | 568.4 |
-| slew, output rising (ps) | B to Y | last | 2503 | 2502 | 1.000 | 2708 |
-| slew, output falling (ps) | A to Y | first | 34.33 | 26.43 | 1.299 | 27.75 |
-| slew, output falling (ps) | A to Y | middle | 378.9 | 373.6 | 1.014 | 400.1 |
-| slew, output falling (ps) | A to Y | last | 1741 | 1741 | 1.000 | 1944 |
-| slew, output falling (ps) | B to Y | first | 32.71 | 27.75 | 1.179 | 21.18 |
-| slew, output falling (ps) | B to Y | middle | 379.9 | 372.1 | 1.021 | 390.3 |
-| slew, output falling (ps) | B to Y | last | 1746 | 1736 | 1.006 | 1925 |
-| energy per cycle (fJ) | A to Y | first | 15.36 | 11.46 | 1.341 | 14.86 |
-| energy per cycle (fJ) | A to Y | middle | 15.19 | 11.9 | 1.277 | 15.21 |
-| energy per cycle (fJ) | A to Y | last | 23.33 | 18.46 | 1.264 | 25.57 |
-| energy per cycle (fJ) | B to Y | first | 14.65 | 11.05 | 1.326 | 15.44 |
-| energy per cycle (fJ) | B to Y | middle | 15.11 | 11.1 | 1.361 | 14.44 |
-| energy per cycle (fJ) | B to Y | last | 23.85 | 18.36 | 1.300 | 26.01 |
+| pin capacitance (fF) | A |  | 6.142 | 5.025 | 1.222 | 5.622 |
+| pin capacitance (fF) | B |  | 6.345 | 4.934 | 1.286 | 5.088 |
+| delay, output rising (ps) | A to Y | first | 74.27 | 69.73 | 1.065 | 54.4 |
+| delay, output rising (ps) | A to Y | middle | 522.4 | 518 | 1.008 | 544.3 |
+| delay, output rising (ps) | A to Y | last | 2564 | 2560 | 1.002 | 2700 |
+| delay, output rising (ps) | B to Y | first | 69.16 | 67.29 | 1.028 | 47.14 |
+| delay, output rising (ps) | B to Y | middle | 534.1 | 528.8 | 1.010 | 563.2 |
+| delay, output rising (ps) | B to Y | last | 2698 | 2693 | 1.002 | 2913 |
+| delay, output falling (ps) | A to Y | first | 68.26 | 67.67 | 1.009 | 48.44 |
+| delay, output falling (ps) | A to Y | middle | 420.3 | 427 | 0.984 | 455.5 |
+| delay, output falling (ps) | A to Y | last | 2179 | 2176 | 1.001 | 2344 |
+| delay, output falling (ps) | B to Y | first | 67.39 | 69.51 | 0.970 | 41.72 |
+| delay, output falling (ps) | B to Y | middle | 417 | 418.5 | 0.996 | 447 |
+| delay, output falling (ps) | B to Y | last | 2175 | 2171 | 1.002 | 2330 |
+| slew, output rising (ps) | A to Y | first | 44.76 | 39.57 | 1.131 | 39.03 |
+| slew, output rising (ps) | A to Y | middle | 556.7 | 551.6 | 1.009 | 562.3 |
+| slew, output rising (ps) | A to Y | last | 2497 | 2493 | 1.002 | 2619 |
+| slew, output rising (ps) | B to Y | first | 44.75 | 39.48 | 1.133 | 39.01 |
+| slew, output rising (ps) | B to Y | middle | 556.7 | 551.6 | 1.009 | 568.4 |
+| slew, output rising (ps) | B to Y | last | 2507 | 2502 | 1.002 | 2708 |
+| slew, output falling (ps) | A to Y | first | 29.42 | 26.43 | 1.113 | 27.75 |
+| slew, output falling (ps) | A to Y | middle | 376.6 | 373.6 | 1.008 | 400.1 |
+| slew, output falling (ps) | A to Y | last | 1744 | 1741 | 1.001 | 1944 |
+| slew, output falling (ps) | B to Y | first | 30.71 | 27.75 | 1.107 | 21.18 |
+| slew, output falling (ps) | B to Y | middle | 374.9 | 372.1 | 1.008 | 390.3 |
+| slew, output falling (ps) | B to Y | last | 1740 | 1736 | 1.002 | 1925 |
+| energy per cycle (fJ) | A to Y | first | 13.52 | 11.46 | 1.181 | 14.86 |
+| energy per cycle (fJ) | A to Y | middle | 13.67 | 11.9 | 1.149 | 15.21 |
+| energy per cycle (fJ) | A to Y | last | 21.9 | 18.46 | 1.186 | 25.57 |
+| energy per cycle (fJ) | B to Y | first | 12.86 | 11.05 | 1.163 | 15.44 |
+| energy per cycle (fJ) | B to Y | middle | 12.82 | 11.1 | 1.155 | 14.44 |
+| energy per cycle (fJ) | B to Y | last | 21.88 | 18.36 | 1.192 | 26.01 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
@@ -262,40 +262,40 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 
 | figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |
 | --- | --- | --- | --- | --- | --- | --- |
-| area (um2) |  |  | 29.03 | 14.52 | 2.000 | 14.52 |
-| cell leakage (pW) |  |  | 919.7 | 846.9 | 1.086 | 857.2 |
-| pin capacitance (fF) | A |  | 6.273 | 4.82 | 1.302 | 5.196 |
-| pin capacitance (fF) | B |  | 6.176 | 4.766 | 1.296 | 4.792 |
-| delay, output rising (ps) | A to Y | first | 135.9 | 110.4 | 1.231 | 80.67 |
-| delay, output rising (ps) | A to Y | middle | 783.3 | 765.5 | 1.023 | 797.9 |
-| delay, output rising (ps) | A to Y | last | 3758 | 3645 | 1.031 | 3810 |
-| delay, output rising (ps) | B to Y | first | 128.8 | 107.3 | 1.200 | 70.71 |
-| delay, output rising (ps) | B to Y | middle | 782.1 | 768.7 | 1.017 | 804.6 |
-| delay, output rising (ps) | B to Y | last | 3662 | 3743 | 0.978 | 3986 |
-| delay, output falling (ps) | A to Y | first | 129 | 103.7 | 1.243 | 73.22 |
-| delay, output falling (ps) | A to Y | middle | 680.1 | 661.5 | 1.028 | 670.1 |
+| area (um2) |  |  | 24.19 | 14.52 | 1.667 | 14.52 |
+| cell leakage (pW) |  |  | 919.6 | 846.9 | 1.086 | 857.2 |
+| pin capacitance (fF) | A |  | 5.914 | 4.82 | 1.227 | 5.196 |
+| pin capacitance (fF) | B |  | 6.162 | 4.766 | 1.293 | 4.792 |
+| delay, output rising (ps) | A to Y | first | 118.3 | 110.4 | 1.072 | 80.67 |
+| delay, output rising (ps) | A to Y | middle | 772.8 | 765.5 | 1.009 | 797.9 |
+| delay, output rising (ps) | A to Y | last | 3652 | 3645 | 1.002 | 3810 |
+| delay, output rising (ps) | B to Y | first | 110.5 | 107.3 | 1.029 | 70.71 |
+| delay, output rising (ps) | B to Y | middle | 777.7 | 768.7 | 1.012 | 804.6 |
+| delay, output rising (ps) | B to Y | last | 3751 | 3743 | 1.002 | 3986 |
+| delay, output falling (ps) | A to Y | first | 105.7 | 103.7 | 1.019 | 73.22 |
+| delay, output falling (ps) | A to Y | middle | 654.6 | 661.5 | 0.990 | 670.1 |
 | delay, output falling (ps) | A to Y | last | 3071 | 3067 | 1.001 | 3328 |
-| delay, output falling (ps) | B to Y | first | 115.2 | 107.4 | 1.073 | 63.27 |
-| delay, output falling (ps) | B to Y | middle | 666.6 | 652.5 | 1.022 | 657.9 |
-| delay, output falling (ps) | B to Y | last | 3081 | 3060 | 1.007 | 3309 |
-| slew, output rising (ps) | A to Y | first | 80.13 | 61.05 | 1.313 | 59.62 |
-| slew, output rising (ps) | A to Y | middle | 875.3 | 855.7 | 1.023 | 857.8 |
-| slew, output rising (ps) | A to Y | last | 3799 | 3781 | 1.005 | 3874 |
-| slew, output rising (ps) | B to Y | first | 80.15 | 60.99 | 1.314 | 59.66 |
-| slew, output rising (ps) | B to Y | middle | 875.3 | 855.7 | 1.023 | 858.9 |
-| slew, output rising (ps) | B to Y | last | 3801 | 3779 | 1.006 | 3920 |
-| slew, output falling (ps) | A to Y | first | 57.19 | 43.25 | 1.322 | 44.41 |
-| slew, output falling (ps) | A to Y | middle | 626.1 | 613.7 | 1.020 | 630.5 |
-| slew, output falling (ps) | A to Y | last | 2729 | 2727 | 1.001 | 2925 |
-| slew, output falling (ps) | B to Y | first | 55.2 | 44.9 | 1.229 | 34.84 |
-| slew, output falling (ps) | B to Y | middle | 626.2 | 613.7 | 1.020 | 616.9 |
-| slew, output falling (ps) | B to Y | last | 2739 | 2719 | 1.007 | 2901 |
-| energy per cycle (fJ) | A to Y | first | 12.8 | 9.313 | 1.374 | 11.91 |
-| energy per cycle (fJ) | A to Y | middle | 12.39 | 9.463 | 1.309 | 12.01 |
-| energy per cycle (fJ) | A to Y | last | 15 | 11.57 | 1.297 | 14.66 |
-| energy per cycle (fJ) | B to Y | first | 12.24 | 9.064 | 1.350 | 12.47 |
-| energy per cycle (fJ) | B to Y | middle | 12.25 | 8.773 | 1.396 | 11.21 |
-| energy per cycle (fJ) | B to Y | last | 15.33 | 11.27 | 1.360 | 14.13 |
+| delay, output falling (ps) | B to Y | first | 104.7 | 107.4 | 0.976 | 63.27 |
+| delay, output falling (ps) | B to Y | middle | 641.7 | 652.5 | 0.983 | 657.9 |
+| delay, output falling (ps) | B to Y | last | 3066 | 3060 | 1.002 | 3309 |
+| slew, output rising (ps) | A to Y | first | 69.68 | 61.05 | 1.141 | 59.62 |
+| slew, output rising (ps) | A to Y | middle | 864.2 | 855.7 | 1.010 | 857.8 |
+| slew, output rising (ps) | A to Y | last | 3790 | 3781 | 1.002 | 3874 |
+| slew, output rising (ps) | B to Y | first | 69.68 | 60.99 | 1.143 | 59.66 |
+| slew, output rising (ps) | B to Y | middle | 864.2 | 855.7 | 1.010 | 858.9 |
+| slew, output rising (ps) | B to Y | last | 3787 | 3779 | 1.002 | 3920 |
+| slew, output falling (ps) | A to Y | first | 48.64 | 43.25 | 1.125 | 44.41 |
+| slew, output falling (ps) | A to Y | middle | 619.2 | 613.7 | 1.009 | 630.5 |
+| slew, output falling (ps) | A to Y | last | 2732 | 2727 | 1.002 | 2925 |
+| slew, output falling (ps) | B to Y | first | 50.22 | 44.9 | 1.119 | 34.84 |
+| slew, output falling (ps) | B to Y | middle | 619.2 | 613.7 | 1.009 | 616.9 |
+| slew, output falling (ps) | B to Y | last | 2725 | 2719 | 1.002 | 2901 |
+| energy per cycle (fJ) | A to Y | first | 11.1 | 9.313 | 1.192 | 11.91 |
+| energy per cycle (fJ) | A to Y | middle | 10.92 | 9.463 | 1.154 | 12.01 |
+| energy per cycle (fJ) | A to Y | last | 13.62 | 11.57 | 1.177 | 14.66 |
+| energy per cycle (fJ) | B to Y | first | 10.61 | 9.064 | 1.171 | 12.47 |
+| energy per cycle (fJ) | B to Y | middle | 10.16 | 8.773 | 1.158 | 11.21 |
+| energy per cycle (fJ) | B to Y | last | 13.36 | 11.27 | 1.185 | 14.13 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
