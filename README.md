@@ -37,10 +37,10 @@ IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command (see below). Every P
 builds nothing), so the build stages come first. While `signoff/pending` holds rows, `make test`
 ends in `SIGNOFF OPEN` with exit code 0.
 
-On a clean clone of commit b42adbe, `.ci/run` took 275 s on 8 cores and 617 s on 2
+On a clean clone of commit b651082, `.ci/run` took 265 s on 8 cores and 877 s on 2
 (`taskset -c 0,1`). Its layout and characterisation stages, which are the work of `make`, took
-202 s and 537 s. Most of it is the characterisation of XOR2_1 and XNOR2_1, whose four side states
-each run the full 8 x 9 grid at both corners.
+189 s and 778 s. Most of it is the characterisation of XOR2_1 and XNOR2_1, whose four side states
+each run the full grid (8 x 9 and 8 x 10) at both corners.
 
 Built views go to `build/`, which is never committed:
 
@@ -53,8 +53,8 @@ Built views go to `build/`, which is never committed:
 | `make verilog` | `build/verilog/NAME.v`, `build/verilog/egret.v` |
 | `make cell CELL=NAME` | one cell's GDS, LEF and extraction (no Liberty) |
 
-`make grid` runs the index refinement study outside CI (40 minutes for the three logic cells with
-EGRET_JOBS=6 on 8 cores). It writes the points added to a cell's Liberty index in
+`make grid` runs the index refinement study outside CI (35 minutes for the three logic cells with
+EGRET_JOBS=8 on 8 cores). It writes the points added to a cell's Liberty index in
 `cells/NAME/grid.toml` and its report in `reports/grid.md`, and `doc/characterisation.md` describes
 the method.
 
@@ -62,8 +62,8 @@ the method.
 outside CI. It extracts the kit's layouts with `signoff extract signoff/kit.toml` (C-only
 parasitics) into `build/kit/`, runs our characteriser on them at both corners on our counterpart's
 grid, and writes `reports/kit_comparison.md` with our figures over the kit's from that bench and
-the kit's published Liberty figures beside them. It took 10 minutes with EGRET_JOBS=5, our own
-characterisation included.
+the kit's published Liberty figures beside them. It took about 8 minutes with EGRET_JOBS=6 on 6 cores,
+our own characterisation included.
 
 `make release-views` copies the built LEF, Liberty and Verilog over the committed ones (`lef/`,
 `lib/`, `cells/NAME/NAME.v`, `verilog/egret.v`), and `signoff run` compares the two on every run.
