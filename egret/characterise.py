@@ -65,15 +65,22 @@ def corners(root, path=None):
     return found
 
 
-def cell_area(gds, name):
-    """um2 of the prBoundary (189/4) bounding box of the top cell NAME."""
+def read_layout(gds, name, missing):
+    """A GDS file read with KLayout that must hold the cell NAME; missing is the error for no file."""
     import klayout.db as db
     if not os.path.isfile(gds):
-        raise CharacteriseError(f"layout {gds} is missing: the area comes from it (make the layout first)")
+        raise CharacteriseError(missing)
     layout = db.Layout()
     layout.read(gds)
     if not layout.has_cell(name):
         raise CharacteriseError(f"{gds} has no cell {name}")
+    return layout
+
+
+def cell_area(gds, name):
+    """um2 of the prBoundary (189/4) bounding box of the top cell NAME."""
+    import klayout.db as db
+    layout = read_layout(gds, name, f"layout {gds} is missing: the area comes from it (make the layout first)")
     layer = layout.find_layer(189, 4)
     box = layout.cell(name).bbox_per_layer(layer) if layer is not None else db.Box()
     if box.empty():

@@ -137,14 +137,8 @@ def cell_toml(name, ports, cell, sites, uses):
 
 def write_layout(name, path):
     """The kit cell NAME alone, from the kit's GDS, for its prBoundary."""
-    import klayout.db as db
     source = os.path.join(spice.pdk_root(), *KIT_GDS)
-    if not os.path.isfile(source):
-        raise CompareError(f"the kit's layout {source} is missing")
-    layout = db.Layout()
-    layout.read(source)
-    if not layout.has_cell(name):
-        raise CompareError(f"{source} has no cell {name}")
+    layout = characterise.read_layout(source, name, f"the kit's layout {source} is missing")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.cell(name).write(path)
 
