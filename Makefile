@@ -5,7 +5,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all func gds lef extract lib verilog grid compare cell test pytest signoff release-views clean
+.PHONY: all func gds lef extract lib verilog grid compare hardening hardening-kit cell test pytest signoff release-views clean
 all: gds lef extract lib verilog
 
 func:
@@ -28,8 +28,10 @@ gds: $(GDS)
 lef: gds
 	$(PYTHON) -m egret.lef --out build/lef
 
+# The kit cells are extracted too: the hardening benches check their figures against these netlists.
 extract: gds lef
 	signoff extract signoff/egret.toml
+	signoff extract signoff/kit.toml --to build/kit/extracted
 
 lib: extract
 	$(PYTHON) -m egret.characterise --out build/lib
@@ -44,11 +46,19 @@ grid: extract
 # A study, outside CI: the kit's own cells characterised on our bench beside ours, in
 # reports/kit_comparison.md. KIT_CELLS=NAME... narrows it to some kit cells of signoff/kit.toml.
 compare: lib
-	signoff extract signoff/kit.toml --to build/kit/extracted $(KIT_CELLS)
 	$(PYTHON) -m egret.compare prepare $(KIT_CELLS)
 	$(PYTHON) -m egret.characterise --root build/kit --limits signoff/egret.limits.toml --library kit \
 		--netlists build/kit/extracted --gds build/kit/gds --out build/kit/lib --work build/kit/characterise
 	$(PYTHON) -m egret.compare report --run "make compare$(if $(KIT_CELLS), KIT_CELLS='$(KIT_CELLS)')" $(KIT_CELLS)
+
+# A study, outside CI: the critical charge of the kit counterparts, into reports/hardening_kit.toml.
+hardening-kit: extract
+	$(PYTHON) -m egret.compare prepare
+	$(PYTHON) -m egret.hardening kit --run "make hardening-kit"
+
+# A study, outside CI: every net of our cells and the spacing of their drains, into reports/hardening.md.
+hardening: extract
+	$(PYTHON) -m egret.hardening report --run "make hardening"
 
 cell:
 	@test -n "$(CELL)" || { echo "make cell CELL=NAME, one of: $(CELLS)" >&2; exit 2; }

@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-Each finding of the plan's design review (B1-B5, O1-O4, L1-L5, S1) and of the review of the
-changed plan (R1-R5), with the case that fails, how bad it is, what we did about it, and the test
+Each finding of the plan's design review (B1-B5, O1-O4, L1-L5, S1) and of the reviews of the
+changed plan (R1-R5, F5), with the case that fails, how bad it is, what we did about it, and the test
 or run that covers it. Where the part is not built yet, the last column names the step of the
 plan's order of work that brings it, and the pending row that keeps it open.
 
@@ -19,9 +19,14 @@ plan's order of work that brings it, and the pending row that keeps it open.
      - Hardening bisection over every net and vector, both corners, our cells and the kit's: about
        41,000 transients, far over the CI budget.
      - high
-     - Only the vectors that sensitise a net, one shot at the ceiling, 8-step log bisection on the
-       widest glitch and a confirming shot on the rest.
-     - Step 5, the hardening study (``plan:study:hardening``).
+     - Only the vectors that sensitise a net (a switch-level model of the extracted transistors
+       with the net forced), one shot at the ceiling, 8-step log bisection on the widest glitch and
+       a confirming shot on the rest. The kit cells run outside CI (``make hardening-kit``). XOR2_1
+       takes about 130 transients a corner.
+     - ``tests/test_hardening.py`` (``test_exclusive_or_schematic_nets_and_vectors``,
+       ``test_bisection_brackets_the_critical_charge_within_three_percent``,
+       ``test_a_vector_just_under_the_confirming_charge_is_bisected_again``); the ``set_`` benches in
+       ``signoff run`` print their counts.
    * - B2
      - Slowest side state point by point on the full grid at two corners: about 37,000 transients.
      - high
@@ -79,15 +84,19 @@ plan's order of work that brings it, and the pending row that keeps it open.
    * - L2
      - The hardening method does not scale to the next release (a 5:2 compressor).
      - low
-     - Sensitised vectors only; sequential cells judged by stored state, with paired injection on
-       DICE node pairs.
-     - Step 5 and the next release (``plan:study:hardening``).
+     - Sensitised vectors only, found by the switch model, which reads any flat transistor netlist.
+       Sequential cells (stored state, paired injection on DICE node pairs) come with the next
+       release.
+     - ``tests/test_hardening.py::test_a_net_that_no_vector_sensitises_is_not_struck``; the
+       sequential part is not built.
    * - L3
      - A bracket that never flips reports the 200 fC ceiling as a critical charge.
      - high
      - Both ends simulated first. No upset at the ceiling is recorded as such and kept out of the
        minimum. Glitch width at a reference charge of 50 fC.
-     - Step 5, with tests for a masked net, a 0 fC upset and a missing measure.
+     - ``tests/test_hardening.py`` (``test_no_upset_at_the_ceiling_is_kept_out_of_the_minimum``,
+       ``test_an_upset_at_zero_charge_fails``, ``test_a_missing_measure_fails``,
+       ``test_a_net_that_no_vector_sensitises_is_not_struck``)
    * - L4
      - Equation text that the checker cannot read becomes a listed disagreement and CI stays green.
      - high
@@ -154,3 +163,12 @@ plan's order of work that brings it, and the pending row that keeps it open.
      - medium
      - The sizing study runs with CMP42_1, outside CI.
      - Step 8 (``plan:study:sizing``).
+   * - F5
+     - Two bisections of about 3 % steps put a true 19.85 fC and a true 20.35 fC in one step, so a
+       ratio of 0.975 reads 1.00.
+     - medium
+     - ``qcrit_ratio`` is our worst node's lower bracket over the kit worst node's upper bracket,
+       and cells are sized to land at least two steps above 1.0.
+     - ``tests/test_hardening.py::test_ratio_on_brackets_never_reads_over_the_true_ratio``, and
+       ``test_worst_node_is_the_least_lower_bracket_in_either_order`` with the planted fault
+       ``qcrit_min_as_max``.

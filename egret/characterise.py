@@ -92,17 +92,7 @@ def subckt_ports(path, name):
     """The ports of .subckt NAME in a SPICE file (continuation lines read)."""
     if not os.path.isfile(path):
         raise CharacteriseError(f"netlist {path} is missing (run signoff extract first)")
-    lines, current = [], ""
-    with open(path, errors="replace") as handle:
-        for raw in handle:
-            line = raw.rstrip("\n")
-            if line.startswith("+"):
-                current += " " + line[1:]
-            else:
-                lines.append(current)
-                current = line
-    lines.append(current)
-    for line in lines:
+    for line in spice.joined_lines(path):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             return [word for word in words[2:] if "=" not in word]
@@ -548,10 +538,11 @@ def jobs():
     return count
 
 
-def run_all(chunks, workers):
-    """The results of every chunk, in the chunks' order. The first failure stops the rest and is raised."""
+def run_all(chunks, workers, work=None):
+    """work(chunk) (default: run_chunk) of every chunk on a pool, in the chunks' order. The first failure stops
+    the rest and is raised."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_chunk, chunk) for chunk in chunks]
+        futures = [pool.submit(work or run_chunk, chunk) for chunk in chunks]
         try:
             return [future.result() for future in futures]
         except BaseException:

@@ -73,6 +73,21 @@ def run(deck_text, folder, name="deck"):
     return done.stdout
 
 
+def joined_lines(path):
+    """The lines of a SPICE file with every '+' continuation joined to the line it continues."""
+    lines, current = [], ""
+    with open(path, errors="replace") as handle:
+        for raw in handle:
+            line = raw.rstrip("\n")
+            if line.startswith("+"):
+                current += " " + line[1:]
+            else:
+                lines.append(current)
+                current = line
+    lines.append(current)
+    return lines
+
+
 def blocks(text, tag="EGRET"):
     """{point number: {figure: value}} from the lines between 'TAG begin N' and 'TAG end N' (print's 'name = value')."""
     found, current = {}, None

@@ -1,0 +1,5 @@
+* nokit: a transistor of a model that is not the kit's
+.subckt nokit Y A VDD VSS
+XN0 Y A VSS VSS nokit_nmos w=0.74u l=0.13u
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends nokit

@@ -65,6 +65,27 @@ grid, and writes `reports/kit_comparison.md` with our figures over the kit's fro
 the kit's published Liberty figures beside them. It took about 8 minutes with EGRET_JOBS=6 on 6 cores,
 our own characterisation included.
 
+## Critical charge
+
+The signoff benches `set_egret_inv_2`, `set_egret_xor2_1` and `set_egret_xnor2_1` run the hardening
+study of one cell at each corner (`python3 -m egret.hardening bench CELL`) and print `qcrit_ratio`,
+which the specification binds to at least 1.0. Each internal and output net of the extracted cell is
+struck with a double-exponential current (5 ps rise, 50 ps fall) in every input vector that
+sensitises it, with the inputs driven through two sg13g2_inv_1 and 5 fF on each output. The
+sensitising vectors come from a switch-level model of the extracted transistors with the net forced
+to the other level, so no simulation is spent on a masked net. The charge that moves an output
+across VDD/2 is bisected in log charge (8 steps of about 3 % from 0.1 fC to the 200 fC ceiling) on
+the vector with the widest glitch, and the other vectors get a confirming shot at 0.97 times the
+result. The ratio is our worst node's lower bracket over the kit cell's upper bracket, so a true
+ratio under 1.0 never reads 1.0.
+
+The kit cells never change, so their figures are measured once, outside CI, by `make hardening-kit`
+into `reports/hardening_kit.toml`, which records the hash of each kit netlist. `make` extracts the
+kit cells too, and a bench fails when a hash differs. `make hardening` writes
+`reports/hardening.md`: every net's bracket, vector and glitch width at 50 fC for our cells and the
+kit's, and the least spacing between drain diffusions of two nets inside a cell and across an
+abutment (`egret/spacing.py`).
+
 `make release-views` copies the built LEF, Liberty and Verilog over the committed ones (`lef/`,
 `lib/`, `cells/NAME/NAME.v`, `verilog/egret.v`), and `signoff run` compares the two on every run.
 
@@ -113,8 +134,8 @@ are parts of the plan not built yet and the project's own listed misses, which s
   (`equation_sets.toml`) and its report (`disagreements.md`, generated).
 - `egret/`: the cell reader (`cell.py`), the rule-table reader (`rules.py`), the template and
   device helpers (`template.py`), the LEF writer (`lef.py`), the characteriser (`characterise.py`),
-  the Liberty and Verilog writers, the grid study (`grid.py`) and the kit comparison
-  (`compare.py`).
+  the Liberty and Verilog writers, the grid study (`grid.py`), the kit comparison
+  (`compare.py`), the hardening study (`hardening.py`) and the drain spacing (`spacing.py`).
 - `rules/rule_table.csv`: every template number and own rule, with the kit value it extends and
   that value's source (a key of the kit's DRC values, or a PITCH or SITE of its LEF), checked on
   every read.
@@ -125,5 +146,6 @@ are parts of the plan not built yet and the project's own listed misses, which s
 - `doc/`: the characterisation method (`characterisation.md`) and the design-review table
   (`design_review.rst`).
 - `reports/`: generated reports, each naming the run that made it.
-- `tests/`: pytest tests (`make pytest`). `tests/cases/` holds inputs the project writes and
+- `tests/`: pytest tests (`make pytest`). `tests/cases/` holds inputs the project writes,
+  `tests/faults/` the planted faults that signoff applies to a copy of the project, and
   `tests/fixtures/papers/` the text copies of the reference papers.
