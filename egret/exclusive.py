@@ -3,15 +3,18 @@ import math
 from egret.cell import signal_pins
 from egret.template import CellLayout, TemplateError
 
-WIDTH = {"n": 0.74, "p": 1.12}           # um, one finger per device as the schematics
+WIDTH = {"n": 0.74, "p": 1.12}           # um per finger
 
 
-def build(cell, pair):
+def build(cell, pair, first_fingers=1):
     """XOR2 or XNOR2: a first gate (NOR2 where pair is "n", NAND2 where it is "p") and an AOI21 or OAI21
     output stage. The pair row holds the first gate's parallel pair, the output stage's two-input stack
-    and its third device; the other row holds the first gate's stack and the output stage's pair."""
+    and its third device; the other row holds the first gate's stack and the output stage's pair.
+    first_fingers (1 or 2) is the finger count of the other row's output device driven by the first gate."""
     if pair not in WIDTH:
         raise TemplateError(f"{cell['name']}: the pair row is {pair!r}, not n or p")
+    if first_fingers not in (1, 2):
+        raise TemplateError(f"{cell['name']}: first_fingers is {first_fingers!r}, not 1 or 2")
     other = "p" if pair == "n" else "n"
     (a, b), (out,) = signal_pins(cell)
     layout = CellLayout(cell)
@@ -37,42 +40,60 @@ def build(cell, pair):
                                   space=[0, 0, max(0.0, 2 * line + pads - 2 * pitch), 0])
 
     # OTHER ROW: rail -B- node | OUT -first- node -A- rail -A- stack -B- first
-    other_left = layout.mos_strip(other, t.x_in, WIDTH[other], ["all", "all"])
-    # The right strip starts where the A contact, two gate contacts past its first column, lands on a
-    # Metal2 track for the A pin; the break that this widens also parts the drains on either side.
-    to_a = column + line + pads
-    other_right = layout.mos_strip(other, track(other_left["x"][1] + r["diff_space"] + to_a) - to_a, WIDTH[other],
-                                   ["near", "far", "far", None, "all"])
+    # Each role is (strip, node) or a gate's (x0, x1). With two first fingers the row is one strip,
+    # rail -B- node -first- OUT -first- node -A- rail -A- stack -B- first, and the A contact moves right to
+    # the next Metal2 track.
+    if first_fingers == 1:
+        other_left = layout.mos_strip(other, t.x_in, WIDTH[other], ["all", "all"])
+        # The right strip starts where the A contact, two gate contacts past its first column, lands on a
+        # Metal2 track for the A pin; the break that this widens also parts the drains on either side.
+        to_a = column + line + pads
+        other_right = layout.mos_strip(other, track(other_left["x"][1] + r["diff_space"] + to_a) - to_a,
+                                       WIDTH[other], ["near", "far", "far", None, "all"])
+        other_rows = (other_left, other_right)
+        rail_b, node_b = (other_left, 0), (other_left, 1)
+        out_node, node_a, rail_a, first_node = ((other_right, k) for k in (0, 1, 2, 4))
+        gates = other_left["gates"] + other_right["gates"]
+    else:
+        strip = layout.mos_strip(other, t.x_in, WIDTH[other], ["all", "all", "near", "far", "far", None, "all"])
+        other_rows = (strip,)
+        rail_b, node_b, out_node, node_a, rail_a, first_node = ((strip, k) for k in (0, 1, 2, 3, 4, 6))
+        gates = strip["gates"][:1] + [(strip["gates"][1][0], strip["gates"][2][1])] + strip["gates"][3:]
+    gate_b_left, gate_first, gate_a_near, gate_a_far, gate_b_right = gates
+
+    def x_of(role):
+        row, k = role
+        return row["columns"][k]
 
     # GATE CONTACTS
     b_left = edge
-    b_right = max(pair_right["columns"][2], other_right["columns"][4]) + line
+    b_right = max(pair_right["columns"][2], x_of(first_node)) + line
     pair_a_left = pair_left["gates"][0][1] + r["poly_space"] + half_pad
     pair_first = pair_right["columns"][0] + line
     pair_a_right = pair_first + pads
-    other_first = other_right["columns"][0] + line
-    other_a = other_first + pads
+    other_first = x_of(out_node) + line
+    other_a = track(other_first + pads)
     segments = [
         (pair, b_left, pair_left["gates"][0][1], b_left),
         (pair, *pair_left["gates"][1], pair_a_left),
         (pair, *pair_right["gates"][0], pair_first),
         (pair, *pair_right["gates"][1], pair_a_right),
         (pair, pair_right["gates"][2][0], b_right, b_right),
-        (other, b_left, other_left["gates"][0][1], b_left),
-        (other, *other_right["gates"][0], other_first),
-        (other, other_right["gates"][1][0], other_right["gates"][2][1], other_a),
-        (other, other_right["gates"][3][0], b_right, b_right),
+        (other, b_left, gate_b_left[1], b_left),
+        (other, *gate_first, other_first),
+        (other, gate_a_near[0], gate_a_far[1], other_a),
+        (other, gate_b_right[0], b_right, b_right),
     ]
     for kind, x0, x1, xc in segments:
         for box in layout.gate_segment(kind, x0, x1, [xc]):
             layout.cont_metal(box)
 
     # DRAIN COLUMNS AND RAIL STRAPS
-    for row in (pair_left, pair_right, other_left, other_right):
+    for row in (pair_left, pair_right, *other_rows):
         for k in row["cont"]:
             layout.column_metal(row, k)
-    for kind, row, k in ((pair, pair_left, 2), (pair, pair_right, 1), (pair, pair_right, 3), (other, other_left, 0),
-                         (other, other_right, 2)):
+    for kind, row, k in ((pair, pair_left, 2), (pair, pair_right, 1), (pair, pair_right, 3), (other, *rail_b),
+                         (other, *rail_a)):
         layout.rail_strap(kind, row, k)
 
     # STRIPS OVER THE DIFFUSION
@@ -82,9 +103,9 @@ def build(cell, pair):
     layout.strip(pair_left, "near", pair_left["columns"][0], pair_right["columns"][0])
     layout.strip(pair_right, "near", pair_first, pair_right["columns"][2])
     layout.wire((pair_first, layout.band_y(pair)), (pair_first, sum(pair_right["strips"]["near"]) / 2.0))
-    layout.strip(other_left, "far", other_left["columns"][1], other_right["columns"][1])
-    layout.strip(other_right, "near", other_first, other_right["columns"][4])
-    layout.wire((other_first, layout.band_y(other)), (other_first, sum(other_right["strips"]["near"]) / 2.0))
+    layout.strip(node_b[0], "far", x_of(node_b), x_of(node_a))
+    layout.strip(first_node[0], "near", other_first, x_of(first_node))
+    layout.wire((other_first, layout.band_y(other)), (other_first, sum(first_node[0]["strips"]["near"]) / 2.0))
 
     # GAP: B ON A VERTICAL AT EACH END, JOINED BY THE POLY JUMPER UNDER THE OUTPUT, A AND THE FIRST GATE
     pair_track, other_track = t.gap_track[pair], t.gap_track[other]
@@ -98,11 +119,11 @@ def build(cell, pair):
         layout.cont_metal(box)
 
     # GAP: THE OUTPUT AND THE FIRST GATE JOG ON THE OTHER ROW'S TRACK, A JOINS ON THE PAIR ROW'S
-    out_other, out_pair = other_right["columns"][0], pair_left["columns"][0]
-    layout.wire((out_other, layout.facing_gap(other, other_right, 0)), (out_other, other_track), (out_pair, other_track),
+    out_other, out_pair = x_of(out_node), pair_left["columns"][0]
+    layout.wire((out_other, layout.facing_gap(other, *out_node)), (out_other, other_track), (out_pair, other_track),
                 (out_pair, layout.facing_gap(pair, pair_left, 0)))
-    first_other, first_pair = other_right["columns"][4], pair_right["columns"][2]
-    layout.wire((first_other, layout.facing_gap(other, other_right, 4)), (first_other, other_track),
+    first_other, first_pair = x_of(first_node), pair_right["columns"][2]
+    layout.wire((first_other, layout.facing_gap(other, *first_node)), (first_other, other_track),
                 (first_pair, other_track), (first_pair, layout.facing_gap(pair, pair_right, 2)))
     layout.wire((pair_a_left, layout.band_y(pair)), (pair_a_left, pair_track), (pair_a_right, pair_track),
                 (pair_a_right, layout.band_y(pair)))
