@@ -7,7 +7,9 @@ from egret.template import main  # noqa: E402
 
 
 def build(cell):
-    return exclusive.build(cell, pair="n")
+    # XP4 restores X after a strike that pulls it low, so it takes two fingers to keep the critical charge
+    # above sg13g2_xor2_1's. The PMOS row then holds one strip and the cell stays 10 sites wide.
+    return exclusive.build(cell, pair="n", first_fingers=2)
 
 
 if __name__ == "__main__":

@@ -11,5 +11,5 @@ XN3 X B and_series VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN4 and_series A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XP2 pull_up A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XP3 pull_up B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XP4 X nor_ab pull_up VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XP4 X nor_ab pull_up VDD sg13_lv_pmos w=2.24u l=0.13u ng=2
 .ends egret_xor2_1
