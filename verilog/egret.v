@@ -21,7 +21,7 @@ module egret_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.258, 0.240);
+    (A => Y) = (0.242, 0.241);
   endspecify
 endmodule
 `endcelldefine
@@ -54,8 +54,8 @@ module egret_xor2_1 (X, A, B);
   input B;
   assign X = (A ^ B);
   specify
-    (A => X) = (0.376, 0.313);
-    (B => X) = (0.370, 0.320);
+    (A => X) = (0.334, 0.318);
+    (B => X) = (0.330, 0.325);
   endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module egret_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.258, 0.240);
+    (A => Y) = (0.242, 0.241);
   endspecify
 endmodule
 `endcelldefine
