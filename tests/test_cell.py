@@ -57,9 +57,9 @@ def test_function_of_a_pin_that_is_no_input_fails(tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (lambda t: t.replace('["Y", "A", "VDD", "VSS"]', '["A", "Y", "VDD", "VSS"]'), "outputs first"),
     (lambda t: t.replace('["Y", "A", "VDD", "VSS"]', '["Y", "VDD", "A", "VSS"]'), "outputs first"),
-    (lambda t: t.replace("sites = 5\n", ""), "sites is missing"),
-    (lambda t: t.replace("sites = 5", "sites = 0"), "no whole number of sites"),
-    (lambda t: t.replace("sites = 5", "sites = 2.5"), "no whole number of sites"),
+    (lambda t: t.replace("sites = 7\n", ""), "sites is missing"),
+    (lambda t: t.replace("sites = 7", "sites = 0"), "no whole number of sites"),
+    (lambda t: t.replace("sites = 7", "sites = 2.5"), "no whole number of sites"),
     (lambda t: t.replace('"Y", "A", ', '"Y", "A", "A", '), "twice"),
     (lambda t: t.replace('"Y", "A", ', '"Y", '), "pin A is not in ports"),
     (lambda t: t.replace("[pins.A]\ndirection", "[pins.B]\ndirection"), "port A has no"),

@@ -172,17 +172,18 @@ def cut_from_band(layout, cell, channel):
 
 def test_inverter_gate_area(built):
     pins = inverter(built[INVERTER])["pins"]
-    hand = 2 * 0.74 * 0.13 + 2 * 1.12 * 0.13   # 0.1924 + 0.2912
-    assert pins["A"]["gate"] == f"{hand:.4f}" == "0.4836"
+    hand = 2 * 0.74 * 0.13 + 3 * 0.86 * 0.13   # 0.1924 + 0.3354
+    assert pins["A"]["gate"] == f"{hand:.4f}" == "0.5278"
     assert pins["A"]["diffusion"] is None
 
 
 def test_inverter_drain_area(built):
     pins = inverter(built[INVERTER])["pins"]
     drain = 2 * T.cont_gate_space + T.cont_size   # Cnt.f, Cont, Cnt.f between the fingers: 0.38
-    hand = drain * 0.74 + drain * 1.12            # 0.2812 + 0.4256
+    end = T.cont_diff_enclosure + T.cont_size + T.cont_gate_space   # a strip end to its finger: 0.34
+    hand = drain * 0.74 + (drain + end) * 0.86    # two NMOS fingers, three PMOS: 0.2812 + 0.6192
     assert drain == pytest.approx(0.38)
-    assert pins["Y"]["diffusion"] == f"{hand:.4f}" == "0.7068"
+    assert pins["Y"]["diffusion"] == f"{hand:.4f}" == "0.9004"
     assert pins["Y"]["gate"] is None
 
 
@@ -196,8 +197,8 @@ def test_finger_cut_from_gate_contact_drops_its_area(built, tmp_path):
         return poly - db.Region(cut_from_band(layout, cell, channels(layout, cell)[0]))
 
     pins = inverter(edited(built, tmp_path, "GatPoly", cut))["pins"]
-    hand = 0.74 * 0.13 + 2 * 1.12 * 0.13       # one NMOS finger left of two
-    assert pins["A"]["gate"] == f"{hand:.4f}" == "0.3874"
+    hand = 0.74 * 0.13 + 3 * 0.86 * 0.13       # one NMOS finger left of two
+    assert pins["A"]["gate"] == f"{hand:.4f}" == "0.4316"
 
 
 def test_input_without_gate_fails(built, tmp_path):
@@ -220,11 +221,11 @@ def test_output_without_diffusion_fails(built, tmp_path):
         inverter(edited(built, tmp_path, "Cont", uncontact))
 
 
-@pytest.mark.parametrize("sites", [4, 6])
+@pytest.mark.parametrize("sites", [6, 8])
 def test_width_other_than_cell_toml_fails(built, sites):
     info = read_cell(ROOT, INVERTER)
     info["sites"] = sites
-    with pytest.raises(lef.LefError, match=f"5 sites wide, cell.toml says {sites}$"):
+    with pytest.raises(lef.LefError, match=f"7 sites wide, cell.toml says {sites}$"):
         inverter(built[INVERTER], info)
 
 
@@ -267,6 +268,7 @@ def test_xor2_1_input_gate_area(built):
 def test_xor2_1_output_drain_area(built):
     pins = parse(lef.cell_lef(XOR, built[XOR], T, read_cell(ROOT, XOR)))["pins"]
     end = T.cont_diff_enclosure + T.cont_size + T.cont_gate_space   # 0.34 from a strip end to its finger
-    hand = 2 * end * 0.74 + end * 1.12                              # two NMOS strip ends, one PMOS: 0.5032 + 0.3808
-    assert pins["X"]["diffusion"] == f"{hand:.4f}".rstrip("0") == "0.884"
+    drain = 2 * T.cont_gate_space + T.cont_size                     # 0.38 between two fingers
+    hand = 2 * end * 0.74 + drain * 1.12                            # two NMOS strip ends, XP4's middle: 0.5032 + 0.4256
+    assert pins["X"]["diffusion"] == f"{hand:.4f}" == "0.9288"
     assert pins["X"]["gate"] is None
