@@ -15,6 +15,8 @@ from egret.template import DBU, LAYERS
 ROOT = _cell.ROOT
 WELLS = ("n", "p")                 # NMOS and PMOS diffusion
 ORIENTATIONS = ("R0", "M90")       # as drawn, mirrored about the vertical axis
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+MATCHED = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
 
 class SpacingError(RuntimeError):
@@ -50,10 +52,94 @@ class Abutment:
     orientation: tuple             # (left, right), each "R0" or "M90"
 
 
+# SCHEMATIC
+
+class KitDevices(db.NetlistSpiceReaderDelegate):
+    """Reads the kit's MOS subcircuit calls (XN0 D G S B sg13_lv_nmos w=.. l=..) as devices."""
+
+    def wants_subcircuit(self, name):
+        return name.lower() in (NMOS, PMOS)
+
+    def element(self, circuit, element, name, model, value, nets, parameters):
+        if element != "X" or model.lower() not in (NMOS, PMOS):
+            return super().element(circuit, element, name, model, value, nets, parameters)
+        if len(nets) != 4:
+            self.error(f"X{name} has {len(nets)} nodes, a {model.lower()} has 4")
+        missing = [key.lower() for key in ("W", "L") if key not in parameters]
+        if missing:
+            self.error(f"X{name} has no {' or '.join(missing)}")
+        netlist = circuit.netlist()
+        device_class = netlist.device_class_by_name(model.lower())
+        if device_class is None:
+            device_class = db.DeviceClassMOS3Transistor()
+            device_class.name = model.lower()
+            netlist.add(device_class)
+
+        # The bulk node is dropped, because the layout extraction does not connect wells or substrate.
+        device = circuit.create_device(device_class, name)
+        for terminal, net in zip(("D", "G", "S"), nets):
+            device.connect_terminal(terminal, net)
+        for key in ("W", "L"):
+            device.set_parameter(key, parameters[key] * 1e6)
+        return True
+
+
+def read_schematic(path, name):
+    """(netlist, {upper-case name: name as written}) of the SPICE file that holds .subckt NAME."""
+    if not os.path.isfile(path):
+        raise SpacingError(f"schematic {path} is missing")
+    netlist = db.Netlist()
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        netlist.read(path, db.NetlistSpiceReader(KitDevices()))
+    except (RuntimeError, UnicodeDecodeError) as error:
+        raise SpacingError(f"{path} is no readable schematic: {str(error).splitlines()[0]}") from None
+    if netlist.circuit_by_name(name) is None:
+        raise SpacingError(f"{path} has no .subckt {name}")
+
+    # KLayout's reader turns every name to upper case, so the file's own spelling is kept aside.
+    spelling = {word.upper(): word for line in lines if not line.lstrip().startswith("*") for word in line.split()}
+    return netlist, spelling
+
+
+def schematic_names(netlist, circuit, path, where):
+    """{layout net cluster id: schematic net name} for the flat layout circuit matched against path."""
+    reference, spelling = read_schematic(path, circuit.name)
+    netlist.combine_devices()
+    reference.combine_devices()
+    comparer = db.NetlistComparer()
+    comparer.same_circuits(circuit, reference.circuit_by_name(circuit.name))
+    cross = db.NetlistCrossReference()
+    if not comparer.compare(netlist, reference, cross):
+        sides = ([], [])
+        for circuits in cross.each_circuit_pair():
+            if circuits.first() and circuits.second():
+                pairs = [("net", nets) for nets in cross.each_net_pair(circuits)]
+            else:
+                pairs = [("circuit", circuits)]
+            for kind, pair in pairs:
+                if pair.status() in MATCHED:
+                    continue
+                for side, item in zip(sides, (pair.first(), pair.second())):
+                    if item is not None:
+                        side.append(f"{kind} {spelling.get(item.name, item.name) or item.expanded_name()}")
+        layout, schematic = (", ".join(side) or "nothing" for side in sides)
+        raise SpacingError(f"{where}: the layout does not match {path} "
+                           f"(unmatched in the layout: {layout}; in the schematic: {schematic})")
+    names = {}
+    for pair in cross.each_circuit_pair():
+        for nets in cross.each_net_pair(pair):
+            if nets.first() and nets.second() and nets.status() in MATCHED:
+                names[nets.first().cluster_id] = spelling.get(nets.second().name, nets.second().name)
+    return names
+
+
 # LAYOUT
 
-def read_drains(gds, name, supplies):
-    """Cell(name, prBoundary box, [Drain]) of the flat cell NAME; supplies are its power and ground pin names."""
+def read_drains(gds, name, supplies, schematic):
+    """Cell(name, prBoundary box, [Drain]) of the flat cell NAME; supplies are its power and ground pin names.
+    Nets keep their Metal1 label, and unlabelled nets take their name from the matched schematic."""
     try:
         layout = read_layout(gds, name, f"layout {gds} is missing (make gds)")
     except CharacteriseError as error:
@@ -67,6 +153,7 @@ def read_drains(gds, name, supplies):
     boundary = db.Box() if index["prBoundary"] is None else cell.bbox_per_layer(index["prBoundary"])
     if boundary.empty():
         raise SpacingError(f"{gds}: {name} has no prBoundary %d/%d" % LAYERS["prBoundary"])
+    where = f"{gds}: {name}"
 
     # EXTRACTION
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -74,14 +161,17 @@ def read_drains(gds, name, supplies):
     def source(key):
         return layout.layer() if index[key] is None else index[key]
 
-    activ, poly, contact, metal1, via1, metal2 = (
+    activ, poly, contact, metal1, via1, metal2, nwell_layer, select_layer = (
         extractor.make_polygon_layer(source(key), key)
-        for key in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"))
+        for key in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD"))
     labels = [extractor.make_text_layer(source(key), key + ".label") for key in ("Metal1.text", "Metal1.pin")]
     channel = activ & poly
     diffusion = activ.interacting(channel) - poly
     extractor.register(channel, "channel")
     extractor.register(diffusion, "diffusion")
+    for model, gate in ((NMOS, channel - nwell_layer - select_layer), (PMOS, channel & nwell_layer & select_layer)):
+        extractor.register(gate, model + ".gate")
+        extractor.extract_devices(db.DeviceExtractorMOS3Transistor(model), {"SD": diffusion, "G": gate, "P": poly})
     for layer in (diffusion, poly, contact, metal1, via1, metal2):
         extractor.connect(layer)
     for layer in (diffusion, poly, metal1):
@@ -106,30 +196,43 @@ def read_drains(gds, name, supplies):
         if (piece & nwell).is_empty() and (piece & select).is_empty():
             return "n"
         box = piece.bbox().to_dtype(DBU)
-        raise SpacingError(f"{gds}: {name}: the diffusion of net {net} at {box} is neither NMOS "
+        raise SpacingError(f"{where}: the diffusion of net {net} at {box} is neither NMOS "
                            f"(outside NWell, no pSD) nor PMOS (inside NWell, under pSD)")
 
-    # DRAINS BY NET
-    nets = set()
-    drains = []
+    # LABELS AND DIFFUSION
+    labelled = {}
+    pieces = []
     for net in circuit.each_net():
-        names = sorted({text for text in net.name.split(",") if text})
-        if len(names) > 1:
-            raise SpacingError(f"{gds}: {name}: one net carries the labels {', '.join(names)}")
-        if names and names[0] in nets:
-            raise SpacingError(f"{gds}: {name}: the label {names[0]} sits on two unconnected nets")
-        # Unlabelled nets keep KLayout's own name ("$" and the cluster id), the same on every read of one GDS.
-        title = names[0] if names else net.expanded_name()
-        nets.add(title)
-        if title in supplies:
+        texts = sorted({text for text in net.name.split(",") if text})
+        if len(texts) > 1:
+            raise SpacingError(f"{where}: one net carries the labels {', '.join(texts)}")
+        label = texts[0] if texts else None
+        if label in labelled:
+            raise SpacingError(f"{where}: the label {label} sits on two unconnected nets")
+        if label:
+            labelled[label] = net
+        if label in supplies:
             continue
         for polygon in extractor.shapes_of_net(net, diffusion, True).each_merged():
             piece = db.Region(polygon)
-            strip = next(number for number, region in enumerate(strips) if not (region & piece).is_empty())
-            drains.append(Drain(title, well(piece, title), piece, strip))
-    missing = sorted(pin for pin in supplies if pin not in nets)
+            pieces.append((net, label, piece, well(piece, label or net.expanded_name())))
+    missing = sorted(pin for pin in supplies if pin not in labelled)
     if missing:
         raise SpacingError(f"{gds}: {name} has no net labelled {', '.join(missing)}")
+
+    # SCHEMATIC NAMES
+    names = schematic_names(extractor.netlist(), circuit, schematic, where)
+    for label, net in labelled.items():
+        partner = names.get(net.cluster_id)
+        if partner is not None and partner.upper() != label.upper():
+            raise SpacingError(f"{where}: the net labelled {label} matches {partner} in {schematic}")
+    drains = []
+    for net, label, piece, polarity in pieces:
+        if net.cluster_id not in names:
+            raise SpacingError(f"{where}: the net {label or net.expanded_name()} with diffusion at "
+                               f"{piece.bbox().to_dtype(DBU)} has no schematic net")
+        strip = next(number for number, region in enumerate(strips) if not (region & piece).is_empty())
+        drains.append(Drain(label or names[net.cluster_id], polarity, piece, strip))
     drains.sort(key=lambda drain: (drain.well, drain.net, drain.region.bbox().left, drain.region.bbox().bottom))
     return Cell(name, boundary, drains)
 
@@ -217,7 +320,8 @@ def spacings(gds_folder, names, root=ROOT):
     for name in names:
         info = _cell.read(root, name)
         gds = os.path.join(gds_folder, name + ".gds")
-        cell = read_drains(gds, name, set(_cell.supply_pins(info)))
+        schematic = os.path.join(root, "cells", name, name + ".spice")
+        cell = read_drains(gds, name, set(_cell.supply_pins(info)), schematic)
         if info["kind"] == "logic":
             if not cell.drains:
                 raise SpacingError(f"{gds}: the logic cell {name} has no drain diffusion")

@@ -9,19 +9,24 @@ from egret.spacing import SpacingError
 from egret.template import LAYERS
 from conftest import CELLS, ROOT
 
+CASES = os.path.join(ROOT, "tests", "cases", "spacing")
 SUPPLIES = {"VDD", "VSS"}
 HEIGHT = 5040
 NMOS_Y, PMOS_Y, STRIP = 600, 3400, 500
 
 
 class Sketch:
-    """A flat test cell with rails, transistor strips and one Metal2 track per signal net."""
+    """A flat test cell with rails, transistor strips and one Metal2 track per signal net, and its schematic.
+    Nets in hidden are drawn without a label."""
 
-    def __init__(self, width, name="t"):
+    def __init__(self, width, name="t", hidden=()):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
+        self.name = name
         self.cell = self.layout.create_cell(name)
+        self.hidden = set(hidden)
         self.tracks = {}
+        self.devices = []
         self.box("prBoundary", 0, 0, width, HEIGHT)
         self.box("NWell", -250, 2400, width + 250, HEIGHT + 400)
         for net, y in (("VSS", 0), ("VDD", HEIGHT)):
@@ -42,6 +47,7 @@ class Sketch:
         for number, (width, net) in enumerate(pieces):
             if number:
                 self.box("GatPoly", x, bottom - 200, x + gate, top + 200)
+                self.devices.append((well, pieces[number - 1][1], net, gate))
                 x += gate
             self.wire(x + width // 2, bottom + STRIP // 2, net)
             x += width
@@ -51,7 +57,8 @@ class Sketch:
 
     def wire(self, x, y, net):
         self.box("Cont", x - 80, y - 80, x + 80, y + 80)
-        self.label(net, x, y)
+        if net not in self.hidden:
+            self.label(net, x, y)
         if net in SUPPLIES:
             rail = 0 if net == "VSS" else HEIGHT
             self.box("Metal1", x - 100, min(y, rail), x + 100, max(y, rail))
@@ -61,16 +68,35 @@ class Sketch:
         self.box("Via1", x - 80, track[0] - 80, x + 80, track[0] + 80)
         track[1].append(x)
 
-    def save(self, path):
+    def netlist(self):
+        """The schematic as drawn, each gate on a net of its own."""
+        ports = sorted((set(self.tracks) | SUPPLIES) - self.hidden)
+        lines = [f"* {self.name}", f".subckt {self.name} {' '.join(ports)}"]
+        for number, (well, left, right, gate) in enumerate(self.devices):
+            model, bulk = ("sg13_lv_nmos", "VSS") if well == "n" else ("sg13_lv_pmos", "VDD")
+            lines.append(f"X{well.upper()}{number} {left} gate{number} {right} {bulk} {model} "
+                         f"w={STRIP / 1000}u l={gate / 1000}u ng=1")
+        return "\n".join(lines + [f".ends {self.name}", ""])
+
+    def save(self, folder, schematic=None):
+        """(GDS, schematic) written into folder; schematic replaces the drawn one."""
         for y, xs in self.tracks.values():
             self.box("Metal2", min(xs) - 100, y - 100, max(xs) + 100, y + 100)
-        self.layout.write(str(path))
-        return str(path)
+        gds = folder / f"{self.name}.gds"
+        self.layout.write(str(gds))
+        if schematic is None:
+            schematic = folder / f"{self.name}.spice"
+            schematic.write_text(self.netlist())
+        return str(gds), str(schematic)
+
+
+def read(tmp_path, sketch, schematic=None):
+    gds, netlist = sketch.save(tmp_path, schematic)
+    return spacing.read_drains(gds, sketch.name, SUPPLIES, netlist)
 
 
 def measure(tmp_path, sketch, separate_strips=False):
-    cell = spacing.read_drains(sketch.save(tmp_path / "t.gds"), "t", SUPPLIES)
-    return spacing.inside(cell, separate_strips)
+    return spacing.inside(read(tmp_path, sketch), separate_strips)
 
 
 # INSIDE ONE CELL
@@ -131,7 +157,7 @@ def test_pmos_in_nwell(tmp_path):
     sketch = Sketch(3000)
     sketch.strip(0, [(400, "VDD"), (400, "P1"), (400, "P2")], well="p")
     sketch.strip(0, [(400, "VSS"), (400, "P1")])
-    cell = spacing.read_drains(sketch.save(tmp_path / "t.gds"), "t", SUPPLIES)
+    cell = read(tmp_path, sketch)
     assert sorted((drain.net, drain.well) for drain in cell.drains) == [("P1", "n"), ("P1", "p"), ("P2", "p")]
     found = spacing.inside(cell)
     assert found["p"] == spacing.Inside(0.13, "p", ("P1", "P2"), True)
@@ -142,6 +168,41 @@ def test_filler_has_no_figure(tmp_path):
     assert measure(tmp_path, Sketch(480)) is None
 
 
+# SCHEMATIC NAMES
+
+def named_pair():
+    """Y1 from 530 to 930 and the unlabelled nor_ab from 1230, both pulled down to VSS."""
+    sketch = Sketch(3000, hidden={"nor_ab"})
+    sketch.strip(0, [(400, "VSS"), (400, "Y1")])
+    sketch.strip(1230, [(400, "nor_ab"), (400, "VSS")])
+    return sketch
+
+
+def test_unlabelled_net_takes_schematic_name(tmp_path):
+    assert measure(tmp_path, named_pair())["n"] == spacing.Inside(0.3, "n", ("Y1", "nor_ab"), False)
+
+
+def doubled():
+    """Y1 on two NMOS, Y2 on one."""
+    sketch = Sketch(4000)
+    sketch.strip(0, [(400, "VSS"), (400, "Y1"), (400, "VSS")])
+    sketch.strip(2000, [(400, "VSS"), (400, "Y2")])
+    return sketch
+
+
+@pytest.mark.parametrize("make, case, message", [
+    (named_pair, "mismatch.spice", "does not match .*in the schematic: .*net nor_ab"),
+    (named_pair, "wider.spice", "does not match"),
+    (doubled, "swapped.spice", "labelled Y1 matches Y2"),
+    (named_pair, "three_nodes.spice", "no readable schematic: XN0 has 2 nodes"),
+    (named_pair, "other_cell.spice", "has no .subckt t"),
+    (named_pair, "none.spice", "schematic .* is missing"),
+])
+def test_schematic_fault_raises(tmp_path, make, case, message):
+    with pytest.raises(SpacingError, match=message):
+        read(tmp_path, make(), os.path.join(CASES, case))
+
+
 # ACROSS AN ABUTMENT
 
 def abutting(tmp_path):
@@ -149,8 +210,7 @@ def abutting(tmp_path):
     left, right = Sketch(2000, "L"), Sketch(2000, "R")
     left.strip(300, [(400, "Y"), (400, "VSS")])             # Y from 300 to 700, mirrored 1300 to 1700
     right.strip(770, [(400, "VSS"), (400, "Z")])            # Z from 1300 to 1700, mirrored 300 to 700
-    return {name: spacing.read_drains(sketch.save(tmp_path / f"{name}.gds"), name, SUPPLIES)
-            for name, sketch in (("L", left), ("R", right))}
+    return {sketch.name: read(tmp_path, sketch) for sketch in (left, right)}
 
 
 @pytest.mark.parametrize("pair, nets, orientation", [
@@ -172,11 +232,14 @@ def test_abutment(tmp_path, pair, nets, orientation):
 def garbled(tmp_path):
     path = tmp_path / "t.gds"
     path.write_bytes(b"\x00\x06\x00\x02" + bytes(range(256)) * 4)
-    return str(path), "t", SUPPLIES
+    return str(path), "t", SUPPLIES, str(tmp_path / "t.spice")
 
 
 def saved(make, name="t", supplies=SUPPLIES):
-    return lambda tmp_path: (make().save(tmp_path / "t.gds"), name, supplies)
+    def case(tmp_path):
+        gds, schematic = make().save(tmp_path)
+        return gds, name, supplies, schematic
+    return case
 
 
 def unbounded():
@@ -198,7 +261,8 @@ def shorted():
 
 
 @pytest.mark.parametrize("case, message", [
-    (lambda tmp_path: (str(tmp_path / "none.gds"), "t", SUPPLIES), "is missing"),
+    (lambda tmp_path: (str(tmp_path / "none.gds"), "t", SUPPLIES, str(tmp_path / "none.spice")),
+     "layout .* is missing"),
     (saved(lambda: Sketch(1000), name="u"), "has no cell u"),
     (garbled, "no readable GDS"),
     (saved(unbounded), "no prBoundary"),
@@ -212,6 +276,34 @@ def test_fault_raises(tmp_path, case, message):
 
 
 # BUILT CELLS
+
+def schematic_nets(path):
+    """(every net, the nets on a source or drain) of the one .subckt in a hand-written schematic."""
+    nets, diffusion = set(), set()
+    with open(path) as handle:
+        for words in (line.split() for line in handle):
+            if words and words[0].lower() == ".subckt":
+                nets.update(words[2:])
+            elif words and words[0][0] in "Xx":
+                nets.update(words[1:5])
+                diffusion.update((words[1], words[3]))
+    return nets, diffusion
+
+
+def test_xor_nets_carry_schematic_names(built):
+    name = "egret_xor2_1"
+    path = os.path.join(ROOT, "cells", name, f"{name}.spice")
+    nets, diffusion = schematic_nets(path)
+    assert {"nor_ab", "nor_series", "and_series", "pull_up", "X"} <= diffusion
+    cell = spacing.read_drains(built[name], name, SUPPLIES, path)
+    assert {drain.net for drain in cell.drains} == diffusion - SUPPLIES
+
+    entry = spacing.spacings(os.path.dirname(built[name]), [name], ROOT)["cells"][name]
+    found = [figure for figures in (entry["inside"], entry["separate_strips"]) for figure in figures.values() if figure]
+    assert found
+    for figure in found:
+        assert set(figure.nets) <= nets
+
 
 def test_built_cells(built):
     folder = os.path.dirname(built[CELLS[0]])

@@ -1,0 +1,3 @@
+* u, a cell of another name
+.subckt u VDD VSS
+.ends u
