@@ -78,13 +78,16 @@ def test_layout_script_ends_in_one_line_on_a_moved_layer(tmp_path):
     assert not (tmp_path / "x.gds").exists()
 
 
-@pytest.mark.parametrize("name", ["egret_xor2_1", "egret_xnor2_1"])
-def test_exclusive_or_one_site_narrower_fails_in_one_line(tmp_path, name):
+# XNOR2_1's stack strip from 0.54 um (two ends of 0.34, two contacted nodes of 0.38, three fingers of 0.13)
+# ends at 2.37 um. The break (0.21) and the right strip (1.97) then end at 4.55 um, past the
+# 10 * 0.48 - 0.54 = 4.26 um that 10 sites leave inside the ring.
+@pytest.mark.parametrize("name, sites", [("egret_xor2_1", 10), ("egret_xnor2_1", 11)])
+def test_exclusive_or_one_site_narrower_fails_in_one_line(tmp_path, name, sites):
     root = tree(tmp_path)
     toml = root / "cells" / name / "cell.toml"
     text = toml.read_text()
-    assert "\nsites = 10\n" in text
-    toml.write_text(text.replace("\nsites = 10\n", "\nsites = 9\n"))
+    assert f"\nsites = {sites}\n" in text
+    toml.write_text(text.replace(f"\nsites = {sites}\n", f"\nsites = {sites - 1}\n"))
     done = subprocess.run([sys.executable, str(root / "cells" / name / f"{name}.py"), str(tmp_path / "x.gds")],
                           capture_output=True, text=True)
     assert done.returncode == 1
