@@ -12,11 +12,11 @@ func:
 	$(PYTHON) -m func.check
 
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.py cells/$$*/cell.toml egret/template.py egret/cell.py egret/rules.py rules/rule_table.csv
+build/gds/%.gds: cells/$$*/$$*.py cells/$$*/cell.toml egret/template.py egret/exclusive.py egret/cell.py egret/rules.py rules/rule_table.csv
 	$(PYTHON) cells/$*/$*.py $@
 
 # A missing input would make make drop the pattern rule and keep a stale GDS.
-rules/rule_table.csv egret/template.py egret/cell.py egret/rules.py:
+rules/rule_table.csv egret/template.py egret/exclusive.py egret/cell.py egret/rules.py:
 	@echo "make: $@ is missing" >&2; exit 1
 
 cells/%/cell.toml:
