@@ -21,7 +21,7 @@ module egret_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.242, 0.241);
+    (A => Y) = (0.192, 0.194);
   endspecify
 endmodule
 `endcelldefine
@@ -40,8 +40,8 @@ module egret_xnor2_1 (Y, A, B);
   input B;
   assign Y = ~((A ^ B));
   specify
-    (A => Y) = (0.336, 0.322);
-    (B => Y) = (0.316, 0.315);
+    (A => Y) = (0.308, 0.302);
+    (B => Y) = (0.290, 0.295);
   endspecify
 endmodule
 `endcelldefine

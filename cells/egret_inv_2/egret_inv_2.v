@@ -9,7 +9,7 @@ module egret_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.242, 0.241);
+    (A => Y) = (0.192, 0.194);
   endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ module egret_xnor2_1 (Y, A, B);
   input B;
   assign Y = ~((A ^ B));
   specify
-    (A => Y) = (0.336, 0.322);
-    (B => Y) = (0.316, 0.315);
+    (A => Y) = (0.308, 0.302);
+    (B => Y) = (0.290, 0.295);
   endspecify
 endmodule
 `endcelldefine

@@ -53,8 +53,8 @@ Built views go to `build/`, which is never committed:
 | `make verilog` | `build/verilog/NAME.v`, `build/verilog/egret.v` |
 | `make cell CELL=NAME` | one cell's GDS, LEF and extraction (no Liberty) |
 
-`make grid` runs the index refinement study outside CI (35 minutes for the three logic cells with
-EGRET_JOBS=8 on 8 cores). It writes the points added to a cell's Liberty index in
+`make grid` runs the index refinement study outside CI (22 minutes for the three logic cells with
+EGRET_JOBS=8 on 8 cores, at most four rounds). It writes the points added to a cell's Liberty index in
 `cells/NAME/grid.toml` and its report in `reports/grid.md`, and `doc/characterisation.md` describes
 the method.
 

@@ -2,18 +2,18 @@
 
 # Index refinement
 
-Run: `python3 -m egret.grid` at commit 9898c5d9c37e, 2026-12-20 01:27 UTC, EGRET_JOBS=8 on 8 cores (load average 5.4 at the start).
+Run: `python3 -m egret.grid` at commit 066555336370 with uncommitted changes, 2026-12-20 05:55 UTC, EGRET_JOBS=8 on 8 cores (load average 0.1 at the start).
 
 We keep the kit's index points and add a slew or a load only where a point between two of them misses ngspice. Each round characterises the grid together with the midpoint of every interval, and compares each between-point with the bilinear interpolation of the grid's own tables. The between-points are the slew midpoints at each load, the load midpoints at each slew and the centre of each grid cell. A point misses where the interpolation is further from ngspice than 5% of the ngspice figure or 2 ps, whichever is looser. This covers every delay and transition table of every arc at every corner.
 
-A missing slew midpoint or load midpoint adds that midpoint to the index. A missing centre adds both midpoints of its grid cell unless a point of the same round has already added one of them. We run at most 3 such rounds and check the last grid once more. The share column gives the error over its bound, so a share above 1 is a miss.
+A missing slew midpoint or load midpoint adds that midpoint to the index. A missing centre adds both midpoints of its grid cell unless a point of the same round has already added one of them. We run at most 4 such rounds and check the last grid once more. The share column gives the error over its bound, so a share above 1 is a miss.
 
 ## egret_inv_2
 
 | index | points |
 | --- | --- |
-| slew (ns) | 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
-| load (pF) | 0.001, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6 |
+| slew (ns) | 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074 |
+| load (pF) | 0.001, 0.0038625, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6 |
 
 The added points are in the cell's grid.toml.
 
@@ -21,10 +21,11 @@ The added points are in the cell's grid.toml.
 
 | round | grid | between-points | misses | added slews (ns) | added loads (pF) |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 7 x 7 | 960 | 89 | 0.0576 | 0.0239 |
-| 2 | 8 x 8 | 1288 | 92 | none | 0.01245 |
-| 3 | 8 x 9 | 1464 | 62 | none | 0.006725 |
-| 4 | 8 x 10 | 1640 | 0 | none | none |
+| 1 | 7 x 7 | 960 | 90 | 0.0576 | 0.0239 |
+| 2 | 8 x 8 | 1288 | 90 | none | 0.01245 |
+| 3 | 8 x 9 | 1464 | 45 | none | 0.006725 |
+| 4 | 8 x 10 | 1640 | 1 | 1.8852 | 0.0038625 |
+| 5 | 9 x 11 | 2064 | 0 | none | none |
 
 ### Largest between-point errors
 
@@ -32,14 +33,16 @@ Delays and transitions are in ps, and the error is the interpolation less ngspic
 
 | grid | table | arc | edge | corner | slew (ns) | load (pF) | interpolated | ngspice | error | % | share |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| kit | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 0.4851 | 0.0239 | 149.75 | 178.77 | -29.02 | -16.2 | 3.25 |
-| kit | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 0.9519 | 0.0239 | 278.92 | 335.42 | -56.50 | -16.8 | 3.37 |
-| round 2 | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 1.8852 | 0.01245 | 189.11 | 214.66 | -25.55 | -11.9 | 2.38 |
-| round 2 | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 1.8852 | 0.01245 | 284.95 | 323.78 | -38.83 | -12.0 | 2.40 |
-| round 3 | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 1.8852 | 0.006725 | 143.22 | 155.47 | -12.25 | -7.9 | 1.58 |
-| round 3 | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 1.8852 | 0.006725 | 222.58 | 241.28 | -18.70 | -7.8 | 1.55 |
-| final | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 1.8852 | 0.0038625 | 114.08 | 119.85 | -5.77 | -4.8 | 0.96 |
-| final | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 1.8852 | 0.0038625 | 182.05 | 190.97 | -8.92 | -4.7 | 0.93 |
+| kit | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 1.8852 | 0.0239 | 233.79 | 279.99 | -46.20 | -16.5 | 3.30 |
+| kit | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 1.8852 | 0.0239 | 349.25 | 419.03 | -69.78 | -16.7 | 3.33 |
+| round 2 | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 1.8852 | 0.01245 | 168.57 | 192.04 | -23.47 | -12.2 | 2.44 |
+| round 2 | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 1.8852 | 0.01245 | 263.80 | 299.46 | -35.66 | -11.9 | 2.38 |
+| round 3 | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 1.8852 | 0.006725 | 125.30 | 136.56 | -11.27 | -8.3 | 1.65 |
+| round 3 | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 1.8852 | 0.006725 | 205.08 | 222.19 | -17.11 | -7.7 | 1.54 |
+| round 4 | cell_rise | A -> Y | Y rise | typ_1p20V_25C | 1.8852 | 0.0038625 | 97.97 | 103.29 | -5.32 | -5.2 | 1.03 |
+| round 4 | cell_rise | A -> Y | Y rise | slow_1p08V_125C | 1.8852 | 0.0038625 | 167.11 | 175.34 | -8.22 | -4.7 | 0.94 |
+| final | rise_transition | A -> Y | Y rise | typ_1p20V_25C | 0.0381 | 0.0095875 | 25.39 | 24.11 | +1.29 | +5.3 | 0.64 |
+| final | rise_transition | A -> Y | Y rise | slow_1p08V_125C | 0.0381 | 0.00529375 | 25.41 | 24.05 | +1.37 | +5.7 | 0.68 |
 
 ### Out of bounds after the last round
 
@@ -49,8 +52,8 @@ None. Every between-point of the final grid is within its bound.
 
 | index | points |
 | --- | --- |
-| slew (ns) | 0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
-| load (pF) | 0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+| slew (ns) | 0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.6408, 1.263, 2.5074 |
+| load (pF) | 0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
 
 The added points are in the cell's grid.toml.
 
@@ -58,10 +61,9 @@ The added points are in the cell's grid.toml.
 
 | round | grid | between-points | misses | added slews (ns) | added loads (pF) |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 7 x 7 | 5760 | 137 | 0.0576 | 0.0122 |
-| 2 | 8 x 8 | 7728 | 22 | none | 0.0066 |
-| 3 | 8 x 9 | 8784 | 2 | none | 0.0038 |
-| 4 | 8 x 10 | 9840 | 0 | none | none |
+| 1 | 7 x 7 | 5760 | 114 | 0.0576, 0.1353, 0.2517 | 0.0122 |
+| 2 | 10 x 8 | 9840 | 6 | none | 0.0066 |
+| 3 | 10 x 9 | 11184 | 0 | none | none |
 
 ### Largest between-point errors
 
@@ -69,14 +71,12 @@ Delays and transitions are in ps, and the error is the interpolation less ngspic
 
 | grid | table | arc | edge | corner | slew (ns) | load (pF) | interpolated | ngspice | error | % | share |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| kit | cell_fall | B -> Y when !A | Y fall | typ_1p20V_25C | 1.8852 | 0.0122 | 370.39 | 411.42 | -41.03 | -10.0 | 1.99 |
-| kit | cell_fall | B -> Y when !A | Y fall | slow_1p08V_125C | 1.8852 | 0.0122 | 538.54 | 596.43 | -57.90 | -9.7 | 1.94 |
-| round 2 | cell_rise | B -> Y | Y rise | typ_1p20V_25C | 0.0186 | 0.0066 | 93.34 | 87.06 | +6.28 | +7.2 | 1.44 |
-| round 2 | cell_rise | B -> Y | Y rise | slow_1p08V_125C | 2.5074 | 0.0066 | 617.06 | 579.73 | +37.33 | +6.4 | 1.29 |
-| round 3 | cell_fall | B -> Y | Y fall | typ_1p20V_25C | 2.5074 | 0.0038 | 318.82 | 303.14 | +15.68 | +5.2 | 1.03 |
-| round 3 | cell_fall | B -> Y | Y fall | slow_1p08V_125C | 2.5074 | 0.0038 | 488.66 | 463.61 | +25.05 | +5.4 | 1.08 |
-| final | fall_transition | B -> Y | Y fall | typ_1p20V_25C | 0.1353 | 0.0066 | 63.81 | 61.19 | +2.62 | +4.3 | 0.85 |
-| final | fall_transition | B -> Y | Y fall | slow_1p08V_125C | 0.2517 | 0.0066 | 108.30 | 104.26 | +4.04 | +3.9 | 0.78 |
+| kit | cell_rise | B -> Y when !A | Y rise | typ_1p20V_25C | 1.8852 | 0.0122 | 289.47 | 318.70 | -29.23 | -9.2 | 1.83 |
+| kit | cell_rise | B -> Y when !A | Y rise | slow_1p08V_125C | 1.8852 | 0.0122 | 431.35 | 474.26 | -42.91 | -9.0 | 1.81 |
+| round 2 | cell_rise | B -> Y when !A | Y rise | typ_1p20V_25C | 1.8852 | 0.0066 | 223.94 | 238.03 | -14.09 | -5.9 | 1.18 |
+| round 2 | cell_rise | B -> Y when !A | Y rise | slow_1p08V_125C | 1.8852 | 0.0066 | 343.92 | 364.58 | -20.67 | -5.7 | 1.13 |
+| final | cell_rise | B -> Y | Y rise | typ_1p20V_25C | 1.263 | 0.0178 | 362.12 | 345.69 | +16.43 | +4.8 | 0.95 |
+| final | cell_rise | B -> Y | Y rise | slow_1p08V_125C | 2.5074 | 0.0178 | 661.26 | 634.54 | +26.72 | +4.2 | 0.84 |
 
 ### Out of bounds after the last round
 
@@ -95,8 +95,8 @@ The added points are in the cell's grid.toml.
 
 | round | grid | between-points | misses | added slews (ns) | added loads (pF) |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 7 x 7 | 5760 | 109 | 0.0576 | 0.0122 |
-| 2 | 8 x 8 | 7728 | 16 | none | 0.0066 |
+| 1 | 7 x 7 | 5760 | 103 | 0.0576 | 0.0122 |
+| 2 | 8 x 8 | 7728 | 9 | none | 0.0066 |
 | 3 | 8 x 9 | 8784 | 0 | none | none |
 
 ### Largest between-point errors
@@ -105,12 +105,12 @@ Delays and transitions are in ps, and the error is the interpolation less ngspic
 
 | grid | table | arc | edge | corner | slew (ns) | load (pF) | interpolated | ngspice | error | % | share |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| kit | cell_rise | B -> X when A | X rise | typ_1p20V_25C | 1.8852 | 0.0122 | 360.66 | 401.19 | -40.53 | -10.1 | 2.02 |
-| kit | cell_rise | B -> X when A | X rise | slow_1p08V_125C | 1.8852 | 0.0122 | 529.46 | 588.37 | -58.91 | -10.0 | 2.00 |
-| round 2 | cell_fall | B -> X | X fall | typ_1p20V_25C | 1.263 | 0.0066 | 321.15 | 301.04 | +20.11 | +6.7 | 1.34 |
-| round 2 | cell_rise | B -> X when A | X rise | slow_1p08V_125C | 1.8852 | 0.0066 | 433.52 | 462.78 | -29.26 | -6.3 | 1.26 |
-| final | cell_fall | A -> X | X fall | typ_1p20V_25C | 2.5074 | 0.0038 | 365.50 | 350.65 | +14.85 | +4.2 | 0.85 |
-| final | cell_fall | A -> X | X fall | slow_1p08V_125C | 2.5074 | 0.0038 | 536.07 | 514.20 | +21.87 | +4.3 | 0.85 |
+| kit | cell_rise | B -> X when A | X rise | typ_1p20V_25C | 1.8852 | 0.0122 | 358.00 | 396.99 | -39.00 | -9.8 | 1.96 |
+| kit | cell_rise | B -> X when A | X rise | slow_1p08V_125C | 1.8852 | 0.0122 | 524.87 | 582.61 | -57.74 | -9.9 | 1.98 |
+| round 2 | cell_rise | B -> X | X rise | typ_1p20V_25C | 2.5074 | 0.0066 | 376.62 | 355.20 | +21.43 | +6.0 | 1.21 |
+| round 2 | cell_rise | B -> X when A | X rise | slow_1p08V_125C | 1.8852 | 0.0066 | 434.96 | 463.22 | -28.26 | -6.1 | 1.22 |
+| final | cell_rise | B -> X when A | X rise | typ_1p20V_25C | 1.8852 | 0.0038 | 243.76 | 252.38 | -8.62 | -3.4 | 0.68 |
+| final | cell_fall | B -> X | X fall | slow_1p08V_125C | 0.0771 | 0.0312 | 312.79 | 301.84 | +10.94 | +3.6 | 0.73 |
 
 ### Out of bounds after the last round
 
@@ -122,5 +122,5 @@ Each figure is the wall time of one characterisation of every cell at one corner
 
 | corner | kit grid (s) | final grid (s) |
 | --- | --- | --- |
-| typ_1p20V_25C | 57.0 | 81.6 |
-| slow_1p08V_125C | 57.4 | 84.6 |
+| typ_1p20V_25C | 48.7 | 82.9 |
+| slow_1p08V_125C | 49.0 | 67.6 |
