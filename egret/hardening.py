@@ -778,7 +778,8 @@ def report_text(studies, kits, spaced, run):
 
     lines += ["", "## Sensitive-node spacing", "",
               "Least edge distance between the drain diffusions of two different nets of one well type (n: NMOS, "
-              "p: PMOS), in um, from the GDS. Unlabelled nets carry KLayout's own names. The least distance inside a "
+              "p: PMOS), in um, from the GDS. Nets carry their schematic names, from a match of the layout's transistors "
+              "with the schematic. The least distance inside a "
               "cell is a channel length wherever two drains share a strip, so the least over separate strips is "
               "given too.", "",
               "| cell | well | least | nets | least on separate strips | nets |", "|---|---|---|---|---|---|"]
