@@ -2,7 +2,7 @@
 
 # Critical charge
 
-Run: `make hardening` at commit 448f546d1e22, 2026-12-20 04:46 UTC. The kit cells' figures are those of `reports/hardening_kit.toml`, whose first lines name their run.
+Run: `make hardening` at commit 79ad8f4956c9 with uncommitted changes, 2026-12-20 06:31 UTC. The kit cells' figures are those of `reports/hardening_kit.toml`, whose first lines name their run.
 
 Every internal and output net of each cell is struck with a double-exponential current (5 ps rise, 50 ps fall) in each vector that sensitises it, on the extracted netlist. The inputs are driven through two sg13g2_inv_1 and each output carries 5 fF. A bracket runs from the largest charge that upset no vector to the least that moved an output across VDD/2. A fall strike pulls a high net down and a rise strike pushes a low net up. qcrit_ratio is our worst node's lower bracket over the kit cell's worst node's upper bracket.
 
@@ -10,19 +10,19 @@ Every internal and output net of each cell is struck with a double-exponential c
 
 | cell | corner | worst node | vector | bracket (fC) | kit cell | kit worst node | kit upper (fC) | qcrit_ratio |
 |---|---|---|---|---|---|---|---|---|
-| egret_inv_2 | typ_1p20V_25C | Y fall | A=0 | 34.50 to 35.55 | sg13g2_inv_2 | Y fall | 35.55 | 0.971 |
-| egret_inv_2 | slow_1p08V_125C | Y fall | A=0 | 22.74 to 23.43 | sg13g2_inv_2 | Y fall | 23.43 | 0.971 |
-| egret_xnor2_1 | typ_1p20V_25C | Y fall | A=0 B=0 | 14.54 to 14.99 | sg13g2_xnor2_1 | Y fall | 14.12 | 1.030 |
-| egret_xnor2_1 | slow_1p08V_125C | Y fall | A=0 B=0 | 10.48 to 10.80 | sg13g2_xnor2_1 | Y fall | 10.48 | 0.999 |
-| egret_xor2_1 | typ_1p20V_25C | X fall | A=1 B=0 | 14.26 to 14.54 | sg13g2_xor2_1 | X fall | 14.11 | 1.010 |
-| egret_xor2_1 | slow_1p08V_125C | X fall | A=0 B=1 | 10.48 to 10.80 | sg13g2_xor2_1 | X fall | 10.48 | 0.999 |
+| egret_inv_2 | typ_1p20V_25C | Y fall | A=0 | 38.87 to 40.04 | sg13g2_inv_2 | Y fall | 35.55 | 1.093 |
+| egret_inv_2 | slow_1p08V_125C | Y fall | A=0 | 26.39 to 27.19 | sg13g2_inv_2 | Y fall | 23.43 | 1.127 |
+| egret_xnor2_1 | typ_1p20V_25C | Y fall | A=0 B=0 | 17.91 to 18.46 | sg13g2_xnor2_1 | Y fall | 14.12 | 1.268 |
+| egret_xnor2_1 | slow_1p08V_125C | Y fall | A=0 B=0 | 12.90 to 13.30 | sg13g2_xnor2_1 | Y fall | 10.48 | 1.231 |
+| egret_xor2_1 | typ_1p20V_25C | nor_ab fall | A=0 B=0 | 16.39 to 16.88 | sg13g2_xor2_1 | X fall | 14.11 | 1.161 |
+| egret_xor2_1 | slow_1p08V_125C | X rise | A=1 B=1 | 12.53 to 12.91 | sg13g2_xor2_1 | X fall | 10.48 | 1.195 |
 
 ## egret_inv_2 at typ_1p20V_25C
 
 | net | strike | vector | bracket (fC) | glitch at 50 fC (ps) |
 |---|---|---|---|---|
-| Y | fall | A=0 | 34.50 to 35.55 | 69 |
-| Y | rise | A=1 | 45.11 to 46.48 | 31 |
+| Y | fall | A=0 | 38.87 to 40.04 | 51 |
+| Y | rise | A=1 | 45.11 to 46.48 | 29 |
 
 sg13g2_inv_2 on the same bench:
 
@@ -35,8 +35,8 @@ sg13g2_inv_2 on the same bench:
 
 | net | strike | vector | bracket (fC) | glitch at 50 fC (ps) |
 |---|---|---|---|---|
-| Y | fall | A=0 | 22.74 to 23.43 | 136 |
-| Y | rise | A=1 | 28.01 to 28.86 | 118 |
+| Y | fall | A=0 | 26.39 to 27.19 | 120 |
+| Y | rise | A=1 | 28.86 to 29.73 | 117 |
 
 sg13g2_inv_2 on the same bench:
 
@@ -49,15 +49,15 @@ sg13g2_inv_2 on the same bench:
 
 | net | strike | vector | bracket (fC) | glitch at 50 fC (ps) |
 |---|---|---|---|---|
-| Y | fall | A=0 B=0 | 14.54 to 14.99 | 262 |
-| pull_down | fall | A=0 B=0 | 15.44 to 15.91 | 251 |
-| Y | rise | A=0 B=1 | 18.07 to 18.45 | 196 |
-| or_series | rise | A=1 B=0 | 19.02 to 19.59 | 198 |
-| nand_ab | rise | A=1 B=1 | 20.80 to 21.42 | 204 |
-| nand_ab | fall | A=1 B=0 | 25.24 to 25.80 | 181 |
-| nand_series | fall | A=0 B=1 | 26.39 to 27.19 | 174 |
-| or_series | fall | A=0 B=0 | 37.73 to 38.87 | 95 |
-| pull_down | rise | A=0 B=1 | 46.44 to 47.88 | 48 |
+| Y | fall | A=0 B=0 | 17.91 to 18.46 | 228 |
+| Y | rise | A=1 B=0 | 18.45 to 19.02 | 222 |
+| pull_down | fall | A=0 B=0 | 19.02 to 19.59 | 217 |
+| or_series | rise | A=1 B=0 | 19.59 to 20.19 | 215 |
+| nand_ab | rise | A=1 B=1 | 20.80 to 21.42 | 207 |
+| nand_ab | fall | A=1 B=0 | 25.60 to 26.39 | 189 |
+| nand_series | fall | A=0 B=1 | 26.39 to 27.19 | 176 |
+| or_series | fall | A=0 B=0 | 33.49 to 34.50 | 116 |
+| pull_down | rise | A=0 B=1 | 49.29 to 50.82 | 17 |
 | nand_series | rise | | no upset up to 200 fC | |
 
 sg13g2_xnor2_1 on the same bench:
@@ -79,15 +79,15 @@ sg13g2_xnor2_1 on the same bench:
 
 | net | strike | vector | bracket (fC) | glitch at 50 fC (ps) |
 |---|---|---|---|---|
-| Y | fall | A=0 B=0 | 10.48 to 10.80 | 363 |
-| pull_down | fall | A=0 B=0 | 11.81 to 12.17 | 349 |
-| Y | rise | A=1 B=0 | 12.53 to 12.91 | 297 |
-| or_series | rise | A=1 B=0 | 13.30 to 13.71 | 285 |
-| nand_ab | rise | A=1 B=1 | 14.55 to 14.99 | 295 |
-| nand_ab | fall | A=1 B=0 | 18.40 to 18.79 | 267 |
-| nand_series | fall | A=0 B=1 | 19.02 to 19.59 | 255 |
-| or_series | fall | A=0 B=0 | 29.73 to 30.63 | 172 |
-| pull_down | rise | A=0 B=1 | 42.47 to 43.79 | 79 |
+| Y | fall | A=0 B=0 | 12.90 to 13.30 | 318 |
+| Y | rise | A=1 B=0 | 12.90 to 13.30 | 323 |
+| or_series | rise | A=1 B=0 | 14.12 to 14.55 | 314 |
+| pull_down | fall | A=0 B=0 | 14.12 to 14.55 | 303 |
+| nand_ab | rise | A=1 B=1 | 14.99 to 15.44 | 298 |
+| nand_ab | fall | A=1 B=0 | 18.45 to 19.02 | 280 |
+| nand_series | fall | A=0 B=1 | 19.59 to 20.19 | 257 |
+| or_series | fall | A=0 B=0 | 27.19 to 28.01 | 201 |
+| pull_down | rise | A=0 B=1 | 46.44 to 47.88 | 40 |
 | nand_series | rise | | no upset up to 200 fC | |
 
 sg13g2_xnor2_1 on the same bench:
@@ -109,16 +109,16 @@ sg13g2_xnor2_1 on the same bench:
 
 | net | strike | vector | bracket (fC) | glitch at 50 fC (ps) |
 |---|---|---|---|---|
-| X | fall | A=1 B=0 | 14.26 to 14.54 | 235 |
-| and_series | fall | A=0 B=1 | 14.99 to 15.44 | 244 |
-| nor_ab | fall | A=0 B=0 | 16.39 to 16.88 | 234 |
-| X | rise | A=1 B=1 | 17.91 to 18.46 | 217 |
-| pull_up | rise | A=1 B=1 | 19.59 to 20.19 | 198 |
-| nor_ab | rise | A=0 B=1 | 30.14 to 30.83 | 176 |
-| nor_series | rise | A=1 B=0 | 31.55 to 32.51 | 158 |
-| pull_up | fall | A=1 B=0 | 39.33 to 40.27 | 105 |
-| and_series | rise | A=1 B=1 | 49.33 to 50.82 | no crossing |
-| nor_series | fall | A=0 B=0 | 52.36 to 53.94 | no crossing |
+| nor_ab | fall | A=0 B=0 | 16.39 to 16.88 | 256 |
+| X | fall | A=1 B=0 | 17.55 to 17.91 | 207 |
+| X | rise | A=1 B=1 | 18.45 to 19.02 | 225 |
+| and_series | fall | A=0 B=1 | 18.46 to 19.02 | 212 |
+| pull_up | rise | A=1 B=1 | 19.59 to 20.19 | 214 |
+| pull_up | fall | A=1 B=0 | 31.98 to 32.71 | 126 |
+| nor_ab | rise | A=0 B=1 | 32.94 to 33.70 | 166 |
+| nor_series | rise | A=1 B=0 | 34.50 to 35.55 | 144 |
+| nor_series | fall | A=0 B=0 | 49.33 to 50.82 | no crossing |
+| and_series | rise | A=1 B=1 | 62.60 to 64.49 | no crossing |
 
 sg13g2_xor2_1 on the same bench:
 
@@ -139,16 +139,16 @@ sg13g2_xor2_1 on the same bench:
 
 | net | strike | vector | bracket (fC) | glitch at 50 fC (ps) |
 |---|---|---|---|---|
-| X | fall | A=0 B=1 | 10.48 to 10.80 | 343 |
-| and_series | fall | A=0 B=1 | 11.13 to 11.46 | 335 |
-| X | rise | A=1 B=1 | 12.16 to 12.53 | 312 |
-| nor_ab | fall | A=0 B=0 | 12.53 to 12.91 | 324 |
-| pull_up | rise | A=1 B=1 | 13.71 to 14.12 | 290 |
-| nor_ab | rise | A=0 B=1 | 20.70 to 21.14 | 272 |
-| nor_series | rise | A=1 B=0 | 22.07 to 22.74 | 247 |
-| pull_up | fall | A=1 B=0 | 32.94 to 33.70 | 192 |
-| and_series | rise | A=1 B=1 | 45.11 to 46.48 | 51 |
-| nor_series | fall | A=0 B=0 | 45.11 to 46.48 | 75 |
+| X | rise | A=1 B=1 | 12.53 to 12.91 | 326 |
+| nor_ab | fall | A=0 B=0 | 12.53 to 12.91 | 358 |
+| X | fall | A=0 B=1 | 12.90 to 13.30 | 302 |
+| and_series | fall | A=0 B=1 | 13.30 to 13.71 | 294 |
+| pull_up | rise | A=1 B=1 | 14.12 to 14.55 | 313 |
+| nor_ab | rise | A=0 B=1 | 22.43 to 22.92 | 260 |
+| nor_series | rise | A=1 B=0 | 24.14 to 24.86 | 232 |
+| pull_up | fall | A=1 B=0 | 26.78 to 27.38 | 217 |
+| nor_series | fall | A=0 B=0 | 41.26 to 42.50 | 124 |
+| and_series | rise | A=1 B=1 | 58.98 to 60.76 | no crossing |
 
 sg13g2_xor2_1 on the same bench:
 
@@ -167,47 +167,47 @@ sg13g2_xor2_1 on the same bench:
 
 ## Sensitive-node spacing
 
-Least edge distance between the drain diffusions of two different nets of one well type (n: NMOS, p: PMOS), in um, from the GDS. Unlabelled nets carry KLayout's own names. The least distance inside a cell is a channel length wherever two drains share a strip, so the least over separate strips is given too.
+Least edge distance between the drain diffusions of two different nets of one well type (n: NMOS, p: PMOS), in um, from the GDS. Nets carry their schematic names, from a match of the layout's transistors with the schematic. The least distance inside a cell is a channel length wherever two drains share a strip, so the least over separate strips is given too.
 
 | cell | well | least | nets | least on separate strips | nets |
 |---|---|---|---|---|---|
 | egret_inv_2 | n | none |  | none |  |
 | egret_inv_2 | p | none |  | none |  |
-| egret_xnor2_1 | n | 0.130 | $2, Y | 0.560 | $2, Y |
-| egret_xnor2_1 | p | 0.130 | $9, Y | 0.680 | $9, Y |
-| egret_xor2_1 | n | 0.130 | $6, X | 0.680 | $6, X |
-| egret_xor2_1 | p | 0.130 | $5, $9 | 0.560 | $8, X |
+| egret_xnor2_1 | n | 0.130 | Y, pull_down | 0.560 | Y, pull_down |
+| egret_xnor2_1 | p | 0.130 | Y, or_series | 0.680 | Y, or_series |
+| egret_xor2_1 | n | 0.130 | X, and_series | 0.680 | X, and_series |
+| egret_xor2_1 | p | 0.130 | X, pull_up | none |  |
 
 Across an abutment, the least over the four orientations (R0 or M90 for each cell):
 
 | left cell | right cell | well | least | nets | orientation |
 |---|---|---|---|---|---|
-| egret_inv_2 | egret_inv_2 | n | 2.020 | Y, Y | R0 R0 |
-| egret_inv_2 | egret_inv_2 | p | 2.020 | Y, Y | R0 R0 |
-| egret_inv_2 | egret_xnor2_1 | n | 1.760 | Y, $5 | R0 M90 |
-| egret_inv_2 | egret_xnor2_1 | p | 1.820 | Y, Y | R0 R0 |
-| egret_inv_2 | egret_xor2_1 | n | 1.820 | Y, X | R0 R0 |
-| egret_inv_2 | egret_xor2_1 | p | 1.760 | Y, $5 | R0 M90 |
-| egret_xnor2_1 | egret_inv_2 | n | 1.760 | $5, Y | R0 R0 |
-| egret_xnor2_1 | egret_inv_2 | p | 1.820 | Y, Y | M90 R0 |
-| egret_xnor2_1 | egret_xnor2_1 | n | 1.500 | $5, $5 | R0 M90 |
-| egret_xnor2_1 | egret_xnor2_1 | p | 1.620 | Y, Y | M90 R0 |
-| egret_xnor2_1 | egret_xor2_1 | n | 1.560 | $5, X | R0 R0 |
-| egret_xnor2_1 | egret_xor2_1 | p | 1.560 | Y, $5 | M90 M90 |
+| egret_inv_2 | egret_inv_2 | n | 2.020 | Y, Y | M90 R0 |
+| egret_inv_2 | egret_inv_2 | p | 1.980 | Y, Y | R0 M90 |
+| egret_inv_2 | egret_xnor2_1 | n | 2.020 | Y, pull_down | M90 R0 |
+| egret_inv_2 | egret_xnor2_1 | p | 1.530 | Y, or_series | R0 R0 |
+| egret_inv_2 | egret_xor2_1 | n | 1.820 | Y, X | M90 R0 |
+| egret_inv_2 | egret_xor2_1 | p | 2.000 | Y, pull_up | R0 R0 |
+| egret_xnor2_1 | egret_inv_2 | n | 2.020 | pull_down, Y | M90 R0 |
+| egret_xnor2_1 | egret_inv_2 | p | 1.530 | or_series, Y | M90 M90 |
+| egret_xnor2_1 | egret_xnor2_1 | n | 2.020 | pull_down, pull_down | M90 R0 |
+| egret_xnor2_1 | egret_xnor2_1 | p | 1.080 | or_series, or_series | M90 R0 |
+| egret_xnor2_1 | egret_xor2_1 | n | 1.820 | pull_down, X | M90 R0 |
+| egret_xnor2_1 | egret_xor2_1 | p | 1.550 | or_series, pull_up | M90 R0 |
 | egret_xor2_1 | egret_inv_2 | n | 1.820 | X, Y | M90 R0 |
-| egret_xor2_1 | egret_inv_2 | p | 1.760 | $5, Y | R0 R0 |
-| egret_xor2_1 | egret_xnor2_1 | n | 1.560 | X, $5 | M90 M90 |
-| egret_xor2_1 | egret_xnor2_1 | p | 1.560 | $5, Y | R0 R0 |
+| egret_xor2_1 | egret_inv_2 | p | 2.000 | pull_up, Y | M90 M90 |
+| egret_xor2_1 | egret_xnor2_1 | n | 1.820 | X, pull_down | M90 R0 |
+| egret_xor2_1 | egret_xnor2_1 | p | 1.550 | pull_up, or_series | M90 R0 |
 | egret_xor2_1 | egret_xor2_1 | n | 1.620 | X, X | M90 R0 |
-| egret_xor2_1 | egret_xor2_1 | p | 1.500 | $5, $5 | R0 M90 |
+| egret_xor2_1 | egret_xor2_1 | p | 2.020 | pull_up, pull_up | M90 R0 |
 
 ## Work
 
 | cell | corner | struck nets and polarities | transients | time points |
 |---|---|---|---|---|
-| egret_inv_2 | typ_1p20V_25C | 2 | 22 | 7620 |
-| egret_inv_2 | slow_1p08V_125C | 2 | 22 | 7536 |
-| egret_xnor2_1 | typ_1p20V_25C | 10 | 119 | 42600 |
-| egret_xnor2_1 | slow_1p08V_125C | 10 | 111 | 39581 |
-| egret_xor2_1 | typ_1p20V_25C | 10 | 136 | 49005 |
-| egret_xor2_1 | slow_1p08V_125C | 10 | 128 | 45713 |
+| egret_inv_2 | typ_1p20V_25C | 2 | 22 | 7626 |
+| egret_inv_2 | slow_1p08V_125C | 2 | 22 | 7546 |
+| egret_xnor2_1 | typ_1p20V_25C | 10 | 103 | 37024 |
+| egret_xnor2_1 | slow_1p08V_125C | 10 | 103 | 36678 |
+| egret_xor2_1 | typ_1p20V_25C | 10 | 136 | 48908 |
+| egret_xor2_1 | slow_1p08V_125C | 10 | 128 | 45563 |
