@@ -2,7 +2,7 @@
 
 # Comparison with the kit's cells
 
-Run: `make compare` at commit 60ba6c568976, 2026-12-20 02:16 UTC.
+Run: `make compare` at commit bc124b1c64fe, 2026-12-20 06:35 UTC.
 
 | kit netlist | sha256 |
 | --- | --- |
@@ -28,24 +28,24 @@ Ours are read from build/lib/egret_CORNER.lib, the kit cells on our bench from b
 
 | figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |
 | --- | --- | --- | --- | --- | --- | --- |
-| area (um2) |  |  | 12.1 | 7.258 | 1.667 | 7.258 |
-| cell leakage (pW) |  |  | 116 | 116 | 1.000 | 126 |
-| pin capacitance (fF) | A |  | 6.299 | 5.976 | 1.054 | 5.675 |
-| delay, output rising (ps) | A to Y | first | 16.57 | 16.57 | 1.000 | 17.88 |
-| delay, output rising (ps) | A to Y | middle | 330.3 | 330.2 | 1.000 | 362.5 |
-| delay, output rising (ps) | A to Y | last | 1923 | 1923 | 1.000 | 2054 |
-| delay, output falling (ps) | A to Y | first | 15.63 | 15.63 | 1.000 | 17.3 |
-| delay, output falling (ps) | A to Y | middle | 299.8 | 299.8 | 1.000 | 336.5 |
-| delay, output falling (ps) | A to Y | last | 1790 | 1790 | 1.000 | 1924 |
-| slew, output rising (ps) | A to Y | first | 8.814 | 8.967 | 0.983 | 10.01 |
-| slew, output rising (ps) | A to Y | middle | 276.1 | 276.3 | 0.999 | 309.8 |
-| slew, output rising (ps) | A to Y | last | 1444 | 1444 | 1.000 | 1670 |
-| slew, output falling (ps) | A to Y | first | 6.909 | 7.023 | 0.984 | 8.318 |
-| slew, output falling (ps) | A to Y | middle | 212.2 | 212.4 | 0.999 | 257.2 |
-| slew, output falling (ps) | A to Y | last | 1171 | 1171 | 1.000 | 1430 |
-| energy per cycle (fJ) | A to Y | first | 5.04 | 5.137 | 0.981 | 5.006 |
-| energy per cycle (fJ) | A to Y | middle | 6.311 | 6.364 | 0.992 | 6.068 |
-| energy per cycle (fJ) | A to Y | last | 12.78 | 12.85 | 0.995 | 11.25 |
+| area (um2) |  |  | 16.93 | 7.258 | 2.333 | 7.258 |
+| cell leakage (pW) |  |  | 129.9 | 116 | 1.120 | 126 |
+| pin capacitance (fF) | A |  | 6.856 | 5.976 | 1.147 | 5.675 |
+| delay, output rising (ps) | A to Y | first | 16.28 | 16.57 | 0.982 | 17.88 |
+| delay, output rising (ps) | A to Y | middle | 306.6 | 330.2 | 0.928 | 362.5 |
+| delay, output rising (ps) | A to Y | last | 1799 | 1923 | 0.936 | 2054 |
+| delay, output falling (ps) | A to Y | first | 16.33 | 15.63 | 1.045 | 17.3 |
+| delay, output falling (ps) | A to Y | middle | 300.5 | 299.8 | 1.003 | 336.5 |
+| delay, output falling (ps) | A to Y | last | 1791 | 1790 | 1.001 | 1924 |
+| slew, output rising (ps) | A to Y | first | 8.613 | 8.967 | 0.961 | 10.01 |
+| slew, output rising (ps) | A to Y | middle | 245 | 276.3 | 0.887 | 309.8 |
+| slew, output rising (ps) | A to Y | last | 1323 | 1444 | 0.916 | 1670 |
+| slew, output falling (ps) | A to Y | first | 7.308 | 7.023 | 1.041 | 8.318 |
+| slew, output falling (ps) | A to Y | middle | 212.7 | 212.4 | 1.002 | 257.2 |
+| slew, output falling (ps) | A to Y | last | 1171 | 1171 | 0.999 | 1430 |
+| energy per cycle (fJ) | A to Y | first | 5.779 | 5.137 | 1.125 | 5.006 |
+| energy per cycle (fJ) | A to Y | middle | 7.1 | 6.364 | 1.116 | 6.068 |
+| energy per cycle (fJ) | A to Y | last | 14.3 | 12.85 | 1.113 | 11.25 |
 
 No `when` group of the kit's published Liberty is more than 1% slower than its group without `when` at these points.
 
@@ -59,24 +59,24 @@ No `when` group of the kit's published Liberty is more than 1% slower than its g
 
 | figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |
 | --- | --- | --- | --- | --- | --- | --- |
-| area (um2) |  |  | 12.1 | 7.258 | 1.667 | 7.258 |
-| cell leakage (pW) |  |  | 606.8 | 606.8 | 1.000 | 612.9 |
-| pin capacitance (fF) | A |  | 6.063 | 5.739 | 1.056 | 5.343 |
-| delay, output rising (ps) | A to Y | first | 21.94 | 21.95 | 1.000 | 24.07 |
-| delay, output rising (ps) | A to Y | middle | 443.2 | 443.1 | 1.000 | 487.4 |
-| delay, output rising (ps) | A to Y | last | 2459 | 2459 | 1.000 | 2696 |
-| delay, output falling (ps) | A to Y | first | 20.67 | 20.67 | 1.000 | 23.7 |
-| delay, output falling (ps) | A to Y | middle | 403.7 | 403.7 | 1.000 | 459.4 |
-| delay, output falling (ps) | A to Y | last | 2295 | 2295 | 1.000 | 2581 |
-| slew, output rising (ps) | A to Y | first | 12.27 | 12.49 | 0.982 | 13.19 |
-| slew, output rising (ps) | A to Y | middle | 409.8 | 410 | 0.999 | 433.8 |
-| slew, output rising (ps) | A to Y | last | 1953 | 1953 | 1.000 | 2210 |
-| slew, output falling (ps) | A to Y | first | 9.741 | 9.921 | 0.982 | 11.19 |
-| slew, output falling (ps) | A to Y | middle | 327.8 | 328 | 0.999 | 366.7 |
+| area (um2) |  |  | 16.93 | 7.258 | 2.333 | 7.258 |
+| cell leakage (pW) |  |  | 679.9 | 606.8 | 1.121 | 612.9 |
+| pin capacitance (fF) | A |  | 6.602 | 5.739 | 1.150 | 5.343 |
+| delay, output rising (ps) | A to Y | first | 21.46 | 21.95 | 0.978 | 24.07 |
+| delay, output rising (ps) | A to Y | middle | 405.4 | 443.1 | 0.915 | 487.4 |
+| delay, output rising (ps) | A to Y | last | 2289 | 2459 | 0.931 | 2696 |
+| delay, output falling (ps) | A to Y | first | 21.94 | 20.67 | 1.061 | 23.7 |
+| delay, output falling (ps) | A to Y | middle | 405 | 403.7 | 1.003 | 459.4 |
+| delay, output falling (ps) | A to Y | last | 2296 | 2295 | 1.001 | 2581 |
+| slew, output rising (ps) | A to Y | first | 11.86 | 12.49 | 0.949 | 13.19 |
+| slew, output rising (ps) | A to Y | middle | 356 | 410 | 0.868 | 433.8 |
+| slew, output rising (ps) | A to Y | last | 1733 | 1953 | 0.887 | 2210 |
+| slew, output falling (ps) | A to Y | first | 10.86 | 9.921 | 1.095 | 11.19 |
+| slew, output falling (ps) | A to Y | middle | 328.8 | 328 | 1.003 | 366.7 |
 | slew, output falling (ps) | A to Y | last | 1600 | 1600 | 1.000 | 1948 |
-| energy per cycle (fJ) | A to Y | first | 4.337 | 4.411 | 0.983 | 4.293 |
-| energy per cycle (fJ) | A to Y | middle | 5.037 | 5.068 | 0.994 | 4.904 |
-| energy per cycle (fJ) | A to Y | last | 6.551 | 6.593 | 0.994 | 4.293 |
+| energy per cycle (fJ) | A to Y | first | 4.991 | 4.411 | 1.132 | 4.293 |
+| energy per cycle (fJ) | A to Y | middle | 5.69 | 5.068 | 1.123 | 4.904 |
+| energy per cycle (fJ) | A to Y | last | 7.381 | 6.593 | 1.120 | 4.293 |
 
 No `when` group of the kit's published Liberty is more than 1% slower than its group without `when` at these points.
 
@@ -93,39 +93,39 @@ No `when` group of the kit's published Liberty is more than 1% slower than its g
 | figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |
 | --- | --- | --- | --- | --- | --- | --- |
 | area (um2) |  |  | 24.19 | 14.52 | 1.667 | 14.52 |
-| cell leakage (pW) |  |  | 181.8 | 166.9 | 1.089 | 184.8 |
-| pin capacitance (fF) | A |  | 6.135 | 4.932 | 1.244 | 5.745 |
-| pin capacitance (fF) | B |  | 6.3 | 4.641 | 1.358 | 5.136 |
-| delay, output rising (ps) | A to X | first | 67.07 | 67.44 | 0.995 | 58.73 |
-| delay, output rising (ps) | A to X | middle | 524.4 | 535.6 | 0.979 | 550.4 |
-| delay, output rising (ps) | A to X | last | 2565 | 2561 | 1.001 | 2710 |
-| delay, output rising (ps) | B to X | first | 69.38 | 71.85 | 0.966 | 50.38 |
-| delay, output rising (ps) | B to X | middle | 519.1 | 527.9 | 0.983 | 540.9 |
-| delay, output rising (ps) | B to X | last | 2559 | 2555 | 1.002 | 2697 |
-| delay, output falling (ps) | A to X | first | 89.26 | 83.45 | 1.070 | 44.25 |
-| delay, output falling (ps) | A to X | middle | 418.3 | 415.6 | 1.007 | 450.6 |
-| delay, output falling (ps) | A to X | last | 2178 | 2175 | 1.001 | 2333 |
-| delay, output falling (ps) | B to X | first | 82.58 | 80.45 | 1.027 | 39.04 |
-| delay, output falling (ps) | B to X | middle | 425.4 | 421.8 | 1.008 | 467.3 |
-| delay, output falling (ps) | B to X | last | 2264 | 2261 | 1.001 | 2484 |
-| slew, output rising (ps) | A to X | first | 40.39 | 36 | 1.122 | 36.81 |
-| slew, output rising (ps) | A to X | middle | 552.1 | 547.9 | 1.008 | 562.6 |
-| slew, output rising (ps) | A to X | last | 2492 | 2488 | 1.002 | 2626 |
-| slew, output rising (ps) | B to X | first | 40.43 | 36.08 | 1.121 | 29.72 |
-| slew, output rising (ps) | B to X | middle | 552 | 547.8 | 1.008 | 553.2 |
-| slew, output rising (ps) | B to X | last | 2486 | 2481 | 1.002 | 2613 |
-| slew, output falling (ps) | A to X | first | 30.26 | 27.41 | 1.104 | 27.78 |
-| slew, output falling (ps) | A to X | middle | 377.7 | 375 | 1.007 | 396.8 |
-| slew, output falling (ps) | A to X | last | 1746 | 1744 | 1.001 | 1927 |
-| slew, output falling (ps) | B to X | first | 30.26 | 27.37 | 1.106 | 27.98 |
-| slew, output falling (ps) | B to X | middle | 377.7 | 375 | 1.007 | 408.3 |
-| slew, output falling (ps) | B to X | last | 1774 | 1772 | 1.001 | 2049 |
-| energy per cycle (fJ) | A to X | first | 13.37 | 11.63 | 1.150 | 15.37 |
-| energy per cycle (fJ) | A to X | middle | 13.47 | 12.06 | 1.117 | 15.86 |
-| energy per cycle (fJ) | A to X | last | 21.54 | 18.54 | 1.162 | 25.36 |
-| energy per cycle (fJ) | B to X | first | 12.72 | 11.19 | 1.136 | 15.19 |
-| energy per cycle (fJ) | B to X | middle | 12.61 | 11.24 | 1.122 | 14.38 |
-| energy per cycle (fJ) | B to X | last | 21.3 | 18.28 | 1.165 | 25.33 |
+| cell leakage (pW) |  |  | 205.1 | 166.9 | 1.229 | 184.8 |
+| pin capacitance (fF) | A |  | 6.134 | 4.932 | 1.244 | 5.745 |
+| pin capacitance (fF) | B |  | 6.322 | 4.641 | 1.362 | 5.136 |
+| delay, output rising (ps) | A to X | first | 66.44 | 67.44 | 0.985 | 58.73 |
+| delay, output rising (ps) | A to X | middle | 449.1 | 535.6 | 0.838 | 550.4 |
+| delay, output rising (ps) | A to X | last | 2290 | 2561 | 0.894 | 2710 |
+| delay, output rising (ps) | B to X | first | 68.28 | 71.85 | 0.950 | 50.38 |
+| delay, output rising (ps) | B to X | middle | 445.4 | 527.9 | 0.844 | 540.9 |
+| delay, output rising (ps) | B to X | last | 2286 | 2555 | 0.895 | 2697 |
+| delay, output falling (ps) | A to X | first | 103.6 | 83.45 | 1.242 | 44.25 |
+| delay, output falling (ps) | A to X | middle | 423.1 | 415.6 | 1.018 | 450.6 |
+| delay, output falling (ps) | A to X | last | 2183 | 2175 | 1.003 | 2333 |
+| delay, output falling (ps) | B to X | first | 97.83 | 80.45 | 1.216 | 39.04 |
+| delay, output falling (ps) | B to X | middle | 430.2 | 421.8 | 1.020 | 467.3 |
+| delay, output falling (ps) | B to X | last | 2269 | 2261 | 1.004 | 2484 |
+| slew, output rising (ps) | A to X | first | 35.61 | 36 | 0.989 | 36.81 |
+| slew, output rising (ps) | A to X | middle | 425.2 | 547.9 | 0.776 | 562.6 |
+| slew, output rising (ps) | A to X | last | 1952 | 2488 | 0.785 | 2626 |
+| slew, output rising (ps) | B to X | first | 35.71 | 36.08 | 0.990 | 29.72 |
+| slew, output rising (ps) | B to X | middle | 424 | 547.8 | 0.774 | 553.2 |
+| slew, output rising (ps) | B to X | last | 1948 | 2481 | 0.785 | 2613 |
+| slew, output falling (ps) | A to X | first | 34.9 | 27.41 | 1.273 | 27.78 |
+| slew, output falling (ps) | A to X | middle | 382.4 | 375 | 1.020 | 396.8 |
+| slew, output falling (ps) | A to X | last | 1750 | 1744 | 1.004 | 1927 |
+| slew, output falling (ps) | B to X | first | 34.89 | 27.37 | 1.275 | 27.98 |
+| slew, output falling (ps) | B to X | middle | 382.2 | 375 | 1.019 | 408.3 |
+| slew, output falling (ps) | B to X | last | 1777 | 1772 | 1.003 | 2049 |
+| energy per cycle (fJ) | A to X | first | 15.58 | 11.63 | 1.340 | 15.37 |
+| energy per cycle (fJ) | A to X | middle | 15.94 | 12.06 | 1.322 | 15.86 |
+| energy per cycle (fJ) | A to X | last | 23.89 | 18.54 | 1.289 | 25.36 |
+| energy per cycle (fJ) | B to X | first | 15.05 | 11.19 | 1.344 | 15.19 |
+| energy per cycle (fJ) | B to X | middle | 15.11 | 11.24 | 1.344 | 14.38 |
+| energy per cycle (fJ) | B to X | last | 23.65 | 18.28 | 1.294 | 25.33 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
@@ -148,39 +148,39 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 | figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |
 | --- | --- | --- | --- | --- | --- | --- |
 | area (um2) |  |  | 24.19 | 14.52 | 1.667 | 14.52 |
-| cell leakage (pW) |  |  | 909.6 | 851.1 | 1.069 | 861.6 |
-| pin capacitance (fF) | A |  | 5.903 | 4.716 | 1.252 | 5.315 |
-| pin capacitance (fF) | B |  | 6.114 | 4.468 | 1.368 | 4.839 |
-| delay, output rising (ps) | A to X | first | 104.4 | 105.3 | 0.992 | 87.12 |
-| delay, output rising (ps) | A to X | middle | 798.3 | 811.1 | 0.984 | 807 |
-| delay, output rising (ps) | A to X | last | 3654 | 3648 | 1.001 | 3824 |
-| delay, output rising (ps) | B to X | first | 107.5 | 111.8 | 0.961 | 75.78 |
-| delay, output rising (ps) | B to X | middle | 786.5 | 803 | 0.979 | 794.3 |
-| delay, output rising (ps) | B to X | last | 3646 | 3639 | 1.002 | 3807 |
-| delay, output falling (ps) | A to X | first | 139.8 | 129.6 | 1.078 | 66.76 |
-| delay, output falling (ps) | A to X | middle | 623 | 618.1 | 1.008 | 662.8 |
-| delay, output falling (ps) | A to X | last | 3069 | 3065 | 1.001 | 3313 |
-| delay, output falling (ps) | B to X | first | 130.1 | 126.4 | 1.029 | 58.96 |
-| delay, output falling (ps) | B to X | middle | 622.9 | 616.7 | 1.010 | 668.7 |
-| delay, output falling (ps) | B to X | last | 3112 | 3106 | 1.002 | 3432 |
-| slew, output rising (ps) | A to X | first | 62.82 | 55.7 | 1.128 | 55.93 |
-| slew, output rising (ps) | A to X | middle | 856.8 | 849.9 | 1.008 | 857.2 |
-| slew, output rising (ps) | A to X | last | 3781 | 3774 | 1.002 | 3883 |
-| slew, output rising (ps) | B to X | first | 62.88 | 55.84 | 1.126 | 46.16 |
-| slew, output rising (ps) | B to X | middle | 856.8 | 849.9 | 1.008 | 844.5 |
-| slew, output rising (ps) | B to X | last | 3776 | 3770 | 1.002 | 3864 |
-| slew, output falling (ps) | A to X | first | 49.98 | 44.94 | 1.112 | 44.64 |
-| slew, output falling (ps) | A to X | middle | 620.9 | 615.9 | 1.008 | 627.1 |
-| slew, output falling (ps) | A to X | last | 2735 | 2731 | 1.002 | 2909 |
-| slew, output falling (ps) | B to X | first | 49.99 | 44.96 | 1.112 | 44.78 |
-| slew, output falling (ps) | B to X | middle | 620.9 | 615.9 | 1.008 | 631.1 |
-| slew, output falling (ps) | B to X | last | 2737 | 2733 | 1.002 | 2990 |
-| energy per cycle (fJ) | A to X | first | 10.95 | 9.451 | 1.158 | 12.31 |
-| energy per cycle (fJ) | A to X | middle | 10.78 | 9.625 | 1.120 | 12.35 |
-| energy per cycle (fJ) | A to X | last | 13.49 | 11.74 | 1.149 | 15.5 |
-| energy per cycle (fJ) | B to X | first | 10.48 | 9.172 | 1.142 | 12.28 |
-| energy per cycle (fJ) | B to X | middle | 10.01 | 8.914 | 1.123 | 11.12 |
-| energy per cycle (fJ) | B to X | last | 13.12 | 11.36 | 1.155 | 14.73 |
+| cell leakage (pW) |  |  | 1090 | 851.1 | 1.280 | 861.6 |
+| pin capacitance (fF) | A |  | 5.902 | 4.716 | 1.251 | 5.315 |
+| pin capacitance (fF) | B |  | 6.138 | 4.468 | 1.374 | 4.839 |
+| delay, output rising (ps) | A to X | first | 103.2 | 105.3 | 0.980 | 87.12 |
+| delay, output rising (ps) | A to X | middle | 670.6 | 811.1 | 0.827 | 807 |
+| delay, output rising (ps) | A to X | last | 3147 | 3648 | 0.863 | 3824 |
+| delay, output rising (ps) | B to X | first | 105.5 | 111.8 | 0.944 | 75.78 |
+| delay, output rising (ps) | B to X | middle | 660.4 | 803 | 0.822 | 794.3 |
+| delay, output rising (ps) | B to X | last | 3142 | 3639 | 0.863 | 3807 |
+| delay, output falling (ps) | A to X | first | 161.8 | 129.6 | 1.248 | 66.76 |
+| delay, output falling (ps) | A to X | middle | 630.6 | 618.1 | 1.020 | 662.8 |
+| delay, output falling (ps) | A to X | last | 3077 | 3065 | 1.004 | 3313 |
+| delay, output falling (ps) | B to X | first | 153.7 | 126.4 | 1.216 | 58.96 |
+| delay, output falling (ps) | B to X | middle | 630.7 | 616.7 | 1.023 | 668.7 |
+| delay, output falling (ps) | B to X | last | 3120 | 3106 | 1.004 | 3432 |
+| slew, output rising (ps) | A to X | first | 54.89 | 55.7 | 0.986 | 55.93 |
+| slew, output rising (ps) | A to X | middle | 659.1 | 849.9 | 0.775 | 857.2 |
+| slew, output rising (ps) | A to X | last | 2894 | 3774 | 0.767 | 3883 |
+| slew, output rising (ps) | B to X | first | 55.05 | 55.84 | 0.986 | 46.16 |
+| slew, output rising (ps) | B to X | middle | 659.1 | 849.9 | 0.775 | 844.5 |
+| slew, output rising (ps) | B to X | last | 2887 | 3770 | 0.766 | 3864 |
+| slew, output falling (ps) | A to X | first | 57.22 | 44.94 | 1.273 | 44.64 |
+| slew, output falling (ps) | A to X | middle | 628.5 | 615.9 | 1.020 | 627.1 |
+| slew, output falling (ps) | A to X | last | 2743 | 2731 | 1.004 | 2909 |
+| slew, output falling (ps) | B to X | first | 57.22 | 44.96 | 1.273 | 44.78 |
+| slew, output falling (ps) | B to X | middle | 628.5 | 615.9 | 1.020 | 631.1 |
+| slew, output falling (ps) | B to X | last | 2745 | 2733 | 1.004 | 2990 |
+| energy per cycle (fJ) | A to X | first | 12.67 | 9.451 | 1.340 | 12.31 |
+| energy per cycle (fJ) | A to X | middle | 12.74 | 9.625 | 1.323 | 12.35 |
+| energy per cycle (fJ) | A to X | last | 15.37 | 11.74 | 1.309 | 15.5 |
+| energy per cycle (fJ) | B to X | first | 12.29 | 9.172 | 1.340 | 12.28 |
+| energy per cycle (fJ) | B to X | middle | 12 | 8.914 | 1.346 | 11.12 |
+| energy per cycle (fJ) | B to X | last | 15.01 | 11.36 | 1.321 | 14.73 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
@@ -207,40 +207,40 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 
 | figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |
 | --- | --- | --- | --- | --- | --- | --- |
-| area (um2) |  |  | 24.19 | 14.52 | 1.667 | 14.52 |
-| cell leakage (pW) |  |  | 193.2 | 177.8 | 1.087 | 194.8 |
-| pin capacitance (fF) | A |  | 6.142 | 5.025 | 1.222 | 5.622 |
-| pin capacitance (fF) | B |  | 6.345 | 4.934 | 1.286 | 5.088 |
-| delay, output rising (ps) | A to Y | first | 74.27 | 69.73 | 1.065 | 54.4 |
-| delay, output rising (ps) | A to Y | middle | 522.4 | 518 | 1.008 | 544.3 |
-| delay, output rising (ps) | A to Y | last | 2564 | 2560 | 1.002 | 2700 |
-| delay, output rising (ps) | B to Y | first | 69.16 | 67.29 | 1.028 | 47.14 |
-| delay, output rising (ps) | B to Y | middle | 534.1 | 528.8 | 1.010 | 563.2 |
-| delay, output rising (ps) | B to Y | last | 2698 | 2693 | 1.002 | 2913 |
-| delay, output falling (ps) | A to Y | first | 68.26 | 67.67 | 1.009 | 48.44 |
-| delay, output falling (ps) | A to Y | middle | 420.3 | 427 | 0.984 | 455.5 |
-| delay, output falling (ps) | A to Y | last | 2179 | 2176 | 1.001 | 2344 |
-| delay, output falling (ps) | B to Y | first | 67.39 | 69.51 | 0.970 | 41.72 |
-| delay, output falling (ps) | B to Y | middle | 417 | 418.5 | 0.996 | 447 |
-| delay, output falling (ps) | B to Y | last | 2175 | 2171 | 1.002 | 2330 |
-| slew, output rising (ps) | A to Y | first | 44.76 | 39.57 | 1.131 | 39.03 |
-| slew, output rising (ps) | A to Y | middle | 556.7 | 551.6 | 1.009 | 562.3 |
-| slew, output rising (ps) | A to Y | last | 2497 | 2493 | 1.002 | 2619 |
-| slew, output rising (ps) | B to Y | first | 44.75 | 39.48 | 1.133 | 39.01 |
-| slew, output rising (ps) | B to Y | middle | 556.7 | 551.6 | 1.009 | 568.4 |
-| slew, output rising (ps) | B to Y | last | 2507 | 2502 | 1.002 | 2708 |
-| slew, output falling (ps) | A to Y | first | 29.42 | 26.43 | 1.113 | 27.75 |
-| slew, output falling (ps) | A to Y | middle | 376.6 | 373.6 | 1.008 | 400.1 |
-| slew, output falling (ps) | A to Y | last | 1744 | 1741 | 1.001 | 1944 |
-| slew, output falling (ps) | B to Y | first | 30.71 | 27.75 | 1.107 | 21.18 |
-| slew, output falling (ps) | B to Y | middle | 374.9 | 372.1 | 1.008 | 390.3 |
-| slew, output falling (ps) | B to Y | last | 1740 | 1736 | 1.002 | 1925 |
-| energy per cycle (fJ) | A to Y | first | 13.52 | 11.46 | 1.181 | 14.86 |
-| energy per cycle (fJ) | A to Y | middle | 13.67 | 11.9 | 1.149 | 15.21 |
-| energy per cycle (fJ) | A to Y | last | 21.9 | 18.46 | 1.186 | 25.57 |
-| energy per cycle (fJ) | B to Y | first | 12.86 | 11.05 | 1.163 | 15.44 |
-| energy per cycle (fJ) | B to Y | middle | 12.82 | 11.1 | 1.155 | 14.44 |
-| energy per cycle (fJ) | B to Y | last | 21.88 | 18.36 | 1.192 | 26.01 |
+| area (um2) |  |  | 26.61 | 14.52 | 1.833 | 14.52 |
+| cell leakage (pW) |  |  | 211.8 | 177.8 | 1.191 | 194.8 |
+| pin capacitance (fF) | A |  | 6.103 | 5.025 | 1.214 | 5.622 |
+| pin capacitance (fF) | B |  | 7.801 | 4.934 | 1.581 | 5.088 |
+| delay, output rising (ps) | A to Y | first | 76.13 | 69.73 | 1.092 | 54.4 |
+| delay, output rising (ps) | A to Y | middle | 451 | 518 | 0.871 | 544.3 |
+| delay, output rising (ps) | A to Y | last | 2293 | 2560 | 0.896 | 2700 |
+| delay, output rising (ps) | B to Y | first | 72.07 | 67.29 | 1.071 | 47.14 |
+| delay, output rising (ps) | B to Y | middle | 430.3 | 528.8 | 0.814 | 563.2 |
+| delay, output rising (ps) | B to Y | last | 2198 | 2693 | 0.816 | 2913 |
+| delay, output falling (ps) | A to Y | first | 70.5 | 67.67 | 1.042 | 48.44 |
+| delay, output falling (ps) | A to Y | middle | 427.7 | 427 | 1.002 | 455.5 |
+| delay, output falling (ps) | A to Y | last | 2187 | 2176 | 1.005 | 2344 |
+| delay, output falling (ps) | B to Y | first | 72.66 | 69.51 | 1.045 | 41.72 |
+| delay, output falling (ps) | B to Y | middle | 421.5 | 418.5 | 1.007 | 447 |
+| delay, output falling (ps) | B to Y | last | 2183 | 2171 | 1.005 | 2330 |
+| slew, output rising (ps) | A to Y | first | 38.5 | 39.57 | 0.973 | 39.03 |
+| slew, output rising (ps) | A to Y | middle | 428 | 551.6 | 0.776 | 562.3 |
+| slew, output rising (ps) | A to Y | last | 1955 | 2493 | 0.784 | 2619 |
+| slew, output rising (ps) | B to Y | first | 38.46 | 39.48 | 0.974 | 39.01 |
+| slew, output rising (ps) | B to Y | middle | 430 | 551.6 | 0.780 | 568.4 |
+| slew, output rising (ps) | B to Y | last | 2006 | 2502 | 0.802 | 2708 |
+| slew, output falling (ps) | A to Y | first | 35.58 | 26.43 | 1.346 | 27.75 |
+| slew, output falling (ps) | A to Y | middle | 383.1 | 373.6 | 1.025 | 400.1 |
+| slew, output falling (ps) | A to Y | last | 1750 | 1741 | 1.005 | 1944 |
+| slew, output falling (ps) | B to Y | first | 36.88 | 27.75 | 1.329 | 21.18 |
+| slew, output falling (ps) | B to Y | middle | 381.1 | 372.1 | 1.024 | 390.3 |
+| slew, output falling (ps) | B to Y | last | 1739 | 1736 | 1.002 | 1925 |
+| energy per cycle (fJ) | A to Y | first | 14.88 | 11.46 | 1.299 | 14.86 |
+| energy per cycle (fJ) | A to Y | middle | 15.01 | 11.9 | 1.262 | 15.21 |
+| energy per cycle (fJ) | A to Y | last | 23.2 | 18.46 | 1.257 | 25.57 |
+| energy per cycle (fJ) | B to Y | first | 14.31 | 11.05 | 1.294 | 15.44 |
+| energy per cycle (fJ) | B to Y | middle | 13.98 | 11.1 | 1.259 | 14.44 |
+| energy per cycle (fJ) | B to Y | last | 23.72 | 18.36 | 1.292 | 26.01 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
@@ -262,40 +262,40 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 
 | figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |
 | --- | --- | --- | --- | --- | --- | --- |
-| area (um2) |  |  | 24.19 | 14.52 | 1.667 | 14.52 |
-| cell leakage (pW) |  |  | 919.6 | 846.9 | 1.086 | 857.2 |
-| pin capacitance (fF) | A |  | 5.914 | 4.82 | 1.227 | 5.196 |
-| pin capacitance (fF) | B |  | 6.162 | 4.766 | 1.293 | 4.792 |
-| delay, output rising (ps) | A to Y | first | 118.3 | 110.4 | 1.072 | 80.67 |
-| delay, output rising (ps) | A to Y | middle | 772.8 | 765.5 | 1.009 | 797.9 |
-| delay, output rising (ps) | A to Y | last | 3652 | 3645 | 1.002 | 3810 |
-| delay, output rising (ps) | B to Y | first | 110.5 | 107.3 | 1.029 | 70.71 |
-| delay, output rising (ps) | B to Y | middle | 777.7 | 768.7 | 1.012 | 804.6 |
-| delay, output rising (ps) | B to Y | last | 3751 | 3743 | 1.002 | 3986 |
-| delay, output falling (ps) | A to Y | first | 105.7 | 103.7 | 1.019 | 73.22 |
-| delay, output falling (ps) | A to Y | middle | 654.6 | 661.5 | 0.990 | 670.1 |
-| delay, output falling (ps) | A to Y | last | 3071 | 3067 | 1.001 | 3328 |
-| delay, output falling (ps) | B to Y | first | 104.7 | 107.4 | 0.976 | 63.27 |
-| delay, output falling (ps) | B to Y | middle | 641.7 | 652.5 | 0.983 | 657.9 |
-| delay, output falling (ps) | B to Y | last | 3066 | 3060 | 1.002 | 3309 |
-| slew, output rising (ps) | A to Y | first | 69.68 | 61.05 | 1.141 | 59.62 |
-| slew, output rising (ps) | A to Y | middle | 864.2 | 855.7 | 1.010 | 857.8 |
-| slew, output rising (ps) | A to Y | last | 3790 | 3781 | 1.002 | 3874 |
-| slew, output rising (ps) | B to Y | first | 69.68 | 60.99 | 1.143 | 59.66 |
-| slew, output rising (ps) | B to Y | middle | 864.2 | 855.7 | 1.010 | 858.9 |
-| slew, output rising (ps) | B to Y | last | 3787 | 3779 | 1.002 | 3920 |
-| slew, output falling (ps) | A to Y | first | 48.64 | 43.25 | 1.125 | 44.41 |
-| slew, output falling (ps) | A to Y | middle | 619.2 | 613.7 | 1.009 | 630.5 |
-| slew, output falling (ps) | A to Y | last | 2732 | 2727 | 1.002 | 2925 |
-| slew, output falling (ps) | B to Y | first | 50.22 | 44.9 | 1.119 | 34.84 |
-| slew, output falling (ps) | B to Y | middle | 619.2 | 613.7 | 1.009 | 616.9 |
-| slew, output falling (ps) | B to Y | last | 2725 | 2719 | 1.002 | 2901 |
-| energy per cycle (fJ) | A to Y | first | 11.1 | 9.313 | 1.192 | 11.91 |
-| energy per cycle (fJ) | A to Y | middle | 10.92 | 9.463 | 1.154 | 12.01 |
-| energy per cycle (fJ) | A to Y | last | 13.62 | 11.57 | 1.177 | 14.66 |
-| energy per cycle (fJ) | B to Y | first | 10.61 | 9.064 | 1.171 | 12.47 |
-| energy per cycle (fJ) | B to Y | middle | 10.16 | 8.773 | 1.158 | 11.21 |
-| energy per cycle (fJ) | B to Y | last | 13.36 | 11.27 | 1.185 | 14.13 |
+| area (um2) |  |  | 26.61 | 14.52 | 1.833 | 14.52 |
+| cell leakage (pW) |  |  | 1097 | 846.9 | 1.295 | 857.2 |
+| pin capacitance (fF) | A |  | 5.874 | 4.82 | 1.219 | 5.196 |
+| pin capacitance (fF) | B |  | 7.558 | 4.766 | 1.586 | 4.792 |
+| delay, output rising (ps) | A to Y | first | 121.3 | 110.4 | 1.099 | 80.67 |
+| delay, output rising (ps) | A to Y | middle | 650.6 | 765.5 | 0.850 | 797.9 |
+| delay, output rising (ps) | A to Y | last | 3151 | 3645 | 0.865 | 3810 |
+| delay, output rising (ps) | B to Y | first | 115.4 | 107.3 | 1.075 | 70.71 |
+| delay, output rising (ps) | B to Y | middle | 621.3 | 768.7 | 0.808 | 804.6 |
+| delay, output rising (ps) | B to Y | last | 3019 | 3743 | 0.807 | 3986 |
+| delay, output falling (ps) | A to Y | first | 109.3 | 103.7 | 1.053 | 73.22 |
+| delay, output falling (ps) | A to Y | middle | 658.6 | 661.5 | 0.996 | 670.1 |
+| delay, output falling (ps) | A to Y | last | 3084 | 3067 | 1.006 | 3328 |
+| delay, output falling (ps) | B to Y | first | 113.6 | 107.4 | 1.059 | 63.27 |
+| delay, output falling (ps) | B to Y | middle | 648.7 | 652.5 | 0.994 | 657.9 |
+| delay, output falling (ps) | B to Y | last | 3075 | 3060 | 1.005 | 3309 |
+| slew, output rising (ps) | A to Y | first | 59.46 | 61.05 | 0.974 | 59.62 |
+| slew, output rising (ps) | A to Y | middle | 663.5 | 855.7 | 0.775 | 857.8 |
+| slew, output rising (ps) | A to Y | last | 2899 | 3781 | 0.767 | 3874 |
+| slew, output rising (ps) | B to Y | first | 59.44 | 60.99 | 0.975 | 59.66 |
+| slew, output rising (ps) | B to Y | middle | 663.5 | 855.7 | 0.775 | 858.9 |
+| slew, output rising (ps) | B to Y | last | 2919 | 3779 | 0.773 | 3920 |
+| slew, output falling (ps) | A to Y | first | 58.54 | 43.25 | 1.354 | 44.41 |
+| slew, output falling (ps) | A to Y | middle | 630.4 | 613.7 | 1.027 | 630.5 |
+| slew, output falling (ps) | A to Y | last | 2744 | 2727 | 1.006 | 2925 |
+| slew, output falling (ps) | B to Y | first | 60.08 | 44.9 | 1.338 | 34.84 |
+| slew, output falling (ps) | B to Y | middle | 630.4 | 613.7 | 1.027 | 616.9 |
+| slew, output falling (ps) | B to Y | last | 2727 | 2719 | 1.003 | 2901 |
+| energy per cycle (fJ) | A to Y | first | 12.19 | 9.313 | 1.309 | 11.91 |
+| energy per cycle (fJ) | A to Y | middle | 12.02 | 9.463 | 1.270 | 12.01 |
+| energy per cycle (fJ) | A to Y | last | 14.71 | 11.57 | 1.271 | 14.66 |
+| energy per cycle (fJ) | B to Y | first | 11.82 | 9.064 | 1.304 | 12.47 |
+| energy per cycle (fJ) | B to Y | middle | 11.12 | 8.773 | 1.267 | 11.21 |
+| energy per cycle (fJ) | B to Y | last | 14.46 | 11.27 | 1.283 | 14.13 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
