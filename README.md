@@ -37,10 +37,11 @@ IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command (see below). Every P
 builds nothing), so the build stages come first. While `signoff/pending` holds rows, `make test`
 ends in `SIGNOFF OPEN` with exit code 0.
 
-On a clean clone of commit b651082, `.ci/run` took 265 s on 8 cores and 877 s on 2
-(`taskset -c 0,1`). Its layout and characterisation stages, which are the work of `make`, took
-189 s and 778 s. Most of it is the characterisation of XOR2_1 and XNOR2_1, whose four side states
-each run the full grid (8 x 9 and 8 x 10) at both corners.
+On a clean clone of commit 84910b7, `.ci/run` took 232 s on 8 cores and 739 s on 2
+(`taskset -c 0,1` with EGRET_JOBS=2). Its layout and characterisation stages, which are the work
+of `make`, took 143 s and 603 s. Most of it is the characterisation of XOR2_1 and XNOR2_1, whose
+four side states each run the full grid (8 x 9 and 10 x 9) at both corners. The signoff run took
+45 s and 89 s, of which the three hardening benches took 40 s and 85 s.
 
 Built views go to `build/`, which is never committed:
 
