@@ -63,24 +63,32 @@ def _layer_region(layout, cell, index):
     return region
 
 
+def device_wiring(extractor, layout, index):
+    """{layer name: extraction layer} of Activ, GatPoly, Cont and Metal1 with the transistors' channel and
+    diffusion, the diffusion as the kit's LEF counts it (Activ of a transistor off its channels, no tap
+    ring), connected through Cont."""
+    layers = {name: extractor.make_polygon_layer(layout.layer() if index[name] is None else index[name], name)
+              for name in ("Activ", "GatPoly", "Cont", "Metal1")}
+    activ, poly, contact = layers["Activ"], layers["GatPoly"], layers["Cont"]
+    layers["channel"] = activ & poly
+    layers["diffusion"] = activ.interacting(layers["channel"]) - poly
+    extractor.register(layers["channel"], "channel")
+    extractor.register(layers["diffusion"], "diffusion")
+
+    # CONNECTIVITY
+    for name in ("diffusion", "GatPoly", "Cont", "Metal1"):
+        extractor.connect(layers[name])
+    for name in ("diffusion", "GatPoly", "Metal1"):
+        extractor.connect(contact, layers[name])
+    extractor.connect(layers["channel"], poly)
+    return layers
+
+
 def net_areas(layout, cell, index):
     """[(Metal1, gate area, diffusion area)] for every net of the flat cell, areas in dbu2."""
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    activ, poly, contact, metal1 = (
-        extractor.make_polygon_layer(layout.layer() if index[name] is None else index[name], name)
-        for name in ("Activ", "GatPoly", "Cont", "Metal1"))
-    channel = activ & poly
-    # Diffusion as the kit's LEF counts it: Activ of a transistor off its channels (no tap ring).
-    diffusion = activ.interacting(channel) - poly
-    extractor.register(channel, "channel")
-    extractor.register(diffusion, "diffusion")
-
-    # CONNECTIVITY
-    for layer in (diffusion, poly, contact, metal1):
-        extractor.connect(layer)
-    for layer in (diffusion, poly, metal1):
-        extractor.connect(contact, layer)
-    extractor.connect(channel, poly)
+    layers = device_wiring(extractor, layout, index)
+    metal1, channel, diffusion = layers["Metal1"], layers["channel"], layers["diffusion"]
     extractor.extract_netlist()
 
     circuit = extractor.netlist().circuit_by_name(cell.name)

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from egret import cell as _cell
 from egret.characterise import CharacteriseError, read_layout
-from egret.lef import _layer_region
+from egret.lef import _layer_region, device_wiring
 from egret.template import DBU, LAYERS
 
 ROOT = _cell.ROOT
@@ -161,21 +161,16 @@ def read_drains(gds, name, supplies, schematic):
     def source(key):
         return layout.layer() if index[key] is None else index[key]
 
-    activ, poly, contact, metal1, via1, metal2, nwell_layer, select_layer = (
-        extractor.make_polygon_layer(source(key), key)
-        for key in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD"))
+    layers = device_wiring(extractor, layout, index)
+    poly, metal1, channel, diffusion = (layers[key] for key in ("GatPoly", "Metal1", "channel", "diffusion"))
+    via1, metal2, nwell_layer, select_layer = (extractor.make_polygon_layer(source(key), key)
+                                               for key in ("Via1", "Metal2", "NWell", "pSD"))
     labels = [extractor.make_text_layer(source(key), key + ".label") for key in ("Metal1.text", "Metal1.pin")]
-    channel = activ & poly
-    diffusion = activ.interacting(channel) - poly
-    extractor.register(channel, "channel")
-    extractor.register(diffusion, "diffusion")
     for model, gate in ((NMOS, channel - nwell_layer - select_layer), (PMOS, channel & nwell_layer & select_layer)):
         extractor.register(gate, model + ".gate")
         extractor.extract_devices(db.DeviceExtractorMOS3Transistor(model), {"SD": diffusion, "G": gate, "P": poly})
-    for layer in (diffusion, poly, contact, metal1, via1, metal2):
+    for layer in (via1, metal2):
         extractor.connect(layer)
-    for layer in (diffusion, poly, metal1):
-        extractor.connect(contact, layer)
     for layer in (metal1, metal2):
         extractor.connect(via1, layer)
     for layer in labels:
