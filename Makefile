@@ -5,7 +5,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all func gds lef extract lib verilog grid compare hardening hardening-kit cell test pytest signoff release-views clean
+.PHONY: all func gds lef extract lib verilog block block-flow block-kit grid compare hardening hardening-kit cell test pytest signoff release-views clean
 all: gds lef extract lib verilog
 
 func:
@@ -38,6 +38,35 @@ lib: extract
 
 verilog: lib
 	$(PYTHON) -m egret.verilog --out build/verilog
+
+# The routed block: generated, simulated exhaustively, then placed and routed by ORFS on a platform
+# of our cells made in build/platform, and compared with the generated netlist.
+BLOCK := egret_gray8
+ORFS = cd $(1)/flow && TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/$(2) EGRET_BUILD=$(CURDIR)/build
+block: gds lef lib
+	$(MAKE) --no-print-directory block-flow
+
+# The flow alone, on the views already built.
+block-flow:
+	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set; the block needs OpenROAD-flow-scripts" >&2; exit 1; }
+	$(PYTHON) block/gen_block.py build/block/$(BLOCK).v
+	$(PYTHON) block/simulate.py build/block/$(BLOCK).v
+	$(PYTHON) block/make_platform.py build/platform
+	rm -rf build/block/flow && mkdir -p build/block/flow
+	$(call ORFS,build/block,config.mk)
+	cp build/block/flow/results/ihp-sg13g2/$(BLOCK)/base/6_final.odb build/block/$(BLOCK).odb
+	cp build/block/flow/results/ihp-sg13g2/$(BLOCK)/base/6_final.gds build/block/$(BLOCK).gds
+	openroad -python -exit block/routed_netlist.py build/block/$(BLOCK).odb build/block/routed.json
+	$(PYTHON) block/compare_routed.py build/block/routed.json
+
+# A study, outside CI: the same block on the kit's cells and platform, and reports/block.md.
+block-kit: block
+	$(PYTHON) block/gen_block.py --kit build/block_kit/$(BLOCK).v
+	$(PYTHON) block/simulate.py build/block_kit/$(BLOCK).v
+	rm -rf build/block_kit/flow && mkdir -p build/block_kit/flow
+	$(call ORFS,build/block_kit,kit.mk)
+	$(PYTHON) block/report.py --run "make block-kit" build/block/flow build/block_kit/flow reports/block.md
 
 # A study, outside CI: it writes cells/NAME/grid.toml and reports/grid.md.
 grid: extract
@@ -84,6 +113,7 @@ test:
 	$(STAGE) "functional checker" $(MAKE) --no-print-directory func
 	$(STAGE) "layouts, LEF, signoff extract" $(MAKE) --no-print-directory gds lef extract
 	$(STAGE) "characterisation, 2 corners" $(MAKE) --no-print-directory lib verilog
+	$(STAGE) "routed block" $(MAKE) --no-print-directory block-flow
 	$(STAGE) "unit tests" $(MAKE) --no-print-directory pytest
 	$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
 

@@ -43,7 +43,8 @@ plan's order of work that brings it, and the pending row that keeps it open.
      - medium
      - Stage times are printed by ``.ci/run`` on every run. Each planted fault gets the narrowest
        build when it is added.
-     - ``.ci/run`` stage table (closing note of this issue); faults from step 5 on.
+     - ``.ci/run`` stage table, with the routed block as its own stage; faults from step 5 on.
+       No fault re-routes the block.
    * - B4
      - A ``.control`` loop that keeps every ``tran`` plot runs out of memory.
      - high
@@ -61,13 +62,15 @@ plan's order of work that brings it, and the pending row that keeps it open.
      - high
      - Every Liberty cell carries its own ``cell_footprint``. The block is placed as written, with
        a comparison of the routed netlist against the generated one.
-     - ``tests/test_liberty.py::test_every_cell_has_its_own_footprint``; the flow in step 6
-       (``plan:block:xor_circuit``).
+     - ``tests/test_liberty.py::test_every_cell_has_its_own_footprint``;
+       ``block/compare_routed.py`` in ``make block`` and
+       ``tests/test_block.py::test_routed_block_is_the_generated_netlist`` with its swapped-master,
+       added-cell and moved-connection cases.
    * - O2
      - ORFS merges cell GDS by cell name, so a subcell name shared by two cells merges wrong devices.
      - high
      - Every cell's GDS is flat, and ``make gds`` fails on a subcell or a name in two files.
-     - ``tests/test_gds.py``
+     - ``tests/test_gds.py``; signoff's routed check (DRC and LVS of the block's merged GDS).
    * - O3
      - One shared load grid makes comparisons with the kit wrong by 2x and 4x.
      - medium
@@ -109,7 +112,8 @@ plan's order of work that brings it, and the pending row that keeps it open.
      - high
      - FILL_1, FILL_4 and the tapcap were drawn with the template, ahead of the specification's
        order of cells. This is the one departure from that order.
-     - signoff's abutment check on every pair and flip; ``tests/test_template.py``
+     - signoff's abutment check on every pair and flip; ``tests/test_template.py``; signoff's
+       routed check, whose DRC sees every gap of the block's rows filled by FILL_1 and FILL_4.
    * - S1
      - CMP42_1's SUM and COUT hang on internal nodes, so one output's load slows another and
        Liberty cannot show it.

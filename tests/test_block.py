@@ -1,0 +1,261 @@
+import copy
+import json
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, os.path.join(ROOT, "block"))
+import compare_routed  # noqa: E402
+import gen_block  # noqa: E402
+import make_platform  # noqa: E402
+import report  # noqa: E402
+import simulate  # noqa: E402
+
+from egret import rules  # noqa: E402
+
+ROUTED = os.path.join(ROOT, "build", "block", "routed.json")
+FLOW = os.path.join(ROOT, "build", "block", "flow")
+RESULTS = os.path.join(FLOW, "results", "ihp-sg13g2", gen_block.TOP, "base")
+
+
+def word_of(nets, port):
+    return sum(nets[f"{port}[{i}]"] << i for i in range(gen_block.WIDTH))
+
+
+# GENERATOR AND SIMULATION
+
+def test_every_cell_evaluates_to_the_reference():
+    for word in range(1 << gen_block.WIDTH):
+        nets = gen_block.evaluate(word)
+        assert (word_of(nets, "G"), word_of(nets, "R"), nets["P"]) == gen_block.reference(word)
+
+
+def test_reference_by_hand():
+    assert gen_block.reference(0b10110100) == (0b11101110, 0b10110100, 0)
+    assert gen_block.reference(0b00000111) == (0b00000100, 0b00000111, 1)
+
+
+def test_kit_netlist_differs_only_in_masters():
+    ours, kit = gen_block.verilog(), gen_block.verilog(kit=True)
+    for kind, (egret, sg13g2, _) in gen_block.CELLS.items():
+        ours = ours.replace(f"  {egret} ", f"  {sg13g2} ")
+    assert ours.splitlines()[1:] == kit.splitlines()[1:]
+
+
+def test_icarus_runs_every_word(tmp_path):
+    netlist = tmp_path / "block.v"
+    netlist.write_text(gen_block.verilog())
+    assert simulate.compare(simulate.run(str(netlist), str(tmp_path / "sim"))) == []
+
+
+def simulated(words):
+    lines = []
+    for word in words:
+        g, r, p = gen_block.reference(word)
+        lines.append(f"vector {word} {g:08b} {r:08b} {p}")
+    return lines
+
+
+def test_wrong_output_bit_fails():
+    lines = simulated(range(256))
+    lines[5] = "vector 5 00000110 00000101 1"
+    bad = simulate.compare("\n".join(lines + ["done"]))
+    assert bad == ["B=00000101: G is 00000110, expected 00000111", "B=00000101: P is 1, expected 0"]
+
+
+def test_unknown_output_fails():
+    lines = simulated(range(256))
+    lines[9] = "vector 9 0000110x 00001001 0"
+    assert simulate.compare("\n".join(lines + ["done"]))
+
+
+def test_missing_words_unfinished_or_garbled_output_fails():
+    assert any("not simulated" in line for line in simulate.compare("\n".join(simulated(range(255)) + ["done"])))
+    assert simulate.compare("\n".join(simulated(range(256)))) == ["the simulation did not finish"]
+    garbled = simulated(range(256)) + ["vector 3 zz", "done"]
+    assert any("unparsed" in line for line in simulate.compare("\n".join(garbled)))
+    assert simulate.compare("") == ["the simulation did not finish"]
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(simulate.SimulationError):
+        simulate.run(str(tmp_path / "none.v"), str(tmp_path / "sim"))
+
+
+def test_netlist_that_does_not_compile_fails(tmp_path):
+    netlist = tmp_path / "block.v"
+    netlist.write_text(gen_block.verilog().replace("egret_inv_2 g_out0", "egret_inv_9 g_out0"))
+    with pytest.raises(simulate.SimulationError, match="iverilog failed"):
+        simulate.run(str(netlist), str(tmp_path / "sim"))
+
+
+# PLATFORM
+
+def test_tracks_follow_the_technology_lef_not_the_kit_platform():
+    text = make_platform.tracks_tcl(rules.read())
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        assert re.search(rf"make_tracks {layer} -x_offset \$x0 -x_pitch 0.48 -y_offset \$y0 -y_pitch 0.42$",
+                         text, re.M)
+
+
+def test_rails_at_the_rule_table_width():
+    table = rules.read()
+    assert f"-layer Metal1 -width {table['rail_width'].value} -followpins" in make_platform.pdn_tcl(table)
+
+
+def test_merged_lef_holds_site_and_macros(tmp_path):
+    lef = os.path.join(ROOT, "lef")
+    text = make_platform.merged_lef(lef, ["egret_inv_2", "egret_tapcap"])
+    assert len(re.findall(r"^SITE EgretSite$", text, re.M)) == 1
+    assert "MACRO egret_inv_2" in text and "MACRO egret_tapcap" in text
+    assert text.count("END LIBRARY") == 1
+
+
+def test_garbled_or_missing_lef_fails(tmp_path):
+    (tmp_path / "egret_site.lef").write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    with pytest.raises(make_platform.PlatformError, match="no SITE or MACRO"):
+        make_platform.merged_lef(str(tmp_path), [])
+    with pytest.raises(make_platform.PlatformError, match="missing"):
+        make_platform.merged_lef(os.path.join(ROOT, "lef"), ["egret_none"])
+
+
+def test_missing_flow_home_fails(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(make_platform.PlatformError, match="FLOW_HOME"):
+        make_platform.kit_platform()
+
+
+# ROUTED AGAINST GENERATED
+
+@pytest.fixture(scope="module")
+def routed():
+    assert os.path.isfile(ROUTED), f"{ROUTED} is missing: run make block"
+    with open(ROUTED) as f:
+        return json.load(f)
+
+
+def test_routed_block_is_the_generated_netlist(routed):
+    want = compare_routed.generated()
+    physical = compare_routed.physical_masters()
+    assert compare_routed.netlist_differences(want, routed, physical) == []
+    assert compare_routed.platform_differences(routed, rules.read()) == []
+
+
+def test_every_filler_and_tap_has_its_rails(routed):
+    physical = compare_routed.physical_masters()
+    cells = [i for i in routed["instances"].values() if i["master"] in physical]
+    assert cells and all(i["pins"] == {"VDD": "VDD", "VSS": "VSS"} for i in cells)
+
+
+def differences(routed, change):
+    copy_ = copy.deepcopy(routed)
+    change(copy_["instances"])
+    return compare_routed.netlist_differences(compare_routed.generated(), copy_,
+                                              compare_routed.physical_masters())
+
+
+def test_swapped_master_fails(routed):
+    def swap(instances):
+        instances["back_xor3"]["master"] = "egret_xnor2_1"
+    assert differences(routed, swap) == ["back_xor3: master egret_xnor2_1, generated as egret_xor2_1"]
+
+
+def test_removed_or_added_cell_fails(routed):
+    def remove(instances):
+        del instances["r_pre2"]
+    assert differences(routed, remove) == ["r_pre2: missing from the routed block"]
+
+    def add(instances):
+        instances["rebuffer1"] = copy.deepcopy(instances["g_out0"])
+    assert differences(routed, add) == ["rebuffer1: egret_inv_2 was added by the flow"]
+
+
+def test_moved_connection_fails(routed):
+    def move(instances):
+        pins = instances["parity_xnor1_0"]["pins"]
+        pins["A"], pins["B"] = pins["B"], "ng_1"
+    assert len(differences(routed, move)) == 1
+
+
+def test_unconnected_filler_rail_fails(routed):
+    def cut(instances):
+        filler = next(i for i in instances.values() if i["master"] == "egret_fill_1")
+        filler["pins"]["VSS"] = None
+    assert any("has its rails on" in line for line in differences(routed, cut))
+
+
+def test_empty_routed_database_fails():
+    assert compare_routed.netlist_differences(compare_routed.generated(), {}, set())
+
+
+def test_kit_track_pitches_rail_and_site_fail(routed):
+    table = rules.read()
+    swapped = copy.deepcopy(routed)
+    swapped["tracks"]["Metal2"].update(x_pitch=0.42, y_pitch=0.48)
+    assert len(compare_routed.platform_differences(swapped, table)) == 2
+    off = copy.deepcopy(routed)
+    off["tracks"]["Metal4"]["x_first"] += 0.24
+    assert any("off the site grid" in line for line in compare_routed.platform_differences(off, table))
+    thin = copy.deepcopy(routed)
+    thin["metal1_supply_widths"] = [0.44, 0.16]
+    assert any("Metal1 supply" in line for line in compare_routed.platform_differences(thin, table))
+    site = copy.deepcopy(routed)
+    site["sites"] = ["CoreSite"]
+    assert any("rows of sites" in line for line in compare_routed.platform_differences(site, table))
+
+
+# REPORT
+
+def lef_area(name):
+    with open(os.path.join(ROOT, "lef", f"{name}.lef")) as f:
+        width, height = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", f.read()).groups()
+    return float(width) * float(height)
+
+
+def test_logic_area_by_hand():
+    data = report.metrics(FLOW)
+    masters = gen_block.masters()
+    by_hand = sum(lef_area(masters[kind]) for _, kind, _, _ in gen_block.instances())
+    assert data["6_report.json"]["logic_area"] == pytest.approx(by_hand, abs=0.01)
+    assert data["6_report.json"]["logic_count"] == len(gen_block.instances())
+
+
+def test_slack_against_opensta(tmp_path):
+    """The report's worst slack, again from the sta binary on the final netlist and parasitics."""
+    script = tmp_path / "slack.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {ROOT}/build/platform/lib/egret_typ_1p20V_25C.lib",
+        f"read_verilog {RESULTS}/6_final.v",
+        f"link_design {gen_block.TOP}",
+        f"read_sdc {ROOT}/block/{gen_block.TOP}.sdc",
+        f"read_spef {RESULTS}/6_final.spef",
+        "puts \"worst [sta::format_time [sta::worst_slack_cmd max] 4]\"",
+        "exit"]) + "\n")
+    out = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True).stdout
+    match = re.search(r"^worst (-?[\d.]+)", out, re.M)
+    assert match, out
+    data = report.metrics(FLOW)
+    assert float(match.group(1)) == pytest.approx(data["6_report.json"]["finish__timing__setup__ws"], abs=0.002)
+
+
+def test_missing_metrics_fail(tmp_path):
+    with pytest.raises(report.ReportError):
+        report.metrics(str(tmp_path))
+
+
+def test_wire_length_and_core_against_the_database(routed):
+    """The flow's wire length and core area, again from the routed database's own wires and rows."""
+    data = report.metrics(FLOW)
+    flow_length = data["5_2_route.json"]["detailedroute__route__wirelength"]
+    assert routed["signal_wire_length"] == pytest.approx(flow_length, rel=0.03)
+    x0, y0, x1, y1 = routed["core"]
+    final = data["6_report.json"]
+    assert (x1 - x0) * (y1 - y0) == pytest.approx(final["finish__design__core__area"], abs=0.01)
+    taps = final["finish__design__instance__area__class:tap_cell"]
+    assert final["utilisation"] == pytest.approx(100 * (final["logic_area"] + taps) / ((x1 - x0) * (y1 - y0)),
+                                                 abs=0.01)

@@ -23,15 +23,16 @@ What is not built yet, and every figure not met yet, is listed in `signoff/pendi
 
 ## Set-up on a fresh machine
 
-The machine needs the open-source EDA tools (KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys), the
-IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command (see below). Every Python step runs
+The machine needs the open-source EDA tools (KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys,
+OpenROAD, Icarus Verilog), OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT`, and the `signoff` command (see below). Every Python step runs
 `$(PYTHON)`, by default `python3`, which must import `klayout.db` and `numpy`. Where the system
 `python3` lacks them, point the variable at the kit tools' interpreter, for example
 `make PYTHON=$PYTHON_EXE`. The tests need pytest 9.2.0, pinned as `.ci/run` installs it.
 
     python3 -m pip install pytest==9.2.0
     make          # every view: GDS, LEF, extraction, Liberty at both corners, Verilog
-    make test     # functional checker, the same build, the project's tests, then signoff run
+    make test     # functional checker, the same build, the routed block, the tests, then signoff run
 
 `make test` runs `signoff run signoff/egret.toml`, which judges the files under `build/` (it
 builds nothing), so the build stages come first. While `signoff/pending` holds rows, `make test`
@@ -52,6 +53,7 @@ Built views go to `build/`, which is never committed:
 | `make extract` | `build/extracted/NAME.spice` (by `signoff extract`) |
 | `make lib` | `build/lib/egret_typ_1p20V_25C.lib`, `build/lib/egret_slow_1p08V_125C.lib` |
 | `make verilog` | `build/verilog/NAME.v`, `build/verilog/egret.v` |
+| `make block` | the routed block `build/block/egret_gray8.odb` and `.gds` (see `block/README.md`) |
 | `make cell CELL=NAME` | one cell's GDS, LEF and extraction (no Liberty) |
 
 `make grid` runs the index refinement study outside CI (22 minutes for the three logic cells with
@@ -118,7 +120,7 @@ disagreement has no row or a row names none. It reads the list and never writes 
 ## Sign-off
 
 The project needs the `signoff` tool (`signoff help`): it judges what the project builds (kit DRC,
-abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification's rows, rebuilt
+abutment, LVS, extraction, LEF, originality, the routed block, logic, Liberty, arcs, the specification's rows, rebuilt
 views, goals, planted faults and the lock) and builds nothing itself. Its last line is the verdict:
 only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list `signoff/pending`, which CI prints on every run; no release is made while it holds a row.
@@ -137,6 +139,9 @@ are parts of the plan not built yet and the project's own listed misses, which s
   device helpers (`template.py`), the LEF writer (`lef.py`), the characteriser (`characterise.py`),
   the Liberty and Verilog writers, the grid study (`grid.py`), the kit comparison
   (`compare.py`), the hardening study (`hardening.py`) and the drain spacing (`spacing.py`).
+- `block/`: the routed block's generator, its exhaustive simulation, the ORFS platform made at run
+  time, the flow's configuration and the comparison of the routed database with the generated
+  netlist.
 - `rules/rule_table.csv`: every template number and own rule, with the kit value it extends and
   that value's source (a key of the kit's DRC values, or a PITCH or SITE of its LEF), checked on
   every read.
