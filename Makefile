@@ -5,7 +5,7 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
 
-.PHONY: all func gds lef extract lib verilog block block-flow block-kit grid compare hardening hardening-kit cell test pytest signoff release-views clean
+.PHONY: all func gds lef extract lib verilog block block-flow block-kit converge grid compare hardening hardening-kit cell test pytest signoff release-views clean
 all: gds lef extract lib verilog
 
 func:
@@ -72,11 +72,17 @@ block-kit: block
 grid: extract
 	$(PYTHON) -m egret.grid
 
+# A study, outside CI: the converged reference (steps four times finer, windows twice as long) and
+# reports/convergence.md, every shipped table against it. It compares the committed lib/.
+converge: extract
+	$(PYTHON) -m egret.characterise --reference --no-budget --out build/converge/lib --work build/converge/work
+	$(PYTHON) -m egret.converge --run "make converge"
+
 # A study, outside CI: the kit's own cells characterised on our bench beside ours, in
 # reports/kit_comparison.md. KIT_CELLS=NAME... narrows it to some kit cells of signoff/kit.toml.
 compare: lib
 	$(PYTHON) -m egret.compare prepare $(KIT_CELLS)
-	$(PYTHON) -m egret.characterise --root build/kit --limits signoff/egret.limits.toml --library kit \
+	$(PYTHON) -m egret.characterise --root build/kit --limits signoff/egret.limits.toml --library kit --no-budget \
 		--netlists build/kit/extracted --gds build/kit/gds --out build/kit/lib --work build/kit/characterise
 	$(PYTHON) -m egret.compare report --run "make compare$(if $(KIT_CELLS), KIT_CELLS='$(KIT_CELLS)')" $(KIT_CELLS)
 

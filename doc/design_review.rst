@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 Each finding of the plan's design review (B1-B5, O1-O4, L1-L5, S1) and of the reviews of the
-changed plan (R1-R5, F5), with the case that fails, how bad it is, what we did about it, and the test
+changed plan (R1-R5, F1-F5), with the case that fails, how bad it is, what we did about it, and the test
 or run that covers it. Where the part is not built yet, the last column names the step of the
 plan's order of work that brings it, and the pending row that keeps it open.
 
@@ -152,7 +152,7 @@ plan's order of work that brings it, and the pending row that keeps it open.
      - medium
      - The block grows with the library, and each new cell joins it in its own issue.
        ``SKIP_REPAIR_TIE_FANOUT=1``.
-     - Step 6 (``plan:block:xor_circuit``) and later blocks.
+     - ``block/config.mk`` and ``tests/test_block.py``; each later cell joins the block in its issue.
    * - R4
      - Four rule-table rows (site width, pin grid, Metal1 pitch, row height) have no DRC rule key,
        so a comparison by key fails or skips them without notice.
@@ -167,6 +167,42 @@ plan's order of work that brings it, and the pending row that keeps it open.
      - medium
      - The sizing study runs with CMP42_1, outside CI.
      - Step 8 (``plan:study:sizing``).
+   * - F1
+     - Under ``taskset -c 0,1`` the worker count fell back to ``os.cpu_count()``, so eight workers
+       shared two cores and the 2-core budget read the oversubscription as cost.
+     - high
+     - The default worker count is the process's CPU affinity (``os.sched_getaffinity``). The
+       characteriser prints each cell's transients, time points and CPU seconds, and fails past its
+       committed count budget.
+     - ``tests/test_characterise.py::test_jobs`` (an affinity of two on eight cores),
+       ``test_budget_just_past_each_limit``; the README's 2-core stage times.
+   * - F2
+     - Keeping only the slowest state on the full grid after a few inner points: XOR2_1's slowest
+       state changes across the grid, and the default table would read up to 54 % short.
+     - high
+     - A state leaves the full grid only when it is more than 3 % faster in delay and transition at
+       every screen point. Cells of up to three inputs keep every state. Points added where the
+       slowest state changes come with CMP42_1, the first cell that is screened.
+     - ``tests/test_characterise.py::test_screen_keeps_the_slowest_state_and_those_within_three_percent``;
+       step 8 (``plan:cell:egret_cmp42_1``).
+   * - F3
+     - A node that a state leaves floating draws a tail that outlasts any window, so the energy
+       moves with the window's length.
+     - medium
+     - The standing current is the final state's DC current from an operating point. The window
+       ends from the outputs' settling, and what comes after counts as the state's leakage. The
+       converged reference integrates one more window and lists every point whose tail passes 1 %.
+     - ``tests/test_characterise.py::test_xor_state_energy_against_a_second_simulation`` (the tail
+       over 20 ns, stated and bounded), ``tests/test_converge.py::test_one_point_against_a_finer_run``
+       (the floating-node point among them); ``make converge`` and its ``plan:case:converge_*`` rows.
+   * - F4
+     - One load on every output, checked on delay alone: a pulse on an output that should hold puts
+       its load's energy into another output's table.
+     - medium
+     - Every transient of a multi-output cell records the largest excursion of each output that does
+       not switch and fails past a tenth of the swing. This comes with FA_1, the first cell with two
+       outputs.
+     - Step 7 (``plan:cell:egret_fa_1``) and step 8 (``plan:cell:egret_cmp42_1``).
    * - F5
      - Two bisections of about 3 % steps put a true 19.85 fC and a true 20.35 fC in one step, so a
        ratio of 0.975 reads 1.00.

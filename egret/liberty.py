@@ -386,6 +386,11 @@ def _conditions(side, indent):
     return f"{pad}when : \"{_when(side)}\";\n{pad}sdf_cond : \"({condition})\";\n"
 
 
+def index_key(first, second):
+    """A hashable form of a table's two indices, equal for indices that print alike."""
+    return tuple(_number(value / TIME) for value in first), tuple(_number(value / CAP) for value in second)
+
+
 def _logic(cell, what, templates):
     area, footprint = _cell_head(cell, what)
     pg = _pg_pins(cell, what)
@@ -486,14 +491,16 @@ def _logic(cell, what, templates):
             text.append(f"      timing () {{\n        related_pin : \"{name}\";\n" + _conditions(side, 8)
                         + f"        timing_sense : {arc['sense']};\n        timing_type : combinational;\n")
             for kind, scale in (("cell_rise", TIME), ("rise_transition", TIME), ("cell_fall", TIME), ("fall_transition", TIME)):
-                text.append(_group_table(kind, templates["delay", shape], first, second, tables[kind], scale, 8))
+                text.append(_group_table(kind, templates["delay", index_key(first, second)], first, second, tables[kind],
+                                         scale, 8))
             text.append("      }\n")
         for name, side in groups:
             tables = found[pin, name, side][1]
             text.append(f"      internal_power () {{\n        related_pin : \"{name}\";\n"
                         + (f"        when : \"{_when(side)}\";\n" if side else ""))
             for kind in ("rise_power", "fall_power"):
-                text.append(_group_table(kind, templates["power", shape], first, second, tables[kind], ENERGY, 8))
+                text.append(_group_table(kind, templates["power", index_key(first, second)], first, second, tables[kind],
+                                         ENERGY, 8))
             text.append("      }\n")
         text.append("    }\n")
     text.append("  }\n")
@@ -527,7 +534,8 @@ def write(library):
     names = [_check_name(_need(cell, "name", "cell"), "cell name") for cell in cells]
     if len(set(names)) != len(names):
         raise LibertyError("library: a cell is given twice")
-    # Templates: one per table shape, its index that of the first table of that shape.
+    # Templates: one per distinct index, named after the first cell that uses it, so every table's
+    # template describes the table's own index.
     templates, indices, bodies = {}, {}, []
     for cell in cells:
         what = f"cell {cell['name']}"
@@ -537,12 +545,12 @@ def write(library):
         elif kind == "logic":
             slews, loads = cell.get("slew_index"), cell.get("load_index")
             if slews is not None and loads is not None:
-                shape = (len(slews), len(loads))
+                key = index_key(_index(slews, f"{what} slew_index"), _index(loads, f"{what} load_index"))
                 for form in ("delay", "power"):
-                    templates.setdefault((form, shape), f"{form}_{shape[0]}x{shape[1]}")
+                    templates.setdefault((form, key), f"{form}_{cell['name']}")
             body, index = _logic(cell, what, templates)
             if index is not None:
-                indices.setdefault((len(index[0]), len(index[1])), index)
+                indices.setdefault(index_key(*index), index)
             bodies.append(body)
         else:
             raise LibertyError(f"{what}: kind {kind!r} is not logic, filler or tapcap")
@@ -571,8 +579,8 @@ def write(library):
              f"    voltage : {_number(vdd)};", "  }", f"  default_operating_conditions : {name};"]
     if indices:
         head.append(f"  default_max_transition : {_number(max(index[0][-1] for index in indices.values()) / TIME)};")
-    for (form, shape), template in sorted(templates.items()):
-        first, second = indices[shape]
+    for (form, key), template in sorted(templates.items(), key=lambda item: item[1]):
+        first, second = indices[key]
         kind, variable = ("lu_table_template", "input_net_transition") if form == "delay" else ("power_lut_template", "input_transition_time")
         head += [f"  {kind} ({template}) {{", f"    variable_1 : {variable};", "    variable_2 : total_output_net_capacitance;",
                  f"    index_1 ({_quote_list(first, TIME)});", f"    index_2 ({_quote_list(second, CAP)});", "  }"]

@@ -53,6 +53,11 @@ def run(deck_text, folder, name="deck"):
     """Write the deck into folder and run `ngspice -b` on it there, beside a copy of the kit's
     .spiceinit, with one thread. Return the log's text. A non-zero exit or an error line in the log
     raises SpiceError. There is no time-out, because a deck bounds its work by its number of points."""
+    return run_measured(deck_text, folder, name)[0]
+
+
+def run_measured(deck_text, folder, name="deck"):
+    """As run, and also the CPU seconds that ngspice took (user and system)."""
     os.makedirs(folder, exist_ok=True)
     deck, log = os.path.join(folder, f"{name}.sp"), os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
@@ -62,15 +67,20 @@ def run(deck_text, folder, name="deck"):
     if not program:
         raise SpiceError("ngspice is not on PATH")
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=pdk_root(), OMP_NUM_THREADS="1")
-    done = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    # wait4 rather than communicate, so the rusage is this child's alone while other workers run.
+    child = subprocess.Popen([program, "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    text = child.stdout.read()
+    child.stdout.close()
+    _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
     with open(log, "w") as handle:
-        handle.write(done.stdout)
-    found = errors(done.stdout)
-    if done.returncode != 0 or found:
-        shown = "; ".join(found[:3]) or f"exit code {done.returncode}"
+        handle.write(text)
+    found = errors(text)
+    if child.returncode != 0 or found:
+        shown = "; ".join(found[:3]) or f"exit code {child.returncode}"
         raise SpiceError(f"ngspice failed on {deck}: {shown} (see {log})")
-    return done.stdout
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def joined_lines(path):

@@ -41,6 +41,7 @@ def project(tmp_path, netlist="inv.spice", gds=True):
         shutil.copyfile(os.path.join(CASES, f"{name}.toml"), root / "cells" / name / "cell.toml")
         if gds:
             make_gds(root / "build" / "gds" / f"{name}.gds", name, 2.40 if name == "egret_inv_2" else 0.48, 5.04)
+    shutil.copyfile(os.path.join(CASES, "budget.csv"), root / "cells" / "budget.csv")
     (root / "signoff").mkdir()
     shutil.copyfile(os.path.join(CASES, "limits.toml"), root / "signoff" / "egret.limits.toml")
     if netlist:
@@ -161,7 +162,11 @@ def test_jobs(monkeypatch):
     monkeypatch.setenv("EGRET_JOBS", "3")
     assert ch.jobs() == 3
     monkeypatch.delenv("EGRET_JOBS")
-    assert ch.jobs() == (os.cpu_count() or 1)
+    assert ch.jobs() == len(os.sched_getaffinity(0))
+    # Under taskset -c 0,1 on a larger machine: two workers, whatever os.cpu_count says
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    assert ch.jobs() == 2
     for bad in ("0", "two", ""):
         monkeypatch.setenv("EGRET_JOBS", bad)
         with pytest.raises(ch.CharacteriseError):
@@ -286,21 +291,28 @@ def test_split_energy_over_a_cycle_keeps_the_sum():
     assert rise + fall == pytest.approx(3.6e-15, rel=1e-9, abs=0)
 
 
-def synthetic(rise=0, begin=None, end=None):
-    """A point of the inverter into 10 fF (its input falls unless rise is 1), and printed figures for it."""
+NO_CURRENT = {"A": 0.0, "VDD": 0.0, "VSS": 0.0}
+
+
+def synthetic(rise=0, begin=None, end=None, settled=0.3e-9):
+    """A point of the inverter into 10 fF (its input falls unless rise is 1), and printed figures for it:
+    the output settles at `settled` and the window ends MARGIN of that span later."""
     with open(os.path.join(CASES, "egret_inv_2.toml"), "rb") as handle:
         cell = tomllib.load(handle)
     corner = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
     point = ch.Point(ch.cases(cell)[0], rise, 0.1e-9, 10e-15, (0, 0))
-    found = {"tin": 1.0e-10, "tmid0": 1.3e-10, "tlow0": 1.2e-10, "thigh0": 1.5e-10,
+    start, end_of_ramp, _, _ = ch.timing(cell, point)
+    window = ch.window_end(start, end_of_ramp, settled)
+    found = {"tin": 1.0e-10, "tset": settled, "twin": window, "tend": window, "points": 400,
+             "tmid0": 1.3e-10, "tlow0": 1.2e-10, "thigh0": 1.5e-10,
              "vbegin0": 1.2 * rise if begin is None else begin, "vend0": 1.2 * (1 - rise) if end is None else end,
-             "qdd": -20e-15, "idd": 0.0, "qss": 5e-15, "iss": 0.0, "qin": 7e-15, "iin": 0.0}
+             "qdd": -20e-15, "qss": 5e-15, "qin": 7e-15}
     return cell, corner, point, found
 
 
 def test_transient_figures_by_hand():
     cell, corner, point, found = synthetic()
-    figures, charge = ch.transient_figures(cell, corner, point, found, "deck.sp")
+    figures, charge = ch.transient_figures(cell, corner, point, found, "deck.sp", NO_CURRENT)
     delay, transition, energy = figures["Y"]
     assert delay == pytest.approx(30e-12, rel=1e-9, abs=0)
     assert transition == pytest.approx(30e-12, rel=1e-9, abs=0)
@@ -308,22 +320,45 @@ def test_transient_figures_by_hand():
     assert energy == pytest.approx(15e-15 - 7.2e-15, rel=1e-9, abs=0)
     assert charge == pytest.approx(7e-15, rel=1e-9, abs=0)
 
-    # A standing 1 uA from VDD to VSS over the 1326.67 ps from the edge's start to the stop time
-    start, _, stop, _ = ch.timing(cell, point)
-    assert stop - start == pytest.approx(1326.667e-12, rel=1e-6, abs=0)
-    found.update(idd=-1e-6, iss=1e-6)
-    figures, _ = ch.transient_figures(cell, corner, point, found, "deck.sp")
-    standing = 1.2 * 1e-6 * 1326.667e-12
-    assert figures["Y"][2] == pytest.approx(15e-15 - standing - 7.2e-15, rel=1e-6, abs=0)
+    # The window: settled at 300 ps, after the ramp's end at 20 + 166.7 ps, so it ends at 300 ps + half of
+    # the 280 ps since the edge's start, 440 ps. A standing 1 uA from VDD to VSS over those 420 ps is removed.
+    start = ch.timing(cell, point)[0]
+    assert found["twin"] - start == pytest.approx(420e-12, rel=1e-9, abs=0)
+    figures, _ = ch.transient_figures(cell, corner, point, found, "deck.sp", {"A": 0.0, "VDD": -1e-6, "VSS": 1e-6})
+    standing = 1.2 * 1e-6 * 420e-12
+    assert figures["Y"][2] == pytest.approx(15e-15 - standing - 7.2e-15, rel=1e-9, abs=0)
+
+
+def test_window_ends_after_the_ramp_too():
+    # A slow ramp ends after the output settles: the window runs from the ramp's end.
+    assert ch.window_end(20e-12, 4.2e-9, 3.0e-9) == pytest.approx(4.2e-9 + 0.5 * 4.18e-9, rel=1e-12, abs=0)
+    assert ch.window_end(20e-12, 4.2e-9, 5.0e-9) == pytest.approx(5.0e-9 + 0.5 * 4.98e-9, rel=1e-12, abs=0)
+    # The run is long enough for the reference's window of a point that settles just before the limit.
+    for reference in (False, True):
+        limit = 1e-9
+        window = ch.window_end(0.0, 0.5e-9, limit)
+        if reference:
+            window *= ch.REFERENCE_WINDOW
+        assert ch.run_length(limit, reference) > window
+
+
+def test_unsettled_short_or_misplaced_window_fails():
+    cell, corner, point, found = synthetic()
+    limit = ch.timing(cell, point)[2]
+    for change, message in (({"tset": limit}, "had not settled"), ({"tend": found["twin"] * 0.999}, "before its window"),
+                            ({"twin": found["twin"] * 1.001}, "the window ends at")):
+        bad = dict(found, **change)
+        with pytest.raises(ch.CharacteriseError, match=message):
+            ch.transient_figures(cell, corner, point, bad, "deck.sp", NO_CURRENT)
 
 
 def check_limit(rise, begin, end, message):
     cell, corner, point, found = synthetic(rise, begin, end)
     if message is None:
-        ch.transient_figures(cell, corner, point, found, "deck.sp")
+        ch.transient_figures(cell, corner, point, found, "deck.sp", NO_CURRENT)
     else:
         with pytest.raises(ch.CharacteriseError, match=message):
-            ch.transient_figures(cell, corner, point, found, "deck.sp")
+            ch.transient_figures(cell, corner, point, found, "deck.sp", NO_CURRENT)
 
 
 def test_settling_and_start_limits():
@@ -349,6 +384,7 @@ def test_missing_or_garbled_figures_fail(tmp_path):
     corner = ch.corners(str(root))[0]
     chunks = ch.plan(cell, corner, str(root / "build" / "extracted" / "egret_inv_2.spice"), str(tmp_path / "w"), SLEWS, LOADS)
     transient, leakage = chunks[0], chunks[-1]
+    transient.standing = {ch.state_key(state): NO_CURRENT for state in leakage.points}
     for chunk in (transient, leakage):
         with pytest.raises(ch.CharacteriseError, match="lacks the figures") as error:
             ch.read_log(chunk, "EGRET begin 0\nEGRET end 0\n")
@@ -363,13 +399,18 @@ def test_missing_or_garbled_figures_fail(tmp_path):
     assert "vbegin0" in str(error.value) and "qss" in str(error.value)
 
     # One figure short of a whole point
-    for name in ("vbegin0", "qss", "iin"):
+    for name in ("vbegin0", "qss", "twin", "points"):
         cell, corner, point, found = synthetic()
         del found[name]
         with pytest.raises(ch.CharacteriseError, match=f"deck.sp: .* lacks the figure {name}$"):
-            ch.transient_figures(cell, corner, point, found, "deck.sp")
-    with pytest.raises(ch.CharacteriseError, match="lacks the figure i_vdd$"):
+            ch.transient_figures(cell, corner, point, found, "deck.sp", NO_CURRENT)
+    with pytest.raises(ch.CharacteriseError, match="lacks the figures i_vdd, i_vss$"):
         ch.leakage_figure(cell, corner, {"A": 1}, {"i_a": 1e-12}, "deck.sp")
+
+    # A transient whose final state has no operating point
+    transient.standing = {}
+    with pytest.raises(ch.CharacteriseError, match="no operating point of the state"):
+        ch.read_log(transient, "EGRET begin 0\nEGRET end 0\n")
 
 
 def test_help_prints_the_description(capsys):
@@ -491,15 +532,19 @@ def test_cycle_energy_keeps_the_sum_of_the_vdd_only_split(characterised):
     # From the same runs' logs: VDD's energy over both edges, standing current removed, less C * V^2.
     cell = read_cell(str(root), "egret_inv_2")
     corner = ch.corners(str(root))[0]
-    chunk = ch.plan(cell, corner, str(root / "build" / "extracted" / "egret_inv_2.spice"), str(root / "build" / "work"),
-                    SLEWS, LOADS)[0]
+    chunks = ch.plan(cell, corner, str(root / "build" / "extracted" / "egret_inv_2.spice"), str(root / "build" / "work"),
+                     SLEWS, LOADS)
+    chunk, leakage = chunks[0], chunks[-1]
+    with open(os.path.join(leakage.folder, "deck.log")) as handle:
+        states = ch.spice.blocks(handle.read())
+    standing = {state["A"]: states[number]["i_vdd"] for number, state in enumerate(leakage.points)}
     with open(os.path.join(chunk.folder, "deck.log")) as handle:
         printed = ch.spice.blocks(handle.read())
     supplied = np.zeros(len(LOADS))
     for number, point in enumerate(chunk.points):
-        start, _, stop, _ = ch.timing(cell, point)
+        start = ch.timing(cell, point)[0]
         found = printed[number]
-        supplied[point.at[1]] += -1.2 * (found["qdd"] - found["idd"] * (stop - start))
+        supplied[point.at[1]] += -1.2 * (found["qdd"] - standing[point.rise] * (found["twin"] - start))
     assert rise_power + fall_power == pytest.approx(supplied - LOADS * 1.44, rel=1e-3, abs=0)
 
     # A VDD-only split left fall_power below zero at these points.
@@ -544,16 +589,23 @@ def test_decks_keep_memory_bounded(tmp_path):
     for chunk in chunks:
         text = ch.deck(chunk)
         lines = [line.strip() for line in text.splitlines()]
-        saves = [line for line in lines if line.startswith("save ")]
-        assert saves == ["save v(n_a) v(n_y) i(v_a) i(v_vdd) i(v_vss)"], saves
+        saves = {line for line in lines if line.startswith("save ")}
+        assert saves == {"save v(n_a) v(n_y) i(v_a) i(v_vdd) i(v_vss)"}, saves
         analyses = [line for line in lines if line.startswith(("tran ", "op"))]
         destroys = [line for line in lines if line == "destroy all"]
         assert len(analyses) == len(chunk.points) == len(destroys)
         assert not any(line.startswith(("write", "set filetype", ".save", "rawfile")) for line in lines)
-        # destroy all follows each analysis before the next one starts
-        order = ["run" if line.startswith(("tran ", "op")) else "destroy"
-                 for line in lines if line.startswith(("tran ", "op")) or line == "destroy all"]
-        assert order == ["run", "destroy"] * len(chunk.points)
+        # destroy all follows each analysis before the next one starts, and the saves, which delete all
+        # drops with the stop conditions, stand again before every analysis.
+        order = [("run" if line.startswith(("tran ", "op")) else "destroy" if line == "destroy all"
+                  else "save" if line.startswith("save ") else "delete")
+                 for line in lines if line.startswith(("tran ", "op", "save ")) or line in ("destroy all", "delete all")]
+        runs = [word for word in order if word in ("run", "destroy")]
+        assert runs == ["run", "destroy"] * len(chunk.points)
+        for k, word in enumerate(order):
+            if word == "run":
+                last = max((j for j in range(k) if order[j] in ("save", "delete")), default=None)
+                assert last is not None and order[last] == "save"
 
 
 # SIDE STATES IN NGSPICE
@@ -608,31 +660,29 @@ def test_xor_has_a_group_per_side_state_and_a_slowest_default(xor_characterised)
 
 
 def test_xor_state_energy_against_a_second_simulation(xor_characterised, tmp_path):
+    """The floating-node point: with A and B high the NOR2's series node floats and drifts for far longer
+    than the window. A second simulation integrates the same edge over 20 ns, removing the final state's DC
+    currents from its own operating point; what it gains over our window is the tail that the window leaves
+    to the state's leakage."""
     root, pin = xor_characterised
     state = groups(pin, "internal_power")["A", "B"]
-    rise_power = state.all("rise_power")[0].table()[2][0, 0] * 1e-12          # A falls, X rises
     fall_power = state.all("fall_power")[0].table()[2][0, 0] * 1e-12          # A rises, X falls
+    rise_power = state.all("rise_power")[0].table()[2][0, 0] * 1e-12          # A falls, X rises
     ramp, load = SLEWS[0] / 0.6, LOADS[0]
-    # B held high; A falls at 100 ps and rises at 2 ns. Each edge: the mean of VDD's and VSS's energy over
-    # its window, standing current removed, less half C * V^2 of the load. A starts high because the NOR2's
-    # series node floats there: the characteriser starts each edge from the operating point, where that
-    # node sits at its leakage level, and a preceding edge would leave it elsewhere.
-    body = (f"vb b 0 1.2\nva a 0 pwl(0 1.2 100p 1.2 {100e-12 + ramp:.6g} 0 2n 0 {2e-9 + ramp:.6g} 1.2)\n"
-            f"cl x 0 {load:.6g}\nx1 x a b vdd vss egret_xor2_1\n.tran 0.5p 4n\n"
-            ".meas tran qdddown integ i(vdd) from=100p to=2n\n.meas tran qssdown integ i(vss) from=100p to=2n\n"
-            ".meas tran idddown find i(vdd) at=2n\n.meas tran issdown find i(vss) at=2n\n"
-            ".meas tran qddup integ i(vdd) from=2n to=4n\n.meas tran qssup integ i(vss) from=2n to=4n\n"
-            ".meas tran iddup find i(vdd) at=4n\n.meas tran issup find i(vss) at=4n\n")
-    found = second_run(root, tmp_path, body, "xor_edges", cell="egret_xor2_1")
-    edge = {}
-    for name, span in (("down", 1.9e-9), ("up", 2e-9)):
-        supplied = -1.2 * (found[f"qdd{name}"] - found[f"idd{name}"] * span)
-        taken = 1.2 * (found[f"qss{name}"] - found[f"iss{name}"] * span)
-        edge[name] = (supplied + taken) / 2 - load * 1.44 / 2
-    assert fall_power == pytest.approx(edge["up"], rel=0.05, abs=0)
-    assert rise_power == pytest.approx(edge["down"], rel=0.05, abs=0)
-    # The edges differ by far more than the tolerance, so a swap would show.
-    assert edge["down"] / edge["up"] > 1.3
+    found = second_run(root, tmp_path, "vb b 0 1.2\nva a 0 1.2\nx1 x a b vdd vss egret_xor2_1\n.dc va 0 1.2 1.2\n"
+                       ".meas dc iddop find i(vdd) at=1.2\n.meas dc issop find i(vss) at=1.2\n", "xor_op", cell="egret_xor2_1")
+    standing = (found["iddop"], found["issop"])
+    body = (f"vb b 0 1.2\nva a 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2)\n"
+            f"cl x 0 {load:.6g}\nx1 x a b vdd vss egret_xor2_1\n.tran 0.5p 20.1n\n"
+            ".meas tran qdd integ i(vdd) from=100p to=20.1n\n.meas tran qss integ i(vss) from=100p to=20.1n\n")
+    found = second_run(root, tmp_path, body, "xor_long", cell="egret_xor2_1")
+    supplied = -1.2 * (found["qdd"] - standing[0] * 20e-9)
+    taken = 1.2 * (found["qss"] - standing[1] * 20e-9)
+    long = (supplied + taken) / 2 - load * 1.44 / 2
+    # Measured at this point: 3.30 fJ in our window, 8.9 % more over 20 ns. The tail must be there, and bounded.
+    assert 0.005 < long / fall_power - 1 < 0.12
+    # The other edge ends in A low and B high, where no node floats: it differs by far more, so a swap would show.
+    assert rise_power / fall_power > 1.3
 
 
 def test_screen_of_a_wide_cell_keeps_one_group_of_the_slowest_states(xor_characterised, tmp_path, monkeypatch, capsys):
@@ -659,3 +709,70 @@ def test_another_limits_file_and_library_name(tmp_path):
     assert "library (kit_slow_1p08V_125C)" in text and "Library kit_slow_1p08V_125C:" in text
     done = run_cli(root, "--limits", str(tmp_path / "none.toml"), "--cells", "egret_fill_1")
     assert done.returncode == 1 and "none.toml is missing" in done.stderr
+
+
+# COUNT BUDGET
+
+def budget_file(tmp_path, rows, header="cell,corner,transients,time_points,why"):
+    path = tmp_path / "budget.csv"
+    path.write_text(header + "\n" + "".join(row + "\n" for row in rows))
+    return str(path)
+
+
+def test_budget_just_past_each_limit(tmp_path):
+    path = budget_file(tmp_path, ["egret_inv_2,typ_1p20V_25C,198,70000,grid"])
+    limits = ch.read_budget(path)
+    ch.check_budget(limits, path, "egret_inv_2", "typ_1p20V_25C", ch.Counts(198, 70000, 1.0))
+    with pytest.raises(ch.CharacteriseError, match="199 transients pass the budget of 198"):
+        ch.check_budget(limits, path, "egret_inv_2", "typ_1p20V_25C", ch.Counts(199, 70000, 1.0))
+    with pytest.raises(ch.CharacteriseError, match="70001 time points pass the budget of 70000"):
+        ch.check_budget(limits, path, "egret_inv_2", "typ_1p20V_25C", ch.Counts(198, 70001, 1.0))
+    with pytest.raises(ch.CharacteriseError, match="no budget for egret_inv_2 at slow_1p08V_125C"):
+        ch.check_budget(limits, path, "egret_inv_2", "slow_1p08V_125C", ch.Counts(1, 1, 1.0))
+
+
+@pytest.mark.parametrize("rows, header, message", [
+    (["egret_inv_2,typ_1p20V_25C,198,many,grid"], None, "no whole number"),
+    (["egret_inv_2,typ_1p20V_25C,198,70000"], None, "filled fields"),
+    (["egret_inv_2,typ_1p20V_25C,198,70000,"], None, "filled fields"),
+    (["egret_inv_2,typ_1p20V_25C,0,70000,grid"], None, "below 1"),
+    (["egret_inv_2,typ_1p20V_25C,1,2,a", "egret_inv_2,typ_1p20V_25C,1,2,b"], None, "given twice"),
+    (["egret_inv_2,typ_1p20V_25C,1,2,a"], "cell,corner,transients,points,why", "header"),
+])
+def test_garbled_budget_fails(tmp_path, rows, header, message):
+    path = budget_file(tmp_path, rows, header or "cell,corner,transients,time_points,why")
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.read_budget(path)
+
+
+def test_missing_budget_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="count budget .* is missing"):
+        ch.read_budget(str(tmp_path / "none.csv"))
+
+
+def test_run_past_its_budget_fails_before_its_transients(tmp_path):
+    root = project(tmp_path)
+    (root / "cells" / "budget.csv").write_text("cell,corner,transients,time_points,why\n"
+                                               "egret_inv_2,typ_1p20V_25C,4,10,too few transients\n")
+    done = run_cli(root, "--corner", "typ_1p20V_25C", "--cells", "egret_inv_2")
+    assert done.returncode == 1
+    assert re.search(r"egret_inv_2 at typ_1p20V_25C: \d+ transients pass the budget of 4", done.stderr)
+    assert not os.path.isdir(root / "build" / "characterise" / "typ_1p20V_25C" / "egret_inv_2" / "case000_slew0")
+
+
+def test_counts_are_printed(characterised, capsys):
+    root, _ = characterised
+    corner = ch.corners(str(root))[0]
+    budget = budget_file(root, ["egret_inv_2,typ_1p20V_25C,4,10,too few time points"])
+    with pytest.raises(ch.CharacteriseError, match="time points pass the budget of 10"):
+        ch.characterise(str(root), ["egret_inv_2"], [corner], str(root / "build" / "lib2"), str(root / "build" / "extracted"),
+                        str(root / "build" / "gds"), str(root / "build" / "work2"), workers=2,
+                        grids={"egret_inv_2": (SLEWS, LOADS)}, budget=budget)
+    assert re.search(r"egret_inv_2 at typ_1p20V_25C: 4 transients, \d+ time points, [\d.]+ CPU s", capsys.readouterr().out)
+
+
+def test_committed_budget_covers_every_logic_cell_at_every_corner():
+    limits = ch.read_budget(os.path.join(REPO, ch.BUDGET))
+    corners = [corner["name"] for corner in ch.corners(REPO)]
+    logic = [name for name in ch._cell.names(REPO) if read_cell(REPO, name)["kind"] == "logic"]
+    assert sorted(limits) == sorted((name, corner) for name in logic for corner in corners)

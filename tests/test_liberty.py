@@ -338,3 +338,41 @@ def test_side_state_groups_need_the_default_group_and_differ():
     cell["arcs"][2]["when"] = {"B": 0}
     with pytest.raises(liberty.LibertyError, match="when !B: given twice"):
         liberty.write(with_xor(cell))
+
+
+def templates_and_tables(text):
+    """(template name, its index_1, its index_2, table's index_1, table's index_2) of every table."""
+    library = liberty.read(text)
+    indices = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for template in library.all(kind):
+            indices[template.name] = (list(template.numbers("index_1")), list(template.numbers("index_2")))
+    out = []
+    for cell in library.all("cell"):
+        for pin in cell.all("pin"):
+            for group in pin.all("timing") + pin.all("internal_power"):
+                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+                    for found in group.all(name):
+                        out.append((found.name, *indices[found.name], list(found.numbers("index_1")),
+                                    list(found.numbers("index_2"))))
+    return out
+
+
+def test_each_table_names_a_template_of_its_own_index():
+    library = good()
+    other = copy.deepcopy(library["cells"][0])
+    other.update(name="egret_inv_4", footprint="egret_inv_4", load_index=[2 * load for load in LOADS])
+    library["cells"].append(other)
+    found = templates_and_tables(liberty.write(library))
+    assert {row[0] for row in found} == {"delay_egret_inv_2", "power_egret_inv_2", "delay_egret_inv_4", "power_egret_inv_4"}
+    for name, first, second, own_first, own_second in found:
+        assert (first, second) == (own_first, own_second), name
+
+
+def test_built_tables_name_templates_of_their_own_index():
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "lib", "egret_typ_1p20V_25C.lib")
+    with open(path) as handle:
+        found = templates_and_tables(handle.read())
+    assert found
+    for name, first, second, own_first, own_second in found:
+        assert (first, second) == (own_first, own_second), name

@@ -70,9 +70,11 @@ and the second simulation in the tests starts there too.
 ## Internal energy
 
 The deck saves the currents of both supply sources. For every edge we integrate them from the start
-of the input ramp to the stop time, and remove the standing current of each source (its current at
-the stop time, taken over the same span). VDD's charge times VDD is the energy it gives, and VSS's
-charge times VDD the energy it takes.
+of the input ramp to the end of the point's window, and remove each source's standing current over
+the same span. The standing current is the source's DC current in the state after the edge, from the
+operating point that the leakage run computes for that state. It is never the current at the
+window's end, which still carries the tail of any node that the state leaves floating. VDD's charge
+times VDD is the energy it gives, and VSS's charge times VDD the energy it takes.
 
 Each edge's internal energy is the mean of the two, less half of C * VDD^2 for each output that
 switches, at its own load. On a rising output VDD gives the load's C * VDD^2 while VSS takes none of
@@ -96,11 +98,6 @@ the cycle less C * VDD^2, as before the split. Note that the charge the input so
 the gate leaves through VDD and VSS, so part of it shows in each edge's figure. It cancels over a
 cycle.
 
-In INV_2's tables at the typical corner the two cycle sums differ by at most 0.15 fJ (2 %, at
-96.6 ps and 0.6 pF), and by under 0.5 % at 46 of the 49 points. This is the error of integrating the
-supply currents at the run's largest time step where a fast input drives a heavy load. The VSS
-integral now adds its own share of it.
-
 ## Pin capacitance and leakage
 
 Pin capacitance is the charge that the input's source delivers over the edge, less its standing
@@ -110,21 +107,76 @@ states, separately for the rising and the falling input. `capacitance` is the me
 Leakage is a DC operating point at every input state. The figure is the power that all sources
 deliver (VDD and the inputs held high), and `cell_leakage_power` is the mean over the states.
 
-## Run length and checks
+## Window, time step and checks
+
+A point's window starts with the input ramp and ends from the outputs' own settling. The run halts
+once every switching output is within 0.1 % of the swing of its final rail. The window then runs on
+from the later of that time and the ramp's end by half of its length so far, and the run stops
+there. Delay, transition and energy are all read in this window.
 
 | quantity | value |
 |---|---|
 | quiet time before the edge | 20 ps |
-| stop time | end of the ramp + 200 ps + 12 tau |
-| tau | 8 kOhm / drive x (load + 10 fF) |
-| largest time step | max(ramp, tau) / 200 |
+| settled | every switching output within 0.1 % of the swing of its final rail |
+| window end | t + 0.5 (t - start), with t the later of settling and the ramp's end |
+| largest time step | max(ramp / 200, tau / 100) |
+| tau | 8 kOhm / drive x (load + 10 fF), a generous bound used only for the step and the limit |
+| settling limit | end of the ramp + 200 ps + 12 tau |
+| ngspice options | gear, reltol 1e-4, trtol 1 |
 | start check | every switching output within 10 % of the swing of its rail at the edge's start |
-| settling check | every switching output within 0.1 % of the swing of its final rail at the stop time |
+| settling check | every switching output within 0.1 % of the swing of its final rail at the window's end |
 
-The figures are read at the stop time, so a run that has not settled fails the settling check
-rather than giving a short energy. Every figure that a point needs must be printed. A missing or
-unreadable figure, a failed check, a failed `meas` or any ngspice error stops the whole run with an
-error that names the deck, and no Liberty file is written.
+A run that has not settled by the limit fails, and so does a run that ends before its window's end.
+Every figure that a point needs must be printed. A missing or unreadable figure, a failed check, a
+failed `meas` or any ngspice error stops the whole run with an error that names the deck, and no
+Liberty file is written.
+
+The step bound follows the slower of the ramp and the output's time constant. Where the ramp is the
+slower, the output's edge is faster than the ramp, so the ramp gets twice the steps. The tighter
+truncation tolerance (trtol 1 against ngspice's 7) costs about 15 % more time points and brings
+the transition at the slowest inputs from about 1 % to within 0.25 % of a run with 16 times finer
+steps. We measured both on 18 XOR2_1 points at the typical corner.
+
+We also tried a breakpoint mesh on a dummy source, fine steps around the ramp and the output's edge
+and a coarse step in the tail. With the window ended at settling, the tail is short. On the same 18
+points the mesh saved 6 % of the time points at best, and its coarse tail put the energy off by up
+to 1.2 % at 0.3 pF, so no run uses it.
+
+What a node that the state leaves floating draws after the window is counted as that state's
+leakage, which the operating point does not see. With A and B high, XOR2_1's NOR2 series node
+drifts for far longer than the window. At the test grid's point of 96.6 ps and 1 fF, the edge of A
+that ends there reads 3.30 fJ in its window and 8.9 % more over 20 ns (schematic netlist, typical
+corner, `tests/test_characterise.py::test_xor_state_energy_against_a_second_simulation`). The
+converged reference below lists every point where doubling the window adds over 1 %.
+
+## Counts and budget
+
+The characteriser prints, for each cell and corner, its transients, ngspice's time points and the
+CPU seconds of its ngspice runs. `cells/budget.csv` holds each logic cell's budget at each corner:
+
+| column | meaning |
+|---|---|
+| `cell`, `corner` | the cell and the corner's name |
+| `transients` | the most transients the cell may run |
+| `time_points` | the most time points over those transients |
+| `why` | what sets the count (grid, side states) |
+
+The planned transients are checked before any of them runs, and the time points after. A cell
+over either, or with no row, stops the run. A change that grows a cell's grid or side states
+changes its row in the same commit and says why. `make compare` and `make grid`, which run outside
+CI, check no budget.
+
+## Converged reference
+
+`make converge`, outside CI, characterises every cell at every corner with the time steps four
+times finer and every window twice as long, and integrates the energy over the shipped window in
+the same run. `egret/converge.py` writes `reports/convergence.md` (generated, naming its run): the
+largest difference of every table of the committed Liberty against the reference, the tables over
+the bounds, and every point whose energy gains over 1 % from the shipped window's end to the
+reference's. The bounds are 0.2 % for delay and transition and 1 % for energy. Each miss needs a
+row `plan:case:converge_CELL_FIGURE` in `signoff/pending`, and `make converge` fails on a miss with
+no row. In CI, `tests/test_converge.py` holds one point of each cell, XOR2_1's floating-node point
+among them, against a run with the reference's steps and window.
 
 ## Workers
 
@@ -132,8 +184,11 @@ A chunk is one cell, corner, input, side state and slew (both input edges at eve
 cell and corner's leakage states. Each chunk is one ngspice process in batch mode with one thread,
 and runs its points in a `.control` loop. Only the stimulus, the outputs and the supply currents are
 saved, every plot is destroyed after its point and no raw file is written, so memory stays bounded.
-A pool of `EGRET_JOBS` workers (the number of cores when unset) runs the chunks, and the results are
-gathered in the chunks' fixed order. Decks and logs go under `build/characterise`.
+A pool of `EGRET_JOBS` workers runs the chunks, and the results are gathered in the chunks' fixed
+order. Without EGRET_JOBS the pool has one worker for each core that the process may run on
+(`os.sched_getaffinity`), so `taskset -c 0,1` gives two workers on a larger machine. The leakage
+runs go first, because every transient subtracts the DC currents of its final state. Decks and logs
+go under `build/characterise`.
 
 ## Comparison with the kit
 
