@@ -10,7 +10,7 @@ import tomllib
 import numpy as np
 
 from egret import cell as _cell
-from egret import liberty, spice
+from egret import files, liberty, spice
 from egret.cell import signal_pins, supply_pins
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -92,6 +92,7 @@ def subckt_ports(path, name):
     """The ports of .subckt NAME in a SPICE file (continuation lines read)."""
     if not os.path.isfile(path):
         raise CharacteriseError(f"netlist {path} is missing (run signoff extract first)")
+    spice.check_netlist(path)
     for line in spice.joined_lines(path):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
@@ -712,16 +713,7 @@ def characterise(root, names, chosen, out, netlists, gds, work, workers=None, gr
             texts[corner["name"]] = liberty.write(text)
         except liberty.LibertyError as error:
             raise CharacteriseError(f"corner {corner['name']}: {error}") from None
-    os.makedirs(out, exist_ok=True)
-    written = []
-    for name, text in texts.items():
-        path = os.path.join(out, f"{library}_{name}.lib")
-        temporary = f"{path}.tmp{os.getpid()}"
-        with open(temporary, "w") as handle:
-            handle.write(text)
-        os.replace(temporary, path)
-        written.append(path)
-    return written
+    return [files.write_text(os.path.join(out, f"{library}_{name}.lib"), text) for name, text in texts.items()]
 
 
 def main(argv=None):
@@ -754,7 +746,7 @@ def main(argv=None):
             raise CharacteriseError("no cell to characterise")
         written = characterise(root, names, chosen, place(args.out, "build/lib"), place(args.netlists, "build/extracted"),
                                place(args.gds, "build/gds"), place(args.work, "build/characterise"), library=args.library)
-    except (CharacteriseError, _cell.CellError, liberty.LibertyError, spice.SpiceError) as error:
+    except (CharacteriseError, _cell.CellError, liberty.LibertyError, spice.SpiceError, files.WriteError) as error:
         print(f"egret.characterise: error: {error}", file=sys.stderr)
         return 1
     for path in written:

@@ -183,7 +183,7 @@ class Library:
         try:
             self.group = liberty.read_file(path)
         except liberty.LibertyError as error:
-            raise CompareError(f"{path}: {error}") from None
+            raise CompareError(str(error)) from None
         self.path = path
         self.time = self.unit("time_unit", {"ps": 1e-12, "ns": 1e-9, "us": 1e-6})
         self.leakage = self.unit("leakage_power_unit", {"fw": 1e-15, "pw": 1e-12, "nw": 1e-9, "uw": 1e-6, "mw": 1e-3})

@@ -55,6 +55,10 @@ def subckt(path, name):
     Capacitors are read past; any other element fails, because the switch model would miss it."""
     if not os.path.isfile(path):
         raise HardeningError(f"netlist {path} is missing")
+    try:
+        spice.check_netlist(path)
+    except spice.SpiceError as error:
+        raise HardeningError(str(error)) from None
     ports, devices, inside = None, [], False
     for line in spice.joined_lines(path):
         words = line.split("$")[0].split()

@@ -6,6 +6,7 @@ import klayout.db as db
 
 from egret import rules as _rules
 from egret import cell as _cell
+from egret import files
 from egret.template import LAYERS
 
 ROOT = _rules.ROOT
@@ -262,14 +263,6 @@ def cell_lef(name, gds, table, info):
             + cell_abstract(name, gds, table, info) + "\nEND LIBRARY\n")
 
 
-def write(path, text):
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    temporary = path + ".tmp"
-    with open(temporary, "w") as handle:
-        handle.write(text)
-    os.replace(temporary, path)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the site LEF and each cell's LEF abstract from its GDS.")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "lef"))
@@ -278,12 +271,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         table = _rules.Table()
-        write(os.path.join(arguments.out, "egret_site.lef"), site_lef(table))
+        files.write_text(os.path.join(arguments.out, "egret_site.lef"), site_lef(table))
         for name in arguments.cells or _cell.names(ROOT):
             info = _cell.read(ROOT, name)
-            write(os.path.join(arguments.out, name + ".lef"),
-                  cell_lef(name, os.path.join(arguments.gds, name + ".gds"), table, info))
-    except (LefError, _rules.RuleTableError, _cell.CellError) as error:
+            files.write_text(os.path.join(arguments.out, name + ".lef"),
+                             cell_lef(name, os.path.join(arguments.gds, name + ".gds"), table, info))
+    except (LefError, _rules.RuleTableError, _cell.CellError, files.WriteError) as error:
         print(f"egret.lef: {error}", file=sys.stderr)
         return 1
     return 0

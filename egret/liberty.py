@@ -190,8 +190,9 @@ def read(text):
     def expect(mark):
         nonlocal at
         if at >= len(tokens) or tokens[at] != ("mark", mark):
-            got = tokens[at][1] if at < len(tokens) else "the end"
-            raise LibertyError(f"Liberty: expected {mark!r}, found {got!r}")
+            if at >= len(tokens):
+                raise LibertyError(f"Liberty: the text ends where {mark!r} is expected (cut short?)")
+            raise LibertyError(f"Liberty: expected {mark!r}, found {tokens[at][1]!r}")
         at += 1
 
     def statement(parent):
@@ -244,8 +245,16 @@ def read(text):
 
 
 def read_file(path):
-    with open(path, encoding="utf-8", errors="replace") as handle:
-        return read(handle.read())
+    """read() of a file; every fault names the file."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        return read(text)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
 
 
 # WRITER

@@ -27,6 +27,10 @@ class KitError(Exception):
     pass
 
 
+class KitMissing(KitError):
+    """No kit under PDK_ROOT at all, as against a kit file that lacks a value."""
+
+
 @dataclass(frozen=True)
 class Rule:
     name: str
@@ -83,6 +87,21 @@ def _statement(body, word, path, what):
     return found[0].split()
 
 
+def kit_file(relative, pdk_root=None):
+    """The path of a file of the kit under PDK_ROOT (or pdk_root). A missing PDK_ROOT or kit raises
+    KitMissing, a missing file of a kit that is there raises KitError."""
+    root = os.environ.get("PDK_ROOT") if pdk_root is None else pdk_root
+    if not root:
+        raise KitMissing(f"PDK_ROOT is not set, so the kit {KIT} cannot be read")
+    folder = os.path.join(root, KIT)
+    if not os.path.isdir(folder):
+        raise KitMissing(f"the kit {KIT} is missing under PDK_ROOT: {folder} is no folder")
+    path = os.path.join(root, relative)
+    if not os.path.isfile(path):
+        raise KitError(f"kit file {path} is missing")
+    return path
+
+
 def _lef_number(text, path, what):
     try:
         return float(text)
@@ -98,12 +117,7 @@ class Kit:
         self.files = {}
 
     def path(self, relative):
-        if not self.root:
-            raise KitError(f"PDK_ROOT is not set, so {relative} cannot be read")
-        path = os.path.join(self.root, relative)
-        if not os.path.isfile(path):
-            raise KitError(f"kit file {path} is missing")
-        return path
+        return kit_file(relative, self.root or "")
 
     def drc_values(self):
         if DRC_VALUES not in self.files:
@@ -202,11 +216,13 @@ def read(path=TABLE, kit=None):
             raise RuleTableError(f"{where} = {value} um is off the {GRID_NM} nm grid")
 
         try:
-            held, kit_file = kit.lookup(source)
+            held, held_in = kit.lookup(source)
+        except KitMissing as error:
+            raise RuleTableError(str(error)) from None
         except KitError as error:
             raise RuleTableError(f"{where}: {error}") from None
         if abs(held - kv) > 1e-9:
-            raise RuleTableError(f"{where}: kit value {kit_value} um differs from {source} = {held:g} um in {kit_file}")
+            raise RuleTableError(f"{where}: kit value {kit_value} um differs from {source} = {held:g} um in {held_in}")
 
         rule = Rule(name, v, source, kv, unit, why)
         if v < kv - 1e-9:
@@ -215,11 +231,11 @@ def read(path=TABLE, kit=None):
         rules[name] = rule
 
     try:
-        grid, kit_file = kit.lookup("drc:grid")
+        grid, held_in = kit.lookup("drc:grid")
     except KitError as error:
         raise RuleTableError(f"manufacturing grid: {error}") from None
     if abs(grid * 1000.0 - GRID_NM) > 1e-9:
-        raise RuleTableError(f"the table's grid of {GRID_NM} nm differs from drc:grid = {grid:g} um in {kit_file}")
+        raise RuleTableError(f"the table's grid of {GRID_NM} nm differs from drc:grid = {grid:g} um in {held_in}")
     return rules
 
 

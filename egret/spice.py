@@ -18,8 +18,10 @@ class SpiceError(RuntimeError):
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
-    if not root or not os.path.isdir(os.path.join(root, KIT)):
-        raise SpiceError(f"PDK_ROOT ({root!r}) does not hold {KIT}")
+    if not root:
+        raise SpiceError(f"PDK_ROOT is not set, so the kit {KIT} cannot be read")
+    if not os.path.isdir(os.path.join(root, KIT)):
+        raise SpiceError(f"the kit {KIT} is missing under PDK_ROOT: {os.path.join(root, KIT)} is no folder")
     return root
 
 
@@ -53,19 +55,26 @@ def run(deck_text, folder, name="deck"):
     """Write the deck into folder and run `ngspice -b` on it there, beside a copy of the kit's
     .spiceinit, with one thread. Return the log's text. A non-zero exit or an error line in the log
     raises SpiceError. There is no time-out, because a deck bounds its work by its number of points."""
-    os.makedirs(folder, exist_ok=True)
     deck, log = os.path.join(folder, f"{name}.sp"), os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(deck_text)
-    shutil.copyfile(spiceinit(), os.path.join(folder, ".spiceinit"))
+    settings = spiceinit()
+    try:
+        os.makedirs(folder, exist_ok=True)
+        with open(deck, "w") as handle:
+            handle.write(deck_text)
+        shutil.copyfile(settings, os.path.join(folder, ".spiceinit"))
+    except OSError as error:
+        raise SpiceError(f"cannot write {error.filename}: {error.strerror}") from None
     program = shutil.which("ngspice")
     if not program:
         raise SpiceError("ngspice is not on PATH")
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=pdk_root(), OMP_NUM_THREADS="1")
     done = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    with open(log, "w") as handle:
-        handle.write(done.stdout)
+    try:
+        with open(log, "w") as handle:
+            handle.write(done.stdout)
+    except OSError as error:
+        raise SpiceError(f"cannot write {log}: {error.strerror}") from None
     found = errors(done.stdout)
     if done.returncode != 0 or found:
         shown = "; ".join(found[:3]) or f"exit code {done.returncode}"
@@ -86,6 +95,27 @@ def joined_lines(path):
                 current = line
     lines.append(current)
     return lines
+
+
+def check_netlist(path):
+    """Raise SpiceError naming the file where a .subckt lacks its own .ends, as in a netlist cut short, so
+    that the fault is not left to ngspice, which names only the deck that includes it."""
+    unclosed = []
+    for line in joined_lines(path):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            unclosed.append(words[1])
+        elif head == ".ends":
+            if not unclosed:
+                raise SpiceError(f"netlist {path}: .ends with no .subckt open")
+            name = unclosed.pop()
+            if len(words) > 1 and words[1].lower() != name.lower():
+                raise SpiceError(f"netlist {path}: .ends {words[1]} closes .subckt {name}; is the file cut short?")
+    if unclosed:
+        raise SpiceError(f"netlist {path} is cut short: .subckt {unclosed[-1]} has no .ends")
 
 
 def blocks(text, tag="EGRET"):

@@ -51,12 +51,10 @@ class TemplateError(Exception):
 
 def kit_layers(pdk_root=None):
     """(path, {kit name: [source, ...]}) from the kit's KLayout layer properties."""
-    root = os.environ.get("PDK_ROOT") if pdk_root is None else pdk_root
-    if not root:
-        raise TemplateError(f"PDK_ROOT is not set, so {LAYER_PROPERTIES} cannot be read")
-    path = os.path.join(root, LAYER_PROPERTIES)
-    if not os.path.isfile(path):
-        raise TemplateError(f"kit layer file {path} is missing")
+    try:
+        path = _rules.kit_file(LAYER_PROPERTIES, pdk_root)
+    except _rules.KitError as error:
+        raise TemplateError(str(error)) from None
     try:
         tree = ElementTree.parse(path)
     except ElementTree.ParseError as error:
@@ -492,10 +490,16 @@ class CellLayout:
 
     # OUTPUT
     def write(self, path):
-        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         opt = db.SaveLayoutOptions()
         opt.format = "GDS2"
-        self.layout.write(path, opt)
+        try:
+            os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+            self.layout.write(path, opt)
+        except OSError as error:
+            raise TemplateError(f"cannot write {path}: {error.strerror}") from None
+        except RuntimeError as error:
+            # KLayout reports a file it cannot open as a RuntimeError naming the file.
+            raise TemplateError(f"cannot write {path}: {str(error).splitlines()[0]}") from None
 
 
 def out_path(name, argv):

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from egret import liberty
+from egret import files, liberty
 from egret import cell as _cell
 from egret.cell import signal_pins
 from egret.characterise import CharacteriseError, corners
@@ -106,12 +106,7 @@ def write_all(root, names, lib_path, out=None):
     written = []
 
     def put(path, text):
-        os.makedirs(os.path.dirname(path), exist_ok=True)
-        temporary = f"{path}.tmp{os.getpid()}"
-        with open(temporary, "w") as handle:
-            handle.write(text)
-        os.replace(temporary, path)
-        written.append(path)
+        written.append(files.write_text(path, text))
 
     for cell in [cell for cell in cells if cell["name"] in names]:
         timed = cell["kind"] == "logic"
@@ -136,7 +131,7 @@ def main(argv=None):
         names = args.cells or _cell.names(root)
         written = write_all(root, names, os.path.abspath(args.lib) if args.lib else typical_lib(root),
                             os.path.abspath(args.out) if args.out else None)
-    except (VerilogError, CharacteriseError, _cell.CellError, liberty.LibertyError) as error:
+    except (VerilogError, CharacteriseError, _cell.CellError, liberty.LibertyError, files.WriteError) as error:
         print(f"egret.verilog: error: {error}", file=sys.stderr)
         return 1
     for path in written:

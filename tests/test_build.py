@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, one_line_naming, run_read_only
 
 
 def tree(tmp_path):
@@ -28,6 +28,30 @@ def test_gds_fails_when_the_rule_table_is_missing(tmp_path):
     os.remove(root / "rules" / "rule_table.csv")
     done = make(root, "gds")
     assert done.returncode != 0 and "rules/rule_table.csv is missing" in done.stderr
+
+
+# WRITE AND KIT FAULTS
+
+def test_layout_script_on_a_read_only_build_folder_fails_in_one_line(tmp_path):
+    target = tmp_path / "build" / "gds" / "egret_inv_2.gds"
+    done = run_read_only(tmp_path / "build", [sys.executable, os.path.join(ROOT, "cells", "egret_inv_2", "egret_inv_2.py"), str(target)])
+    assert one_line_naming(done, target), done.stderr
+    assert done.stderr.startswith("egret_inv_2.py: error: cannot write ")
+
+
+@pytest.mark.parametrize("command", [
+    ["cells/egret_inv_2/egret_inv_2.py", "{out}/egret_inv_2.gds"],
+    ["-m", "egret.lef", "--out", "{out}"],
+    ["-m", "egret.characterise", "--out", "{out}", "--work", "{out}"],
+])
+def test_a_missing_kit_is_named_under_pdk_root_not_in_a_table_row(tmp_path, command):
+    (tmp_path / "nokit").mkdir()
+    words = [word.format(out=tmp_path / "out") for word in command]
+    done = subprocess.run([sys.executable, *words], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, PDK_ROOT=str(tmp_path)))
+    assert one_line_naming(done, tmp_path / "ihp-sg13g2"), done.stderr
+    assert "the kit ihp-sg13g2 is missing under PDK_ROOT" in done.stderr and "rule_table.csv" not in done.stderr
+    assert not (tmp_path / "out").exists()
 
 
 def test_cell_names_the_known_cells_for_an_unknown_one():

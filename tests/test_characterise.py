@@ -9,8 +9,9 @@ import tomllib
 import numpy as np
 import pytest
 
+from conftest import one_line_naming, run_read_only
 from egret import characterise as ch
-from egret import liberty
+from egret import liberty, spice
 from egret.cell import CellError
 from egret.cell import read as read_cell
 
@@ -532,6 +533,47 @@ def test_missing_inputs_fail(tmp_path):
     assert done.returncode != 0 and "layout" in done.stderr and "missing" in done.stderr
     done = run_cli(root, "--corner", "nokit_corner")
     assert done.returncode != 0 and "no corner" in done.stderr
+
+
+@pytest.mark.parametrize("cut", [
+    lambda text: text[:text.index(".ends")],
+    lambda text: text[:text.index(".ends") + len(".ends egret_inv")],
+    lambda text: text[:len(text) // 2],
+])
+def test_netlist_cut_short_is_named_before_ngspice(tmp_path, cut):
+    root = project(tmp_path)
+    netlist = root / "build" / "extracted" / "egret_inv_2.spice"
+    netlist.write_text(cut(netlist.read_text()))
+    done = run_cli(root, "--corner", "typ_1p20V_25C")
+    assert one_line_naming(done, netlist), done.stderr
+    assert "cut short" in done.stderr
+    assert not (root / "build" / "characterise").exists()
+
+
+@pytest.mark.parametrize("text, fault", [
+    (".subckt a x\n.ends a\n", None),
+    (".subckt a x\n.subckt b y\n.ends\n.ends a\n", None),
+    (".subckt a x\n.subckt b y\n.ends b\n", "is cut short: .subckt a has no .ends"),
+    (".subckt a x\n.ends a\n.ends a\n", ".ends with no .subckt open"),
+    (".subckt a x\nr1 x 0 1k\n.end\n", "is cut short: .subckt a has no .ends"),
+])
+def test_check_netlist_pairs_every_subckt_with_its_ends(tmp_path, text, fault):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    if fault is None:
+        spice.check_netlist(str(path))
+    else:
+        with pytest.raises(spice.SpiceError, match=re.escape(fault)):
+            spice.check_netlist(str(path))
+
+
+def test_read_only_build_folder_fails_in_one_line_before_any_run(tmp_path):
+    root = project(tmp_path)
+    environment = dict(os.environ, PYTHONPATH=REPO, EGRET_JOBS="2")
+    done = run_read_only(root / "build", [sys.executable, "-m", "egret.characterise", "--root", str(root), "--corner", "typ_1p20V_25C"],
+                         env=environment)
+    assert one_line_naming(done, root / "build" / "characterise"), done.stderr
+    assert "cannot write" in done.stderr and not (root / "build" / "lib").exists()
 
 
 def test_decks_keep_memory_bounded(tmp_path):

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 
 import numpy as np
@@ -93,6 +94,14 @@ def test_transistors_that_disagree_with_the_function_fail():
 def test_a_netlist_the_switch_model_cannot_read_fails(name, message):
     with pytest.raises(hd.HardeningError, match=message):
         hd.subckt(os.path.join(CASES, f"{name}.spice"), name)
+
+
+def test_a_netlist_cut_short_names_the_file(tmp_path):
+    path = tmp_path / "swapped.spice"
+    text = open(os.path.join(CASES, "swapped.spice")).read()
+    path.write_text(text[:text.index(".ends")])
+    with pytest.raises(hd.HardeningError, match=f"netlist {re.escape(str(path))} is cut short"):
+        hd.subckt(str(path), "swapped")
 
 
 def test_a_netlist_without_the_cell_fails():

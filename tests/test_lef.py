@@ -8,7 +8,7 @@ import pytest
 
 from egret import lef, rules, template
 from egret.cell import read as read_cell
-from conftest import CELLS, ROOT
+from conftest import CELLS, ROOT, one_line_naming, run_read_only
 
 T = rules.Table()
 TEMPLATE = template.Template()
@@ -240,6 +240,14 @@ def test_main_on_missing_gds(tmp_path):
     command = [sys.executable, "-m", "egret.lef", "--gds", str(tmp_path), "--out", str(tmp_path / "lef"), INVERTER]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert (run.returncode, run.stderr) == (1, f"egret.lef: layout {tmp_path}/{INVERTER}.gds is missing\n")
+
+
+def test_main_on_a_read_only_build_folder_fails_in_one_line(built, tmp_path):
+    folder = tmp_path / "build"
+    command = [sys.executable, "-m", "egret.lef", "--gds", os.path.dirname(built[INVERTER]), "--out", str(folder / "lef")]
+    run = run_read_only(folder, command, cwd=ROOT)
+    assert one_line_naming(run, folder / "lef" / "egret_site.lef"), run.stderr
+    assert run.stderr.startswith("egret.lef: cannot write ")
 
 
 def test_tap_ring_is_no_diffusion(built):

@@ -124,7 +124,16 @@ def test_unknown_source_key_fails(tmp_path, source, message):
         rules.read(p)
 
 
-def test_pdk_root_without_the_kit_fails(tmp_path, monkeypatch):
+def test_pdk_root_without_the_kit_names_the_kit_not_a_row(tmp_path, monkeypatch):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(rules.RuleTableError) as caught:
+        rules.read()
+    assert str(caught.value) == f"the kit ihp-sg13g2 is missing under PDK_ROOT: {tmp_path}/ihp-sg13g2 is no folder"
+
+
+def test_kit_without_a_file_names_the_row(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(rules.RuleTableError, match=r":2: site_width: kit file .*sg13g2_tech.lef is missing"):
         rules.read()
@@ -132,7 +141,7 @@ def test_pdk_root_without_the_kit_fails(tmp_path, monkeypatch):
 
 def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(rules.RuleTableError, match="site_width: PDK_ROOT is not set"):
+    with pytest.raises(rules.RuleTableError, match="^PDK_ROOT is not set, so the kit ihp-sg13g2 cannot be read$"):
         rules.read()
 
 

@@ -221,7 +221,10 @@ def test_layer_without_kit_name_fails(monkeypatch):
 
 def test_missing_kit_layer_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(template.TemplateError, match="kit layer file .*sg13g2.lyp is missing"):
+    with pytest.raises(template.TemplateError, match="the kit ihp-sg13g2 is missing under PDK_ROOT"):
+        template.Template()
+    (tmp_path / "ihp-sg13g2").mkdir()
+    with pytest.raises(template.TemplateError, match="kit file .*sg13g2.lyp is missing"):
         template.Template()
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(template.TemplateError, match="PDK_ROOT is not set"):

@@ -2,9 +2,11 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
+from conftest import ROOT, one_line_naming, run_read_only
 from egret import liberty, verilog
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -143,3 +145,32 @@ def test_out_writes_the_build_and_leaves_the_committed_files(tmp_path):
     for name in ("egret_inv_2", "egret_fill_1"):
         assert (out / f"{name}.v").read_text() == (root / "cells" / name / f"{name}.v").read_text()
     assert (out / "egret.v").read_text() == (root / "verilog" / "egret.v").read_text()
+
+
+def verilog_cli(root, out, read_only=None):
+    command = [sys.executable, "-m", "egret.verilog", "--root", str(root), "--out", str(out)]
+    if read_only:
+        return run_read_only(read_only, command, cwd=ROOT)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("cut, says", [
+    (lambda text: text[:len(text) // 2], ""),
+    (lambda text: text.rstrip()[:-1], "the text ends where '}' is expected (cut short?)"),
+])
+def test_truncated_liberty_is_named_in_one_line(tmp_path, cut, says):
+    root = project(tmp_path)
+    path = root / "build" / "lib" / "egret_typ_1p20V_25C.lib"
+    path.write_text(cut(path.read_text()))
+    done = verilog_cli(root, tmp_path / "out")
+    assert one_line_naming(done, path), done.stderr
+    assert says in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_main_on_a_read_only_build_folder_fails_in_one_line(tmp_path):
+    root = project(tmp_path)
+    folder = tmp_path / "build"
+    done = verilog_cli(root, folder / "verilog", read_only=folder)
+    assert one_line_naming(done, folder / "verilog"), done.stderr
+    assert "cannot write" in done.stderr
