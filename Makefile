@@ -2,41 +2,80 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := $(sort $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml))))
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-GDS := $(CELLS:%=build/gds/%.gds)
 STAGE := scripts/stage
+DEPEND = $(PYTHON) scripts/depends
+LIMITS := signoff/egret.limits.toml
 
+# VIEWS
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/egret_site.lef
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/egret_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v) build/verilog/egret.v
+TOMLS := $(CELLS:%=cells/%/cell.toml)
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+GRIDS := $(wildcard $(CELLS:%=cells/%/grid.toml))
+
+.DELETE_ON_ERROR:
 .PHONY: all func gds lef extract lib verilog block block-flow block-kit grid compare hardening hardening-kit cell test pytest signoff release-views clean
 all: gds lef extract lib verilog
+
+gds: $(GDS) build/stamps/flat
+lef: $(LEF)
+extract: $(NETLISTS) build/stamps/kit-extract
+lib: $(LIBERTY)
+verilog: $(VERILOG)
 
 func:
 	$(PYTHON) -m func.check
 
-.SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.py cells/$$*/cell.toml egret/template.py egret/exclusive.py egret/cell.py egret/rules.py rules/rule_table.csv
-	$(PYTHON) cells/$*/$*.py $@
+# PYTHON MODULES OF EACH VIEW
+# Each recipe lists the project modules its generator imports in build/deps/ before it runs. A view whose
+# list is missing has an empty rule as prerequisite, so it is made again rather than taken as current.
+DEPS := $(CELLS:%=build/deps/gds-%.d) build/deps/flat.d build/deps/lef.d build/deps/lib.d build/deps/verilog.d
+include $(wildcard $(DEPS))
+$(DEPS):
 
-# A missing input would make make drop the pattern rule and keep a stale GDS.
-rules/rule_table.csv egret/template.py egret/exclusive.py egret/cell.py egret/rules.py:
+# MISSING INPUTS
+rules/rule_table.csv signoff/egret.toml signoff/kit.toml $(LIMITS):
 	@echo "make: $@ is missing" >&2; exit 1
 
 cells/%/cell.toml:
 	@echo "make: $@ is missing" >&2; exit 1
 
-gds: $(GDS)
-	$(PYTHON) -m egret.gds $(GDS)
+# LAYOUTS
+.SECONDEXPANSION:
+$(GDS): build/gds/%.gds: cells/$$*/$$*.py cells/$$*/cell.toml rules/rule_table.csv build/deps/gds-$$*.d
+	$(DEPEND) build/deps/gds-$*.d cells/$*/$*.py $@
+	$(PYTHON) cells/$*/$*.py $@
 
-lef: gds
+build/stamps/flat: $(GDS) build/deps/flat.d
+	$(DEPEND) build/deps/flat.d egret/gds.py $@
+	$(PYTHON) -m egret.gds $(GDS)
+	@mkdir -p $(@D) && touch $@
+
+$(LEF) &: $(GDS) $(TOMLS) rules/rule_table.csv build/deps/lef.d | build/stamps/flat
+	$(DEPEND) build/deps/lef.d egret/lef.py $(LEF)
 	$(PYTHON) -m egret.lef --out build/lef
 
-# The kit cells are extracted too: the hardening benches check their figures against these netlists.
-extract: gds lef
-	signoff extract signoff/egret.toml
-	signoff extract signoff/kit.toml --to build/kit/extracted
+# EXTRACTION
+# signoff extract reads the layouts, the schematics and the configuration with its limits, and no LEF.
+# One run takes all cells in about the time that three runs of one cell take.
+$(NETLISTS) &: $(GDS) $(SCHEMATICS) signoff/egret.toml $(LIMITS) | build/stamps/flat
+	signoff extract signoff/egret.toml $(CELLS)
 
-lib: extract
+# The kit cells are extracted too: the hardening benches check their figures against these netlists.
+build/stamps/kit-extract: signoff/kit.toml
+	signoff extract signoff/kit.toml --to build/kit/extracted
+	@mkdir -p $(@D) && touch $@
+
+# CHARACTERISATION
+$(LIBERTY) &: $(NETLISTS) $(GDS) $(TOMLS) $(GRIDS) $(LIMITS) build/deps/lib.d
+	$(DEPEND) build/deps/lib.d egret/characterise.py $(LIBERTY)
 	$(PYTHON) -m egret.characterise --out build/lib
 
-verilog: lib
+$(VERILOG) &: $(LIBERTY) $(TOMLS) $(LIMITS) build/deps/verilog.d
+	$(DEPEND) build/deps/verilog.d egret/verilog.py $(VERILOG)
 	$(PYTHON) -m egret.verilog --out build/verilog
 
 # The routed block: generated, simulated exhaustively, then placed and routed by ORFS on a platform

@@ -11,7 +11,7 @@ from conftest import ROOT, one_line_naming, run_read_only
 def tree(tmp_path):
     """A copy of what `make gds` reads, so a test can break it."""
     root = tmp_path / "project"
-    for part in ("cells", "egret", "rules"):
+    for part in ("cells", "egret", "rules", "scripts"):
         shutil.copytree(os.path.join(ROOT, part), root / part, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copyfile(os.path.join(ROOT, "Makefile"), root / "Makefile")
     return root
@@ -28,6 +28,42 @@ def test_gds_fails_when_the_rule_table_is_missing(tmp_path):
     os.remove(root / "rules" / "rule_table.csv")
     done = make(root, "gds")
     assert done.returncode != 0 and "rules/rule_table.csv is missing" in done.stderr
+
+
+def test_gds_fails_while_a_module_of_the_layouts_is_broken(tmp_path):
+    root = tree(tmp_path)
+    assert make(root, "gds").returncode == 0
+    module = root / "egret" / "exclusive.py"
+    module.write_text(module.read_text() + "\nraise RuntimeError('broken')\n")
+    assert make(root, "gds").returncode != 0
+    assert make(root, "-q", "build/gds/egret_xor2_1.gds").returncode == 1
+    assert make(root, "-q", "build/gds/egret_inv_2.gds").returncode == 0
+
+
+# BUILD GRAPH
+# CI builds every view before pytest, so a missing view fails these tests rather than skipping them.
+
+def question(*words):
+    """Exit code of `make -q`: 0 when the targets are up to date, 1 when something would be made."""
+    return subprocess.run(["make", "--no-print-directory", "-q", "-C", ROOT, *words], capture_output=True, text=True).returncode
+
+
+def test_make_has_nothing_to_do_after_the_build():
+    pending = subprocess.run(["make", "--no-print-directory", "-n", "-C", ROOT, "all"], capture_output=True, text=True).stdout
+    assert question("all") == 0, pending
+
+
+@pytest.mark.parametrize("module, stale, current", [
+    ("egret/exclusive.py", ["build/gds/egret_xor2_1.gds", "build/gds/egret_xnor2_1.gds", "lef", "extract", "lib", "verilog"],
+     ["build/gds/egret_inv_2.gds", "build/gds/egret_fill_1.gds", "build/gds/egret_tapcap.gds"]),
+    ("egret/liberty.py", ["gds", "lef", "extract", "lib", "verilog"], []),
+    ("egret/characterise.py", ["lib", "verilog"], ["gds", "lef", "extract"]),
+    ("egret/verilog.py", ["verilog"], ["gds", "lef", "extract", "lib"]),
+])
+def test_a_touched_module_makes_exactly_its_views_out_of_date(module, stale, current):
+    assert question("all") == 0
+    assert [target for target in stale if question("-W", module, target) != 1] == []
+    assert [target for target in current if question("-W", module, target) != 0] == []
 
 
 # WRITE AND KIT FAULTS

@@ -1,0 +1,1 @@
+from package.nothing import value

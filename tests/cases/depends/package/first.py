@@ -1,0 +1,3 @@
+import math
+
+from package.second import helper

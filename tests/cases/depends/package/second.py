@@ -1,0 +1,3 @@
+def helper():
+    from . import third
+    return third.VALUE

@@ -32,11 +32,12 @@ OpenROAD, Icarus Verilog), OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG1
 
     python3 -m pip install pytest==9.2.0
     make          # every view: GDS, LEF, extraction, Liberty at both corners, Verilog
-    make test     # functional checker, the same build, the routed block, the tests, then signoff run
+    make test     # functional checker, the build (nothing to do after make), the routed block, the tests, then signoff run
 
 `make test` runs `signoff run signoff/egret.toml`, which judges the files under `build/` (it
-builds nothing), so the build stages come first. While `signoff/pending` holds rows, `make test`
-ends in `SIGNOFF OPEN` with exit code 0.
+builds nothing), so the build stages come first. After `make` they find every view current and
+characterise nothing. While `signoff/pending` holds rows, `make test` ends in `SIGNOFF OPEN` with
+exit code 0.
 
 On a clean clone of commit 84910b7, `.ci/run` took 232 s on 8 cores and 739 s on 2
 (`taskset -c 0,1` with EGRET_JOBS=2). Its layout and characterisation stages, which are the work
@@ -48,13 +49,23 @@ Built views go to `build/`, which is never committed:
 
 | target | output |
 |---|---|
-| `make gds` | `build/gds/NAME.gds`, one flat top cell each |
+| `make gds` | `build/gds/NAME.gds`, one flat top cell each (checked by `egret.gds`) |
 | `make lef` | `build/lef/NAME.lef` and `build/lef/egret_site.lef` |
-| `make extract` | `build/extracted/NAME.spice` (by `signoff extract`) |
+| `make extract` | `build/extracted/NAME.spice` and the kit cells' `build/kit/extracted/NAME.spice` (by `signoff extract`) |
 | `make lib` | `build/lib/egret_typ_1p20V_25C.lib`, `build/lib/egret_slow_1p08V_125C.lib` |
 | `make verilog` | `build/verilog/NAME.v`, `build/verilog/egret.v` |
 | `make block` | the routed block `build/block/egret_gray8.odb` and `.gds` (see `block/README.md`) |
 | `make cell CELL=NAME` | one cell's GDS, LEF and extraction (no Liberty) |
+
+The view targets are aliases of the files in the table, and each file is remade only when one of its
+inputs is newer. Before each Python step runs, `scripts/depends` writes the project modules that its
+generator imports, directly or through other modules, into `build/deps/`, so a change to any of them
+remakes the views built from it. The Liberty files also depend on the extracted netlists, the layouts
+(for the area), `cells/NAME/cell.toml`, `cells/NAME/grid.toml` and `signoff/egret.limits.toml`. The
+extraction depends on the layouts, the schematics and `signoff/egret.toml` with its limits, and not
+on the LEF, which `signoff extract` does not read. Note that any edit to `signoff/egret.toml`, a
+bench entry included, therefore extracts and characterises every cell again. `make -q all` exits 0
+when the build is current.
 
 `make grid` runs the index refinement study outside CI (22 minutes for the three logic cells with
 EGRET_JOBS=8 on 8 cores, at most four rounds). It writes the points added to a cell's Liberty index in
@@ -138,7 +149,10 @@ are parts of the plan not built yet and the project's own listed misses, which s
 - `egret/`: the cell reader (`cell.py`), the rule-table reader (`rules.py`), the template and
   device helpers (`template.py`), the LEF writer (`lef.py`), the characteriser (`characterise.py`),
   the Liberty and Verilog writers, the grid study (`grid.py`), the kit comparison
-  (`compare.py`), the hardening study (`hardening.py`) and the drain spacing (`spacing.py`).
+  (`compare.py`), the hardening study (`hardening.py`), the drain spacing (`spacing.py`) and the
+  file writer that every view goes through (`files.py`).
+- `scripts/`: the stage timer of `make test` (`stage`) and the module lister of the Makefile
+  (`depends`).
 - `block/`: the routed block's generator, its exhaustive simulation, the ORFS platform made at run
   time, the flow's configuration and the comparison of the routed database with the generated
   netlist.
