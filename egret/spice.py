@@ -18,8 +18,10 @@ class SpiceError(RuntimeError):
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
-    if not root or not os.path.isdir(os.path.join(root, KIT)):
-        raise SpiceError(f"PDK_ROOT ({root!r}) does not hold {KIT}")
+    if not root:
+        raise SpiceError(f"PDK_ROOT is not set, so the kit {KIT} cannot be read")
+    if not os.path.isdir(os.path.join(root, KIT)):
+        raise SpiceError(f"the kit {KIT} is missing under PDK_ROOT: {os.path.join(root, KIT)} is no folder")
     return root
 
 
@@ -58,11 +60,15 @@ def run(deck_text, folder, name="deck"):
 
 def run_measured(deck_text, folder, name="deck"):
     """As run, and also the CPU seconds that ngspice took (user and system)."""
-    os.makedirs(folder, exist_ok=True)
     deck, log = os.path.join(folder, f"{name}.sp"), os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(deck_text)
-    shutil.copyfile(spiceinit(), os.path.join(folder, ".spiceinit"))
+    settings = spiceinit()
+    try:
+        os.makedirs(folder, exist_ok=True)
+        with open(deck, "w") as handle:
+            handle.write(deck_text)
+        shutil.copyfile(settings, os.path.join(folder, ".spiceinit"))
+    except OSError as error:
+        raise SpiceError(f"cannot write {error.filename}: {error.strerror}") from None
     program = shutil.which("ngspice")
     if not program:
         raise SpiceError("ngspice is not on PATH")
@@ -74,8 +80,11 @@ def run_measured(deck_text, folder, name="deck"):
     child.stdout.close()
     _, status, usage = os.wait4(child.pid, 0)
     child.returncode = os.waitstatus_to_exitcode(status)
-    with open(log, "w") as handle:
-        handle.write(text)
+    try:
+        with open(log, "w") as handle:
+            handle.write(text)
+    except OSError as error:
+        raise SpiceError(f"cannot write {log}: {error.strerror}") from None
     found = errors(text)
     if child.returncode != 0 or found:
         shown = "; ".join(found[:3]) or f"exit code {child.returncode}"
@@ -96,6 +105,27 @@ def joined_lines(path):
                 current = line
     lines.append(current)
     return lines
+
+
+def check_netlist(path):
+    """Raise SpiceError naming the file where a .subckt lacks its own .ends, as in a netlist cut short, so
+    that the fault is not left to ngspice, which names only the deck that includes it."""
+    unclosed = []
+    for line in joined_lines(path):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            unclosed.append(words[1])
+        elif head == ".ends":
+            if not unclosed:
+                raise SpiceError(f"netlist {path}: .ends with no .subckt open")
+            name = unclosed.pop()
+            if len(words) > 1 and words[1].lower() != name.lower():
+                raise SpiceError(f"netlist {path}: .ends {words[1]} closes .subckt {name}; is the file cut short?")
+    if unclosed:
+        raise SpiceError(f"netlist {path} is cut short: .subckt {unclosed[-1]} has no .ends")
 
 
 def blocks(text, tag="EGRET"):
