@@ -61,11 +61,21 @@ The view targets are aliases of the files in the table, and each file is remade 
 inputs is newer. Before each Python step runs, `scripts/depends` writes the project modules that its
 generator imports, directly or through other modules, into `build/deps/`, so a change to any of them
 remakes the views built from it. The Liberty files also depend on the extracted netlists, the layouts
-(for the area), `cells/NAME/cell.toml`, `cells/NAME/grid.toml` and `signoff/egret.limits.toml`. The
+(for the area), `cells/NAME/cell.toml`, `cells/NAME/grid.toml`, the count budget
+`cells/budget.csv` and `signoff/egret.limits.toml`. The
 extraction depends on the layouts, the schematics and `signoff/egret.toml` with its limits, and not
 on the LEF, which `signoff extract` does not read. Note that any edit to `signoff/egret.toml`, a
 bench entry included, therefore extracts and characterises every cell again. `make -q all` exits 0
 when the build is current.
+
+The characteriser prints each cell's transients, ngspice time points and CPU seconds at each
+corner, and stops when a cell passes its row of `cells/budget.csv`. A change that grows a cell's
+grid or side states changes its row in the same commit.
+
+`make converge` runs the converged reference outside CI: every cell at both corners with time
+steps four times finer and windows twice as long. It writes `reports/convergence.md` with the
+largest difference of every table of the committed Liberty against the reference, and fails on a
+miss that has no `plan:case:converge_*` row in `signoff/pending`.
 
 `make grid` runs the index refinement study outside CI (22 minutes for the three logic cells with
 EGRET_JOBS=8 on 8 cores, at most four rounds). It writes the points added to a cell's Liberty index in
