@@ -38,11 +38,20 @@ OpenROAD, Icarus Verilog), OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG1
 builds nothing), so the build stages come first. While `signoff/pending` holds rows, `make test`
 ends in `SIGNOFF OPEN` with exit code 0.
 
-On a clean clone of commit 84910b7, `.ci/run` took 232 s on 8 cores and 739 s on 2
-(`taskset -c 0,1` with EGRET_JOBS=2). Its layout and characterisation stages, which are the work
-of `make`, took 143 s and 603 s. Most of it is the characterisation of XOR2_1 and XNOR2_1, whose
-four side states each run the full grid (8 x 9 and 10 x 9) at both corners. The signoff run took
-45 s and 89 s, of which the three hardening benches took 40 s and 85 s.
+On a clean clone of commit 16b0dbd, `.ci/run` took 450 s on 8 cores and 1131 s on 2
+(`taskset -c 0,1` with EGRET_JOBS=2, while other work ran on the remaining cores):
+
+| stage | 8 cores | 2 cores |
+|---|---|---|
+| layouts, LEF, `signoff extract` | 10 s | 14 s |
+| characterisation, 2 corners | 236 s | 830 s |
+| routed block | 65 s | 56 s |
+| unit tests | 70 s | 67 s |
+| `signoff run` | 66 s | 160 s |
+
+Most of it is the characterisation of XOR2_1 and XNOR2_1, whose four side states each run the
+full grid (8 x 9 and 10 x 9) at both corners. The routed block's flow runs mostly on one core, so
+its time barely depends on the core count.
 
 Built views go to `build/`, which is never committed:
 

@@ -1,0 +1,100 @@
+# Routed block egret_gray8
+
+The block shows that the library's row cells place, route and pass the kit's DRC and LVS together
+in a real block. It turns an 8-bit word into its Gray code, turns the Gray code back into binary,
+and gives the parity of the word. Every row cell drawn so far has a role in it, and each cell that
+lands later joins it with a role of its own.
+
+| port | direction | width | function |
+|---|---|---|---|
+| `B` | input | 8 | binary word |
+| `G` | output | 8 | Gray code, G = B ^ (B >> 1) |
+| `R` | output | 8 | G converted back to binary, equal to B |
+| `P` | output | 1 | parity of B (1 for an odd number of ones) |
+
+## Circuit
+
+`gen_block.py` writes the structural Verilog (`build/block/egret_gray8.v`), 39 cells:
+
+| cells | master | role |
+|---|---|---|
+| 7 | `egret_xnor2_1` | inverted Gray bits, ng[i] = !(B[i] ^ B[i+1]) |
+| 1 | `egret_inv_2` | ng[7] = !B[7] |
+| 8 | `egret_inv_2` | output stages of G |
+| 7 | `egret_xor2_1` | Gray-to-binary chain, c[i] = c[i+1] ^ ng[i], which alternates in polarity |
+| 12 | `egret_inv_2` | output stages of R, two where the chain's bit is not inverted |
+| 3 | `egret_xnor2_1` | parity tree over ng[0], ng[2], ng[4] and ng[6] |
+| 1 | `egret_inv_2` | output stage of P |
+
+Every output pin is driven by an INV_2. `simulate.py` simulates the netlist in Icarus on the cells'
+release Verilog for all 256 input words and compares G, R and P with the block's definition, before
+the flow starts.
+
+## Flow
+
+`make block` builds the cell views, then `make block-flow` runs:
+
+1. `gen_block.py` and `simulate.py`, as above.
+2. `make_platform.py`, which makes the ORFS platform `build/platform` from
+   `$FLOW_HOME/platforms/ihp-sg13g2` and our views.
+3. OpenROAD-flow-scripts with `config.mk` (which includes `flow.mk`), from floorplan to the merged
+   GDS, in `build/block/flow`.
+4. `routed_netlist.py` (in `openroad -python`), which dumps the final database's instances, pins,
+   tracks and Metal1 rails to `build/block/routed.json`, and `compare_routed.py`, which fails on any
+   difference from the generated netlist.
+
+`build/block/egret_gray8.odb` and `egret_gray8.gds` feed `[routed]` in `signoff/egret.toml`.
+signoff's routed check finds every row cell in the block as drawn, no DRC violation in the kit's
+KLayout deck, and 214 devices matched by LVS.
+
+The platform takes from the kit's only what describes the process: the technology LEF, the KLayout
+technology and layer map, and the layer RC values. The flow needed these of our own:
+
+- The site `EgretSite` (0.48 x 5.04 um), which our merged LEF carries with every macro.
+- Tracks as the technology LEF gives them, from the core's corner: Metal2 and Metal4 vertical at
+  0.48 um, Metal1, Metal3 and Metal5 horizontal at 0.42 um. The kit platform's `make_tracks.tcl`
+  swaps these pitches. `compare_routed.py` checks the pitches and that the vertical tracks lie on the
+  site grid, so every Metal2 track crosses the cells' pin pads.
+- A power grid of Metal1 followpins at the rule table's `rail_width` (0.44 um) and Metal4 straps
+  1.6 um wide every 20.16 um, which carry the VDD and VSS pins. The kit's grid puts a TopMetal ring
+  around the core, which needs a core of 100 um or more.
+- `egret_tapcap` as the end cap of every row and as a tap every 20 um (the kit's LU.a). Our cells tie
+  their own wells, so the taps only satisfy a checker that knows the kit's rule.
+- `egret_fill_1` and `egret_fill_4` as the only fill cells. ORFS connects supplies again after filler
+  placement, and `compare_routed.py` fails on any filler or tap whose rails are not on VDD and VSS.
+- The netlist as written. The library has no buffer, and the resizer stops the flow without one
+  (RSZ-0022 in repair_design and repair_timing, RSZ-0110 in CTS). `as_written.tcl` turns the two
+  repair steps into a log line, and `no_clock_tree.tcl` does the same for CTS after checking that
+  every clock is virtual. Tie repair is skipped (`SKIP_REPAIR_TIE_FANOUT`), because the kit's config
+  names its own tie cells.
+- No antenna repair, because the library has no antenna diode. The flow's own antenna check found
+  no violation. signoff's routed check does not judge antennas.
+- The platform is named `ihp-sg13g2` while `PLATFORM_DIR` points at `build/platform`, because the
+  flow looks for the KLayout layer map under `$FLOW_HOME/platforms/$(PLATFORM)`.
+
+Nothing under `$FLOW_HOME` is changed.
+
+## Figures
+
+From `reports/block.md`, made by `make block-kit` at commit 16b0dbd. The kit block is the same
+netlist on sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_xnor2_1, placed and routed by the kit's own ORFS
+platform with the same settings and power grid.
+
+| figure | egret cells | kit cells | egret / kit |
+|---|---|---|---|
+| die area | 2323.2 um2 | 1333.0 um2 | 1.74 |
+| core area | 1405.6 um2 | 631.4 um2 | 2.23 |
+| logic cell area | 808.0 um2 | 406.4 um2 | 1.99 |
+| tap cells | 20 | 0 | |
+| fillers | 96 | 69 | |
+| utilisation (logic and tap cells over core) | 64.4 % | 64.4 % | |
+| signal wire length | 561 um | 493 um | 1.14 |
+| worst setup slack at typ, 5 ns virtual clock | 3.568 ns | 3.459 ns | |
+
+Our block is twice the kit's in cell area because each cell carries its own closed rings and a 5.04
+um row, against the kit's 3.78 um rows with shared taps. The tap cells add 97 um2 more. Our slack
+comes from OpenSTA with our typical Liberty and the flow's extracted parasitics. The kit block is
+timed with the kit's published Liberty, so the two slacks are not compared.
+
+In `.ci/run` at commit 16b0dbd the routed block stage (generation, simulation, platform, flow and
+comparison) took 65 s on 8 cores and 56 s on 2 (`taskset -c 0,1`).
