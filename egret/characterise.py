@@ -28,7 +28,7 @@ SELF_CAP = 10e-15                  # and a generous self-loading
 SETTLED, STARTED = 0.001, 0.10     # share of the swing
 MARGIN = 0.5                       # the window runs on past settling by this share of its length
 RAMP_STEPS, TAU_STEPS = 200, 100   # least numbers of time steps over the ramp and over the output's time constant
-OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 trtol=1"
+OPTIONS = ".option klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 trtol=0.3"
 REFERENCE_STEPS, REFERENCE_WINDOW = 4, 2  # the converged reference: steps this much finer, window this much longer
 PER_STATE_INPUTS = 3               # cells of up to three inputs get a group per side state
 NEAR_SLOWEST = 0.03                # the screen keeps states within 3 % of the slowest
@@ -255,16 +255,24 @@ def deck_head(cell, corner, netlist, title):
              OPTIONS]
     lines += [f"{source(pin)} {node(pin)} 0 {volts:.9g}" for pin, volts in supplies(cell, vdd).items()]
     lines += [f"{source(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs]
-    lines += [f"c_{pin.lower()} {node(pin)} 0 1f" for pin in outputs]
+    # Each load hangs from a 0 V source, so that its charge is integrated from the same time points as
+    # the supplies' and the two integration errors cancel in the internal energy.
+    for pin in outputs:
+        lines += [f"{load_source(pin)} {node(pin)} {node(pin)}_load 0", f"c_{pin.lower()} {node(pin)}_load 0 1f"]
     lines.append(f"xdut {' '.join(node(port) for port in cell['ports'])} {cell['name']}")
     lines += [".control", "set num_threads=1", "set numdgt=12", save_line(cell)]
     return lines
+
+
+def load_source(pin):
+    return f"v_load_{pin.lower()}"
 
 
 def save_line(cell):
     inputs, outputs = signal_pins(cell)
     saved = [f"v({node(pin)})" for pin in inputs + outputs]
     saved += [f"i({source(pin)})" for pin in inputs + [rail(cell, "power"), rail(cell, "ground")]]
+    saved += [f"i({load_source(pin)})" for pin in outputs]
     return f"save {' '.join(saved)}"
 
 
@@ -306,9 +314,11 @@ def window_end(start, end, settled):
 def transient_names(case, reference=False):
     names = ["tin", "tset", "twin", "tend", "points"]
     for k in range(len(case.switched)):
-        names += [f"tmid{k}", f"tlow{k}", f"thigh{k}", f"vbegin{k}", f"vend{k}"]
+        names += [f"tmid{k}", f"tlow{k}", f"thigh{k}", f"vbegin{k}", f"vend{k}", f"qload{k}"]
     names += ["qdd", "qss", "qin"]
-    return names + ["tship", "qddship", "qssship", "qinship"] if reference else names
+    if reference:
+        names += ["tship", "qddship", "qssship", "qinship"] + [f"qload{k}ship" for k in range(len(case.switched))]
+    return names
 
 
 def transient_lines(cell, corner, point, number, reference=False):
@@ -350,7 +360,10 @@ def transient_lines(cell, corner, point, number, reference=False):
                   f"meas tran tlow{k} when v({node(pin)})={0.2 * vdd:.9g} {out}=LAST",
                   f"meas tran thigh{k} when v({node(pin)})={0.8 * vdd:.9g} {out}=LAST",
                   f"meas tran vbegin{k} find v({node(pin)}) at={start:.12g}",
-                  f"meas tran vend{k} find v({node(pin)}) at=$&twin"]
+                  f"meas tran vend{k} find v({node(pin)}) at=$&twin",
+                  f"meas tran qload{k} integ i({load_source(pin)}) from={start:.12g} to=$&twin"]
+        if reference:
+            lines.append(f"meas tran qload{k}ship integ i({load_source(pin)}) from={start:.12g} to=$&tship")
     for name, pin in (("dd", power), ("ss", ground), ("in", case.pin)):
         lines.append(f"meas tran q{name} integ i({source(pin)}) from={start:.12g} to=$&twin")
         if reference:
@@ -367,15 +380,15 @@ def require(found, names, deck, what):
 
 # ENERGY
 
-def split_energy(supplied, taken, loads, vdd, pin):
+def split_energy(supplied, taken, charges, vdd, pin):
     """Internal energy of one input edge: {output: J} for the outputs it switches, or {input pin: J} when none.
-    supplied is what VDD gives and taken what VSS takes over the edge (J, standing current removed); loads is
-    {switching output: F}."""
+    supplied is what VDD gives and taken what VSS takes over the edge (J, standing current removed); charges
+    is {switching output: the charge its load took or gave (C)}, C * VDD for a full swing."""
     internal = (supplied + taken) / 2
-    if not loads:
+    if not charges:
         return {pin: internal}
-    internal -= sum(load * vdd ** 2 / 2 for load in loads.values())
-    return {output: internal / len(loads) for output in loads}
+    internal -= sum(abs(charge) * vdd / 2 for charge in charges.values())
+    return {output: internal / len(charges) for output in charges}
 
 
 # FIGURES
@@ -421,7 +434,7 @@ def transient_figures(cell, corner, point, found, deck, standing, reference=Fals
     span = found["twin"] - start
     supplied = -vdd * (found["qdd"] - standing[power] * span)
     taken = vdd * (found["qss"] - standing[ground] * span)
-    energies = split_energy(supplied, taken, {pin: point.load for pin in case.switched}, vdd, case.pin)
+    energies = split_energy(supplied, taken, {pin: found[f"qload{k}"] for k, pin in enumerate(case.switched)}, vdd, case.pin)
     for pin in case.switched:
         figures[pin].append(energies[pin])
     charge = -(found["qin"] - standing[case.pin] * span)
@@ -624,7 +637,8 @@ def tails(chunk, text):
     for number, point in enumerate(chunk.points):
         found = dict(printed[number])
         full, _ = transient_figures(chunk.cell, chunk.corner, point, found, deck_path(chunk), standing_of(chunk, point), True)
-        found.update(twin=found["tship"], qdd=found["qddship"], qss=found["qssship"], qin=found["qinship"])
+        found.update(twin=found["tship"], qdd=found["qddship"], qss=found["qssship"], qin=found["qinship"],
+                     **{f"qload{k}": found[f"qload{k}ship"] for k in range(len(point.case.switched))})
         shipped, _ = transient_figures(chunk.cell, chunk.corner, point, found, deck_path(chunk), standing_of(chunk, point))
         out.append({pin: (shipped[pin][2], full[pin][2]) for pin in full})
     return out
@@ -778,8 +792,8 @@ def header(corner, names, netlists, library=LIBRARY):
             "crossings of the output. Each point starts from the DC operating point of its side state.",
             "rise_power / fall_power (pJ), per edge: the mean of the energy VDD gives and VSS takes in the edge's",
             "window, which ends half its length after the outputs settle within 0.1 % (each less the DC current of",
-            "the state after the edge), less half C * VDD^2 of each output that switches, at its own load; outputs",
-            "that switch together share the rest equally.",
+            "the state after the edge), less VDD times half the charge that each switching output's load took or",
+            "gave in the window; outputs that switch together share the rest equally.",
             "Groups: cells of up to three inputs have one timing and internal_power group per side state (when,",
             "sdf_cond). The group without when holds, entry by entry, the greatest delay and transition over the",
             "side states and their mean energy. Wider cells have only that group, over the side states that a",

@@ -270,7 +270,7 @@ def test_bad_added_grid_points_fail(tmp_path, text, message):
 
 def test_split_energy_with_two_outputs_at_their_own_loads():
     # A full adder's A edge: VDD gives 500 fJ, VSS takes 300 fJ; S at 0.3 pF holds 216 fJ, CO at 0.1 pF 72 fJ.
-    energies = ch.split_energy(500e-15, 300e-15, {"S": 0.3e-12, "CO": 0.1e-12}, 1.2, "A")
+    energies = ch.split_energy(500e-15, 300e-15, {"S": 0.3e-12 * 1.2, "CO": -0.1e-12 * 1.2}, 1.2, "A")
     assert set(energies) == {"S", "CO"}
     assert energies["S"] == pytest.approx((400e-15 - 216e-15 - 72e-15) / 2, rel=1e-9, abs=0)
     assert energies["CO"] == pytest.approx(56e-15, rel=1e-9, abs=0)
@@ -284,8 +284,8 @@ def test_split_energy_with_no_output_goes_on_the_input():
 def test_split_energy_over_a_cycle_keeps_the_sum():
     # 20 fF on Y. Y rises: VDD gives 26 fC, VSS takes 3 fC. Y falls: VDD gives 1 fC, VSS takes 24 fC.
     vdd, load = 1.2, 20e-15
-    rise = ch.split_energy(vdd * 26e-15, vdd * 3e-15, {"Y": load}, vdd, "A")["Y"]
-    fall = ch.split_energy(vdd * 1e-15, vdd * 24e-15, {"Y": load}, vdd, "A")["Y"]
+    rise = ch.split_energy(vdd * 26e-15, vdd * 3e-15, {"Y": load * vdd}, vdd, "A")["Y"]
+    fall = ch.split_energy(vdd * 1e-15, vdd * 24e-15, {"Y": -load * vdd}, vdd, "A")["Y"]
     assert rise == pytest.approx(17.4e-15 - 14.4e-15, rel=1e-9, abs=0)
     assert fall == pytest.approx(15.0e-15 - 14.4e-15, rel=1e-9, abs=0)
     # VDD over the cycle less C * V^2: 32.4 fJ - 28.8 fJ
@@ -307,7 +307,7 @@ def synthetic(rise=0, begin=None, end=None, settled=0.3e-9):
     found = {"tin": 1.0e-10, "tset": settled, "twin": window, "tend": window, "points": 400,
              "tmid0": 1.3e-10, "tlow0": 1.2e-10, "thigh0": 1.5e-10,
              "vbegin0": 1.2 * rise if begin is None else begin, "vend0": 1.2 * (1 - rise) if end is None else end,
-             "qdd": -20e-15, "qss": 5e-15, "qin": 7e-15}
+             "qload0": -12e-15 if rise else 12e-15, "qdd": -20e-15, "qss": 5e-15, "qin": 7e-15}
     return cell, corner, point, found
 
 
@@ -317,9 +317,14 @@ def test_transient_figures_by_hand():
     delay, transition, energy = figures["Y"]
     assert delay == pytest.approx(30e-12, rel=1e-9, abs=0)
     assert transition == pytest.approx(30e-12, rel=1e-9, abs=0)
-    # VDD gave 20 fC at 1.2 V = 24 fJ, VSS took 5 fC = 6 fJ; half of 10 fF * 1.44 V^2 is the load's.
+    # VDD gave 20 fC at 1.2 V = 24 fJ, VSS took 5 fC = 6 fJ; half of the 12 fC its 10 fF load took, times
+    # 1.2 V, is the load's.
     assert energy == pytest.approx(15e-15 - 7.2e-15, rel=1e-9, abs=0)
     assert charge == pytest.approx(7e-15, rel=1e-9, abs=0)
+
+    # The load term is the load's own integrated charge, not C * VDD: 11.9 fC leaves 0.06 fJ more.
+    figures, _ = ch.transient_figures(cell, corner, point, dict(found, qload0=11.9e-15), "deck.sp", NO_CURRENT)
+    assert figures["Y"][2] == pytest.approx(15e-15 - 7.14e-15, rel=1e-9, abs=0)
 
     # The window: settled at 300 ps, after the ramp's end at 20 + 166.7 ps, so it ends at 300 ps + half of
     # the 280 ps since the edge's start, 440 ps. A standing 1 uA from VDD to VSS over those 420 ps is removed.
@@ -541,12 +546,15 @@ def test_cycle_energy_keeps_the_sum_of_the_vdd_only_split(characterised):
     standing = {state["A"]: states[number]["i_vdd"] for number, state in enumerate(leakage.points)}
     with open(os.path.join(chunk.folder, "deck.log")) as handle:
         printed = ch.spice.blocks(handle.read())
-    supplied = np.zeros(len(LOADS))
+    supplied, moved = np.zeros(len(LOADS)), np.zeros(len(LOADS))
     for number, point in enumerate(chunk.points):
         start = ch.timing(cell, point)[0]
         found = printed[number]
         supplied[point.at[1]] += -1.2 * (found["qdd"] - standing[point.rise] * (found["twin"] - start))
-    assert rise_power + fall_power == pytest.approx(supplied - LOADS * 1.44, rel=1e-3, abs=0)
+        moved[point.at[1]] += abs(found["qload0"]) / 2
+    # The load's charge is what the run integrated, within 0.1 % of C * VDD each way.
+    assert moved == pytest.approx(LOADS * 1.2, rel=1e-3, abs=0)
+    assert rise_power + fall_power == pytest.approx(supplied - 1.2 * moved, rel=1e-3, abs=0)
 
     # A VDD-only split left fall_power below zero at these points.
     assert (fall_power > 0).all() and (rise_power > 0).all()
@@ -632,7 +640,7 @@ def test_decks_keep_memory_bounded(tmp_path):
         text = ch.deck(chunk)
         lines = [line.strip() for line in text.splitlines()]
         saves = {line for line in lines if line.startswith("save ")}
-        assert saves == {"save v(n_a) v(n_y) i(v_a) i(v_vdd) i(v_vss)"}, saves
+        assert saves == {"save v(n_a) v(n_y) i(v_a) i(v_vdd) i(v_vss) i(v_load_y)"}, saves
         analyses = [line for line in lines if line.startswith(("tran ", "op"))]
         destroys = [line for line in lines if line == "destroy all"]
         assert len(analyses) == len(chunk.points) == len(destroys)

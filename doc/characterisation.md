@@ -82,6 +82,13 @@ it, and on a falling output the reverse holds, so half of it in the mean belongs
 either edge. This is how the kit splits its energy. An earlier split by VDD alone put the whole
 cycle on the rising output and left fall_power negative in most of INV_2's table.
 
+The load's share is not taken as C * VDD^2 but from the charge that the load itself took or gave in
+the window, VDD times half of it. Each load hangs from a 0 V source, so its current is integrated
+from the same time points as the supplies' currents. At a heavy load the internal energy is a small
+difference of large charges, and the two integration errors then cancel. At INV_2's 0.6 pF and
+0.64 ns point (typical corner), the internal energy of the falling output was 3.6 % under a run with
+four times finer steps when the exact C * VDD^2 was subtracted, and is 0.1 % over it now.
+
 When one input edge switches several outputs (FA_1 with S and CO together), we subtract each
 output's own half C * VDD^2 and share the rest equally between the switching outputs. The rest is
 short-circuit and internal-node energy that flows through shared supplies, and the supply currents
@@ -122,7 +129,7 @@ there. Delay, transition and energy are all read in this window.
 | largest time step | max(ramp / 200, tau / 100) |
 | tau | 8 kOhm / drive x (load + 10 fF), a generous bound used only for the step and the limit |
 | settling limit | end of the ramp + 200 ps + 12 tau |
-| ngspice options | gear, reltol 1e-4, trtol 1 |
+| ngspice options | gear, reltol 1e-4, trtol 0.3 |
 | start check | every switching output within 10 % of the swing of its rail at the edge's start |
 | settling check | every switching output within 0.1 % of the swing of its final rail at the window's end |
 
@@ -132,10 +139,12 @@ failed `meas` or any ngspice error stops the whole run with an error that names 
 Liberty file is written.
 
 The step bound follows the slower of the ramp and the output's time constant. Where the ramp is the
-slower, the output's edge is faster than the ramp, so the ramp gets twice the steps. The tighter
-truncation tolerance (trtol 1 against ngspice's 7) costs about 15 % more time points and brings
-the transition at the slowest inputs from about 1 % to within 0.25 % of a run with 16 times finer
-steps. We measured both on 18 XOR2_1 points at the typical corner.
+slower, the output's edge is faster than the ramp, so the ramp gets twice the steps. The transition
+at slow inputs and light loads is what sets the truncation tolerance. On 18 XOR2_1 points (typical
+corner), trtol 1 against ngspice's default of 7 brought it from about 1 % to within 0.25 % of a run
+with 16 times finer steps. On the six points that missed the converged reference's 0.2 % with trtol
+1, trtol 0.3 left at most 0.17 % for about 7 % more time points, and the CPU time of the whole
+characterisation stayed within a few per cent.
 
 We also tried a breakpoint mesh on a dummy source, fine steps around the ramp and the output's edge
 and a coarse step in the tail. With the window ended at settling, the tail is short. On the same 18
@@ -161,7 +170,8 @@ CPU seconds of its ngspice runs. `cells/budget.csv` holds each logic cell's budg
 | `time_points` | the most time points over those transients |
 | `why` | what sets the count (grid, side states) |
 
-The planned transients are checked before any of them runs, and the time points after. A cell
+The planned transients are checked before any of them runs, and the time points after. Each row
+sits about 2 % above the counts of the run that set it. A cell
 over either, or with no row, stops the run. A change that grows a cell's grid or side states
 changes its row in the same commit and says why. `make compare` and `make grid`, which run outside
 CI, check no budget.
