@@ -162,14 +162,15 @@ are parts of the plan not built yet and the project's own listed misses, which s
 
 - `cells/NAME/`: `cell.toml` (ports in the kit's order with outputs first, function, kit
   counterpart, drive, width in sites), `NAME.spice` (schematic, written by hand), `NAME.py` (layout
-  script on the template), `NAME.v` (generated Verilog model).
+  script on the template), `NAME.v` (generated Verilog model). `cells/budget.csv` holds the
+  characterisation count budget of every logic cell at every corner.
 - `func/`: the functional checker of the papers' compressor equations, its index
   (`equation_sets.toml`) and its report (`disagreements.md`, generated).
 - `egret/`: the cell reader (`cell.py`), the rule-table reader (`rules.py`), the template and
   device helpers (`template.py`), the LEF writer (`lef.py`), the characteriser (`characterise.py`),
   the Liberty and Verilog writers, the grid study (`grid.py`), the kit comparison
-  (`compare.py`), the hardening study (`hardening.py`), the drain spacing (`spacing.py`) and the
-  file writer that every view goes through (`files.py`).
+  (`compare.py`), the convergence report (`converge.py`), the hardening study (`hardening.py`), the
+  drain spacing (`spacing.py`) and the file writer that every view goes through (`files.py`).
 - `scripts/`: the stage timer of `make test` (`stage`) and the module lister of the Makefile
   (`depends`).
 - `block/`: the routed block's generator, its exhaustive simulation, the ORFS platform made at run
