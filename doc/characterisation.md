@@ -143,12 +143,12 @@ slower, the output's edge is faster than the ramp, so the ramp gets twice the st
 at slow inputs and light loads is what sets the truncation tolerance. On 18 XOR2_1 points (typical
 corner), trtol 1 against ngspice's default of 7 brought it from about 1 % to within 0.25 % of a run
 with 16 times finer steps. On the six points that missed the converged reference's 0.2 % with trtol
-1, trtol 0.3 left at most 0.17 % for about 7 % more time points, and the CPU time of the whole
-characterisation stayed within a few per cent.
+1, trtol 0.3 left at most 0.17 %. It costs about 12 % more time points over the whole
+characterisation, and its CPU time stayed within a few per cent.
 
 We also tried a breakpoint mesh on a dummy source, fine steps around the ramp and the output's edge
 and a coarse step in the tail. With the window ended at settling, the tail is short. On the same 18
-points the mesh saved 6 % of the time points at best, and its coarse tail put the energy off by up
+points the mesh saved 6 % of the time points at best, and its coarse tail put the energy off by 0.3
 to 1.2 % at 0.3 pF, so no run uses it.
 
 What a node that the state leaves floating draws after the window is counted as that state's
@@ -170,11 +170,10 @@ CPU seconds of its ngspice runs. `cells/budget.csv` holds each logic cell's budg
 | `time_points` | the most time points over those transients |
 | `why` | what sets the count (grid, side states) |
 
-The planned transients are checked before any of them runs, and the time points after. Each row
-sits about 2 % above the counts of the run that set it. A cell
-over either, or with no row, stops the run. A change that grows a cell's grid or side states
-changes its row in the same commit and says why. `make compare` and `make grid`, which run outside
-CI, check no budget.
+The planned transients are checked before any of them runs, and the time points after. A cell over
+either, or with no row, stops the run. Each row sits about 2 % above the counts of the run that set
+it, and a change that grows a cell's grid or side states changes its row in the same commit and says
+why. `make compare`, `make grid` and `make converge`, which run outside CI, check no budget.
 
 ## Converged reference
 

@@ -2,7 +2,7 @@
 
 # Comparison with the kit's cells
 
-Run: `make compare` at commit bc124b1c64fe, 2026-12-20 06:35 UTC.
+Run: `make compare` at commit 8b694136431d with uncommitted changes, 2026-12-20 09:20 UTC.
 
 | kit netlist | sha256 |
 | --- | --- |
@@ -31,21 +31,21 @@ Ours are read from build/lib/egret_CORNER.lib, the kit cells on our bench from b
 | area (um2) |  |  | 16.93 | 7.258 | 2.333 | 7.258 |
 | cell leakage (pW) |  |  | 129.9 | 116 | 1.120 | 126 |
 | pin capacitance (fF) | A |  | 6.856 | 5.976 | 1.147 | 5.675 |
-| delay, output rising (ps) | A to Y | first | 16.28 | 16.57 | 0.982 | 17.88 |
+| delay, output rising (ps) | A to Y | first | 16.27 | 16.57 | 0.982 | 17.88 |
 | delay, output rising (ps) | A to Y | middle | 306.6 | 330.2 | 0.928 | 362.5 |
 | delay, output rising (ps) | A to Y | last | 1799 | 1923 | 0.936 | 2054 |
 | delay, output falling (ps) | A to Y | first | 16.33 | 15.63 | 1.045 | 17.3 |
-| delay, output falling (ps) | A to Y | middle | 300.5 | 299.8 | 1.003 | 336.5 |
+| delay, output falling (ps) | A to Y | middle | 300.5 | 299.7 | 1.003 | 336.5 |
 | delay, output falling (ps) | A to Y | last | 1791 | 1790 | 1.001 | 1924 |
-| slew, output rising (ps) | A to Y | first | 8.613 | 8.967 | 0.961 | 10.01 |
-| slew, output rising (ps) | A to Y | middle | 245 | 276.3 | 0.887 | 309.8 |
+| slew, output rising (ps) | A to Y | first | 8.623 | 8.974 | 0.961 | 10.01 |
+| slew, output rising (ps) | A to Y | middle | 245.1 | 276.3 | 0.887 | 309.8 |
 | slew, output rising (ps) | A to Y | last | 1323 | 1444 | 0.916 | 1670 |
-| slew, output falling (ps) | A to Y | first | 7.308 | 7.023 | 1.041 | 8.318 |
+| slew, output falling (ps) | A to Y | first | 7.318 | 7.031 | 1.041 | 8.318 |
 | slew, output falling (ps) | A to Y | middle | 212.7 | 212.4 | 1.002 | 257.2 |
 | slew, output falling (ps) | A to Y | last | 1171 | 1171 | 0.999 | 1430 |
-| energy per cycle (fJ) | A to Y | first | 5.779 | 5.137 | 1.125 | 5.006 |
-| energy per cycle (fJ) | A to Y | middle | 7.1 | 6.364 | 1.116 | 6.068 |
-| energy per cycle (fJ) | A to Y | last | 14.3 | 12.85 | 1.113 | 11.25 |
+| energy per cycle (fJ) | A to Y | first | 5.779 | 5.138 | 1.125 | 5.006 |
+| energy per cycle (fJ) | A to Y | middle | 7.108 | 6.371 | 1.116 | 6.068 |
+| energy per cycle (fJ) | A to Y | last | 14.34 | 12.89 | 1.112 | 11.25 |
 
 No `when` group of the kit's published Liberty is more than 1% slower than its group without `when` at these points.
 
@@ -61,22 +61,22 @@ No `when` group of the kit's published Liberty is more than 1% slower than its g
 | --- | --- | --- | --- | --- | --- | --- |
 | area (um2) |  |  | 16.93 | 7.258 | 2.333 | 7.258 |
 | cell leakage (pW) |  |  | 679.9 | 606.8 | 1.121 | 612.9 |
-| pin capacitance (fF) | A |  | 6.602 | 5.739 | 1.150 | 5.343 |
-| delay, output rising (ps) | A to Y | first | 21.46 | 21.95 | 0.978 | 24.07 |
+| pin capacitance (fF) | A |  | 6.601 | 5.739 | 1.150 | 5.343 |
+| delay, output rising (ps) | A to Y | first | 21.46 | 21.94 | 0.978 | 24.07 |
 | delay, output rising (ps) | A to Y | middle | 405.4 | 443.1 | 0.915 | 487.4 |
 | delay, output rising (ps) | A to Y | last | 2289 | 2459 | 0.931 | 2696 |
 | delay, output falling (ps) | A to Y | first | 21.94 | 20.67 | 1.061 | 23.7 |
-| delay, output falling (ps) | A to Y | middle | 405 | 403.7 | 1.003 | 459.4 |
+| delay, output falling (ps) | A to Y | middle | 405 | 403.6 | 1.003 | 459.4 |
 | delay, output falling (ps) | A to Y | last | 2296 | 2295 | 1.001 | 2581 |
-| slew, output rising (ps) | A to Y | first | 11.86 | 12.49 | 0.949 | 13.19 |
-| slew, output rising (ps) | A to Y | middle | 356 | 410 | 0.868 | 433.8 |
+| slew, output rising (ps) | A to Y | first | 11.86 | 12.5 | 0.949 | 13.19 |
+| slew, output rising (ps) | A to Y | middle | 356.1 | 410 | 0.868 | 433.8 |
 | slew, output rising (ps) | A to Y | last | 1733 | 1953 | 0.887 | 2210 |
-| slew, output falling (ps) | A to Y | first | 10.86 | 9.921 | 1.095 | 11.19 |
+| slew, output falling (ps) | A to Y | first | 10.87 | 9.925 | 1.095 | 11.19 |
 | slew, output falling (ps) | A to Y | middle | 328.8 | 328 | 1.003 | 366.7 |
 | slew, output falling (ps) | A to Y | last | 1600 | 1600 | 1.000 | 1948 |
-| energy per cycle (fJ) | A to Y | first | 4.991 | 4.411 | 1.132 | 4.293 |
-| energy per cycle (fJ) | A to Y | middle | 5.69 | 5.068 | 1.123 | 4.904 |
-| energy per cycle (fJ) | A to Y | last | 7.381 | 6.593 | 1.120 | 4.293 |
+| energy per cycle (fJ) | A to Y | first | 4.99 | 4.41 | 1.132 | 4.293 |
+| energy per cycle (fJ) | A to Y | middle | 5.694 | 5.072 | 1.123 | 4.904 |
+| energy per cycle (fJ) | A to Y | last | 7.411 | 6.621 | 1.119 | 4.293 |
 
 No `when` group of the kit's published Liberty is more than 1% slower than its group without `when` at these points.
 
@@ -94,38 +94,38 @@ No `when` group of the kit's published Liberty is more than 1% slower than its g
 | --- | --- | --- | --- | --- | --- | --- |
 | area (um2) |  |  | 24.19 | 14.52 | 1.667 | 14.52 |
 | cell leakage (pW) |  |  | 205.1 | 166.9 | 1.229 | 184.8 |
-| pin capacitance (fF) | A |  | 6.134 | 4.932 | 1.244 | 5.745 |
-| pin capacitance (fF) | B |  | 6.322 | 4.641 | 1.362 | 5.136 |
+| pin capacitance (fF) | A |  | 6.129 | 4.926 | 1.244 | 5.745 |
+| pin capacitance (fF) | B |  | 6.325 | 4.643 | 1.362 | 5.136 |
 | delay, output rising (ps) | A to X | first | 66.44 | 67.44 | 0.985 | 58.73 |
-| delay, output rising (ps) | A to X | middle | 449.1 | 535.6 | 0.838 | 550.4 |
+| delay, output rising (ps) | A to X | middle | 449.1 | 535.5 | 0.839 | 550.4 |
 | delay, output rising (ps) | A to X | last | 2290 | 2561 | 0.894 | 2710 |
 | delay, output rising (ps) | B to X | first | 68.28 | 71.85 | 0.950 | 50.38 |
-| delay, output rising (ps) | B to X | middle | 445.4 | 527.9 | 0.844 | 540.9 |
+| delay, output rising (ps) | B to X | middle | 445.5 | 527.9 | 0.844 | 540.9 |
 | delay, output rising (ps) | B to X | last | 2286 | 2555 | 0.895 | 2697 |
 | delay, output falling (ps) | A to X | first | 103.6 | 83.45 | 1.242 | 44.25 |
 | delay, output falling (ps) | A to X | middle | 423.1 | 415.6 | 1.018 | 450.6 |
 | delay, output falling (ps) | A to X | last | 2183 | 2175 | 1.003 | 2333 |
 | delay, output falling (ps) | B to X | first | 97.83 | 80.45 | 1.216 | 39.04 |
 | delay, output falling (ps) | B to X | middle | 430.2 | 421.8 | 1.020 | 467.3 |
-| delay, output falling (ps) | B to X | last | 2269 | 2261 | 1.004 | 2484 |
-| slew, output rising (ps) | A to X | first | 35.61 | 36 | 0.989 | 36.81 |
-| slew, output rising (ps) | A to X | middle | 425.2 | 547.9 | 0.776 | 562.6 |
+| delay, output falling (ps) | B to X | last | 2269 | 2260 | 1.004 | 2484 |
+| slew, output rising (ps) | A to X | first | 35.61 | 36.01 | 0.989 | 36.81 |
+| slew, output rising (ps) | A to X | middle | 425.3 | 547.9 | 0.776 | 562.6 |
 | slew, output rising (ps) | A to X | last | 1952 | 2488 | 0.785 | 2626 |
-| slew, output rising (ps) | B to X | first | 35.71 | 36.08 | 0.990 | 29.72 |
-| slew, output rising (ps) | B to X | middle | 424 | 547.8 | 0.774 | 553.2 |
-| slew, output rising (ps) | B to X | last | 1948 | 2481 | 0.785 | 2613 |
-| slew, output falling (ps) | A to X | first | 34.9 | 27.41 | 1.273 | 27.78 |
+| slew, output rising (ps) | B to X | first | 35.72 | 36.09 | 0.990 | 29.72 |
+| slew, output rising (ps) | B to X | middle | 424.1 | 547.9 | 0.774 | 553.2 |
+| slew, output rising (ps) | B to X | last | 1948 | 2482 | 0.785 | 2613 |
+| slew, output falling (ps) | A to X | first | 34.91 | 27.42 | 1.273 | 27.78 |
 | slew, output falling (ps) | A to X | middle | 382.4 | 375 | 1.020 | 396.8 |
 | slew, output falling (ps) | A to X | last | 1750 | 1744 | 1.004 | 1927 |
-| slew, output falling (ps) | B to X | first | 34.89 | 27.37 | 1.275 | 27.98 |
-| slew, output falling (ps) | B to X | middle | 382.2 | 375 | 1.019 | 408.3 |
+| slew, output falling (ps) | B to X | first | 34.9 | 27.38 | 1.275 | 27.98 |
+| slew, output falling (ps) | B to X | middle | 382.3 | 375.1 | 1.019 | 408.3 |
 | slew, output falling (ps) | B to X | last | 1777 | 1772 | 1.003 | 2049 |
-| energy per cycle (fJ) | A to X | first | 15.58 | 11.63 | 1.340 | 15.37 |
-| energy per cycle (fJ) | A to X | middle | 15.94 | 12.06 | 1.322 | 15.86 |
-| energy per cycle (fJ) | A to X | last | 23.89 | 18.54 | 1.289 | 25.36 |
-| energy per cycle (fJ) | B to X | first | 15.05 | 11.19 | 1.344 | 15.19 |
-| energy per cycle (fJ) | B to X | middle | 15.11 | 11.24 | 1.344 | 14.38 |
-| energy per cycle (fJ) | B to X | last | 23.65 | 18.28 | 1.294 | 25.33 |
+| energy per cycle (fJ) | A to X | first | 15.55 | 11.6 | 1.341 | 15.37 |
+| energy per cycle (fJ) | A to X | middle | 15.93 | 12.05 | 1.322 | 15.86 |
+| energy per cycle (fJ) | A to X | last | 23.91 | 18.57 | 1.288 | 25.36 |
+| energy per cycle (fJ) | B to X | first | 15.02 | 11.17 | 1.345 | 15.19 |
+| energy per cycle (fJ) | B to X | middle | 15.1 | 11.24 | 1.344 | 14.38 |
+| energy per cycle (fJ) | B to X | last | 23.68 | 18.32 | 1.293 | 25.33 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
@@ -149,38 +149,38 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 | --- | --- | --- | --- | --- | --- | --- |
 | area (um2) |  |  | 24.19 | 14.52 | 1.667 | 14.52 |
 | cell leakage (pW) |  |  | 1090 | 851.1 | 1.280 | 861.6 |
-| pin capacitance (fF) | A |  | 5.902 | 4.716 | 1.251 | 5.315 |
-| pin capacitance (fF) | B |  | 6.138 | 4.468 | 1.374 | 4.839 |
+| pin capacitance (fF) | A |  | 5.901 | 4.714 | 1.252 | 5.315 |
+| pin capacitance (fF) | B |  | 6.141 | 4.472 | 1.373 | 4.839 |
 | delay, output rising (ps) | A to X | first | 103.2 | 105.3 | 0.980 | 87.12 |
-| delay, output rising (ps) | A to X | middle | 670.6 | 811.1 | 0.827 | 807 |
+| delay, output rising (ps) | A to X | middle | 670.5 | 811.1 | 0.827 | 807 |
 | delay, output rising (ps) | A to X | last | 3147 | 3648 | 0.863 | 3824 |
 | delay, output rising (ps) | B to X | first | 105.5 | 111.8 | 0.944 | 75.78 |
 | delay, output rising (ps) | B to X | middle | 660.4 | 803 | 0.822 | 794.3 |
 | delay, output rising (ps) | B to X | last | 3142 | 3639 | 0.863 | 3807 |
 | delay, output falling (ps) | A to X | first | 161.8 | 129.6 | 1.248 | 66.76 |
-| delay, output falling (ps) | A to X | middle | 630.6 | 618.1 | 1.020 | 662.8 |
+| delay, output falling (ps) | A to X | middle | 630.6 | 618.2 | 1.020 | 662.8 |
 | delay, output falling (ps) | A to X | last | 3077 | 3065 | 1.004 | 3313 |
 | delay, output falling (ps) | B to X | first | 153.7 | 126.4 | 1.216 | 58.96 |
 | delay, output falling (ps) | B to X | middle | 630.7 | 616.7 | 1.023 | 668.7 |
 | delay, output falling (ps) | B to X | last | 3120 | 3106 | 1.004 | 3432 |
-| slew, output rising (ps) | A to X | first | 54.89 | 55.7 | 0.986 | 55.93 |
+| slew, output rising (ps) | A to X | first | 54.9 | 55.7 | 0.986 | 55.93 |
 | slew, output rising (ps) | A to X | middle | 659.1 | 849.9 | 0.775 | 857.2 |
 | slew, output rising (ps) | A to X | last | 2894 | 3774 | 0.767 | 3883 |
-| slew, output rising (ps) | B to X | first | 55.05 | 55.84 | 0.986 | 46.16 |
+| slew, output rising (ps) | B to X | first | 55.06 | 55.84 | 0.986 | 46.16 |
 | slew, output rising (ps) | B to X | middle | 659.1 | 849.9 | 0.775 | 844.5 |
 | slew, output rising (ps) | B to X | last | 2887 | 3770 | 0.766 | 3864 |
-| slew, output falling (ps) | A to X | first | 57.22 | 44.94 | 1.273 | 44.64 |
-| slew, output falling (ps) | A to X | middle | 628.5 | 615.9 | 1.020 | 627.1 |
+| slew, output falling (ps) | A to X | first | 57.23 | 44.95 | 1.273 | 44.64 |
+| slew, output falling (ps) | A to X | middle | 628.6 | 615.9 | 1.020 | 627.1 |
 | slew, output falling (ps) | A to X | last | 2743 | 2731 | 1.004 | 2909 |
-| slew, output falling (ps) | B to X | first | 57.22 | 44.96 | 1.273 | 44.78 |
-| slew, output falling (ps) | B to X | middle | 628.5 | 615.9 | 1.020 | 631.1 |
+| slew, output falling (ps) | B to X | first | 57.23 | 44.97 | 1.273 | 44.78 |
+| slew, output falling (ps) | B to X | middle | 628.6 | 615.9 | 1.020 | 631.1 |
 | slew, output falling (ps) | B to X | last | 2745 | 2733 | 1.004 | 2990 |
-| energy per cycle (fJ) | A to X | first | 12.67 | 9.451 | 1.340 | 12.31 |
-| energy per cycle (fJ) | A to X | middle | 12.74 | 9.625 | 1.323 | 12.35 |
-| energy per cycle (fJ) | A to X | last | 15.37 | 11.74 | 1.309 | 15.5 |
-| energy per cycle (fJ) | B to X | first | 12.29 | 9.172 | 1.340 | 12.28 |
-| energy per cycle (fJ) | B to X | middle | 12 | 8.914 | 1.346 | 11.12 |
-| energy per cycle (fJ) | B to X | last | 15.01 | 11.36 | 1.321 | 14.73 |
+| energy per cycle (fJ) | A to X | first | 12.68 | 9.458 | 1.340 | 12.31 |
+| energy per cycle (fJ) | A to X | middle | 12.75 | 9.646 | 1.322 | 12.35 |
+| energy per cycle (fJ) | A to X | last | 15.39 | 11.77 | 1.308 | 15.5 |
+| energy per cycle (fJ) | B to X | first | 12.3 | 9.175 | 1.340 | 12.28 |
+| energy per cycle (fJ) | B to X | middle | 12.02 | 8.934 | 1.345 | 11.12 |
+| energy per cycle (fJ) | B to X | last | 15.03 | 11.39 | 1.320 | 14.73 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
@@ -209,38 +209,38 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 | --- | --- | --- | --- | --- | --- | --- |
 | area (um2) |  |  | 26.61 | 14.52 | 1.833 | 14.52 |
 | cell leakage (pW) |  |  | 211.8 | 177.8 | 1.191 | 194.8 |
-| pin capacitance (fF) | A |  | 6.103 | 5.025 | 1.214 | 5.622 |
-| pin capacitance (fF) | B |  | 7.801 | 4.934 | 1.581 | 5.088 |
-| delay, output rising (ps) | A to Y | first | 76.13 | 69.73 | 1.092 | 54.4 |
-| delay, output rising (ps) | A to Y | middle | 451 | 518 | 0.871 | 544.3 |
+| pin capacitance (fF) | A |  | 6.098 | 5.019 | 1.215 | 5.622 |
+| pin capacitance (fF) | B |  | 7.804 | 4.939 | 1.580 | 5.088 |
+| delay, output rising (ps) | A to Y | first | 76.14 | 69.73 | 1.092 | 54.4 |
+| delay, output rising (ps) | A to Y | middle | 451 | 518.1 | 0.871 | 544.3 |
 | delay, output rising (ps) | A to Y | last | 2293 | 2560 | 0.896 | 2700 |
-| delay, output rising (ps) | B to Y | first | 72.07 | 67.29 | 1.071 | 47.14 |
+| delay, output rising (ps) | B to Y | first | 72.06 | 67.29 | 1.071 | 47.14 |
 | delay, output rising (ps) | B to Y | middle | 430.3 | 528.8 | 0.814 | 563.2 |
 | delay, output rising (ps) | B to Y | last | 2198 | 2693 | 0.816 | 2913 |
-| delay, output falling (ps) | A to Y | first | 70.5 | 67.67 | 1.042 | 48.44 |
-| delay, output falling (ps) | A to Y | middle | 427.7 | 427 | 1.002 | 455.5 |
+| delay, output falling (ps) | A to Y | first | 70.5 | 67.68 | 1.042 | 48.44 |
+| delay, output falling (ps) | A to Y | middle | 427.8 | 427 | 1.002 | 455.5 |
 | delay, output falling (ps) | A to Y | last | 2187 | 2176 | 1.005 | 2344 |
 | delay, output falling (ps) | B to Y | first | 72.66 | 69.51 | 1.045 | 41.72 |
 | delay, output falling (ps) | B to Y | middle | 421.5 | 418.5 | 1.007 | 447 |
 | delay, output falling (ps) | B to Y | last | 2183 | 2171 | 1.005 | 2330 |
-| slew, output rising (ps) | A to Y | first | 38.5 | 39.57 | 0.973 | 39.03 |
+| slew, output rising (ps) | A to Y | first | 38.5 | 39.58 | 0.973 | 39.03 |
 | slew, output rising (ps) | A to Y | middle | 428 | 551.6 | 0.776 | 562.3 |
 | slew, output rising (ps) | A to Y | last | 1955 | 2493 | 0.784 | 2619 |
-| slew, output rising (ps) | B to Y | first | 38.46 | 39.48 | 0.974 | 39.01 |
+| slew, output rising (ps) | B to Y | first | 38.46 | 39.49 | 0.974 | 39.01 |
 | slew, output rising (ps) | B to Y | middle | 430 | 551.6 | 0.780 | 568.4 |
 | slew, output rising (ps) | B to Y | last | 2006 | 2502 | 0.802 | 2708 |
-| slew, output falling (ps) | A to Y | first | 35.58 | 26.43 | 1.346 | 27.75 |
+| slew, output falling (ps) | A to Y | first | 35.59 | 26.44 | 1.346 | 27.75 |
 | slew, output falling (ps) | A to Y | middle | 383.1 | 373.6 | 1.025 | 400.1 |
 | slew, output falling (ps) | A to Y | last | 1750 | 1741 | 1.005 | 1944 |
-| slew, output falling (ps) | B to Y | first | 36.88 | 27.75 | 1.329 | 21.18 |
+| slew, output falling (ps) | B to Y | first | 36.89 | 27.76 | 1.329 | 21.18 |
 | slew, output falling (ps) | B to Y | middle | 381.1 | 372.1 | 1.024 | 390.3 |
-| slew, output falling (ps) | B to Y | last | 1739 | 1736 | 1.002 | 1925 |
-| energy per cycle (fJ) | A to Y | first | 14.88 | 11.46 | 1.299 | 14.86 |
-| energy per cycle (fJ) | A to Y | middle | 15.01 | 11.9 | 1.262 | 15.21 |
-| energy per cycle (fJ) | A to Y | last | 23.2 | 18.46 | 1.257 | 25.57 |
-| energy per cycle (fJ) | B to Y | first | 14.31 | 11.05 | 1.294 | 15.44 |
-| energy per cycle (fJ) | B to Y | middle | 13.98 | 11.1 | 1.259 | 14.44 |
-| energy per cycle (fJ) | B to Y | last | 23.72 | 18.36 | 1.292 | 26.01 |
+| slew, output falling (ps) | B to Y | last | 1739 | 1737 | 1.002 | 1925 |
+| energy per cycle (fJ) | A to Y | first | 14.85 | 11.43 | 1.299 | 14.86 |
+| energy per cycle (fJ) | A to Y | middle | 15 | 11.9 | 1.261 | 15.21 |
+| energy per cycle (fJ) | A to Y | last | 23.22 | 18.48 | 1.256 | 25.57 |
+| energy per cycle (fJ) | B to Y | first | 14.27 | 11.03 | 1.294 | 15.44 |
+| energy per cycle (fJ) | B to Y | middle | 13.97 | 11.1 | 1.259 | 14.44 |
+| energy per cycle (fJ) | B to Y | last | 23.74 | 18.39 | 1.291 | 26.01 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
@@ -264,8 +264,8 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 | --- | --- | --- | --- | --- | --- | --- |
 | area (um2) |  |  | 26.61 | 14.52 | 1.833 | 14.52 |
 | cell leakage (pW) |  |  | 1097 | 846.9 | 1.295 | 857.2 |
-| pin capacitance (fF) | A |  | 5.874 | 4.82 | 1.219 | 5.196 |
-| pin capacitance (fF) | B |  | 7.558 | 4.766 | 1.586 | 4.792 |
+| pin capacitance (fF) | A |  | 5.872 | 4.816 | 1.219 | 5.196 |
+| pin capacitance (fF) | B |  | 7.562 | 4.773 | 1.585 | 4.792 |
 | delay, output rising (ps) | A to Y | first | 121.3 | 110.4 | 1.099 | 80.67 |
 | delay, output rising (ps) | A to Y | middle | 650.6 | 765.5 | 0.850 | 797.9 |
 | delay, output rising (ps) | A to Y | last | 3151 | 3645 | 0.865 | 3810 |
@@ -273,29 +273,29 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 | delay, output rising (ps) | B to Y | middle | 621.3 | 768.7 | 0.808 | 804.6 |
 | delay, output rising (ps) | B to Y | last | 3019 | 3743 | 0.807 | 3986 |
 | delay, output falling (ps) | A to Y | first | 109.3 | 103.7 | 1.053 | 73.22 |
-| delay, output falling (ps) | A to Y | middle | 658.6 | 661.5 | 0.996 | 670.1 |
+| delay, output falling (ps) | A to Y | middle | 658.6 | 661.4 | 0.996 | 670.1 |
 | delay, output falling (ps) | A to Y | last | 3084 | 3067 | 1.006 | 3328 |
 | delay, output falling (ps) | B to Y | first | 113.6 | 107.4 | 1.059 | 63.27 |
 | delay, output falling (ps) | B to Y | middle | 648.7 | 652.5 | 0.994 | 657.9 |
 | delay, output falling (ps) | B to Y | last | 3075 | 3060 | 1.005 | 3309 |
-| slew, output rising (ps) | A to Y | first | 59.46 | 61.05 | 0.974 | 59.62 |
-| slew, output rising (ps) | A to Y | middle | 663.5 | 855.7 | 0.775 | 857.8 |
+| slew, output rising (ps) | A to Y | first | 59.47 | 61.05 | 0.974 | 59.62 |
+| slew, output rising (ps) | A to Y | middle | 663.6 | 855.7 | 0.775 | 857.8 |
 | slew, output rising (ps) | A to Y | last | 2899 | 3781 | 0.767 | 3874 |
-| slew, output rising (ps) | B to Y | first | 59.44 | 60.99 | 0.975 | 59.66 |
+| slew, output rising (ps) | B to Y | first | 59.45 | 60.99 | 0.975 | 59.66 |
 | slew, output rising (ps) | B to Y | middle | 663.5 | 855.7 | 0.775 | 858.9 |
 | slew, output rising (ps) | B to Y | last | 2919 | 3779 | 0.773 | 3920 |
-| slew, output falling (ps) | A to Y | first | 58.54 | 43.25 | 1.354 | 44.41 |
+| slew, output falling (ps) | A to Y | first | 58.55 | 43.26 | 1.353 | 44.41 |
 | slew, output falling (ps) | A to Y | middle | 630.4 | 613.7 | 1.027 | 630.5 |
 | slew, output falling (ps) | A to Y | last | 2744 | 2727 | 1.006 | 2925 |
-| slew, output falling (ps) | B to Y | first | 60.08 | 44.9 | 1.338 | 34.84 |
+| slew, output falling (ps) | B to Y | first | 60.09 | 44.91 | 1.338 | 34.84 |
 | slew, output falling (ps) | B to Y | middle | 630.4 | 613.7 | 1.027 | 616.9 |
 | slew, output falling (ps) | B to Y | last | 2727 | 2719 | 1.003 | 2901 |
-| energy per cycle (fJ) | A to Y | first | 12.19 | 9.313 | 1.309 | 11.91 |
-| energy per cycle (fJ) | A to Y | middle | 12.02 | 9.463 | 1.270 | 12.01 |
-| energy per cycle (fJ) | A to Y | last | 14.71 | 11.57 | 1.271 | 14.66 |
-| energy per cycle (fJ) | B to Y | first | 11.82 | 9.064 | 1.304 | 12.47 |
-| energy per cycle (fJ) | B to Y | middle | 11.12 | 8.773 | 1.267 | 11.21 |
-| energy per cycle (fJ) | B to Y | last | 14.46 | 11.27 | 1.283 | 14.13 |
+| energy per cycle (fJ) | A to Y | first | 12.2 | 9.319 | 1.309 | 11.91 |
+| energy per cycle (fJ) | A to Y | middle | 12.04 | 9.484 | 1.269 | 12.01 |
+| energy per cycle (fJ) | A to Y | last | 14.74 | 11.6 | 1.271 | 14.66 |
+| energy per cycle (fJ) | B to Y | first | 11.83 | 9.065 | 1.305 | 12.47 |
+| energy per cycle (fJ) | B to Y | middle | 11.13 | 8.793 | 1.266 | 11.21 |
+| energy per cycle (fJ) | B to Y | last | 14.49 | 11.31 | 1.282 | 14.13 |
 
 In the kit's published Liberty a `when` group is more than 1% slower than the group without `when` at these points, so the published figure above is not that of the slowest state:
 
