@@ -39,20 +39,27 @@ builds nothing), so the build stages come first. After `make` they find every vi
 characterise nothing. While `signoff/pending` holds rows, `make test` ends in `SIGNOFF OPEN` with
 exit code 0.
 
-On a clean clone of commit 16b0dbd, `.ci/run` took 450 s on 8 cores and 1131 s on 2
-(`taskset -c 0,1` with EGRET_JOBS=2, while other work ran on the remaining cores):
+Wall times on clean clones of commit 7b3041b, on 8 cores and on 2 (`taskset -c 0,1`, with the
+worker count read from the affinity):
 
-| stage | 8 cores | 2 cores |
+| command | 8 cores | 2 cores |
 |---|---|---|
-| layouts, LEF, `signoff extract` | 10 s | 14 s |
-| characterisation, 2 corners | 236 s | 830 s |
-| routed block | 65 s | 56 s |
-| unit tests | 70 s | 67 s |
-| `signoff run` | 66 s | 160 s |
+| `make` | 100 s | 431 s |
+| `make test` after `make` | 214 s | 303 s |
+| `.ci/run` | 374 s | 669 s |
 
-Most of it is the characterisation of XOR2_1 and XNOR2_1, whose four side states each run the
-full grid (8 x 9 and 10 x 9) at both corners. The routed block's flow runs mostly on one core, so
-its time barely depends on the core count.
+| `.ci/run` stage | 8 cores | 2 cores |
+|---|---|---|
+| install | 3 s | 3 s |
+| layouts, LEF, `signoff extract` | 13 s | 17 s |
+| characterisation, 2 corners | 91 s | 325 s |
+| routed block | 89 s | 60 s |
+| unit tests | 107 s | 95 s |
+| `signoff run` | 71 s | 169 s |
+
+Characterisation is about 640 CPU seconds of ngspice for the three logic cells at both corners,
+most of it XOR2_1 and XNOR2_1, whose four side states each run the full grid (8 x 9 and 10 x 9).
+The routed block's flow runs mostly on one core, so its time barely depends on the core count.
 
 Built views go to `build/`, which is never committed:
 
