@@ -17,7 +17,7 @@ SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 GRIDS := $(wildcard $(CELLS:%=cells/%/grid.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all func gds lef extract lib verilog block block-flow block-kit converge grid compare hardening hardening-kit cell test pytest signoff release-views clean
+.PHONY: all func gds lef extract lib verilog block block-flow block-kit converge sizing grid compare hardening hardening-kit cell test pytest signoff release-views clean
 all: gds lef extract lib verilog
 
 gds: $(GDS) build/stamps/flat
@@ -116,6 +116,11 @@ grid: extract
 converge: extract
 	$(PYTHON) -m egret.characterise --reference --no-budget --out build/converge/lib --work build/converge/work
 	$(PYTHON) -m egret.converge --run "make converge"
+
+# A study, outside CI: FA_1's sizes on its schematic against sg13g2_xor2_1's critical charge, into
+# reports/sizing_fa_1.md.
+sizing: build/stamps/kit-extract
+	$(PYTHON) -m egret.sizing --run "make sizing"
 
 # A study, outside CI: the kit's own cells characterised on our bench beside ours, in
 # reports/kit_comparison.md. KIT_CELLS=NAME... narrows it to some kit cells of signoff/kit.toml.

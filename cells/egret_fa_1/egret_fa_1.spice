@@ -27,8 +27,10 @@ XP9 sum_p_a A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XP10 sum_p_ab B sum_p_a VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XP11 s_n CI sum_p_ab VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 * OUTPUT STAGES
-XN12 S s_n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XP12 S s_n VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+* S's inverter is 1.25 times the CO one: its gate loads s_n, the worst node, enough to hold the critical
+* charge two bisection steps above sg13g2_xor2_1's at the typical corner (make sizing).
+XN12 S s_n VSS VSS sg13_lv_nmos w=0.925u l=0.13u ng=1
+XP12 S s_n VDD VDD sg13_lv_pmos w=1.40u l=0.13u ng=1
 XN13 CO co_n VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XP13 CO co_n VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 .ends egret_fa_1

@@ -90,3 +90,23 @@ with 39 fF and 2.51 ns with 300 fF:
 | energy B, first / middle / last | +11.3 / +9.2 / +8.4 % | +11.4 / +9.5 / +8.2 % |
 | input capacitance | A -0.7 %, B +23 % | A -0.7 %, B +23 % |
 | leakage | +9.6 % | +19.2 % |
+
+## FA_1 on its schematic
+
+FA_1 is sized before its layout, on the schematic, with the same bench (`make sizing`, outside CI).
+The kit has no adder, so the bound is sg13g2_xor2_1's upper bracket, the kit cell on any adder's sum
+path, and the worst node's lower bracket must stand at least two bisection steps (1.061 times) above
+it at both corners. Each candidate scales groups of the schematic's widths, and the pick is the
+passing candidate of least total gate width. The table is from `reports/sizing_fa_1.md` (make sizing
+at commit 83e3f8a, with the sizing module not yet committed):
+
+| candidate | gate width (um) | worst node | ratio typ / slow | A to S (ps) | energy (fJ) |
+|---|---|---|---|---|---|
+| first sizes | 26.04 | s_n fall | 1.061 / 1.160 | 157.6 | 22.0 |
+| S inverter x1.25 | 26.51 | s_n fall | 1.093 / 1.160 | 156.4 | 24.1 |
+| sum stage x1.25 | 29.29 | s_n fall / CO fall | 1.307 / 1.282 | 151.9 | 25.3 |
+
+The worst node is s_n, the mirror sum stage's output, which only the S inverter's gate loads. The
+first sizes missed the typical corner by a hair (1.0614 needed). A 25 % wider S inverter loads s_n
+enough for 1.8 % more gate width, so FA_1 takes it. The output inverters then differ: S's is
+0.925 / 1.40 um and CO's 0.74 / 1.12 um.
