@@ -578,9 +578,11 @@ def run_facts(root, command):
 
 
 def counterpart(cell):
-    name = cell.get("kit_counterpart")
+    """The kit cell whose critical charge bounds this one's: qcrit_reference where the cell names one (a cell
+    with no kit counterpart, such as FA_1 against sg13g2_xor2_1), else its kit counterpart."""
+    name = cell.get("qcrit_reference") or cell.get("kit_counterpart")
     if not name:
-        raise HardeningError(f"{cell['name']} names no kit counterpart to compare its critical charge with")
+        raise HardeningError(f"{cell['name']} names no kit cell to compare its critical charge with")
     return name
 
 

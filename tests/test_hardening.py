@@ -370,3 +370,11 @@ def test_report_lists_every_net_and_the_ratio():
     assert "| egret_inv_2 | typ_1p20V_25C | Y fall | A=0 | 10.00 to 10.30 | sg13g2_inv_2 | Y fall | 20.00 | 0.500 |" in text
     assert "| Y | rise | | no upset up to 200 fC | |" in text
     assert "| Y | fall | A=0 | 19.40 to 20.00 | 40 |" in text
+
+
+def test_critical_charge_reference_over_the_kit_counterpart():
+    assert hd.counterpart({"name": "egret_xor2_1", "kit_counterpart": "sg13g2_xor2_1"}) == "sg13g2_xor2_1"
+    assert hd.counterpart({"name": "egret_fa_1", "qcrit_reference": "sg13g2_xor2_1"}) == "sg13g2_xor2_1"
+    assert hd.counterpart({"name": "egret_x", "kit_counterpart": "sg13g2_a", "qcrit_reference": "sg13g2_b"}) == "sg13g2_b"
+    with pytest.raises(hd.HardeningError, match="names no kit cell"):
+        hd.counterpart({"name": "egret_fa_1"})
