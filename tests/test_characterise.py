@@ -826,3 +826,174 @@ def test_committed_budget_covers_every_logic_cell_at_every_corner():
     corners = [corner["name"] for corner in ch.corners(REPO)]
     logic = [name for name in ch._cell.names(REPO) if read_cell(REPO, name)["kind"] == "logic"]
     assert sorted(limits) == sorted((name, corner) for name in logic for corner in corners)
+
+
+# TWO OUTPUTS
+
+def fa_cell():
+    with open(os.path.join(CASES, "egret_fa_1.toml"), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def held_point(side, held_top=0.0, held_bottom=0.0):
+    """A full adder's A rising edge that switches S alone, with CO held, and printed figures for it."""
+    cell = fa_cell()
+    corner = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+    case = next(case for case in ch.cases(cell) if case.pin == "A" and case.side == side)
+    assert case.switched == ("S",) and case.held == ("CO",)
+    point = ch.Point(case, 1, 0.1e-9, 10e-15, (0, 0))
+    start, end_of_ramp, _, _ = ch.timing(cell, point)
+    window = ch.window_end(start, end_of_ramp, 0.3e-9)
+    after = liberty.evaluate(liberty.parse_function(cell["pins"]["S"]["function"]), ch.final_state(point))
+    found = {"tin": 1.0e-10, "tset": 0.3e-9, "twin": window, "tend": window, "points": 400,
+             "tmid0": 1.3e-10, "tlow0": 1.2e-10, "thigh0": 1.5e-10, "vbegin0": 1.2 * (1 - after), "vend0": 1.2 * after,
+             "qload0": 12e-15, "vtop0": held_top, "vbottom0": held_bottom, "qdd": -20e-15, "qss": 5e-15, "qin": 7e-15}
+    return cell, corner, point, found
+
+
+NO_CURRENT_FA = {"A": 0.0, "B": 0.0, "CI": 0.0, "VDD": 0.0, "VSS": 0.0}
+
+
+def check_held(side, top, bottom, fails):
+    cell, corner, point, found = held_point(side, top, bottom)
+    if not fails:
+        ch.transient_figures(cell, corner, point, found, "deck.sp", NO_CURRENT_FA)
+        return
+    with pytest.raises(ch.CharacteriseError, match=r"^deck.sp: egret_fa_1 A rise side .* at \(0, 0\): CO moves .* past 10%"):
+        ch.transient_figures(cell, corner, point, found, "deck.sp", NO_CURRENT_FA)
+
+
+def test_excursion_limit_of_an_output_that_holds():
+    # CO held low (B = CI = 0): the distance from the rail is the figure itself, so the limit is exact.
+    low, limit = (("B", 0), ("CI", 0)), ch.HELD * 1.2
+    check_held(low, limit, 0.0, False)
+    check_held(low, math.nextafter(limit, math.inf), 0.0, True)
+    check_held(low, 0.0, -limit, False)
+    check_held(low, 0.0, math.nextafter(-limit, -math.inf), True)
+    # CO held high (B = CI = 1): a dip below VDD or a rise above it
+    high = (("B", 1), ("CI", 1))
+    check_held(high, 1.2, 1.2 - limit * (1 - 1e-9), False)
+    check_held(high, 1.2, 1.2 - limit * (1 + 1e-9), True)
+    check_held(high, 1.2 + limit * (1 + 1e-9), 1.2, True)
+    # Both figures past the rail: the greater one counts, in either order.
+    cell, corner, point, found = held_point(low, 0.05, -0.07)
+    assert ch.excursions(cell, corner, point, found) == {"CO": pytest.approx(0.07, rel=1e-12, abs=0)}
+    cell, corner, point, found = held_point(low, 0.07, -0.05)
+    assert ch.excursions(cell, corner, point, found) == {"CO": pytest.approx(0.07, rel=1e-12, abs=0)}
+    # A missing figure fails.
+    cell, corner, point, found = held_point(low)
+    del found["vbottom0"]
+    with pytest.raises(ch.CharacteriseError, match="lacks the figure vbottom0$"):
+        ch.transient_figures(cell, corner, point, found, "deck.sp", NO_CURRENT_FA)
+
+
+def test_largest_excursion_in_either_order():
+    cell, corner = fa_cell(), {"name": "typ_1p20V_25C", "vdd": 1.2}
+    cases = {case.side: case for case in ch.cases(cell) if case.pin == "A" and case.held}
+    first = ch.Point(cases[(("B", 0), ("CI", 0))], 1, 0.1e-9, 1e-15, (0, 0))
+    second = ch.Point(cases[(("B", 1), ("CI", 1))], 0, 0.1e-9, 1e-15, (0, 1))
+    chunks = [ch.Chunk(cell, corner, "", "a", [first], "transient"), ch.Chunk(cell, corner, "", "b", [second], "transient")]
+    for small, large in ((0.01, 0.03), (0.03, 0.01)):
+        outcomes = [ch.Outcome([], 1, 1, 0.0, excursions=[{"CO": small}]), ch.Outcome([], 1, 1, 0.0, excursions=[{"CO": large}])]
+        volts, pin, point = ch.largest_excursion(chunks, outcomes)
+        assert (volts, pin, point) == (max(small, large), "CO", second if large > small else first)
+    line = ch.excursion_line(cell, corner, (0.03, "CO", second))
+    assert "largest excursion of an output that holds 30 mV (2.50% of the swing), CO on A fall when B&CI at (0, 1)" in line
+    leakage = ch.Chunk(cell, corner, "", "c", [{"A": 0}], "leakage")
+    assert ch.largest_excursion([leakage], [ch.Outcome([], 0, 0, 0.0)]) is None
+    assert "every edge switches every output" in ch.excursion_line(cell, corner, None)
+
+
+def fa_project(tmp_path):
+    root = tmp_path / "project"
+    (root / "cells" / "egret_fa_1").mkdir(parents=True)
+    shutil.copyfile(os.path.join(CASES, "egret_fa_1.toml"), root / "cells" / "egret_fa_1" / "cell.toml")
+    make_gds(root / "build" / "gds" / "egret_fa_1.gds", "egret_fa_1", 24 * 0.48, 5.04)
+    (root / "signoff").mkdir()
+    shutil.copyfile(os.path.join(CASES, "limits.toml"), root / "signoff" / "egret.limits.toml")
+    (root / "build" / "extracted").mkdir(parents=True)
+    shutil.copyfile(os.path.join(CASES, "fa.spice"), root / "build" / "extracted" / "egret_fa_1.spice")
+    return root
+
+
+@pytest.fixture(scope="module")
+def fa_characterised(tmp_path_factory):
+    """FA_1's schematic at the typical corner on the 1 x 2 grid, and what the characteriser printed."""
+    import contextlib
+    import io
+    root = fa_project(tmp_path_factory.mktemp("fa"))
+    corner = ch.corners(str(root))[0]
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        paths = ch.characterise(str(root), ["egret_fa_1"], [corner], str(root / "build" / "lib"), str(root / "build" / "extracted"),
+                                str(root / "build" / "gds"), str(root / "build" / "work"), workers=2,
+                                grids={"egret_fa_1": (SLEWS, LOADS)})
+    return root, liberty.read_file(paths[0]).find("cell", "egret_fa_1"), printed.getvalue()
+
+
+def test_fa_has_every_side_state_group_and_a_slowest_default(fa_characterised):
+    _, cell, printed = fa_characterised
+    others = {"A": ("B", "CI"), "B": ("A", "CI"), "CI": ("A", "B")}
+    for output in ("S", "CO"):
+        timing, power = groups(cell.find("pin", output), "timing"), groups(cell.find("pin", output), "internal_power")
+        expected = []
+        for related, (first, second) in others.items():
+            # S follows every input in all four side states; CO only where the other two inputs differ.
+            levels = [(a, b) for a in (0, 1) for b in (0, 1) if output == "S" or a != b]
+            states = [f"{'' if a else '!'}{first}&{'' if b else '!'}{second}" for a, b in levels]
+            expected += [(related, "")] + [(related, state) for state in states]
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                tables = [timing[related, state].all(kind)[0].table()[2] for state in states]
+                assert (timing[related, ""].all(kind)[0].table()[2] == np.maximum.reduce(tables)).all(), (output, related, kind)
+        assert sorted(timing) == sorted(power) == sorted(expected), output
+    # No edge failed the excursion check (the run would have stopped), and the largest is printed.
+    match = re.search(r"egret_fa_1 at typ_1p20V_25C: largest excursion of an output that holds ([\d.]+) mV "
+                      r"\(([\d.]+)% of the swing\), (.*)", printed)
+    assert match, printed
+    assert 0 < float(match[1]) < 1e3 * ch.HELD * 1.2
+    assert match[3] == "CO on CI fall when A&B at (0, 0)"
+
+
+def test_fa_excursion_against_a_second_simulation(fa_characterised, tmp_path):
+    """CI falls with A and B high: CO holds high while S rises, and the coupling of the stages lifts it past VDD."""
+    root, _, printed = fa_characterised
+    ours = float(re.search(r"largest excursion of an output that holds ([\d.]+) mV", printed)[1]) * 1e-3
+    ramp, load = SLEWS[0] / 0.6, LOADS[0]
+    body = (f"va a 0 1.2\nvb b 0 1.2\nvci ci 0 pwl(0 1.2 100p 1.2 {100e-12 + ramp:.6g} 0)\n"
+            f"cs s 0 {load:.6g}\ncco co 0 {load:.6g}\nx1 s co a b ci vdd vss egret_fa_1\n.tran 0.5p 2n\n"
+            ".meas tran top max v(co) from=100p to=2n\n.meas tran bottom min v(co) from=100p to=2n\n")
+    found = second_run(root, tmp_path, body, "fa_excursion", cell="egret_fa_1")
+    # Measured: 2.62 mV over VDD and 1.55 mV under it, so a reading of the dip alone would show, and one
+    # from ground would be near 1.2 V.
+    assert ours == pytest.approx(max(found["top"] - 1.2, 1.2 - found["bottom"]), rel=0.05, abs=0)
+
+
+def test_fa_energy_split_against_a_second_simulation(fa_characterised, tmp_path):
+    """A rises with B = 1 and CI = 0: S falls and CO rises together, so each takes half of what the edge
+    drew beyond its loads. A rises with B = CI = 0: S rises alone and takes all of it."""
+    root, cell, _ = fa_characterised
+    s_power, co_power = groups(cell.find("pin", "S"), "internal_power"), groups(cell.find("pin", "CO"), "internal_power")
+    together = {"S": s_power["A", "B&!CI"].all("fall_power")[0].table()[2][0, 0] * 1e-12,
+                "CO": co_power["A", "B&!CI"].all("rise_power")[0].table()[2][0, 0] * 1e-12}
+    alone = s_power["A", "!B&!CI"].all("rise_power")[0].table()[2][0, 0] * 1e-12
+    ramp, load = SLEWS[0] / 0.6, LOADS[0]
+    edges = {}
+    for name, b, outputs in (("together", 1.2, 2), ("alone", 0.0, 1)):
+        found = second_run(root, tmp_path, f"vb b 0 {b}\nvci ci 0 0\nva a 0 1.2\nx1 s co a b ci vdd vss egret_fa_1\n"
+                           ".dc va 0 1.2 1.2\n.meas dc iddop find i(vdd) at=1.2\n.meas dc issop find i(vss) at=1.2\n",
+                           f"fa_op_{name}", cell="egret_fa_1")
+        standing = (found["iddop"], found["issop"])
+        body = (f"vb b 0 {b}\nvci ci 0 0\nva a 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2)\n"
+                f"cs s 0 {load:.6g}\ncco co 0 {load:.6g}\nx1 s co a b ci vdd vss egret_fa_1\n.tran 0.5p 2.1n\n"
+                ".meas tran qdd integ i(vdd) from=100p to=2.1n\n.meas tran qss integ i(vss) from=100p to=2.1n\n")
+        found = second_run(root, tmp_path, body, f"fa_edge_{name}", cell="egret_fa_1")
+        supplied = -1.2 * (found["qdd"] - standing[0] * 2e-9)
+        taken = 1.2 * (found["qss"] - standing[1] * 2e-9)
+        edges[name] = (supplied + taken) / 2 - outputs * load * 1.44 / 2
+    assert together["S"] + together["CO"] == pytest.approx(edges["together"], rel=0.03, abs=0)
+    assert together["S"] == pytest.approx(edges["together"] / 2, rel=0.03, abs=0)
+    assert together["CO"] == pytest.approx(edges["together"] / 2, rel=0.03, abs=0)
+    assert alone == pytest.approx(edges["alone"], rel=0.03, abs=0)
+    # Measured: 19.81 fJ against 19.94 fJ for the pair, 11.43 fJ against 11.74 fJ alone.
+    # The S edge of the pair differs from S's edge alone by far more, so a swap of the tables would show.
+    assert abs(together["S"] / alone - 1) > 0.1
