@@ -175,8 +175,8 @@ are parts of the plan not built yet and the project's own listed misses, which s
   (`equation_sets.toml`) and its report (`disagreements.md`, generated).
 - `egret/`: the cell reader (`cell.py`), the rule-table reader (`rules.py`), the template and
   device helpers (`template.py`), the LEF writer (`lef.py`), the characteriser (`characterise.py`),
-  the Liberty and Verilog writers, the grid study (`grid.py`), the kit comparison
-  (`compare.py`), the convergence report (`converge.py`), the hardening study (`hardening.py`), the
+  the isolation check of cells with two or more outputs (`isolation.py`), the Liberty and Verilog
+  writers, the grid study (`grid.py`), the kit comparison (`compare.py`), the convergence report (`converge.py`), the hardening study (`hardening.py`), the
   drain spacing (`spacing.py`) and the file writer that every view goes through (`files.py`).
 - `scripts/`: the stage timer of `make test` (`stage`) and the module lister of the Makefile
   (`depends`).

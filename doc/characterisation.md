@@ -105,6 +105,46 @@ the cycle less C * VDD^2, as before the split. Note that the charge the input so
 the gate leaves through VDD and VSS, so part of it shows in each edge's figure. It cancels over a
 cycle.
 
+## Two-output cells
+
+FA_1 is the first cell with two outputs. Both outputs carry the point's load, so each table of S
+holds CO at the same index_2 value and the reverse. An edge switches S alone or S and CO together,
+and the energy is split as described above.
+
+Every transient measures the highest and lowest voltage of each output that holds its level on the
+edge (CO when A rises with B = CI = 0), from the start of the ramp to the window's end. The excursion
+is the larger distance of the two from that output's rail. The deck prints both figures. A point
+whose excursion passes a tenth of the swing stops the run with an error that names the deck and the
+point, because a glitch would put its load's energy into the switching output's table. The
+characteriser prints the largest excursion of each cell and corner for the datasheet. On FA_1's
+schematic over its full grid it is 15.4 mV (1.3 % of the swing) at the typical corner and 14.1 mV at
+the slow corner, both on CO when CI falls with A and B high, at the first slew and load.
+
+The isolation check, `python3 -m egret.isolation CELL [--corner NAME]`, runs every arc (input, side
+state, input edge, switching output) of a cell with two or more outputs at the grid's four corner
+points twice. The switching output keeps the point's load, and the other outputs carry the load
+index's first value in one run and its last in the other. Delay, transition and energy must agree
+within 1 %, the difference being taken over the smaller of the two figures so that the order does not
+matter. The command prints each arc's largest difference and `isolation_pct`, the largest over the
+arcs, and exits 1 past 1 %. With `--bench` it takes the corner, the model header, the netlist and
+its folder from signoff's `SIGNOFF_*` variables.
+
+FA_1's schematic does not pass yet. On the grid of a cell without a kit counterpart (sg13g2_inv_1's
+loads, 1 fF to 0.3 pF), we measured:
+
+| corner | arcs past 1 % | largest difference | arcs of edges that leave CO held |
+|---|---|---|---|
+| typ_1p20V_25C | 24 of 36 | 9.41 %, transition of S, B falls with !A&CI, 2.51 ns and 1 fF | at most 0.06 % |
+| slow_1p08V_125C | 24 of 36 | 8.02 %, the same arc and point | at most 0.11 % |
+
+Every arc past the limit belongs to an edge that switches S and CO together, for two reasons:
+- co_n drives CO's inverter and the sum stage, so CO's load reaches S through the inverter's
+  gate-drain capacitance. At the slowest slew a heavy CO makes S faster. A second simulation with
+  1 ps steps gives S a transition of 38.7 ps with 1 fF on CO and 35.4 ps with 0.3 pF, as the check
+  does.
+- The equal share moves the CO stage's load-dependent short-circuit energy into S's table and back,
+  by 3.9 to 5.2 % at the first slew.
+
 ## Pin capacitance and leakage
 
 Pin capacitance is the charge that the input's source delivers over the edge, less its standing
