@@ -145,6 +145,14 @@ Every arc past the limit belongs to an edge that switches S and CO together, for
 - The equal share moves the CO stage's load-dependent short-circuit energy into S's table and back,
   by 3.9 to 5.2 % at the first slew.
 
+We tried the first cause away on the schematic: a second carry stage of the same sizes drives only the
+sum stage, so co_n loads nothing but CO's inverter (38 transistors). At the typical corner every
+delay and transition then agrees within 0.06 %, but 27 of 36 arcs still move their energy by up to
+4.8 % with the other output's load, all of them edges that switch S and CO together. The energy of
+CO's inverter follows CO's own load, and one transient cannot tell which output drew it. One
+transient per point therefore holds for delay and transition once the outputs are decoupled, but
+not for energy under an equal share. That choice is open (`plan:case:fa_1_isolation`).
+
 ## Pin capacitance and leakage
 
 Pin capacitance is the charge that the input's source delivers over the edge, less its standing
