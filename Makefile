@@ -17,7 +17,7 @@ SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 GRIDS := $(wildcard $(CELLS:%=cells/%/grid.toml))
 
 .DELETE_ON_ERROR:
-.PHONY: all func gds lef extract lib verilog block block-flow block-kit converge sizing grid compare hardening hardening-kit cell test pytest signoff release-views clean
+.PHONY: all func gds lef extract lib verilog block block-flow block-kit converge sizing kit-adder grid compare hardening hardening-kit cell test pytest signoff release-views clean
 all: gds lef extract lib verilog
 
 gds: $(GDS) build/stamps/flat
@@ -121,6 +121,10 @@ converge: extract
 # reports/sizing_fa_1.md.
 sizing: build/stamps/kit-extract
 	$(PYTHON) -m egret.sizing --run "make sizing"
+
+# A study, outside CI: the kit's gate-level full adder from Yosys and ABC, into reports/kit_adder.md.
+kit-adder:
+	$(PYTHON) -m egret.kit_adder --run "make kit-adder"
 
 # A study, outside CI: the kit's own cells characterised on our bench beside ours, in
 # reports/kit_comparison.md. KIT_CELLS=NAME... narrows it to some kit cells of signoff/kit.toml.
