@@ -93,6 +93,13 @@ steps four times finer and windows twice as long. It writes `reports/convergence
 largest difference of every table of the committed Liberty against the reference, and fails on a
 miss that has no `plan:case:converge_*` row in `signoff/pending`.
 
+`make sizing` sizes FA_1 on its schematic outside CI: each candidate's hardening study at both
+corners against sg13g2_xor2_1's critical charge, with its delays and energy at one point, into
+`reports/sizing_fa_1.md`. `make kit-adder` maps a one-bit `a + b + c` onto the kit's cells with
+Yosys and ABC, the gate-level adder that FA_1's area is set against (`reports/kit_adder.md`).
+`python3 -m egret.isolation CELL` checks that each arc of a cell with two outputs keeps its delay,
+transition and energy within 1 % when the other output's load goes from the smallest to the largest.
+
 `make grid` runs the index refinement study outside CI (22 minutes for the three logic cells with
 EGRET_JOBS=8 on 8 cores, at most four rounds). It writes the points added to a cell's Liberty index in
 `cells/NAME/grid.toml` and its report in `reports/grid.md`, and `doc/characterisation.md` describes
@@ -175,7 +182,8 @@ are parts of the plan not built yet and the project's own listed misses, which s
   (`equation_sets.toml`) and its report (`disagreements.md`, generated).
 - `egret/`: the cell reader (`cell.py`), the rule-table reader (`rules.py`), the template and
   device helpers (`template.py`), the LEF writer (`lef.py`), the characteriser (`characterise.py`),
-  the isolation check of cells with two or more outputs (`isolation.py`), the Liberty and Verilog
+  the isolation check of cells with two or more outputs (`isolation.py`), FA_1's sizing study
+  (`sizing.py`), the kit's gate-level adder (`kit_adder.py`), the Liberty and Verilog
   writers, the grid study (`grid.py`), the kit comparison (`compare.py`), the convergence report (`converge.py`), the hardening study (`hardening.py`), the
   drain spacing (`spacing.py`) and the file writer that every view goes through (`files.py`).
 - `scripts/`: the stage timer of `make test` (`stage`) and the module lister of the Makefile
