@@ -1,6 +1,3 @@
-# Settings that the block shares on our platform and on the kit's. The netlist is placed as
-# generated: nothing may add, remove or resize a cell, because signoff's routed check needs every
-# row cell as drawn.
 export DESIGN_NAME = egret_gray8
 export SDC_FILE = $(BLOCK_DIR)/egret_gray8.sdc
 
@@ -11,6 +8,7 @@ export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60
 
 # NETLIST AS WRITTEN
+# Nothing may add, remove or resize a cell, because signoff's routed check needs every row cell as drawn.
 # The kit's tie cells are named by its own platform, not ours, so tie repair is skipped.
 export SKIP_REPAIR_TIE_FANOUT = 1
 export DONT_BUFFER_PORTS = 1
