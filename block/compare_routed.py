@@ -72,8 +72,8 @@ def platform_differences(routed, table):
     else:
         for layer in ("Metal2", "Metal4"):
             first = tracks.get(layer, {}).get("x_first")
-            if first is not None and abs(((first - core[0]) / vertical) % 1.0) > TOLERANCE \
-                    and abs(((first - core[0]) / vertical) % 1.0 - 1.0) > TOLERANCE:
+            sites = None if first is None else (first - core[0]) / vertical
+            if sites is not None and abs(sites - round(sites)) > TOLERANCE:
                 out.append(f"{layer}: tracks start at x = {first}, off the site grid from the core at {core[0]}")
     rail = table["rail_width"].value
     widths = routed.get("metal1_supply_widths")

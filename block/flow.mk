@@ -19,6 +19,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_LAST_GASP = 1
 export SKIP_GATE_CLONING = 1
 export SKIP_PIN_SWAP = 1
+# The resizer's repairs would add, remove or swap cells, and with no buffer in the library they stop
+# the flow (RSZ-0022), so these hooks turn them into a log line.
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/as_written.tcl
 export PRE_RESIZE_TCL = $(BLOCK_DIR)/as_written.tcl
 export PRE_CTS_TCL = $(BLOCK_DIR)/no_clock_tree.tcl

@@ -1,5 +1,3 @@
-# Sourced before CTS. The block's only clock is virtual, so there is no tree to build, and CTS
-# would stop the flow for want of a clock buffer (RSZ-0110).
 source [file join [file dirname [info script]] as_written.tcl]
 
 foreach clock [all_clocks] {
@@ -8,6 +6,8 @@ foreach clock [all_clocks] {
   }
 }
 
+# The block's only clock is virtual, so there is no tree to build, and CTS would stop the flow for
+# want of a clock buffer (RSZ-0110).
 proc clock_tree_synthesis { args } {
   puts "egret: clock_tree_synthesis skipped; every clock is virtual"
 }

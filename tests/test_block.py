@@ -259,3 +259,11 @@ def test_wire_length_and_core_against_the_database(routed):
     taps = final["finish__design__instance__area__class:tap_cell"]
     assert final["utilisation"] == pytest.approx(100 * (final["logic_area"] + taps) / ((x1 - x0) * (y1 - y0)),
                                                  abs=0.01)
+
+
+def test_garbled_routed_file_fails(tmp_path, capsys):
+    path = tmp_path / "routed.json"
+    path.write_text("{not json")
+    assert compare_routed.main([str(path)]) == 1
+    assert compare_routed.main([str(tmp_path / "none.json")]) == 1
+    assert "routed.json" in capsys.readouterr().err
