@@ -29,6 +29,8 @@ FA = {"name": CELL, "kind": "logic", "drive": 1, "ports": ["S", "CO", "A", "B", 
 GROUPS = {
     "carry_n": ["XN0", "XN1", "XN2", "XN3", "XN4"],
     "carry_p": ["XP0", "XP1", "XP2", "XP3", "XP4"],
+    "sum_carry_n": ["XN14", "XN15", "XN16", "XN17", "XN18"],
+    "sum_carry_p": ["XP14", "XP15", "XP16", "XP17", "XP18"],
     "sum_n": ["XN5", "XN6", "XN7", "XN8", "XN9", "XN10", "XN11"],
     "sum_p": ["XP5", "XP6", "XP7", "XP8", "XP9", "XP10", "XP11"],
     "s_out": ["XN12", "XP12"],
@@ -56,15 +58,13 @@ class Outcome:
     energy: float         # J per cycle
 
 
-# The committed sizes put the worst node, s_n, about two bisection steps above the kit's, so the candidates
-# strengthen the sum stage or load s_n with a wider S inverter, in small steps.
 CANDIDATES = [
     Candidate("committed", ()),
-    Candidate("S inverter x1.25", (("s_out", 1.25),)),
-    Candidate("S inverter x1.5", (("s_out", 1.5),)),
-    Candidate("sum stage x1.25", (("sum_n", 1.25), ("sum_p", 1.25))),
-    Candidate("both inverters x1.5", (("s_out", 1.5), ("co_out", 1.5))),
-    Candidate("sum stage x1.25, S inverter x1.25", (("sum_n", 1.25), ("sum_p", 1.25), ("s_out", 1.25))),
+    Candidate("CO carry x0.75", (("carry_n", 0.75), ("carry_p", 0.75))),
+    Candidate("sum carry x0.75", (("sum_carry_n", 0.75), ("sum_carry_p", 0.75))),
+    Candidate("CO inverter x1.25", (("co_out", 1.25),)),
+    Candidate("S inverter x0.8", (("s_out", 0.8),)),
+    Candidate("both carries x0.75", (("carry_n", 0.75), ("carry_p", 0.75), ("sum_carry_n", 0.75), ("sum_carry_p", 0.75))),
 ]
 
 _DEVICE = re.compile(r"^(X\w+)\s+(.*?)\bw=([\d.]+)u(.*)$", re.I)
