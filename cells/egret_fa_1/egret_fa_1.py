@@ -1,0 +1,17 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+from egret import adder  # noqa: E402
+from egret.template import main  # noqa: E402
+
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "egret_fa_1.spice")
+
+
+def build(cell):
+    # Device widths and finger counts come from the schematic, so a resize needs no edit here.
+    return adder.build(cell, SCHEMATIC)
+
+
+if __name__ == "__main__":
+    main(build, __file__, sys.argv)
