@@ -86,12 +86,6 @@ class _Adder:
     def fail(self, text):
         raise TemplateError(f"{self.name}: {text}")
 
-    def width(self, names):
-        widths = sorted({self.dev[name][3] for name in names})
-        if len(widths) != 1:
-            self.fail(f"{', '.join(names)} share one diffusion strip but have finger widths {widths} um")
-        return widths[0]
-
     def check(self, nodes, names):
         for (left, _, _), (right, _, _), name in zip(nodes, nodes[1:], names):
             if name not in self.dev:
@@ -106,35 +100,68 @@ class _Adder:
         r, lay = self.r, self.layout
         enc, size, cgs, gl, ps = (r["cont_diff_enclosure"], r["cont_size"], r["cont_gate_space"], r["gate_length"],
                                   r["poly_space"])
-        x, cols, gates = x0, [], []
+        gap = r["poly_diff_space"]
+
+        # Each gate is as wide as its device's finger. A contacted node is as tall as its wider neighbour,
+        # and a node contacted on one strip only is kept tall enough for that Cont and the free strip beside
+        # it. Where a node is taller than a gate beside it, only its Cont column takes the full height, and
+        # that column keeps Gat.d from the narrower gate.
+        split = 2 * (enc + size) + r["m1_space"] + r["m1_endcap"]
+        widths = [self.dev[name][3] for name in names]
         last = len(nodes) - 1
-        for i, (_, mode, room) in enumerate(nodes):
+        sides = [(widths[i - 1] if i > 0 else None, widths[i] if i < last else None) for i in range(len(nodes))]
+        heights = [max([w for w in side if w] + ([split] if mode in ("near", "far") else []))
+                   for side, (_, mode, _) in zip(sides, nodes)]
+
+        def room(i, k):
+            wide = sides[i][k]
+            return nodes[i][2] if wide is None or heights[i] <= wide else max(nodes[i][2], gap + enc - cgs)
+
+        x, cols, gates = x0, [], []
+        for i, (_, mode, _) in enumerate(nodes):
             if mode is None:
                 cols.append(None)
-                x += ps + room
+                x += ps + nodes[i][2]
             else:
-                x += enc if i == 0 else cgs + room
+                x += enc if i == 0 else cgs + room(i, 0)
                 cols.append(x + size / 2.0)
-                x += size + (enc if i == last else cgs + room)
+                x += size + (enc if i == last else cgs + room(i, 1))
             if i < last:
                 gates.append((x, x + gl))
                 x += gl
         if not draw:
             return x - x0
         self.check(nodes, names)
-        y0, y1 = lay._diffusion_y(kind, self.width(names))
-        strips = lay._strips(kind, y0, y1)
-        lay.box("Activ", x0, y0, x, y1)
+
+        def active(x_low, x_high, width):
+            y0, y1 = lay._diffusion_y(kind, width)
+            lay.box("Activ", x_low, y0, x_high, y1)
+
+        edges = [x0] + [edge for gate in gates for edge in gate] + [x]
         cont = {}
         for i, ((_, mode, _), xc) in enumerate(zip(nodes, cols)):
-            if mode is not None:
-                cont[i] = lay._column(kind, mode, xc, y0, y1, strips)
+            low, high = edges[2 * i], edges[2 * i + 1]
+            left, right = (w or heights[i] for w in sides[i])
+            if mode is None:
+                cut = low + gap if left < right else high - gap
+                active(low, cut, left)
+                active(cut, high, right)
+                continue
+            active(low, xc, left)
+            active(xc, high, right)
+            active(xc - size / 2.0 - enc, xc + size / 2.0 + enc, heights[i])
+            y0, y1 = lay._diffusion_y(kind, heights[i])
+            cont[i] = lay._column(kind, mode, xc, y0, y1, lay._strips(kind, y0, y1))
         band = self.t.nband if kind == "n" else self.t.pband
-        for g0, g1 in gates:
+        for (g0, g1), width in zip(gates, widths):
+            y0, y1 = lay._diffusion_y(kind, width)
+            lay.box("Activ", g0, y0, g1, y1)
             if kind == "n":
                 lay.box("GatPoly", g0, y0 - r["poly_endcap"], g1, band[1])
             else:
                 lay.box("GatPoly", g0, band[0], g1, y1 + r["poly_endcap"])
+        y0, y1 = lay._diffusion_y(kind, max(widths))
+        strips = lay._strips(kind, y0, y1)
         row = {"kind": kind, "nodes": nodes, "names": names, "columns": cols, "gates": gates, "cont": cont,
                "y": (y0, y1), "strips": strips, "x": (x0, x)}
         self.strips.append(row)
@@ -181,11 +208,11 @@ class _Adder:
         self.fail(f"no strip holds {name}")
 
     def chain(self, kind, x, parts):
-        """Strips of parts in order; two neighbours of one finger width that end and begin on one net
-        share that node, otherwise a diffusion break parts them."""
+        """Strips of parts in order; two neighbours that end and begin on one net share that node,
+        otherwise a diffusion break parts them."""
         merged = []
         for nodes, names in parts:
-            if merged and merged[-1][0][-1][0] == nodes[0][0] and self.width(merged[-1][1]) == self.width(names):
+            if merged and merged[-1][0][-1][0] == nodes[0][0]:
                 end = merged[-1][0][-1]
                 shared = (end[0], end[1], max(end[2], nodes[0][2]))
                 merged[-1] = (merged[-1][0][:-1] + [shared] + nodes[1:], merged[-1][1] + names)

@@ -55,9 +55,19 @@ def test_two_finger_inverter_is_drawn_from_the_schematic(tmp_path):
     assert gate_count(adder.build({"name": "egret_fa_1", "sites": needed}, path)) == 30
 
 
+def test_resized_stage_device_steps_its_strip(tmp_path):
+    path = edited(tmp_path, ("XN5 sum_n_or A VSS VSS sg13_lv_nmos w=0.74u", "XN5 sum_n_or A VSS VSS sg13_lv_nmos w=0.5u"),
+                  ("XP9 sum_p_a A VDD VDD sg13_lv_pmos w=1.12u", "XP9 sum_p_a A VDD VDD sg13_lv_pmos w=0.9u"))
+    layout = adder.build({"name": "egret_fa_1", "sites": sites()}, path)
+    top = layout.top
+    gates = db.Region(top.shapes(layout.li["Activ"])) & db.Region(top.shapes(layout.li["GatPoly"]))
+    heights = sorted(round(polygon.bbox().height() * template.DBU, 3) for polygon in gates.each())
+    assert heights.count(0.5) == 1 and heights.count(0.9) == 1 and len(heights) == 28
+
+
 @pytest.mark.parametrize("change, message", [
-    (("XN5 sum_n_or A VSS VSS sg13_lv_nmos w=0.74u", "XN5 sum_n_or A VSS VSS sg13_lv_nmos w=0.6u"),
-     "N5, N6, N7 share one diffusion strip but have finger widths"),
+    (("XN5 sum_n_or A VSS VSS sg13_lv_nmos w=0.74u", "XN5 sum_n_or A VSS VSS sg13_lv_nmos w=0.8u"),
+     "NMOS finger 0.8 um exceeds the NMOS region"),
     (("XN9 sum_n_a A VSS", "XN9 sum_n_ab A VSS"), "N9 joins sum_n_ab and VSS in the schematic"),
     (("XN4 co_n B carry_n_and VSS sg13_lv_nmos w=0.74u l=0.13u ng=1", "XN4 co_n B carry_n_and VSS sg13_lv_nmos w=0.74u ng=2"),
      "N4 has 2 fingers; only the output inverters may have more"),
