@@ -13,8 +13,8 @@ GRID = 0.005
 # Each strip lists its nodes as (net, contacts, room) with the devices between them. The NMOS strips
 # sit under the empty PMOS region of the left part and the PMOS strips over the empty NMOS region of
 # the right part, so that each empty region is a channel of GatPoly trunks under Metal1 branches.
-LOOSE = 0.18       # extra space at an uncontacted series node, so that the two gate pads fit
-BRANCH = 0.12      # extra space either side of a node whose column rises through the gate band
+LOOSE = 0.17       # extra space at an uncontacted series node, so that the two gate pads fit
+BRANCH = 0.085     # extra space either side of a node whose column rises through the gate band
 SUM_N = ([("VSS", "far", 0), ("sum_n_a", None, LOOSE), ("sum_n_ab", None, LOOSE), ("s_n", "near", BRANCH),
           ("sum_n_or", "near", 0), ("VSS", "far", 0), ("sum_n_or", "near", 0), ("VSS", "far", 0)],
          ["N9", "N10", "N11", "N8", "N5", "N6", "N7"])
@@ -270,8 +270,30 @@ def build(cell, path):
     a.chain("p", t.x_in, [inverter("S", "VDD", "P12")])
     left_end = left[-1]["x"][1]
 
+    # CHANNEL TRUNK HEIGHTS
+    # Left channel in the empty PMOS region, right channel in the empty NMOS region, one GatPoly trunk
+    # for each input. The lowest right trunk clears the VSS rail with its Cont's Metal1.
+    left_y = {net: t.nring_low[1] + r["polycont_diff_space"] + r["cont_size"] / 2.0 + k * pitch
+              for k, net in enumerate(INPUTS)}
+    rail_keep = r["rail_width"] / 2.0 + r["rail_space"]
+    low = max(t.pring_low[1] + r["polycont_diff_space"] + r["cont_size"] / 2.0, rail_keep + reach)
+    right_y = {net: low + k * pitch for k, net in enumerate(reversed(INPUTS))}
+    if max(right_y.values()) + r["cont_size"] / 2.0 + r["polycont_diff_space"] > t.pring_high[0] + 1e-9:
+        a.fail("the right channel holds no third trunk")
+    top_line = max(left_y.values()) + reach + r["m1_space"] + half
+    if top_line + half > t.height - rail_keep + 1e-9:
+        a.fail("the left channel holds no Metal1 line above its trunks")
+
     # CROSSING: A, B AND CI EACH ON ONE METAL2 TRACK, S_N JUST RIGHT OF THEM
-    first = math.ceil((left_end + r["polycont_diff_space"] + r["cont_size"] / 2.0) / grid - 1e-9) * grid
+    # A vertical keeps M1.b from the last NMOS column, and Cnt.e from the NMOS diffusion where its
+    # right trunk lies as low as the diffusion (A's lies above it).
+    last_column = max(x for x in left[-1]["columns"] if x is not None)
+
+    def bound(net):
+        clear = right_y[net] - r["cont_size"] / 2.0 - r["polycont_diff_space"] >= t.nmos[1] - 1e-9
+        return max(last_column + line, -math.inf if clear else left_end + r["polycont_diff_space"] + r["cont_size"] / 2.0)
+
+    first = math.ceil(max(bound(net) - k * grid for k, net in enumerate(INPUTS)) / grid - 1e-9) * grid
     cross = {net: first + k * grid for k, net in enumerate(INPUTS)}
     x_s_n = cross[INPUTS[-1]] + line
     right_start = x_s_n + line - r["cont_diff_enclosure"] - r["cont_size"] / 2.0
@@ -298,19 +320,6 @@ def build(cell, path):
     gate = {name: dev[1] for name, dev in a.dev.items()}
 
     # CHANNEL TRUNKS
-    # Left channel in the empty PMOS region, right channel in the empty NMOS region, one GatPoly trunk
-    # for each input. The lowest right trunk clears the VSS rail with its Cont's Metal1.
-    left_y = {net: t.nring_low[1] + r["polycont_diff_space"] + r["cont_size"] / 2.0 + k * pitch
-              for k, net in enumerate(INPUTS)}
-    rail_keep = r["rail_width"] / 2.0 + r["rail_space"]
-    low = max(t.pring_low[1] + r["polycont_diff_space"] + r["cont_size"] / 2.0, rail_keep + reach)
-    right_y = {net: low + k * pitch for k, net in enumerate(reversed(INPUTS))}
-    if max(right_y.values()) + r["cont_size"] / 2.0 + r["polycont_diff_space"] > t.pring_high[0] + 1e-9:
-        a.fail("the right channel holds no third trunk")
-    top_line = max(left_y.values()) + reach + r["m1_space"] + half
-    if top_line + half > t.height - rail_keep + 1e-9:
-        a.fail("the left channel holds no Metal1 line above its trunks")
-
     def trunks(rows, trunk_y, pad_y):
         """A branch from every input pad of rows to its net's trunk, and the trunks out to the crossing."""
         xs = {net: [cross[net]] for net in INPUTS}
