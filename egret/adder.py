@@ -97,7 +97,7 @@ class _Adder:
 
     # STRIPS
     def strip(self, kind, x0, nodes, names, draw=True):
-        r, lay = self.r, self.layout
+        r, layout = self.r, self.layout
         enc, size, cgs, gl, ps = (r["cont_diff_enclosure"], r["cont_size"], r["cont_gate_space"], r["gate_length"],
                                   r["poly_space"])
         gap = r["poly_diff_space"]
@@ -134,8 +134,8 @@ class _Adder:
         self.check(nodes, names)
 
         def active(x_low, x_high, width):
-            y0, y1 = lay._diffusion_y(kind, width)
-            lay.box("Activ", x_low, y0, x_high, y1)
+            y0, y1 = layout._diffusion_y(kind, width)
+            layout.box("Activ", x_low, y0, x_high, y1)
 
         edges = [x0] + [edge for gate in gates for edge in gate] + [x]
         cont = {}
@@ -150,18 +150,18 @@ class _Adder:
             active(low, xc, left)
             active(xc, high, right)
             active(xc - size / 2.0 - enc, xc + size / 2.0 + enc, heights[i])
-            y0, y1 = lay._diffusion_y(kind, heights[i])
-            cont[i] = lay._column(kind, mode, xc, y0, y1, lay._strips(kind, y0, y1))
+            y0, y1 = layout._diffusion_y(kind, heights[i])
+            cont[i] = layout._column(kind, mode, xc, y0, y1, layout._strips(kind, y0, y1))
         band = self.t.nband if kind == "n" else self.t.pband
         for (g0, g1), width in zip(gates, widths):
-            y0, y1 = lay._diffusion_y(kind, width)
-            lay.box("Activ", g0, y0, g1, y1)
+            y0, y1 = layout._diffusion_y(kind, width)
+            layout.box("Activ", g0, y0, g1, y1)
             if kind == "n":
-                lay.box("GatPoly", g0, y0 - r["poly_endcap"], g1, band[1])
+                layout.box("GatPoly", g0, y0 - r["poly_endcap"], g1, band[1])
             else:
-                lay.box("GatPoly", g0, band[0], g1, y1 + r["poly_endcap"])
-        y0, y1 = lay._diffusion_y(kind, max(widths))
-        strips = lay._strips(kind, y0, y1)
+                layout.box("GatPoly", g0, band[0], g1, y1 + r["poly_endcap"])
+        y0, y1 = layout._diffusion_y(kind, max(widths))
+        strips = layout._strips(kind, y0, y1)
         row = {"kind": kind, "nodes": nodes, "names": names, "columns": cols, "gates": gates, "cont": cont,
                "y": (y0, y1), "strips": strips, "x": (x0, x)}
         self.strips.append(row)
@@ -226,10 +226,10 @@ class _Adder:
 
 
 def build(cell, path):
-    a = _Adder(cell, path)
-    lay, t, r = a.layout, a.t, a.r
-    lay.frame()
-    lay.psd_pmos()
+    drawing = _Adder(cell, path)
+    layout, t, r = drawing.layout, drawing.t, drawing.r
+    layout.frame()
+    layout.psd_pmos()
     half, cap = r["m1_width"] / 2.0, r["m1_endcap"]
     line = r["m1_width"] + r["m1_space"]
     pad = r["cont_size"] / 2.0 + r["cont_poly_enclosure"]
@@ -239,7 +239,7 @@ def build(cell, path):
     pitch = 2 * pad + r["poly_space"]                      # GatPoly trunks with a Cont anywhere
 
     def box(x, y0, y1):
-        lay.box("Metal1", x - half, min(y0, y1), x + half, max(y0, y1))
+        layout.box("Metal1", x - half, min(y0, y1), x + half, max(y0, y1))
 
     # INVERTERS
     # The pad of an inverter sits over its supply node, a pin pad's width from the output column, so
@@ -249,25 +249,25 @@ def build(cell, path):
     room = math.ceil(max(0.0, keep + pitch - fixed) / 2.0 / GRID - 1e-9) * GRID
 
     def inverter(net, power, name):
-        fingers = a.dev[name][4]
+        fingers = drawing.dev[name][4]
         if fingers == 1:
             nodes = [(net, "all", 0), (power, "far", room)]
             return (nodes if net == "S" else nodes[::-1]), [name]
         if fingers == 2:
             return [(power, "far", room), (net, "all", 0), (power, "far", room)], [name, name]
-        a.fail(f"{name} has {fingers} fingers; the layout takes 1 or 2")
+        drawing.fail(f"{name} has {fingers} fingers; the layout takes 1 or 2")
 
     for n_name, p_name in (("N12", "P12"), ("N13", "P13")):
         for name in (n_name, p_name):
-            if name not in a.dev:
-                a.fail(f"the schematic has no device {name}")
-        if a.dev[n_name][4] != a.dev[p_name][4]:
-            a.fail(f"{n_name} and {p_name} have {a.dev[n_name][4]} and {a.dev[p_name][4]} fingers; "
+            if name not in drawing.dev:
+                drawing.fail(f"the schematic has no device {name}")
+        if drawing.dev[n_name][4] != drawing.dev[p_name][4]:
+            drawing.fail(f"{n_name} and {p_name} have {drawing.dev[n_name][4]} and {drawing.dev[p_name][4]} fingers; "
                    "the layout needs one count")
 
     # LEFT PART: S INVERTER, SUM AND CARRY NMOS UNDER THE LEFT CHANNEL
-    left = a.chain("n", t.x_in, [inverter("S", "VSS", "N12"), SUM_N, CARRY_N])
-    a.chain("p", t.x_in, [inverter("S", "VDD", "P12")])
+    left = drawing.chain("n", t.x_in, [inverter("S", "VSS", "N12"), SUM_N, CARRY_N])
+    drawing.chain("p", t.x_in, [inverter("S", "VDD", "P12")])
     left_end = left[-1]["x"][1]
 
     # CHANNEL TRUNK HEIGHTS
@@ -279,10 +279,10 @@ def build(cell, path):
     low = max(t.pring_low[1] + r["polycont_diff_space"] + r["cont_size"] / 2.0, rail_keep + reach)
     right_y = {net: low + k * pitch for k, net in enumerate(reversed(INPUTS))}
     if max(right_y.values()) + r["cont_size"] / 2.0 + r["polycont_diff_space"] > t.pring_high[0] + 1e-9:
-        a.fail("the right channel holds no third trunk")
+        drawing.fail("the right channel holds no third trunk")
     top_line = max(left_y.values()) + reach + r["m1_space"] + half
     if top_line + half > t.height - rail_keep + 1e-9:
-        a.fail("the left channel holds no Metal1 line above its trunks")
+        drawing.fail("the left channel holds no Metal1 line above its trunks")
 
     # CROSSING: A, B AND CI EACH ON ONE METAL2 TRACK, S_N JUST RIGHT OF THEM
     # A vertical keeps M1.b from the last NMOS column, and Cnt.e from the NMOS diffusion where its
@@ -291,7 +291,8 @@ def build(cell, path):
 
     def bound(net):
         clear = right_y[net] - r["cont_size"] / 2.0 - r["polycont_diff_space"] >= t.nmos[1] - 1e-9
-        return max(last_column + line, -math.inf if clear else left_end + r["polycont_diff_space"] + r["cont_size"] / 2.0)
+        below = left_end + r["polycont_diff_space"] + r["cont_size"] / 2.0
+        return max(last_column + line, -math.inf if clear else below)
 
     first = math.ceil(max(bound(net) - k * grid for k, net in enumerate(INPUTS)) / grid - 1e-9) * grid
     cross = {net: first + k * grid for k, net in enumerate(INPUTS)}
@@ -299,25 +300,25 @@ def build(cell, path):
     right_start = x_s_n + line - r["cont_diff_enclosure"] - r["cont_size"] / 2.0
 
     # RIGHT PART: SUM AND CARRY PMOS OVER THE RIGHT CHANNEL, CO INVERTER AT THE END
-    right = a.chain("p", right_start, [SUM_P, CARRY_P])
+    right = drawing.chain("p", right_start, [SUM_P, CARRY_P])
     co_n_spec, co_p_spec = inverter("CO", "VSS", "N13"), inverter("CO", "VDD", "P13")
-    length = a.strip("n", 0, *co_n_spec, draw=False)
+    length = drawing.strip("n", 0, *co_n_spec, draw=False)
     needed = math.ceil((right[-1]["x"][1] + r["diff_space"] + length + t.x_in) / t.site - 1e-9)
-    if needed != a.layout.sites:
-        a.fail(f"the layout needs {needed} sites, cell.toml gives {a.layout.sites}")
-    x = a.layout.width - t.x_in - length
-    a.strip("n", x, *co_n_spec)
-    a.strip("p", x, *co_p_spec)
+    if needed != drawing.layout.sites:
+        drawing.fail(f"the layout needs {needed} sites, cell.toml gives {drawing.layout.sites}")
+    x = drawing.layout.width - t.x_in - length
+    drawing.strip("n", x, *co_n_spec)
+    drawing.strip("p", x, *co_p_spec)
 
     # GATE PADS AND NODES
-    x_s_out = a.column(a.row("N12"), "S")[0]
-    x_co_out = a.column(a.row("N13"), "CO")[0]
+    x_s_out = drawing.column(drawing.row("N12"), "S")[0]
+    x_co_out = drawing.column(drawing.row("N13"), "CO")[0]
     x_in12, x_in13 = x_s_out + keep, x_co_out - keep
     shift = {"N12": x_in12, "P12": x_in12, "N13": x_in13, "P13": x_in13}
-    for row in a.strips:
-        a.gate_pads(row, shift)
-        a.node_metal(row)
-    gate = {name: dev[1] for name, dev in a.dev.items()}
+    for row in drawing.strips:
+        drawing.gate_pads(row, shift)
+        drawing.node_metal(row)
+    gate = {name: dev[1] for name, dev in drawing.dev.items()}
 
     # CHANNEL TRUNKS
     def trunks(rows, trunk_y, pad_y):
@@ -327,51 +328,51 @@ def build(cell, path):
             for name in dict.fromkeys(row["names"]):
                 net = gate[name]
                 if net in INPUTS:
-                    xs[net].append(a.pads[name])
+                    xs[net].append(drawing.pads[name])
         for net in INPUTS:
             y = trunk_y[net]
-            lay.box("GatPoly", min(xs[net]) - pad, y - pad, max(xs[net]) + pad, y + pad)
+            layout.box("GatPoly", min(xs[net]) - pad, y - pad, max(xs[net]) + pad, y + pad)
             for xp in xs[net]:
-                lay.contact(xp, y)
+                layout.contact(xp, y)
                 box(xp, pad_y, y + (reach if y > pad_y else -reach))
 
     trunks(left, left_y, n_mid - reach)
     trunks(right, right_y, p_mid + reach)
     for net in INPUTS:
         box(cross[net], right_y[net] - reach, left_y[net] + reach)
-        lay.via_pin(net, cross[net], jumper)
+        layout.via_pin(net, cross[net], jumper)
 
     # CO_N ON THE POLY JUMPER
-    ends = [a.pads["N8"], a.pads["P8"], x_in13]
-    box(a.pads["N8"], n_mid - reach, jumper + reach)
-    box(a.pads["P8"], jumper - reach, p_mid + reach)
-    xc, (c_low, _) = a.column(a.row("N4"), "co_n")
+    ends = [drawing.pads["N8"], drawing.pads["P8"], x_in13]
+    box(drawing.pads["N8"], n_mid - reach, jumper + reach)
+    box(drawing.pads["P8"], jumper - reach, p_mid + reach)
+    xc, (c_low, _) = drawing.column(drawing.row("N4"), "co_n")
     box(xc, c_low - cap, jumper + reach)
     ends.append(xc)
-    xc, (_, c_high) = a.column(a.row("P4"), "co_n")
+    xc, (_, c_high) = drawing.column(drawing.row("P4"), "co_n")
     box(xc, jumper - reach, c_high + cap)
     ends.append(xc)
-    lay.box("GatPoly", min(ends) - pad, jumper - pad, max(ends) + pad, jumper + pad)
+    layout.box("GatPoly", min(ends) - pad, jumper - pad, max(ends) + pad, jumper + pad)
     for xp in ends:
-        lay.contact(xp, jumper)
+        layout.contact(xp, jumper)
 
     # S_N: NMOS NODE TO N12 ON THE NEAR STRIP, PMOS NODE TO THE CROSSING ON ITS NEAR STRIP, BOTH UP TO A LINE
-    sum_n, sum_p = a.row("N11"), a.row("P11")
-    xs, (s_low, _) = a.column(sum_n, "s_n")
-    lay.strip(sum_n, "near", x_in12, xs)
+    sum_n, sum_p = drawing.row("N11"), drawing.row("P11")
+    xs, (s_low, _) = drawing.column(sum_n, "s_n")
+    layout.strip(sum_n, "near", x_in12, xs)
     box(x_in12, sum_n["strips"]["near"][0], n_mid)
     box(xs, s_low - cap, top_line + half)
-    xs_p, _ = a.column(sum_p, "s_n")
-    lay.strip(sum_p, "near", x_s_n, xs_p)
+    xs_p, _ = drawing.column(sum_p, "s_n")
+    layout.strip(sum_p, "near", x_s_n, xs_p)
     box(x_s_n, sum_p["strips"]["near"][0], top_line + half)
-    lay.box("Metal1", xs - half, top_line - half, x_s_n + half, top_line + half)
+    layout.box("Metal1", xs - half, top_line - half, x_s_n + half, top_line + half)
 
     # INVERTERS: INPUT COLUMN, OUTPUT COLUMN, PINS ON THE NEAREST INNER METAL2 TRACK
     for x_in, device, out in ((x_in12, "12", "S"), (x_in13, "13", "CO")):
         box(x_in, n_mid - reach, p_mid + reach)
-        xo, (n_low, _) = a.column(a.row("N" + device), out)
-        _, (_, p_high) = a.column(a.row("P" + device), out)
+        xo, (n_low, _) = drawing.column(drawing.row("N" + device), out)
+        _, (_, p_high) = drawing.column(drawing.row("P" + device), out)
         box(xo, n_low - cap, p_high + cap)
         track = math.floor(xo / grid + 1e-9) * grid if out == "S" else math.ceil(xo / grid - 1e-9) * grid
-        lay.via_pin(out, track, jumper, wire=(xo - half, xo + half))
-    return lay
+        layout.via_pin(out, track, jumper, wire=(xo - half, xo + half))
+    return layout

@@ -9,7 +9,8 @@ SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "egret_fa_1
 
 
 def build(cell):
-    # Device widths and finger counts come from the schematic, so a resize needs no edit here.
+    # Widths and finger counts are read from the schematic. A resize that changes the cell's width stops
+    # the script with the site count that cell.toml must then give.
     return adder.build(cell, SCHEMATIC)
 
 
