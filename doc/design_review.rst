@@ -118,9 +118,17 @@ plan's order of work that brings it, and the pending row that keeps it open.
      - CMP42_1's SUM and COUT hang on internal nodes, so one output's load slows another and
        Liberty cannot show it.
      - high
-     - Every output gets its own output stage, no output pin feeds internal logic, and each arc is
-       characterised with the other outputs at their largest load.
-     - Step 8 (``plan:cell:egret_cmp42_1``, ``plan:case:cmp42_1_sum_load_on_carry``).
+     - Every output gets its own output stage and no output pin feeds internal logic. Every output
+       carries the swept load in one transient, and an isolation bench holds each arc's delay,
+       transition and energy within 1 % between the other outputs' smallest and largest load. FA_1's
+       first schematic shared co_n between CO's inverter and the sum stage and failed it (9.4 % on S's
+       transition), so the sum stage got its own carry stage. Each output's energy share follows its
+       own load (one more run per point for each further output).
+     - ``tests/test_isolation.py`` (``test_isolation_against_a_second_simulation`` on the first
+       schematic, ``test_second_carry_stage_keeps_s_from_co_load``),
+       ``tests/test_characterise.py::test_fa_energy_split_against_a_second_simulation``, and the
+       row ``isolation_egret_fa_1`` of ``signoff run``. CMP42_1 in step 8
+       (``plan:cell:egret_cmp42_1``, ``plan:case:cmp42_1_sum_load_on_carry``).
    * - R1
      - ``when`` groups on every multi-input cell need a full table per side state: about 20,000
        transients, 109 min on 2 cores.
@@ -200,9 +208,11 @@ plan's order of work that brings it, and the pending row that keeps it open.
        its load's energy into another output's table.
      - medium
      - Every transient of a multi-output cell records the largest excursion of each output that does
-       not switch and fails past a tenth of the swing. This comes with FA_1, the first cell with two
-       outputs.
-     - Step 7 (``plan:cell:egret_fa_1``) and step 8 (``plan:cell:egret_cmp42_1``).
+       not switch and fails past a tenth of the swing, and the characteriser prints the largest. The
+       isolation bench compares energy and transition as well as delay.
+     - ``tests/test_characterise.py::test_excursion_limit_of_an_output_that_holds`` and
+       ``::test_fa_excursion_against_a_second_simulation``; FA_1's characterisation in every
+       ``make``. CMP42_1's multiplexers in step 8 (``plan:cell:egret_cmp42_1``).
    * - F5
      - Two bisections of about 3 % steps put a true 19.85 fC and a true 20.35 fC in one step, so a
        ratio of 0.975 reads 1.00.

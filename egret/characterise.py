@@ -294,6 +294,9 @@ class Point:
     load: float
     at: tuple            # (slew index, load index)
     loads: tuple = ()    # ((output, F), ...) where an output's load is not `load`
+    rung: int = 0        # k > 0: a run of the energy split, the first k switching outputs at `load`
+    window: float = 0.0  # the window ends no earlier than this (s); 0 leaves it to the outputs' settling
+    step: float = 0.0    # the largest time step (s); 0 takes the point's own from timing()
 
 
 def load_on(point, pin):
@@ -340,7 +343,7 @@ def transient_lines(cell, corner, point, number, reference=False):
     vdd, case = corner["vdd"], point.case
     power, ground = rail(cell, "power"), rail(cell, "ground")
     start, end, limit, step = timing(cell, point)
-    step /= REFERENCE_STEPS if reference else 1
+    step = (point.step or step) / (REFERENCE_STEPS if reference else 1)
     low, high = (0.0, vdd) if point.rise else (vdd, 0.0)
     lines = [f"alter @{source(case.pin)}[pwl] = {pwl([(0, low), (start, low), (end, high)])}"]
     lines += [f"alter @{source(pin)}[pwl] = {pwl([(0, level * vdd), (1e-3, level * vdd)])}" for pin, level in case.side]
@@ -354,11 +357,14 @@ def transient_lines(cell, corner, point, number, reference=False):
     for k, (pin, after) in enumerate(zip(case.switched, afters)):
         test = f"> {vdd * (1 - SETTLED):.9g}" if after else f"< {vdd * SETTLED:.9g}"
         lines.append(f"stop when v({node(pin)}) {test}")
-        lines.append(f"tran {step:.6g} {run_length(limit, reference):.12g} 0 {step:.6g}" if k == 0 else "resume")
+        stop = max(run_length(limit, reference), point.window * (REFERENCE_WINDOW if reference else 1) * 1.01)
+        lines.append(f"tran {step:.6g} {stop:.12g} 0 {step:.6g}" if k == 0 else "resume")
         lines.append("delete all")
     lines += ["let tset = time[length(time) - 1]", f"let twin = tset",
               f"if tset < {end:.12g}", f"let twin = {end:.12g}", "end",
               f"let twin = twin + {MARGIN:g} * (twin - {start:.12g})"]
+    if point.window:
+        lines += [f"if twin < {point.window:.12g}", f"let twin = {point.window:.12g}", "end"]
     if reference:
         lines += ["let tship = twin", f"let twin = {start:.12g} + {REFERENCE_WINDOW:g} * (twin - {start:.12g})"]
     # The run goes a little past the window, because $& prints it to seven digits only.
@@ -408,6 +414,25 @@ def split_energy(supplied, taken, charges, vdd, pin):
     return {output: internal / len(charges) for output in charges}
 
 
+def shares(totals):
+    """Each switching output's share of an edge's internal energy, following its own load. totals is
+    [E_0, ..., E_m] for an edge that switches m outputs: E_k is the edge's internal energy with its first k
+    switching outputs at the load in question and the others at the smallest load, so E_0 has all at the
+    smallest and E_m all at the same load. Output k takes E_k - E_(k-1) plus an equal part of E_0, and the
+    shares of outputs at unequal loads add up to the edge's energy as far as each output's own stage
+    decides its part (the isolation bench checks that)."""
+    count = len(totals) - 1
+    if count < 1:
+        raise CharacteriseError("an energy split needs at least one switching output")
+    return [totals[k] - totals[k - 1] + totals[0] / count for k in range(1, count + 1)]
+
+
+def rung_loads(case, k, smallest):
+    """((output, F), ...) of rung k of an edge's energy split: its switching outputs past the first k at the
+    smallest load."""
+    return tuple((out, float(smallest)) for out in case.switched[k:])
+
+
 # FIGURES
 
 def final_state(point):
@@ -435,7 +460,7 @@ def transient_figures(cell, corner, point, found, deck, standing, reference=Fals
     require(found, transient_names(case, reference), deck, what)
     if found["tset"] >= limit:
         raise CharacteriseError(f"{deck}: {what}: the outputs had not settled by {limit:.4g} s")
-    expected = window_end(start, end, found["tset"])
+    expected = max(window_end(start, end, found["tset"]), point.window)
     if reference:
         expected = start + REFERENCE_WINDOW * (expected - start)
     if abs(found["twin"] - expected) > 1e-6 * expected:
@@ -553,6 +578,10 @@ def plan(cell, corner, netlist, work, slews, loads, chosen=None):
             continue
         for i, slew in enumerate(slews):
             points = [Point(case, rise, slew, load, (i, j)) for rise in edges for j, load in enumerate(loads)]
+            # An edge that switches m outputs runs m - 1 more times at each load but the smallest, for its
+            # energy split
+            points += [Point(case, rise, slew, load, (i, j), rung_loads(case, k, loads[0]), k)
+                       for rise in edges for k in range(1, len(case.switched)) for j, load in enumerate(loads) if j]
             folder = os.path.join(work, corner["name"], cell["name"], f"case{number:03d}_slew{i}")
             chunks.append(Chunk(cell, corner, netlist, folder, points, "transient"))
     states = leakage_states(cell)
@@ -741,6 +770,7 @@ def assemble(cell, corner, slews, loads, chunks, results, area):
     charges = {}         # (input, input edge) -> [charge at the first grid point]
     leakage = []
     tables = {}          # (case, input edge) -> {output: array [delay, transition, energy] x slews x loads}
+    totals = {}          # (case, input edge) -> array [rung] x slews x loads of the edge's internal energy
     for chunk, found in zip(chunks, results):
         if chunk.kind == "leakage":
             leakage += [{"when": when(state), "value": watts} for state, (watts, _) in zip(chunk.points, found)]
@@ -750,9 +780,29 @@ def assemble(cell, corner, slews, loads, chunks, results, area):
                 charges.setdefault((point.case.pin, point.rise), []).append(charge)
             if chunk.kind == "screen":
                 continue
+            count = len(point.case.switched)
+            if count > 1:
+                energy = totals.setdefault((point.case, point.rise), np.full((count, *shape), np.nan))
+                energy[(point.rung, *point.at)] = sum(values[2] for values in figures.values())
+            if point.rung:
+                continue
             entry = tables.setdefault((point.case, point.rise), {pin: np.full((3, *shape), np.nan) for pin in point.case.switched})
             for pin, values in figures.items():
                 entry[pin][(slice(None), *point.at)] = values
+
+    # Energy split of the edges that switch two or more outputs. Rung 0 is the run with every output at
+    # the swept load; at the smallest load every rung is that run.
+    for key, energy in totals.items():
+        if key not in tables:
+            continue
+        energy[1:, :, 0] = energy[0, :, 0]
+        if np.isnan(energy).any():
+            raise CharacteriseError(f"{cell['name']}: {key[0].pin} {'rise' if key[1] else 'fall'} when "
+                                    f"{when(dict(key[0].side))} lacks runs of its energy split")
+        smallest = np.repeat(energy[0, :, :1], len(loads), axis=1)
+        ladder = [smallest, *energy[1:], energy[0]]
+        for pin, share in zip(key[0].switched, shares(ladder)):
+            tables[key][pin][2] = share
 
     # Side states of each arc: the other inputs that the output's function reads
     states = {}          # (output, input) -> {side: {output edge: [(input edge, tables)]}}
@@ -809,11 +859,12 @@ def count_line(cell, corner, slews, loads, chunks):
     """How many transients a cell took at a corner, against the full product of its side states."""
     screen = sum(len(chunk.points) for chunk in chunks if chunk.kind == "screen")
     full = sum(len(chunk.points) for chunk in chunks if chunk.kind == "transient")
+    split = sum(1 for chunk in chunks if chunk.kind == "transient" for point in chunk.points if point.rung)
     product = len(cases(cell)) * 2 * len(slews) * len(loads)
     way = "one group per side state" if per_state(cell) else "the slowest side states"
     count = len(cases(cell))
     return (f"{cell['name']} at {corner['name']}: {count} side state{'' if count == 1 else 's'}, {screen} screen and {full} "
-            f"full-grid transients of a full product of {product} ({way})")
+            f"full-grid transients ({split} of them for energy splits) of a full product of {product} ({way})")
 
 
 def largest_excursion(chunks, outcomes):
@@ -855,7 +906,8 @@ def header(corner, names, netlists, library=LIBRARY):
             "rise_power / fall_power (pJ), per edge: the mean of the energy VDD gives and VSS takes in the edge's",
             "window, which ends half its length after the outputs settle within 0.1 % (each less the DC current of",
             "the state after the edge), less VDD times half the charge that each switching output's load took or",
-            "gave in the window; outputs that switch together share the rest equally.",
+            "gave in the window. Where an edge switches outputs O1 .. Om (port order), Ok takes E_k - E_(k-1) +",
+            "E_0 / m, E_k being the edge's energy with O1 .. Ok at the table's load and the rest at index_2[0].",
             "Groups: cells of up to three inputs have one timing and internal_power group per side state (when,",
             "sdf_cond). The group without when holds, entry by entry, the greatest delay and transition over the",
             "side states and their mean energy. Wider cells have only that group, over the side states that a",

@@ -8,7 +8,9 @@ from egret import liberty, spice
 from egret.cell import signal_pins
 
 DESCRIPTION = ("Check that each arc of a cell with two or more outputs keeps its delay, transition and energy within "
-               "1 % when the other outputs' load goes from the load index's first to its last value.")
+               "1 % when the other outputs' load goes from the load index's first to its last value. An output's "
+               "energy is the edge's, less the other switching outputs' shares at their own load, every run of an "
+               "edge at one slew integrating to the same time with the same largest step.")
 LIMIT = 0.01
 FIGURES = ("delay", "transition", "energy")
 BENCH = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
@@ -43,40 +45,73 @@ def label(case, rise, pin):
     return f"{pin} from {case.pin} {'rise' if rise else 'fall'} when {ch.when(dict(case.side))}"
 
 
+def ladder(case, outputs, smallest, load):
+    """The sets of loads of an edge's energy split at one load: E_0 with every output at the smallest load,
+    then E_k with the first k switching outputs (and those that hold) at `load` and the rest at the smallest."""
+    sets = [tuple((out, float(smallest)) for out in outputs)]
+    for k in range(1, len(case.switched) + 1):
+        swept = set(case.switched[:k]) | set(case.held)
+        sets.append(tuple((out, float(load if out in swept else smallest)) for out in outputs))
+    return sets
+
+
 def pairs(cell, slews, loads, chosen=None):
-    """{(case, input edge, output, (slew index, load index)): (point with the other outputs at the first load,
-    point with them at the last)} at the grid's four corner points. chosen, a set of (case, input edge),
-    limits the arcs."""
+    """{(case, input edge, output, (slew index, load index)): ((loads with the other outputs at the first
+    load, at the last), {other load: the energy split's sets of loads there})} at the grid's four corner
+    points. chosen, a set of (case, input edge), limits the arcs."""
     _, outputs = signal_pins(cell)
-    found, made = {}, {}
+    found = {}
     for case in ch.cases(cell):
         for rise in (1, 0):
             if chosen is not None and (case, rise) not in chosen:
                 continue
             for pin in case.switched:
                 for i, j in ch.corner_points(slews, loads):
-                    ends = []
-                    for other in (loads[0], loads[-1]):
-                        # One point per set of loads, so an edge that switches two outputs shares its runs
-                        each = tuple((out, float(loads[j] if out == pin else other)) for out in outputs)
-                        key = (case, rise, i, each)
-                        made.setdefault(key, ch.Point(case, rise, slews[i], loads[j], (i, j), each))
-                        ends.append(made[key])
-                    found[case, rise, pin, (i, j)] = tuple(ends)
+                    ends = tuple(tuple((out, float(loads[j] if out == pin else other)) for out in outputs)
+                                 for other in (loads[0], loads[-1]))
+                    splits = {other: ladder(case, outputs, loads[0], other) for other in (loads[0], loads[-1])}
+                    found[case, rise, pin, (i, j)] = (ends, splits)
     return found
 
 
-def chunks(cell, corner, netlist, folder, found):
+def common_run(cell, case, rise, slew, last):
+    """(window end, largest step) that every run of an edge at one slew shares: those of its run with
+    every output at the last load, the window the latest that run can take. A floating node's tail goes
+    on drawing after the outputs settle, so runs with windows of their own would differ by that tail
+    rather than by the other output's load, and one step keeps the long windows short in time points."""
+    heaviest = ch.Point(case, rise, slew, last, (0, 0))
+    start, end, limit, step = ch.timing(cell, heaviest)
+    return ch.window_end(start, end, limit), step
+
+
+def points(cell, slews, loads, found):
+    """{(case, input edge, slew index, loads): Point}: one run for each set of loads, shared by every arc
+    and split that needs it."""
+    made = {}
+    for (case, rise, _, (i, j)), (ends, splits) in found.items():
+        window, step = common_run(cell, case, rise, slews[i], loads[-1])
+        for each in [*ends, *(sets for group in splits.values() for sets in group)]:
+            key = (case, rise, i, each)
+            if key not in made:
+                made[key] = ch.Point(case, rise, slews[i], max(load for _, load in each), (i, j), each, 0, window, step)
+    return made
+
+
+def chunks(cell, corner, netlist, folder, made):
     """One transient chunk per side state, each point once, in the cases' order."""
     by_case = {}
-    for ends in found.values():
-        for point in ends:
-            points = by_case.setdefault(point.case, [])
-            if point not in points:
-                points.append(point)
+    for point in made.values():
+        by_case.setdefault(point.case, []).append(point)
     numbers = {case: number for number, case in enumerate(ch.cases(cell))}
     return [ch.Chunk(cell, corner, netlist, os.path.join(folder, f"case{numbers[case]:03d}"), points, "transient")
-            for case, points in by_case.items()]
+            for case, points in sorted(by_case.items(), key=lambda item: numbers[item[0]])]
+
+
+def own_energy(case, pin, total, split):
+    """An output's energy in a run: the edge's internal energy less the shares of the other switching
+    outputs at their load, from the energy split's runs there."""
+    others = ch.shares(split)
+    return total - sum(share for out, share in zip(case.switched, others) if out != pin)
 
 
 # RUN
@@ -96,7 +131,8 @@ def measure(cell, corner, netlist, work, slews, loads, workers, chosen=None):
     leakage = ch.Chunk(cell, corner, netlist, os.path.join(folder, "leakage"), ch.leakage_states(cell), "leakage")
     standing = {ch.state_key(state): currents
                 for state, (_, currents) in zip(leakage.points, ch.run_all([leakage], workers)[0].results)}
-    runs = chunks(cell, corner, netlist, folder, found)
+    made = points(cell, slews, loads, found)
+    runs = chunks(cell, corner, netlist, folder, made)
     for chunk in runs:
         chunk.standing = standing
     figures = {}
@@ -104,9 +140,18 @@ def measure(cell, corner, netlist, work, slews, loads, workers, chosen=None):
         for point, (values, _) in zip(chunk.points, outcome.results):
             figures[point] = values
 
+    def run(case, rise, i, each):
+        return figures[made[case, rise, i, each]]
+
     rows = {}
-    for (case, rise, pin, at), (light, heavy) in found.items():
-        change, figure = largest(figures[light][pin], figures[heavy][pin])
+    for (case, rise, pin, at), (ends, splits) in found.items():
+        compared = []
+        for each, split in zip(ends, splits.values()):
+            values = run(case, rise, at[0], each)
+            totals = [sum(entry[2] for entry in run(case, rise, at[0], sets).values()) for sets in split]
+            total = sum(entry[2] for entry in values.values())
+            compared.append([*values[pin][:2], own_energy(case, pin, total, totals)])
+        change, figure = largest(*compared)
         arc = label(case, rise, pin)
         if arc not in rows or change > rows[arc][0]:
             rows[arc] = (change, figure, at)
@@ -162,7 +207,9 @@ def main(argv=None):
         for corner in chosen:
             rows = measure(cell, corner, netlist, work, slews, loads, ch.jobs())
             print("\n".join(report(cell, corner, rows)))
-            failed += [f"{arc} at {corner['name']}" for arc in failures(rows)]
+            # As a bench, the figure goes to the configuration's own row, which judges it
+            if not args.bench:
+                failed += [f"{arc} at {corner['name']}" for arc in failures(rows)]
     except (ch.CharacteriseError, _cell.CellError, liberty.LibertyError, spice.SpiceError) as error:
         print(f"egret.isolation: error: {error}", file=sys.stderr)
         return 1

@@ -58,13 +58,16 @@ class Outcome:
     energy: float         # J per cycle
 
 
+# The committed sizes hold s_n, the worst node, two steps above the kit's at the typical corner. The sum
+# stage's carry copy drives two gates only, so it is the first place to save width; the other candidates
+# show how far each group can shrink.
 CANDIDATES = [
     Candidate("committed", ()),
+    Candidate("sum carry x0.8", (("sum_carry_n", 0.8), ("sum_carry_p", 0.8))),
+    Candidate("sum carry x0.67", (("sum_carry_n", 2 / 3), ("sum_carry_p", 2 / 3))),
+    Candidate("sum carry x1.33", (("sum_carry_n", 4 / 3), ("sum_carry_p", 4 / 3))),
     Candidate("CO carry x0.75", (("carry_n", 0.75), ("carry_p", 0.75))),
-    Candidate("sum carry x0.75", (("sum_carry_n", 0.75), ("sum_carry_p", 0.75))),
-    Candidate("CO inverter x1.25", (("co_out", 1.25),)),
     Candidate("S inverter x0.8", (("s_out", 0.8),)),
-    Candidate("both carries x0.75", (("carry_n", 0.75), ("carry_p", 0.75), ("sum_carry_n", 0.75), ("sum_carry_p", 0.75))),
 ]
 
 _DEVICE = re.compile(r"^(X\w+)\s+(.*?)\bw=([\d.]+)u(.*)$", re.I)

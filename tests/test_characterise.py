@@ -904,7 +904,8 @@ def test_largest_excursion_in_either_order():
     assert "every edge switches every output" in ch.excursion_line(cell, corner, None)
 
 
-def fa_project(tmp_path):
+def fa_project(tmp_path, netlist=os.path.join(REPO, "cells", "egret_fa_1", "egret_fa_1.spice")):
+    """FA_1's cell, on its committed schematic unless another netlist is given."""
     root = tmp_path / "project"
     (root / "cells" / "egret_fa_1").mkdir(parents=True)
     shutil.copyfile(os.path.join(CASES, "egret_fa_1.toml"), root / "cells" / "egret_fa_1" / "cell.toml")
@@ -912,7 +913,7 @@ def fa_project(tmp_path):
     (root / "signoff").mkdir()
     shutil.copyfile(os.path.join(CASES, "limits.toml"), root / "signoff" / "egret.limits.toml")
     (root / "build" / "extracted").mkdir(parents=True)
-    shutil.copyfile(os.path.join(CASES, "fa.spice"), root / "build" / "extracted" / "egret_fa_1.spice")
+    shutil.copyfile(netlist, root / "build" / "extracted" / "egret_fa_1.spice")
     return root
 
 
@@ -951,49 +952,70 @@ def test_fa_has_every_side_state_group_and_a_slowest_default(fa_characterised):
                       r"\(([\d.]+)% of the swing\), (.*)", printed)
     assert match, printed
     assert 0 < float(match[1]) < 1e3 * ch.HELD * 1.2
-    assert match[3] == "CO on CI fall when A&B at (0, 0)"
+    assert match[3] == "CO on B rise when A&CI at (0, 0)"
 
 
 def test_fa_excursion_against_a_second_simulation(fa_characterised, tmp_path):
-    """CI falls with A and B high: CO holds high while S rises, and the coupling of the stages lifts it past VDD."""
+    """B rises with A and CI high: CO holds high while S rises, and the coupling of the stages moves it off VDD."""
     root, _, printed = fa_characterised
     ours = float(re.search(r"largest excursion of an output that holds ([\d.]+) mV", printed)[1]) * 1e-3
     ramp, load = SLEWS[0] / 0.6, LOADS[0]
-    body = (f"va a 0 1.2\nvb b 0 1.2\nvci ci 0 pwl(0 1.2 100p 1.2 {100e-12 + ramp:.6g} 0)\n"
+    body = (f"va a 0 1.2\nvci ci 0 1.2\nvb b 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2)\n"
             f"cs s 0 {load:.6g}\ncco co 0 {load:.6g}\nx1 s co a b ci vdd vss egret_fa_1\n.tran 0.5p 2n\n"
             ".meas tran top max v(co) from=100p to=2n\n.meas tran bottom min v(co) from=100p to=2n\n")
     found = second_run(root, tmp_path, body, "fa_excursion", cell="egret_fa_1")
-    # Measured: 2.62 mV over VDD and 1.55 mV under it, so a reading of the dip alone would show, and one
-    # from ground would be near 1.2 V.
+    # Measured: 1.71 mV under VDD, 1.64 mV over it. A reading from ground would be near 1.2 V.
     assert ours == pytest.approx(max(found["top"] - 1.2, 1.2 - found["bottom"]), rel=0.05, abs=0)
 
 
 def test_fa_energy_split_against_a_second_simulation(fa_characterised, tmp_path):
-    """A rises with B = 1 and CI = 0: S falls and CO rises together, so each takes half of what the edge
-    drew beyond its loads. A rises with B = CI = 0: S rises alone and takes all of it."""
+    """A rises with B = 1 and CI = 0: S falls and CO rises together. At the second load S takes the edge's
+    energy with CO at the first load, less half of that with both at the first load, and CO takes the rest
+    of the edge's energy with both at the second load. A rises with B = CI = 0: S rises alone and takes all."""
     root, cell, _ = fa_characterised
     s_power, co_power = groups(cell.find("pin", "S"), "internal_power"), groups(cell.find("pin", "CO"), "internal_power")
-    together = {"S": s_power["A", "B&!CI"].all("fall_power")[0].table()[2][0, 0] * 1e-12,
-                "CO": co_power["A", "B&!CI"].all("rise_power")[0].table()[2][0, 0] * 1e-12}
-    alone = s_power["A", "!B&!CI"].all("rise_power")[0].table()[2][0, 0] * 1e-12
-    ramp, load = SLEWS[0] / 0.6, LOADS[0]
-    edges = {}
-    for name, b, outputs in (("together", 1.2, 2), ("alone", 0.0, 1)):
+    ours = {"S": s_power["A", "B&!CI"].all("fall_power")[0].table()[2][0] * 1e-12,
+            "CO": co_power["A", "B&!CI"].all("rise_power")[0].table()[2][0] * 1e-12}
+    alone = s_power["A", "!B&!CI"].all("rise_power")[0].table()[2][0, 1] * 1e-12
+    ramp, (light, heavy) = SLEWS[0] / 0.6, LOADS
+    standing = {}
+    for b in (1.2, 0.0):
         found = second_run(root, tmp_path, f"vb b 0 {b}\nvci ci 0 0\nva a 0 1.2\nx1 s co a b ci vdd vss egret_fa_1\n"
                            ".dc va 0 1.2 1.2\n.meas dc iddop find i(vdd) at=1.2\n.meas dc issop find i(vss) at=1.2\n",
-                           f"fa_op_{name}", cell="egret_fa_1")
-        standing = (found["iddop"], found["issop"])
+                           f"fa_op_{b:g}", cell="egret_fa_1")
+        standing[b] = (found["iddop"], found["issop"])
+
+    def edge(b, s_load, co_load):
+        """The edge's internal energy in a window that ends as the characteriser's does: half its length
+        after the last switching output comes within 0.1 % of its rail."""
+        # S falls where CO rises with it (B = 1) and rises alone (B = 0)
+        marks = ["meas tran ts when v(s)=0.0012 fall=last" if b else "meas tran ts when v(s)=1.1988 rise=last"]
+        if b:
+            marks += ["meas tran tc when v(co)=1.1988 rise=last", "if tc > ts", "let ts = tc", "end"]
         body = (f"vb b 0 {b}\nvci ci 0 0\nva a 0 pwl(0 0 100p 0 {100e-12 + ramp:.6g} 1.2)\n"
-                f"cs s 0 {load:.6g}\ncco co 0 {load:.6g}\nx1 s co a b ci vdd vss egret_fa_1\n.tran 0.5p 2.1n\n"
-                ".meas tran qdd integ i(vdd) from=100p to=2.1n\n.meas tran qss integ i(vss) from=100p to=2.1n\n")
-        found = second_run(root, tmp_path, body, f"fa_edge_{name}", cell="egret_fa_1")
-        supplied = -1.2 * (found["qdd"] - standing[0] * 2e-9)
-        taken = 1.2 * (found["qss"] - standing[1] * 2e-9)
-        edges[name] = (supplied + taken) / 2 - outputs * load * 1.44 / 2
-    assert together["S"] + together["CO"] == pytest.approx(edges["together"], rel=0.03, abs=0)
-    assert together["S"] == pytest.approx(edges["together"] / 2, rel=0.03, abs=0)
-    assert together["CO"] == pytest.approx(edges["together"] / 2, rel=0.03, abs=0)
-    assert alone == pytest.approx(edges["alone"], rel=0.03, abs=0)
-    # Measured: 19.81 fJ against 19.94 fJ for the pair, 11.43 fJ against 11.74 fJ alone.
-    # The S edge of the pair differs from S's edge alone by far more, so a swap of the tables would show.
-    assert abs(together["S"] / alone - 1) > 0.1
+                f"cs s 0 {s_load:.6g}\ncco co 0 {co_load:.6g}\nx1 s co a b ci vdd vss egret_fa_1\n"
+                ".control\ntran 0.5p 4n\n" + "\n".join(marks) + "\n"
+                "let tw = ts + 0.5 * (ts - 100p)\nlet span = tw - 100p\nprint tw\n"
+                "meas tran qdd integ i(vdd) from=100p to=$&tw\nmeas tran qss integ i(vss) from=100p to=$&tw\n"
+                ".endc\n")
+        found = second_run(root, tmp_path, body, f"fa_edge_{b:g}_{s_load:g}_{co_load:g}", cell="egret_fa_1")
+        span = found["tw"] - 100e-12
+        supplied = -1.2 * (found["qdd"] - standing[b][0] * span)
+        taken = 1.2 * (found["qss"] - standing[b][1] * span)
+        switching = s_load + (co_load if b else 0.0)
+        return (supplied + taken) / 2 - switching * 1.44 / 2
+
+    first, s_alone, both, co_alone = (edge(1.2, light, light), edge(1.2, heavy, light), edge(1.2, heavy, heavy),
+                                      edge(1.2, light, heavy))
+    # Measured: 12.48 fJ each at the first load; 13.22 fJ for S and 13.03 fJ for CO at the second, each
+    # within 0.02 % of this deck, so a swap of the two tables (1.4 %) or a factor of 2 would show.
+    assert ours["S"][0] == pytest.approx(first / 2, rel=0.003, abs=0)
+    assert ours["CO"][0] == pytest.approx(first / 2, rel=0.003, abs=0)
+    assert ours["S"][1] == pytest.approx(s_alone - first / 2, rel=0.003, abs=0)
+    assert ours["CO"][1] == pytest.approx(both - s_alone + first / 2, rel=0.003, abs=0)
+    assert ours["S"][1] - ours["CO"][1] == pytest.approx(2 * s_alone - first - both, rel=0.1, abs=0)
+    assert alone == pytest.approx(edge(0.0, heavy, heavy), rel=0.003, abs=0)
+
+    # Liberty adds the shares at each output's own load, here S light and CO heavy. The run's own window
+    # follows CO's settling and takes in more of a floating node's tail (0.44 % over the sum).
+    assert ours["S"][0] + ours["CO"][1] == pytest.approx(co_alone, rel=0.01, abs=0)

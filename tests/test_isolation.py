@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from test_characterise import REPO, fa_cell, fa_project, project, second_run
+from test_characterise import CASES, REPO, fa_cell, fa_project, project, second_run
 from egret import characterise as ch
 from egret import isolation
 from egret.cell import read as read_cell
@@ -53,21 +53,39 @@ def test_pairs_share_runs_and_hold_the_switching_load():
     cell = fa_cell()
     found = isolation.pairs(cell, SLOW, LOADS)
     both = next(case for case in ch.cases(cell) if case.pin == "A" and case.side == (("B", 1), ("CI", 0)))
-    for (case, rise, pin, (i, j)), (light, heavy) in found.items():
-        for point, other in ((light, LOADS[0]), (heavy, LOADS[-1])):
-            assert dict(point.loads) == {out: (LOADS[j] if out == pin else other) for out in ("S", "CO")}
-    # Four sets of loads at each slew for an edge that switches both outputs, eight arcs' pairs among them
-    points = {point for (case, rise, _, _), ends in found.items() if case == both and rise == 1 for point in ends}
-    assert len(points) == 4
+    for (case, rise, pin, (i, j)), (ends, splits) in found.items():
+        for each, other in zip(ends, (LOADS[0], LOADS[-1])):
+            assert dict(each) == {out: (LOADS[j] if out == pin else other) for out in ("S", "CO")}
+        assert list(splits) == [LOADS[0], LOADS[-1]]
+    # S and CO both switch: the split at the last load runs S alone at it, then both
+    _, splits = found[both, 1, "S", (0, 0)]
+    assert [dict(each) for each in splits[LOADS[-1]]] == [{"S": LOADS[0], "CO": LOADS[0]}, {"S": LOADS[-1], "CO": LOADS[0]},
+                                                          {"S": LOADS[-1], "CO": LOADS[-1]}]
+    # Four sets of loads at each slew for an edge that switches both outputs, shared by its arcs and splits
+    made = isolation.points(cell, SLOW, LOADS, found)
+    assert len([key for key in made if key[0] == both and key[1] == 1]) == 4
     assert len(found) == sum(len(case.switched) for case in ch.cases(cell)) * 2 * 2
+
+
+def test_own_energy_takes_the_other_share_at_its_load():
+    cell = fa_cell()
+    both = next(case for case in ch.cases(cell) if case.pin == "A" and case.side == (("B", 1), ("CI", 0)))
+    assert both.switched == ("S", "CO")
+    # E_0 = 10, S alone at the load 14, both 20: S's share 9, CO's 11
+    assert ch.shares([10.0, 14.0, 20.0]) == [9.0, 11.0]
+    assert isolation.own_energy(both, "S", 22.0, [10.0, 14.0, 20.0]) == 11.0
+    assert isolation.own_energy(both, "CO", 22.0, [10.0, 14.0, 20.0]) == 13.0
+    with pytest.raises(ch.CharacteriseError, match="at least one"):
+        ch.shares([10.0])
 
 
 # NGSPICE
 
 def test_isolation_against_a_second_simulation(tmp_path):
-    """B falls with A = 0 and CI = 1 at the slowest slew: S rises and CO falls. CO's load moves S's edge
-    through co_n, which also drives the sum stage, past the limit. With CO held (A = CI = 0) it does not."""
-    root = fa_project(tmp_path)
+    """FA_1's first schematic, B falling with A = 0 and CI = 1 at the slowest slew: S rises and CO falls.
+    CO's load moves S's edge through co_n, which also drives the sum stage, past the limit. With CO held
+    (A = CI = 0) it does not."""
+    root = fa_project(tmp_path, os.path.join(CASES, "fa_one_carry.spice"))
     cell = read_cell(str(root), "egret_fa_1")
     corner = ch.corners(str(root))[0]
     cases = {case.side: case for case in ch.cases(cell) if case.pin == "B"}
@@ -75,7 +93,7 @@ def test_isolation_against_a_second_simulation(tmp_path):
     rows = isolation.measure(cell, corner, str(root / "build" / "extracted" / "egret_fa_1.spice"), str(tmp_path / "work"),
                              SLOW, LOADS, 2, chosen)
     assert sorted(rows) == ["CO from B fall when !A&CI", "S from B fall when !A&!CI", "S from B fall when !A&CI"]
-    assert sorted(isolation.failures(rows)) == ["CO from B fall when !A&CI", "S from B fall when !A&CI"]
+    assert isolation.failures(rows) == ["S from B fall when !A&CI"]
     change, figure, at = rows["S from B fall when !A&CI"]
     assert (figure, at) == ("transition", (0, 0))
 
@@ -90,6 +108,19 @@ def test_isolation_against_a_second_simulation(tmp_path):
     assert change == pytest.approx(isolation.difference(found["light"], found["heavy"]), rel=0.05, abs=0)
     assert found["heavy"] < found["light"]
     assert rows["S from B fall when !A&!CI"][0] < 0.1 * isolation.LIMIT
+
+
+def test_second_carry_stage_keeps_s_from_co_load(tmp_path):
+    """The committed schematic on the same edge: the sum stage's own carry node leaves S alone, and each
+    output's energy, less the other's share at its own load, stays within 0.1 %."""
+    root = fa_project(tmp_path)
+    cell = read_cell(str(root), "egret_fa_1")
+    corner = ch.corners(str(root))[0]
+    case = next(case for case in ch.cases(cell) if case.pin == "B" and case.side == (("A", 0), ("CI", 1)))
+    rows = isolation.measure(cell, corner, str(root / "build" / "extracted" / "egret_fa_1.spice"), str(tmp_path / "work"),
+                             SLOW, LOADS, 2, {(case, 0)})
+    assert sorted(rows) == ["CO from B fall when !A&CI", "S from B fall when !A&CI"]
+    assert max(change for change, _, _ in rows.values()) < 0.1 * isolation.LIMIT
 
 
 def test_one_output_or_missing_netlist_fails(tmp_path):

@@ -1,4 +1,4 @@
-* egret_fa_1 full adder, drive 1: a mirror carry stage (co_n), a mirror sum stage (s_n) and an inverter on each output
+* FA_1's first schematic, one carry node for CO's inverter and the sum stage: the isolation bench must fail it
 .subckt egret_fa_1 S CO A B CI VDD VSS
 * CARRY, co_n = !(A&B | CI&(A|B))
 XN0 carry_n_or A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1

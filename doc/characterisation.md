@@ -90,10 +90,25 @@ difference of large charges, and the two integration errors then cancel. At INV_
 four times finer steps when the exact C * VDD^2 was subtracted, and is 0.1 % over it now.
 
 When one input edge switches several outputs (FA_1 with S and CO together), we subtract each
-output's own half C * VDD^2 and share the rest equally between the switching outputs. The rest is
-short-circuit and internal-node energy that flows through shared supplies, and the supply currents
-do not say which output stage drew it. An equal share keeps the sum over the switching outputs
-exact, which is the figure a power tool adds up for the edge.
+output's own half C * VDD^2 and split the rest so that each output's share follows its own load.
+The rest is short-circuit and internal-node energy, and each output stage's part of it grows or
+shrinks with that stage's load, which the shared supply currents cannot separate. The edge
+therefore runs once more at each load but the first, with S at the load and CO at the first load.
+With E_0 the edge's energy with both outputs at the first load, E_1 with S alone at the load and E_2
+with both there:
+
+| output | share at the load |
+|---|---|
+| S | E_1 - E_0 / 2 |
+| CO | E_2 - E_1 + E_0 / 2 |
+
+The shares add up to E_2 at equal loads, and a power tool that adds S's share at S's load and CO's at
+CO's gets the edge's energy at any pair of loads, as far as the two stages do not act on each other.
+The isolation check below measures that. An edge that switches m outputs runs m - 1 more times, with
+the first k outputs in port order at the load and the rest at the first load, and output k takes
+E_k - E_(k-1) + E_0 / m. An equal share, our first choice, moved up to 5.2 % of the CO stage's
+load-dependent energy into S's table. The extra runs cost FA_1 504 transients a corner on the 7 x 7
+grid, 43 % over one run a point.
 
 An input edge that switches no output (MUX2_1's S with A0 = A1) keeps the mean of the two supply
 energies with no load term, and the figure belongs on the input pin. The split already returns it,
@@ -125,33 +140,22 @@ state, input edge, switching output) of a cell with two or more outputs at the g
 points twice. The switching output keeps the point's load, and the other outputs carry the load
 index's first value in one run and its last in the other. Delay, transition and energy must agree
 within 1 %, the difference being taken over the smaller of the two figures so that the order does not
-matter. The command prints each arc's largest difference and `isolation_pct`, the largest over the
-arcs, and exits 1 past 1 %. With `--bench` it takes the corner, the model header, the netlist and
-its folder from signoff's `SIGNOFF_*` variables.
+matter. An output's energy in a run is the edge's energy less the other switching outputs' shares at
+their own load, from the split's runs at that load, so the check measures how far Liberty's sum of
+shares misses the edge at unequal loads. Every run of an edge at one slew integrates to the same
+time, the latest window that its run with every output at the last load can take. With windows of
+their own, a floating node's tail (FA_1's series nodes, as XOR2_1's) went on drawing for longer when
+the other output was heavy and settled later, which moved the energy by up to 3.5 % with no coupling
+between the stages. The command prints each arc's largest difference and `isolation_pct`, the
+largest over the arcs, and exits 1 past 1 %. With `--bench` it takes the corner, the model header,
+the netlist and its folder from signoff's `SIGNOFF_*` variables and leaves the limit to the row
+`isolation_egret_fa_1` of signoff/egret.toml.
 
-FA_1's schematic does not pass yet. On the grid of a cell without a kit counterpart (sg13g2_inv_1's
-loads, 1 fF to 0.3 pF), we measured:
-
-| corner | arcs past 1 % | largest difference | arcs of edges that leave CO held |
-|---|---|---|---|
-| typ_1p20V_25C | 24 of 36 | 9.41 %, transition of S, B falls with !A&CI, 2.51 ns and 1 fF | at most 0.06 % |
-| slow_1p08V_125C | 24 of 36 | 8.02 %, the same arc and point | at most 0.11 % |
-
-Every arc past the limit belongs to an edge that switches S and CO together, for two reasons:
-- co_n drives CO's inverter and the sum stage, so CO's load reaches S through the inverter's
-  gate-drain capacitance. At the slowest slew a heavy CO makes S faster. A second simulation with
-  1 ps steps gives S a transition of 38.7 ps with 1 fF on CO and 35.4 ps with 0.3 pF, as the check
-  does.
-- The equal share moves the CO stage's load-dependent short-circuit energy into S's table and back,
-  by 3.9 to 5.2 % at the first slew.
-
-We tried the first cause away on the schematic: a second carry stage of the same sizes drives only the
-sum stage, so co_n loads nothing but CO's inverter (38 transistors). At the typical corner every
-delay and transition then agrees within 0.06 %, but 27 of 36 arcs still move their energy by up to
-4.8 % with the other output's load, all of them edges that switch S and CO together. The energy of
-CO's inverter follows CO's own load, and one transient cannot tell which output drew it. One
-transient per point therefore holds for delay and transition once the outputs are decoupled, but
-not for energy under an equal share. That choice is open (`plan:case:fa_1_isolation`).
+FA_1's first schematic had one carry node, co_n, for CO's inverter and the sum stage. CO's load then
+reached S through the inverter's gate-drain capacitance, and at the slowest slew a heavy CO made S's
+transition 9.4 % faster (38.7 ps with 1 fF on CO and 35.4 ps with 0.3 pF, from a second simulation
+with 1 ps steps). That schematic is kept as a test case, and the check fails it. FA_1 now has a
+second carry stage, cs_n, for the sum stage alone, and co_n drives nothing but CO's inverter.
 
 ## Pin capacitance and leakage
 

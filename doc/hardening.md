@@ -97,16 +97,24 @@ FA_1 is sized before its layout, on the schematic, with the same bench (`make si
 The kit has no adder, so the bound is sg13g2_xor2_1's upper bracket, the kit cell on any adder's sum
 path, and the worst node's lower bracket must stand at least two bisection steps (1.061 times) above
 it at both corners. Each candidate scales groups of the schematic's widths, and the pick is the
-passing candidate of least total gate width. The table is from `reports/sizing_fa_1.md` (make sizing
-at commit 83e3f8a, with the sizing module not yet committed):
+passing candidate of least total gate width.
 
-| candidate | gate width (um) | worst node | ratio typ / slow | A to S (ps) | energy (fJ) |
+The first schematic (28 transistors, 26.04 um of gate width) missed the typical corner by a hair at
+s_n, the mirror sum stage's output (1.061 against 1.0614). A 25 % wider S inverter loads s_n enough
+to pass (1.093 typ, 1.160 slow), so S's inverter is 0.925 / 1.40 um and CO's 0.74 / 1.12 um. The
+isolation bench then led to a second carry stage for the sum stage (see the characterisation notes),
+which adds two nodes of its own: cs_n and its series nodes. The table is from
+`reports/sizing_fa_1.md` on the 38-transistor schematic:
+
+| candidate | gate width (um) | worst node | ratio typ / slow | A to S (ps) | CI to CO (ps) |
 |---|---|---|---|---|---|
-| first sizes | 26.04 | s_n fall | 1.061 / 1.160 | 157.6 | 22.0 |
-| S inverter x1.25 | 26.51 | s_n fall | 1.093 / 1.160 | 156.4 | 24.1 |
-| sum stage x1.25 | 29.29 | s_n fall / CO fall | 1.307 / 1.282 | 151.9 | 25.3 |
+| committed (sum carry 0.555 / 0.84 um) | 33.48 | s_n fall | 1.093 / 1.160 | 158.1 | 138.3 |
+| sum carry x0.8 | 32.08 | cs_n_and fall | 0.943 / 1.000 | 159.4 | 138.3 |
+| sum carry x1.33 (as CO's) | 35.80 | s_n fall | 1.093 / 1.160 | 156.8 | 138.3 |
+| CO carry x0.75 | 31.15 | co_n fall | 1.000 / 1.030 | 158.1 | 147.1 |
+| S inverter x0.8 | 33.01 | s_n fall | 1.061 / 1.126 | 159.3 | 138.3 |
 
-The worst node is s_n, the mirror sum stage's output, which only the S inverter's gate loads. The
-first sizes missed the typical corner by a hair (1.0614 needed). A 25 % wider S inverter loads s_n
-enough for 1.8 % more gate width, so FA_1 takes it. The output inverters then differ: S's is
-0.925 / 1.40 um and CO's 0.74 / 1.12 um.
+The sum stage's carry copy drives two gates only, so it takes three quarters of the first carry
+stage's widths. Any smaller and its own nodes become the worst. CO's carry stage keeps its widths,
+because co_n, now loaded by CO's inverter alone, would otherwise fall to the kit's bracket. The layout
+draws the copy at 0.555 / 0.84 um in the same 50 sites that 0.37 / 0.56 um would need.
