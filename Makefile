@@ -127,12 +127,15 @@ kit-adder:
 	$(PYTHON) -m egret.kit_adder --run "make kit-adder"
 
 # A study, outside CI: the kit's own cells characterised on our bench beside ours, in
-# reports/kit_comparison.md. KIT_CELLS=NAME... narrows it to some kit cells of signoff/kit.toml.
-compare: lib
+# reports/kit_comparison.md, and FA_1 beside the kit's gate-level adder (kit_adder) with the critical charge
+# of both. KIT_CELLS=NAME... narrows it to some kit cells of signoff/kit.toml or kit_adder.
+COMPARE_RUN = make compare$(if $(KIT_CELLS), KIT_CELLS='$(KIT_CELLS)')
+compare: lib build/stamps/kit-extract
 	$(PYTHON) -m egret.compare prepare $(KIT_CELLS)
 	$(PYTHON) -m egret.characterise --root build/kit --limits signoff/egret.limits.toml --library kit --no-budget \
 		--netlists build/kit/extracted --gds build/kit/gds --out build/kit/lib --work build/kit/characterise
-	$(PYTHON) -m egret.compare report --run "make compare$(if $(KIT_CELLS), KIT_CELLS='$(KIT_CELLS)')" $(KIT_CELLS)
+	$(PYTHON) -m egret.compare qcrit --run "$(COMPARE_RUN)" $(KIT_CELLS)
+	$(PYTHON) -m egret.compare report --run "$(COMPARE_RUN)" $(KIT_CELLS)
 
 # A study, outside CI: the critical charge of the kit counterparts, into reports/hardening_kit.toml.
 hardening-kit: extract

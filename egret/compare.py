@@ -8,7 +8,8 @@ import shutil
 import sys
 
 from egret import cell as _cell
-from egret import characterise, liberty, rules, spice
+from egret import characterise, hardening, kit_adder, liberty, rules, spice
+from egret.cell import signal_pins, supply_pins
 from egret.grid import commit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -27,6 +28,14 @@ POINTS = ("first", "middle", "last")
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLE = "total_output_net_capacitance"
 PS, FF, PW, FJ, UM2 = 1e-12, 1e-15, 1e-12, 1e-15, 1.0
+
+# THE KIT'S GATE-LEVEL FULL ADDER
+ADDER = "kit_adder"                # its cell on our bench, beside the kit cells
+FULL_ADDER = "egret_fa_1"          # the cell of ours it is compared with
+ADDER_PORTS = {"a": "A", "b": "B", "c": "CI", "s": "S", "co": "CO"}  # the mapped module's ports on FA_1's
+ADDER_ARCS = (("A", "S"), ("CI", "CO"))
+ADDER_KINDS = ("cell_rise", "cell_fall")
+QCRIT = "qcrit.toml"               # under the kit cells' root: both adders' critical charges
 
 
 class CompareError(RuntimeError):
@@ -63,12 +72,36 @@ def counterparts(root):
     return found
 
 
-def chosen(config, given):
+def has_adder(root):
+    return os.path.isfile(_cell.path(root, FULL_ADDER))
+
+
+def chosen(root, config, given):
+    """The kit cells given, or by default every kit cell of the configuration that is a counterpart of ours,
+    then ADDER where we have FULL_ADDER. The other kit cells are extracted only as parts of ADDER."""
     listed = kit_cells(config)
-    unknown = [name for name in given if name not in listed]
+    known = listed + [ADDER] * has_adder(root)
+    unknown = [name for name in given if name not in known]
     if unknown:
-        raise CompareError(f"{', '.join(unknown)} is not in {config} (it lists {', '.join(listed)})")
-    return list(given) or listed
+        raise CompareError(f"{', '.join(unknown)} is not in {config} (it lists {', '.join(listed)})"
+                           + ("" if has_adder(root) else f", and {ADDER} needs {FULL_ADDER}"))
+    if given:
+        return list(given)
+    ours = counterparts(root)
+    names = [name for name in listed if name in ours] + [ADDER] * has_adder(root)
+    if not names:
+        raise CompareError(f"no kit cell of {config} is the counterpart of a cell of ours, and there is no "
+                           f"{FULL_ADDER}")
+    return names
+
+
+def paired(root, names):
+    """{kit cell: our cell} of the chosen kit cells other than ADDER, each of which must be a counterpart."""
+    ours = counterparts(root)
+    unpaired = [name for name in names if name != ADDER and name not in ours]
+    if unpaired:
+        raise CompareError(f"no cell of ours names {', '.join(unpaired)} as its kit counterpart")
+    return {name: ours[name] for name in names if name != ADDER}
 
 
 def drive(name):
@@ -145,17 +178,17 @@ def write_layout(name, path):
 
 def prepare(root, config, kit, given=()):
     """Write KIT/cells/NAME/cell.toml, its grid.toml (our counterpart's) and KIT/gds/NAME.gds for each kit
-    cell. The folders are emptied first, so the characteriser's default of every cell is the chosen set."""
-    names = chosen(config, given)
-    ours = counterparts(root)
-    unpaired = [name for name in names if name not in ours]
-    if unpaired:
-        raise CompareError(f"no cell of ours names {', '.join(unpaired)} as its kit counterpart")
+    cell, and ADDER's too where it is chosen. The folders are emptied first, so the characteriser's default
+    of every cell is the chosen set."""
+    names = chosen(root, config, given)
+    ours = paired(root, names)
     library = characterise.kit_library()
     lef = rules.Kit()
     for folder in ("cells", "gds"):
         shutil.rmtree(os.path.join(kit, folder), ignore_errors=True)
-    for name in names:
+    if ADDER in names:
+        write_adder(root, config, kit, lef)
+    for name in ours:
         netlist = os.path.join(kit, "extracted", f"{name}.spice")
         ports = characterise.subckt_ports(netlist, name)
         sites, uses = macro(lef, name)
@@ -170,6 +203,164 @@ def prepare(root, config, kit, given=()):
             shutil.copyfile(grid, os.path.join(folder, "grid.toml"))
         write_layout(name, os.path.join(kit, "gds", f"{name}.gds"))
     return names
+
+
+# THE ADDER'S CELL
+
+def adder_map(work):
+    """(ports, instances) of the kit's gate-level full adder, mapped by egret.kit_adder into work."""
+    try:
+        kit_adder.mapped(kit_adder.kit_liberty(), work)
+        return read_map(work)
+    except kit_adder.AdderError as error:
+        raise CompareError(str(error)) from None
+
+
+def read_map(work):
+    try:
+        return kit_adder.wiring(os.path.join(work, kit_adder.MAPPED))
+    except kit_adder.AdderError as error:
+        raise CompareError(str(error)) from None
+
+
+def part(path, name):
+    """(ports, [element words]) of .subckt NAME in an extracted kit netlist."""
+    ports = characterise.subckt_ports(path, name)
+    elements, inside = [], False
+    for line in spice.joined_lines(path):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == name.lower()
+        elif head.startswith(".ends"):
+            if inside:
+                break
+        elif inside:
+            if head[0] not in "xcr":
+                raise CompareError(f"{path}: .subckt {name} holds {words[0]}, which is no device, capacitor or "
+                                   "resistor")
+            elements.append(words)
+    return ports, elements
+
+
+def element(words, prefix, nets):
+    """One element line of a part, renamed into the adder: its pins on nets, its own nodes and its name
+    prefixed."""
+    count = 2 if words[0][0].lower() in "cr" else len([word for word in words[1:] if "=" not in word]) - 1
+    nodes = [nets.get(node, f"{prefix}_{node}") for node in words[1:1 + count]]
+    return " ".join([f"{words[0][0]}{prefix}_{words[0][1:]}", *nodes, *words[1 + count:]])
+
+
+def local_name(prefix, name):
+    """A mapped net or instance name in the adder's netlist: Yosys's _2_ becomes u2 or n2."""
+    return prefix + re.sub(r"[^A-Za-z0-9]", "", name)
+
+
+def adder_netlist(ours, ports, instances, parts):
+    """The flat .subckt ADDER on the ports of our cell ours: each instance's extracted elements with its pins
+    on the mapped nets, its supplies on ours, and its own nodes and names prefixed by its instance name.
+    parts is {master: (ports, element words, {port: LEF use})}. The nets between the instances carry only
+    the parts' own capacitance."""
+    inputs, outputs = signal_pins(ours)
+    wanted = {name: "input" if pin in inputs else "output" for name, pin in ADDER_PORTS.items()}
+    if sorted(ADDER_PORTS.values()) != sorted(inputs + outputs):
+        raise CompareError(f"{ours['name']} has the signal pins {', '.join(inputs + outputs)}, not "
+                           f"{', '.join(ADDER_PORTS.values())}")
+    if ports != wanted:
+        raise CompareError(f"the mapped adder has the ports {ports}, not {wanted}")
+    supplies = {use: pin for pin, use in supply_pins(ours).items()}
+    nets, taken = {name: ADDER_PORTS[name] for name in ports}, set()
+
+    def short(prefix, name):
+        word = local_name(prefix, name)
+        if word == prefix or word in taken:
+            raise CompareError(f"the mapped name {name!r} gives no name of its own in the adder")
+        taken.add(word)
+        return word
+
+    for net in sorted({net for _, _, pins in instances for net in pins.values()} - set(ports)):
+        nets[net] = short("n", net)
+    lines = [f"* {GENERATED}", f"* The kit's gate-level full adder from egret.kit_adder's map on {FULL_ADDER}'s ports",
+             f".subckt {ADDER} {' '.join(ours['ports'])}"]
+    for instance, master, pins in instances:
+        if master not in parts:
+            raise CompareError(f"{instance}: no netlist of {master}")
+        part_ports, elements, uses = parts[master]
+        extra = [pin for pin in pins if pin not in part_ports]
+        if extra:
+            raise CompareError(f"{instance}: {master} has no port {', '.join(extra)}")
+        local = {}
+        for port in part_ports:
+            if uses.get(port) in supplies:
+                local[port] = supplies[uses[port]]
+            elif port in pins:
+                local[port] = nets[pins[port]]
+            else:
+                raise CompareError(f"{instance}: port {port} of {master} is on no mapped net")
+        prefix = short("u", instance)
+        lines.append(f"* {prefix}: {master}")
+        lines += [element(words, prefix, local) for words in elements]
+    return "\n".join(lines + [f".ends {ADDER}"]) + "\n"
+
+
+def adder_toml(ours, sites):
+    ports = ", ".join(f'"{port}"' for port in ours["ports"])
+    lines = [f"# {GENERATED}", f'name = "{ADDER}"', 'kind = "logic"', f"drive = {ours['drive']}", f"sites = {sites}",
+             f'footprint = "{ADDER}"', f"ports = [{ports}]  # {FULL_ADDER}'s"]
+    for port in ours["ports"]:
+        lines += ["", f"[pins.{port}]"]
+        lines += [f"{key} = {hardening.toml_string(value)}" for key, value in ours["pins"][port].items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_row(name, masters, path):
+    """The kit cells masters abutted left to right under a top cell NAME, for the area of its prBoundary."""
+    import klayout.db as db
+    source = os.path.join(spice.pdk_root(), *KIT_GDS)
+    layout = characterise.read_layout(source, masters[0], f"the kit's layout {source} is missing")
+    layer = layout.find_layer(189, 4)
+    top = layout.create_cell(name)
+    x, height = 0, None
+    for master in masters:
+        if not layout.has_cell(master):
+            raise CompareError(f"{source} has no cell {master}")
+        box = layout.cell(master).bbox_per_layer(layer) if layer is not None else db.Box()
+        if box.empty() or height not in (None, box.height()):
+            raise CompareError(f"{source}: {master} has no prBoundary of the row's height")
+        height = box.height()
+        top.insert(db.CellInstArray(layout.cell(master).cell_index(), db.Trans(x - box.left, -box.bottom)))
+        x += box.width()
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    top.write(path)
+
+
+def write_adder(root, config, kit, lef):
+    """KIT/extracted/ADDER.spice, KIT/cells/ADDER/cell.toml (with FULL_ADDER's grid.toml) and KIT/gds/ADDER.gds,
+    from Yosys's map in KIT/adder and the kit cells' extracted netlists."""
+    ours = _cell.read(root, FULL_ADDER)
+    ports, instances = adder_map(os.path.join(kit, "adder"))
+    listed = kit_cells(config)
+    masters = list(dict.fromkeys(master for _, master, _ in instances))
+    missing = [master for master in masters if master not in listed]
+    if missing:
+        raise CompareError(f"{config} does not extract {', '.join(missing)}, which the kit's adder uses")
+    macros = {master: macro(lef, master) for master in masters}
+    parts = {master: (*part(os.path.join(kit, "extracted", f"{master}.spice"), master), macros[master][1])
+             for master in masters}
+    sites = sum(macros[master][0] for _, master, _ in instances)
+    with open(os.path.join(kit, "extracted", f"{ADDER}.spice"), "w") as handle:
+        handle.write(adder_netlist(ours, ports, instances, parts))
+    folder = os.path.join(kit, "cells", ADDER)
+    os.makedirs(folder)
+    with open(os.path.join(folder, "cell.toml"), "w") as handle:
+        handle.write(adder_toml(ours, sites))
+    _cell.read(kit, ADDER)
+    grid = os.path.join(root, "cells", FULL_ADDER, "grid.toml")
+    if os.path.isfile(grid):
+        shutil.copyfile(grid, os.path.join(folder, "grid.toml"))
+    write_row(ADDER, [master for _, master, _ in instances], os.path.join(kit, "gds", f"{ADDER}.gds"))
 
 
 # LIBERTY FIGURES
@@ -267,9 +458,13 @@ def named_points(library, cell):
         for group in output.all("timing"):
             if "when" not in group.attributes:
                 slews, loads, _ = table(library, group, "cell_rise", f"cell {cell.name} pin {output.name}")
-                return {"first": (slews[0], loads[0]), "middle": (slews[len(slews) // 2], loads[len(loads) // 2]),
-                        "last": (slews[-1], loads[-1])}
+                return index_points(slews, loads)
     raise CompareError(f"{library.path}: cell {cell.name} has no timing group without when")
+
+
+def index_points(slews, loads):
+    return {"first": (slews[0], loads[0]), "middle": (slews[len(slews) // 2], loads[len(loads) // 2]),
+            "last": (slews[-1], loads[-1])}
 
 
 def arcs(library, cell):
@@ -285,21 +480,28 @@ def inputs(cell):
     return [group.name for group in cell.all("pin") if group.attributes.get("direction") == "input"]
 
 
+def arc_figures(library, cell, timed, points, kinds):
+    """{(figure, arc, point): SI value} of the KINDS tables and the energy per cycle of each arc."""
+    found = {}
+    for related, output in timed:
+        arc = f"{related} to {output}"
+        timing = default_group(library, cell, output, "timing", related)
+        power = default_group(library, cell, output, "internal_power", related)
+        what = f"cell {cell.name} {arc}"
+        for label, point in points.items():
+            for kind in kinds:
+                found[kind, arc, label] = value_at(library, timing, kind, point, what)
+            found["energy", arc, label] = sum(value_at(library, power, kind, point, what)
+                                              for kind in ("rise_power", "fall_power"))
+    return found
+
+
 def figures(library, name, timed, pins, points):
     """{(figure, pin, point): SI value} of one cell in one Liberty file."""
     cell = library.cell(name)
     found = {("area", "", ""): library.number(cell, "area", f"cell {name}") * UM2,
              ("leakage", "", ""): library.number(cell, "cell_leakage_power", f"cell {name}") * library.leakage}
-    for related, output in timed:
-        arc = f"{related} to {output}"
-        timing = default_group(library, cell, output, "timing", related)
-        power = default_group(library, cell, output, "internal_power", related)
-        what = f"cell {name} {arc}"
-        for label, point in points.items():
-            for kind in DELAYS:
-                found[kind, arc, label] = value_at(library, timing, kind, point, what)
-            found["energy", arc, label] = sum(value_at(library, power, kind, point, what)
-                                              for kind in ("rise_power", "fall_power"))
+    found.update(arc_figures(library, cell, timed, points, DELAYS))
     for input_pin in pins:
         found["capacitance", input_pin, ""] = library.number(pin(library, cell, input_pin), "capacitance",
                                                              f"cell {name} pin {input_pin}") * library.cap
@@ -351,14 +553,20 @@ def sha256(path):
 
 def pair_table(ours, kit, published, points):
     """The Markdown rows of one pair at one corner: each figure as ours, kit on our bench, ratio, published."""
-    lines = ["| figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |",
-             "| --- | --- | --- | --- | --- | --- | --- |"]
-    order = list(ROWS)
-    for key in sorted(published, key=lambda key: (order.index(key[0]), key[1], POINTS.index(key[2]) if key[2] else 0)):
+    return ["| figure | pin or arc | point | ours | kit, our bench | ours / kit | kit, published |",
+            "| --- | --- | --- | --- | --- | --- | --- |"] + figure_rows(ours, kit, published)
+
+
+def figure_rows(ours, kit, published=None):
+    """Each figure as ours, the kit's on our bench and their ratio, and the published one where given."""
+    order, rows = list(ROWS), []
+    for key in sorted(published or ours, key=lambda key: (order.index(key[0]), key[1],
+                                                          POINTS.index(key[2]) if key[2] else 0)):
         label, scale, unit = ROWS[key[0]]
-        lines.append(f"| {label} ({unit}) | {key[1]} | {key[2]} | {ours[key] / scale:.4g} | {kit[key] / scale:.4g} | "
-                     f"{ratio(ours[key], kit[key]):.3f} | {published[key] / scale:.4g} |")
-    return lines
+        row = (f"| {label} ({unit}) | {key[1]} | {key[2]} | {ours[key] / scale:.4g} | {kit[key] / scale:.4g} | "
+               f"{ratio(ours[key], kit[key]):.3f} |")
+        rows.append(row if published is None else f"{row} {published[key] / scale:.4g} |")
+    return rows
 
 
 def compare_pair(our_library, kit_library, published_library, our_name, kit_name):
@@ -385,6 +593,129 @@ def slower_table(found):
     return lines
 
 
+# THE ADDERS' FIGURES
+
+def adder_points(root):
+    """The first, middle and last point of FULL_ADDER's grid without the points of its grid.toml."""
+    slews, loads = characterise.kit_grid(_cell.read(root, FULL_ADDER))
+    return index_points(slews, loads)
+
+
+def adder_figures(library, name, points):
+    """{(figure, arc, point): SI value}: the area, and the delay and energy per cycle of ADDER_ARCS."""
+    cell = library.cell(name)
+    found = {("area", "", ""): library.number(cell, "area", f"cell {name}") * UM2}
+    found.update(arc_figures(library, cell, ADDER_ARCS, points, ADDER_KINDS))
+    return found
+
+
+def adder_table(ours, kit):
+    return [f"| figure | arc | point | {FULL_ADDER} | {ADDER}, our bench | ratio |",
+            "| --- | --- | --- | --- | --- | --- |"] + figure_rows(ours, kit)
+
+
+def qcrit_netlists(root, kit):
+    return {FULL_ADDER: os.path.join(root, "build", "extracted", f"{FULL_ADDER}.spice"),
+            ADDER: os.path.join(kit, "extracted", f"{ADDER}.spice")}
+
+
+def measure_qcrit(root, kit, command):
+    """The hardening study of FULL_ADDER and ADDER at every corner into KIT/QCRIT, with each netlist's hash.
+    FULL_ADDER's worst node is its least lower bracket and ADDER's its least upper one, as qcrit_ratio takes
+    ours and the kit cell's."""
+    netlists = qcrit_netlists(root, kit)
+    cells = {FULL_ADDER: _cell.read(root, FULL_ADDER), ADDER: _cell.read(kit, ADDER)}
+    jobs = []
+    for name, cell in cells.items():
+        for corner in characterise.corners(root):
+            folder = os.path.join(kit, "hardening", corner["name"], name)
+            jobs.append((hardening.prepare(cell, netlists[name], corner["vdd"], hardening.own_header(corner), folder),
+                         corner["name"]))
+    studies = hardening.run_studies(jobs)
+    run = hardening.run_facts(root, command)
+    lines = [f"# {GENERATED} Run: {run['command']} at commit {run['commit']}, {run['date']}.", ""]
+    text = hardening.toml_string
+    for found in studies:
+        print(f"egret.compare: {hardening.count_line(found)}")
+        worst = (hardening.worst_node if found.cell == FULL_ADDER else hardening.kit_worst_node)(found.brackets)
+        if worst is None:
+            raise CompareError(f"{found.cell} at {found.corner}: no net upsets up to "
+                               f"{hardening.CEILING / hardening.FC:g} fC")
+        bracket = found.brackets[worst[0]]
+        lines += ["[[cell]]", f"name = {text(found.cell)}", f"corner = {text(found.corner)}",
+                  f"netlist_sha256 = {text(sha256(netlists[found.cell]))}", f"worst = {text(worst[0])}",
+                  f"vector = {text(hardening.label(bracket.vector))}", f"lower_fc = {bracket.lower / hardening.FC:.6g}",
+                  f"upper_fc = {bracket.upper / hardening.FC:.6g}", f"transients = {found.transients}",
+                  f"points = {found.points}", ""]
+    path = os.path.join(kit, QCRIT)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+    return path
+
+
+def read_qcrit(path, netlists, corner):
+    """{cell: entry} of FULL_ADDER and ADDER at corner from KIT/QCRIT, each taken on the netlist there now."""
+    found = characterise.read_toml(path).get("cell", [])
+    entries = {}
+    for name, netlist in netlists.items():
+        matching = [entry for entry in found if entry.get("name") == name and entry.get("corner") == corner]
+        if len(matching) != 1:
+            raise CompareError(f"{path} has {len(matching)} entries of {name} at {corner}, not one")
+        entry = matching[0]
+        missing = [key for key in ("netlist_sha256", "worst", "vector", "lower_fc", "upper_fc") if key not in entry]
+        if missing:
+            raise CompareError(f"{path}: {name} at {corner} lacks {', '.join(missing)}")
+        if entry["netlist_sha256"] != sha256(netlist):
+            raise CompareError(f"{path}: {name} at {corner} was measured on another netlist than {netlist} "
+                               "(run make compare)")
+        entries[name] = entry
+    return entries
+
+
+def qcrit_table(entries, reference):
+    """Both adders' worst nodes and that of FULL_ADDER's qcrit_reference, each with FULL_ADDER's lower bracket
+    over its upper one."""
+    ours = entries[FULL_ADDER]["lower_fc"]
+    name, upper, worst, nets = reference
+    net = next((entry for entry in nets if entry.get("name") == worst), {})
+    rows = [(FULL_ADDER, entries[FULL_ADDER], ""),
+            (ADDER, entries[ADDER], f"{ours / entries[ADDER]['upper_fc']:.3f}"),
+            (f"{name}, {FULL_ADDER}'s qcrit_reference", {"worst": worst, "vector": net.get("vector", ""),
+             "lower_fc": net.get("lower_fc"), "upper_fc": upper / hardening.FC}, f"{ours * hardening.FC / upper:.3f}")]
+    lines = [f"| cell | worst node | vector | bracket (fC) | {FULL_ADDER}'s lower over its upper |",
+             "| --- | --- | --- | --- | --- |"]
+    for cell, entry, found in rows:
+        lower = "" if entry["lower_fc"] is None else f"{entry['lower_fc']:.2f} "
+        lines.append(f"| {cell} | {entry['worst']} | {entry['vector']} | {lower}to {entry['upper_fc']:.2f} | {found} |")
+    return lines
+
+
+def adder_section(points, by_corner, instances):
+    lines = [f"## {FULL_ADDER} and the kit's gate-level adder", "",
+             "The kit has no full adder. Yosys and ABC map a one-bit `a + b + c` onto the kit's cells "
+             f"(`make kit-adder`), and we join the extracted netlists of those cells on the mapped nets into one flat "
+             f"cell, {ADDER}, with a, b and c on A, B and CI and s and co on S and CO:", "",
+             "| instance | kit cell | pins |", "| --- | --- | --- |"]
+    for name, master, pins in instances:
+        wired = " ".join(f"{pin}={ADDER_PORTS.get(net) or local_name('n', net)}" for pin, net in pins.items())
+        lines.append(f"| {local_name('u', name)} | {master} | {wired} |")
+    lines += ["", "The nets between the cells carry only the capacitance of each cell's own extraction. The wire "
+              "capacitance of the kit's routing between the cells in a block is left out, so the gate-level adder is "
+              "faster and spends less energy here than it would placed and routed. Its area is that of its cells "
+              "abutted in one row.", "",
+              f"{ADDER} is characterised on {FULL_ADDER}'s grid, and the points are the first, middle and last entries "
+              "of the kit's index for that grid, without the points of grid.toml. The kit's published Liberty has no "
+              "such cell, so nothing is quoted beside. The worst-node critical charge comes from the hardening bench "
+              f"on each extracted netlist, {FULL_ADDER}'s as its least lower bracket and the others' as their least upper "
+              f"bracket, as qcrit_ratio takes them. The figure of {FULL_ADDER}'s qcrit_reference is read from "
+              f"`{hardening.KIT_FIGURES}`.", ""]
+    for corner, (our_figures, kit_figures, entries, reference) in by_corner.items():
+        lines += [f"### {corner}", "", "| point | slew (ns) | load (pF) |", "| --- | --- | --- |"]
+        lines += [f"| {label} | {slew / 1e-9:g} | {load / 1e-12:g} |" for label, (slew, load) in points.items()]
+        lines += [""] + adder_table(our_figures, kit_figures) + [""] + qcrit_table(entries, reference) + [""]
+    return lines
+
+
 def stale(library, netlists):
     older = [path for path in netlists if os.path.getmtime(path) > os.path.getmtime(library)]
     if older:
@@ -393,24 +724,36 @@ def stale(library, netlists):
 
 def report(root, config, kit, ours, given=(), run="python3 -m egret.compare report", published=None):
     """The report's text. published is the path of the kit's Liberty with {corner} (default: the kit's own)."""
-    names = chosen(config, given)
-    partners = counterparts(root)
-    unpaired = [name for name in names if name not in partners]
-    if unpaired:
-        raise CompareError(f"no cell of ours names {', '.join(unpaired)} as its kit counterpart")
+    names = chosen(root, config, given)
+    partners = paired(root, names)
     netlists = [os.path.join(kit, "extracted", f"{name}.spice") for name in names]
+    if ADDER in names:
+        _, instances = read_map(os.path.join(kit, "adder"))
+        netlists += [os.path.join(kit, "extracted", f"{master}.spice") for master in
+                     dict.fromkeys(master for _, master, _ in instances) if master not in names]
+        points, reference = adder_points(root), hardening.counterpart(_cell.read(root, FULL_ADDER))
     hashes = {path: sha256(path) for path in netlists}
     corners = characterise.corners(root)
-    sections = {}
+    sections, adders = {}, {}
     for corner in corners:
         our_path = os.path.join(ours, f"{characterise.LIBRARY}_{corner['name']}.lib")
         kit_path = os.path.join(kit, "lib", f"{LIBRARY}_{corner['name']}.lib")
         published_path = (published or os.path.join(spice.pdk_root(), *PUBLISHED)).format(corner=corner["name"])
         our_library, kit_library, published_library = Library(our_path), Library(kit_path), Library(published_path)
         stale(kit_path, netlists)
-        for name in names:
+        for name in partners:
             sections.setdefault(name, {})[corner["name"]] = compare_pair(
                 our_library, kit_library, published_library, partners[name], name)
+        if ADDER in names:
+            try:
+                found = hardening.kit_figures(os.path.join(root, hardening.KIT_FIGURES), reference, corner["name"],
+                                              os.path.join(kit, "extracted", f"{reference}.spice"))
+            except hardening.HardeningError as error:
+                raise CompareError(str(error)) from None
+            adders[corner["name"]] = (adder_figures(our_library, FULL_ADDER, points),
+                                      adder_figures(kit_library, ADDER, points),
+                                      read_qcrit(os.path.join(kit, QCRIT), qcrit_netlists(root, kit), corner["name"]),
+                                      (reference, *found))
 
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [f"<!-- {GENERATED} -->", "", "# Comparison with the kit's cells", "",
@@ -435,6 +778,8 @@ def report(root, config, kit, ours, given=(), run="python3 -m egret.compare repo
             lines += [f"| {label} | {slew / 1e-9:g} | {load / 1e-12:g} |" for label, (slew, load) in points.items()]
             lines += [""] + pair_table(our_figures, kit_figures, published_figures, points) + [""]
             lines += slower_table(slower) + [""]
+    if adders:
+        lines += adder_section(points, adders, instances)
     return "\n".join(lines)
 
 
@@ -442,8 +787,9 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m egret.compare",
                                      description="Compare our cells with the kit's, both characterised on our bench.")
-    parser.add_argument("step", choices=("prepare", "report"),
-                        help="prepare: the kit cells' cell.toml, grid.toml and layout; report: the comparison")
+    parser.add_argument("step", choices=("prepare", "qcrit", "report"),
+                        help="prepare: the kit cells' cell.toml, grid.toml and layout; qcrit: the critical charge of "
+                             f"{FULL_ADDER} and {ADDER}; report: the comparison")
     parser.add_argument("cells", nargs="*", help="kit cells (default: every cell of the configuration)")
     parser.add_argument("--root", default=ROOT, help="the project's root (default: this checkout)")
     parser.add_argument("--config", default=None, help=f"the kit cells' signoff configuration (default: ROOT/{CONFIG})")
@@ -463,9 +809,17 @@ def main(argv=None):
             for name in prepare(root, config, kit, args.cells):
                 print(f"egret.compare: wrote {os.path.relpath(os.path.join(kit, 'cells', name), root)}")
             return 0
+        if args.step == "qcrit":
+            if ADDER not in chosen(root, config, args.cells):
+                print(f"egret.compare: {ADDER} is not among the cells, so no critical charge is measured")
+                return 0
+            path = measure_qcrit(root, kit, args.run or " ".join(["python3 -m egret.compare", *argv]))
+            print(f"egret.compare: wrote {os.path.relpath(path, root)}")
+            return 0
         text = report(root, config, kit, place(args.ours, OURS), args.cells,
                       args.run or " ".join(["python3 -m egret.compare", *argv]))
-    except (CompareError, characterise.CharacteriseError, _cell.CellError, spice.SpiceError) as error:
+    except (CompareError, characterise.CharacteriseError, _cell.CellError, spice.SpiceError,
+            hardening.HardeningError, liberty.LibertyError) as error:
         print(f"egret.compare: error: {error}", file=sys.stderr)
         return 1
     out = place(args.out, REPORT)

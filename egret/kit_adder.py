@@ -13,6 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESCRIPTION = "Map a one-bit a + b + c onto the kit's cells with Yosys and ABC, and write reports/kit_adder.md."
 KIT_LIB = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
 REPORT = os.path.join("reports", "kit_adder.md")
+MAPPED = "mapped.v"
 ADDER = """module kit_adder (input a, input b, input c, output s, output co);
   assign {co, s} = a + b + c;
 endmodule
@@ -32,11 +33,12 @@ def kit_liberty():
 
 
 def mapped(lib, work):
-    """(the mapped cells as {instance: master}, the area that Yosys reports in um2)."""
+    """(the mapped cells as {instance: master}, the area that Yosys reports in um2). The mapped netlist
+    stays in work as MAPPED."""
     if not shutil.which("yosys"):
         raise AdderError("yosys is not on PATH")
     os.makedirs(work, exist_ok=True)
-    source, netlist, stat = (os.path.join(work, name) for name in ("kit_adder.v", "mapped.v", "stat.txt"))
+    source, netlist, stat = (os.path.join(work, name) for name in ("kit_adder.v", MAPPED, "stat.txt"))
     with open(source, "w") as handle:
         handle.write(ADDER)
     script = (f"read_verilog {source}; synth -top kit_adder; abc -liberty {lib}; opt_clean; "
@@ -50,11 +52,57 @@ def mapped(lib, work):
         area = re.search(r"Chip area for (?:top )?module '\\?kit_adder':\s*([\d.]+)", handle.read())
     if not area:
         raise AdderError(f"{stat}: no chip area")
-    with open(netlist) as handle:
-        cells = dict((name, master) for master, name in re.findall(r"(?m)^\s*(sg13g2_\w+)\s+(\S+)\s*\(", handle.read()))
-    if not cells:
-        raise AdderError(f"{netlist}: no kit cell")
-    return cells, float(area.group(1))
+    _, instances = wiring(netlist)
+    return {name: master for name, master, _ in instances}, float(area.group(1))
+
+
+def wiring(path):
+    """(ports as {name: "input" or "output"} in the module's order, [(instance, master, {pin: net})]) of the
+    one module of a mapped netlist. Only declarations and kit cell instances are read; any other
+    statement fails, so that an assign or a bus is never passed over."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise AdderError(f"cannot read {path}: {error.strerror}") from None
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", " ", text, flags=re.S)
+    body = re.fullmatch(r"\s*module\s+(\w+)\s*\(([^()]*)\)\s*;(.*)\bendmodule\s*", text, re.S)
+    if not body:
+        raise AdderError(f"{path}: no single module")
+    order = [word.strip() for word in body.group(2).split(",")]
+    directions, wires, instances = {}, set(), []
+    for statement in (part.strip() for part in body.group(3).split(";")):
+        if not statement:
+            continue
+        declared = re.fullmatch(r"(input|output|wire)\s+(\w+)", statement)
+        if declared:
+            kind, name = declared.groups()
+            if kind == "wire":
+                wires.add(name)
+            elif name in directions:
+                raise AdderError(f"{path}: port {name} is declared twice")
+            else:
+                directions[name] = kind
+            continue
+        instance = re.fullmatch(r"(sg13g2_\w+)\s+(\w+)\s*\((.*)\)", statement, re.S)
+        if not instance:
+            raise AdderError(f"{path}: cannot read the statement {' '.join(statement.split())!r}")
+        master, name, connections = instance.groups()
+        pins = {}
+        for connection in connections.split(","):
+            found = re.fullmatch(r"\s*\.(\w+)\s*\(\s*(\w+)\s*\)\s*", connection)
+            if not found or found.group(1) in pins:
+                raise AdderError(f"{path}: {name} has the connection {connection.strip()!r}")
+            pins[found.group(1)] = found.group(2)
+        instances.append((name, master, pins))
+    if sorted(order) != sorted(directions):
+        raise AdderError(f"{path}: the module lists ports {', '.join(order)} and declares {', '.join(directions)}")
+    unknown = sorted({net for _, _, pins in instances for net in pins.values()} - wires - set(directions))
+    if unknown:
+        raise AdderError(f"{path}: {', '.join(unknown)} is connected but not declared")
+    if not instances:
+        raise AdderError(f"{path}: no kit cell")
+    return {name: directions[name] for name in order}, instances
 
 
 def liberty_area(lib, masters):

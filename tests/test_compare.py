@@ -1,17 +1,21 @@
 import hashlib
 import os
 import shutil
+import tomllib
 
 import pytest
 
 from egret import cell as _cell
 from egret import characterise
 from egret import compare as cmp
+from egret import kit_adder
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases", "compare")
 REPO = os.path.dirname(HERE)
 SMALL = os.path.join(CASES, "small.lib")
+MAPPED = os.path.join(CASES, "mapped.v")
+FULL_ADDER = os.path.join(HERE, "cases", "characterise", "egret_fa_1.toml")
 MIDDLE = (0.3294e-9, 0.0648e-12)
 
 # Every pytest.approx here has abs=0, since its default absolute tolerance (1e-12) would pass any figure in SI units.
@@ -165,10 +169,138 @@ def test_prepare_writes_the_kit_cells_root(tmp_path):
 def test_prepare_needs_a_counterpart_and_c_parasitics(tmp_path):
     root = project(tmp_path, kit_cell="sg13g2_inv_4")
     with pytest.raises(cmp.CompareError, match="no cell of ours names sg13g2_inv_4"):
+        cmp.prepare(str(root), str(root / "signoff" / "kit.toml"), str(root / "build" / "kit"), ["sg13g2_inv_4"])
+    with pytest.raises(cmp.CompareError, match="no kit cell of .* is the counterpart of a cell of ours"):
         cmp.prepare(str(root), str(root / "signoff" / "kit.toml"), str(root / "build" / "kit"))
     root = project(tmp_path / "rc", parasitics="rc")
     with pytest.raises(cmp.CompareError, match="parasitics is 'rc'"):
         cmp.prepare(str(root), str(root / "signoff" / "kit.toml"), str(root / "build" / "kit"))
+
+
+# THE KIT'S GATE-LEVEL ADDER
+
+def full_adder():
+    with open(FULL_ADDER, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def stand_in(ports):
+    """A kit cell's extracted netlist in miniature: a transistor from its output, one from its second input,
+    an inner node and a capacitor."""
+    elements = [["X0", ports[0], ports[1], "net1", "VSS", "sg13_lv_nmos", "w=0.74u", "l=0.13u"],
+                ["X1", "net1", ports[2], "VSS", "VSS", "sg13_lv_nmos", "w=0.74u", "l=0.13u"],
+                ["Cw0", ports[1], "VDD", "1e-16"]]
+    return ports, elements, {"VDD": "power", "VSS": "ground"}
+
+
+PARTS = {"sg13g2_and2_1": stand_in(["X", "A", "B", "VDD", "VSS"]), "sg13g2_xor2_1": stand_in(["X", "A", "B", "VDD", "VSS"]),
+         "sg13g2_a21o_1": stand_in(["X", "A1", "A2", "B1", "VDD", "VSS"])}
+
+
+def test_adder_netlist_follows_the_map():
+    ports, instances = kit_adder.wiring(MAPPED)
+    lines = cmp.adder_netlist(full_adder(), ports, instances, PARTS).splitlines()
+    assert lines[0] == f"* {cmp.GENERATED}"
+    assert ".subckt kit_adder S CO A B CI VDD VSS" in lines and lines[-1] == ".ends kit_adder"
+    # and2 _2_ (a, c), xor2 _3_ (a, c), a21o _4_ (b, _1_, _0_) and xor2 _5_ (b, _1_) in the map
+    for line in ("Xu2_0 n0 A u2_net1 VSS sg13_lv_nmos w=0.74u l=0.13u", "Xu2_1 u2_net1 CI VSS VSS sg13_lv_nmos w=0.74u l=0.13u",
+                 "Xu3_0 n1 A u3_net1 VSS sg13_lv_nmos w=0.74u l=0.13u", "Xu4_0 CO B u4_net1 VSS sg13_lv_nmos w=0.74u l=0.13u",
+                 "Xu4_1 u4_net1 n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u", "Xu5_1 u5_net1 n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u",
+                 "Xu5_0 S B u5_net1 VSS sg13_lv_nmos w=0.74u l=0.13u", "Cu4_w0 B VDD 1e-16"):
+        assert line in lines
+
+
+def test_a_part_pin_off_the_map_fails():
+    ports, instances = kit_adder.wiring(MAPPED)
+    parts = dict(PARTS, sg13g2_a21o_1=stand_in(["X", "A1", "A2", "B1", "C1", "VDD", "VSS"]))
+    with pytest.raises(cmp.CompareError, match="port C1 of sg13g2_a21o_1 is on no mapped net"):
+        cmp.adder_netlist(full_adder(), ports, instances, parts)
+    with pytest.raises(cmp.CompareError, match="the mapped adder has the ports"):
+        cmp.adder_netlist(full_adder(), dict(ports, co="input"), instances, PARTS)
+
+
+@pytest.mark.parametrize("old, new, error", [
+    (".B(c),", ".B(c)", "has the connection"),
+    ("endmodule", "assign s = _1_;\nendmodule", "cannot read the statement 'assign s = _1_'"),
+    (".X(_0_)", ".X(_9_)", "_9_ is connected but not declared"),
+    ("input c;", "", "lists ports a, b, c, s, co and declares")])
+def test_a_garbled_map_fails(tmp_path, old, new, error):
+    with open(MAPPED) as handle:
+        text = handle.read()
+    assert old in text
+    path = tmp_path / "mapped.v"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(kit_adder.AdderError, match=error):
+        kit_adder.wiring(str(path))
+
+
+def adder_project(tmp_path, listed):
+    """FA_1 alone, and stand-ins of the extracted kit cells of the adder."""
+    root = tmp_path / "project"
+    (root / "cells" / "egret_fa_1").mkdir(parents=True)
+    shutil.copyfile(FULL_ADDER, root / "cells" / "egret_fa_1" / "cell.toml")
+    (root / "signoff").mkdir()
+    (root / "signoff" / "kit.toml").write_text('kind = "models"\nkit = "ihp-sg13g2"\n\n[library]\ncells = ['
+                                               + ", ".join(f'"{name}"' for name in listed) + ']\nparasitics = "c"\n')
+    (root / "build" / "kit" / "extracted").mkdir(parents=True)
+    for name, (ports, elements, _) in PARTS.items():
+        text = "\n".join([f".subckt {name} {' '.join(ports)}", *(" ".join(words) for words in elements), f".ends {name}"])
+        (root / "build" / "kit" / "extracted" / f"{name}.spice").write_text(text + "\n")
+    return root
+
+
+def test_prepare_writes_the_adder_as_one_cell(tmp_path):
+    root = adder_project(tmp_path, ["sg13g2_xor2_1", "sg13g2_and2_1", "sg13g2_a21o_1"])
+    kit = root / "build" / "kit"
+    assert cmp.prepare(str(root), str(root / "signoff" / "kit.toml"), str(kit)) == ["kit_adder"]
+    cell = _cell.read(str(kit), "kit_adder")
+    assert (cell["ports"], cell["sites"], cell["pins"]["CO"]["function"]) == (
+        ["S", "CO", "A", "B", "CI", "VDD", "VSS"], 28, "(A&B)|(CI&(A|B))")
+    assert characterise.subckt_ports(str(kit / "extracted" / "kit_adder.spice"), "kit_adder") == cell["ports"]
+    # the four cells of reports/kit_adder.md abutted
+    area = characterise.cell_area(str(kit / "gds" / "kit_adder.gds"), "kit_adder")
+    assert area == pytest.approx(50.8032, rel=1e-6, abs=0)
+
+
+def test_prepare_needs_every_cell_of_the_adder(tmp_path):
+    root = adder_project(tmp_path, ["sg13g2_xor2_1", "sg13g2_and2_1"])
+    with pytest.raises(cmp.CompareError, match="does not extract sg13g2_a21o_1"):
+        cmp.prepare(str(root), str(root / "signoff" / "kit.toml"), str(root / "build" / "kit"))
+
+
+def test_adder_rows_take_a_to_s_and_ci_to_co():
+    library = cmp.Library(os.path.join(CASES, "adder.lib"))
+    points = cmp.index_points([0.0186e-9, 2.5074e-9], [0.001e-12, 0.3e-12])
+    found = cmp.adder_figures(library, "egret_fa_1", points)
+    rows = cmp.adder_table(found, {key: value / 2 for key, value in found.items()})
+    # the groups without when; those of B, of the other output and with when hold decoys from 0.8 up
+    for row in ("| area (um2) |  |  | 89.51 | 44.76 | 2.000 |",
+                "| delay, output rising (ps) | A to S | first | 110 | 55 | 2.000 |",
+                "| delay, output falling (ps) | A to S | last | 120 | 60 | 2.000 |",
+                "| delay, output rising (ps) | CI to CO | middle | 210 | 105 | 2.000 |",
+                "| delay, output falling (ps) | CI to CO | first | 220 | 110 | 2.000 |",
+                "| energy per cycle (fJ) | A to S | middle | 23 | 11.5 | 2.000 |",
+                "| energy per cycle (fJ) | CI to CO | last | 43 | 21.5 | 2.000 |"):
+        assert row in rows
+    assert len(rows) == 2 + 1 + 2 * 3 * 3
+
+
+def test_qcrit_of_another_netlist_fails(tmp_path):
+    netlists = {}
+    for name in ("egret_fa_1", "kit_adder"):
+        netlists[name] = tmp_path / f"{name}.spice"
+        netlists[name].write_text(f".subckt {name}\n.ends {name}\n")
+    rows = "".join(f'[[cell]]\nname = "{name}"\ncorner = "typ_1p20V_25C"\nnetlist_sha256 = "{cmp.sha256(path)}"\n'
+                   f'worst = "S fall"\nvector = "A=0 B=0 CI=0"\nlower_fc = {lower}\nupper_fc = {upper}\n\n'
+                   for (name, path), (lower, upper) in zip(netlists.items(), ((20.0, 20.6), (14.0, 14.5))))
+    (tmp_path / "qcrit.toml").write_text(rows)
+    entries = cmp.read_qcrit(str(tmp_path / "qcrit.toml"), netlists, "typ_1p20V_25C")
+    table = cmp.qcrit_table(entries, ("sg13g2_xor2_1", 16e-15, "X fall", [{"name": "X fall", "vector": "A=1 B=1", "lower_fc": 15.5}]))
+    assert "| kit_adder | S fall | A=0 B=0 CI=0 | 14.00 to 14.50 | 1.379 |" in table
+    assert "| sg13g2_xor2_1, egret_fa_1's qcrit_reference | X fall | A=1 B=1 | 15.50 to 16.00 | 1.250 |" in table
+    netlists["kit_adder"].write_text(".subckt kit_adder S\n.ends kit_adder\n")
+    with pytest.raises(cmp.CompareError, match="kit_adder at typ_1p20V_25C was measured on another netlist"):
+        cmp.read_qcrit(str(tmp_path / "qcrit.toml"), netlists, "typ_1p20V_25C")
 
 
 # REPORT

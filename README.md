@@ -112,6 +112,16 @@ grid, and writes `reports/kit_comparison.md` with our figures over the kit's fro
 the kit's published Liberty figures beside them. It took about 8 minutes with EGRET_JOBS=6 on 6 cores,
 our own characterisation included.
 
+FA_1 has no kit counterpart, so `make compare` sets it against the kit's gate-level adder of
+`make kit-adder`. The cells of Yosys's map (sg13g2_and2_1, two sg13g2_xor2_1 and sg13g2_a21o_1,
+which `signoff/kit.toml` extracts too) are joined on the mapped nets into one flat cell,
+`kit_adder`, in `build/kit/`. It is characterised with the kit cells, and the hardening bench runs
+on it and on FA_1. The report gives the delay from A to S and from CI to CO, the energy per cycle,
+the area and the worst-node critical charge. The wire capacitance of the routing between the kit
+cells is left out, so the gate-level adder reads somewhat fast. `KIT_CELLS=kit_adder` narrows the
+run to this comparison. With EGRET_JOBS=2 the whole `make compare` took 32 minutes on a shared
+8-core machine, 8 of them for the critical charge of the two adders.
+
 ## Critical charge
 
 The signoff benches `set_egret_inv_2`, `set_egret_xor2_1` and `set_egret_xnor2_1` run the hardening
