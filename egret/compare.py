@@ -601,11 +601,33 @@ def adder_points(root):
     return index_points(slews, loads)
 
 
+def cycle_energy(library, cell, related, point):
+    """The energy of one rise and one fall of an input, both outputs' shares, as the mean over the input's
+    side states: the `when` groups of every output for that input, over the count of side states."""
+    states = 2 ** (len(inputs(cell)) - 1)
+    total, seen = 0.0, 0
+    for output in cell.all("pin"):
+        for group in output.all("internal_power"):
+            if group.attributes.get("related_pin") != related or "when" not in group.attributes:
+                continue
+            what = f"cell {cell.name} {related} to {output.name} when {group.attributes['when']}"
+            total += sum(value_at(library, group, kind, point, what) for kind in ("rise_power", "fall_power"))
+            seen += 1
+    if not seen:
+        raise CompareError(f"{library.path}: cell {cell.name} has no internal_power group with when for {related}")
+    return total / states
+
+
 def adder_figures(library, name, points):
-    """{(figure, arc, point): SI value}: the area, and the delay and energy per cycle of ADDER_ARCS."""
+    """{(figure, arc, point): SI value}: the area, the delays of ADDER_ARCS and the energy per cycle of each
+    arc's input."""
     cell = library.cell(name)
     found = {("area", "", ""): library.number(cell, "area", f"cell {name}") * UM2}
-    found.update(arc_figures(library, cell, ADDER_ARCS, points, ADDER_KINDS))
+    found.update({key: value for key, value in arc_figures(library, cell, ADDER_ARCS, points, ADDER_KINDS).items()
+                  if key[0] != "energy"})
+    for related, _ in ADDER_ARCS:
+        for label, point in points.items():
+            found["energy", f"{related} cycle", label] = cycle_energy(library, cell, related, point)
     return found
 
 
@@ -703,6 +725,9 @@ def adder_section(points, by_corner, instances):
               "capacitance of the kit's routing between the cells in a block is left out, so the gate-level adder is "
               "faster and spends less energy here than it would placed and routed. Its area is that of its cells "
               "abutted in one row.", "",
+              "Delays come from the timing group without `when`, which holds the slowest side state. The energy "
+              "per cycle of an input is one rise and one fall of it, both outputs' shares added, as the mean over "
+              "its four side states (the `when` groups of both outputs, over four).", "",
               f"{ADDER} is characterised on {FULL_ADDER}'s grid, and the points are the first, middle and last entries "
               "of the kit's index for that grid, without the points of grid.toml. The kit's published Liberty has no "
               "such cell, so nothing is quoted beside. The worst-node critical charge comes from the hardening bench "

@@ -273,14 +273,16 @@ def test_adder_rows_take_a_to_s_and_ci_to_co():
     points = cmp.index_points([0.0186e-9, 2.5074e-9], [0.001e-12, 0.3e-12])
     found = cmp.adder_figures(library, "egret_fa_1", points)
     rows = cmp.adder_table(found, {key: value / 2 for key, value in found.items()})
-    # the groups without when; those of B, of the other output and with when hold decoys from 0.8 up
+    # Delays from the groups without when; those of B, of the other output and with when hold decoys from
+    # 0.8 up. The energy of a cycle is the input's when groups over both outputs, over its four side states:
+    # A's one group on S (183 fJ) and CI's one on CO (171 fJ).
     for row in ("| area (um2) |  |  | 89.51 | 44.76 | 2.000 |",
                 "| delay, output rising (ps) | A to S | first | 110 | 55 | 2.000 |",
                 "| delay, output falling (ps) | A to S | last | 120 | 60 | 2.000 |",
                 "| delay, output rising (ps) | CI to CO | middle | 210 | 105 | 2.000 |",
                 "| delay, output falling (ps) | CI to CO | first | 220 | 110 | 2.000 |",
-                "| energy per cycle (fJ) | A to S | middle | 23 | 11.5 | 2.000 |",
-                "| energy per cycle (fJ) | CI to CO | last | 43 | 21.5 | 2.000 |"):
+                "| energy per cycle (fJ) | A cycle | middle | 45.75 | 22.87 | 2.000 |",
+                "| energy per cycle (fJ) | CI cycle | last | 42.75 | 21.37 | 2.000 |"):
         assert row in rows
     assert len(rows) == 2 + 1 + 2 * 3 * 3
 

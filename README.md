@@ -16,6 +16,7 @@ Release 1 so far:
 | `egret_inv_2` | Y = !A | sg13g2_inv_2 |
 | `egret_xor2_1` | X = A ^ B | sg13g2_xor2_1 |
 | `egret_xnor2_1` | Y = !(A ^ B) | sg13g2_xnor2_1 |
+| `egret_fa_1` | S = A ^ B ^ CI, CO = A & B \| CI & (A \| B) | none (the kit's gate-level adder, `make kit-adder`) |
 | `egret_fill_1`, `egret_fill_4` | filler | sg13g2_fill_1, sg13g2_fill_4 |
 | `egret_tapcap` | row end and tap | none |
 
@@ -99,6 +100,8 @@ corners against sg13g2_xor2_1's critical charge, with its delays and energy at o
 Yosys and ABC, the gate-level adder that FA_1's area is set against (`reports/kit_adder.md`).
 `python3 -m egret.isolation CELL` checks that each arc of a cell with two outputs keeps its delay,
 transition and energy within 1 % when the other output's load goes from the smallest to the largest.
+`signoff run` runs it on FA_1's extraction at both corners as the bench `isolation_egret_fa_1`,
+whose row in `signoff/egret.toml` holds the 1 % limit.
 
 `make grid` runs the index refinement study outside CI (22 minutes for the three logic cells with
 EGRET_JOBS=8 on 8 cores, at most four rounds). It writes the points added to a cell's Liberty index in
