@@ -4,6 +4,27 @@
 // arc's timing groups (its group without when).
 `timescale 1ns/1ps
 `celldefine
+module egret_fa_1 (S, CO, A, B, CI);
+  output S;
+  output CO;
+  input A;
+  input B;
+  input CI;
+  assign S = ((A ^ B) ^ CI);
+  assign CO = ((A & B) | (CI & (A | B)));
+  specify
+    (A => S) = (0.469, 0.455);
+    (B => S) = (0.482, 0.461);
+    (CI => S) = (0.474, 0.453);
+    (A => CO) = (0.375, 0.365);
+    (B => CO) = (0.385, 0.379);
+    (CI => CO) = (0.374, 0.370);
+  endspecify
+endmodule
+`endcelldefine
+
+`timescale 1ns/1ps
+`celldefine
 module egret_fill_1 ();
 endmodule
 `endcelldefine
