@@ -132,8 +132,9 @@ is the larger distance of the two from that output's rail. The deck prints both 
 whose excursion passes a tenth of the swing stops the run with an error that names the deck and the
 point, because a glitch would put its load's energy into the switching output's table. The
 characteriser prints the largest excursion of each cell and corner for the datasheet. On FA_1's
-schematic over its full grid it is 15.4 mV (1.3 % of the swing) at the typical corner and 14.1 mV at
-the slow corner, both on CO when CI falls with A and B high, at the first slew and load.
+extraction over its full grid it is 10.3 mV (0.86 % of the swing) at the typical corner and 13.7 mV
+(1.27 %) at the slow corner, both on CO when B rises with A and CI high, at the first slew and load
+(`python3 -m egret.characterise --no-budget` at commit 496ee1b).
 
 The isolation check, `python3 -m egret.isolation CELL [--corner NAME]`, runs every arc (input, side
 state, input edge, switching output) of a cell with two or more outputs at the grid's four corner
@@ -155,7 +156,10 @@ FA_1's first schematic had one carry node, co_n, for CO's inverter and the sum s
 reached S through the inverter's gate-drain capacitance, and at the slowest slew a heavy CO made S's
 transition 9.4 % faster (38.7 ps with 1 fF on CO and 35.4 ps with 0.3 pF, from a second simulation
 with 1 ps steps). That schematic is kept as a test case, and the check fails it. FA_1 now has a
-second carry stage, cs_n, for the sum stage alone, and co_n drives nothing but CO's inverter.
+second carry stage, cs_n, for the sum stage alone, and co_n drives nothing but CO's inverter. On
+FA_1's extraction, `signoff run` (commit 50bc992) measured at most 0.037 % at the typical corner and
+0.057 % at the slow corner, both on a transition (of CO and of S). The bench costs about 425 CPU seconds a corner
+(192 transients, long windows at coarse steps).
 
 ## Pin capacitance and leakage
 

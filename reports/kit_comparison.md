@@ -2,13 +2,16 @@
 
 # Comparison with the kit's cells
 
-Run: `make compare` at commit 8b694136431d with uncommitted changes, 2026-12-20 09:20 UTC.
+Run: `make compare` at commit 851740735b3b with uncommitted changes, 2026-12-20 13:14 UTC.
 
 | kit netlist | sha256 |
 | --- | --- |
 | build/kit/extracted/sg13g2_inv_2.spice | cf5408ac2157db6a8a9f738173dd6c57a7db3a683c138295b8cabcab4327585d |
 | build/kit/extracted/sg13g2_xor2_1.spice | 78e74baddaa2c4e64a9adbaacf696350febf7d87c06360fedc0b751e6fc85ea3 |
 | build/kit/extracted/sg13g2_xnor2_1.spice | 777cd5f90631c073667761c08c10db1ec1c762d56afd243f8fd08ebb85845ca1 |
+| build/kit/extracted/kit_adder.spice | 457e7af4b7c774462c8cc81c1a6155a7aa65749fd6fe4cb9b199b24cccf33e77 |
+| build/kit/extracted/sg13g2_and2_1.spice | 911b8bf132186789fab771baae19b4350edc9f908c388ca3c0a90ab2cb0ad4b4 |
+| build/kit/extracted/sg13g2_a21o_1.spice | bddea0573e351adb464124c5c3546b6afbfddad5638c6a2d55bbec9646f46282 |
 
 We characterise each kit cell with our own characteriser on the kit's layout, extracted by `signoff extract` with C-only parasitics, on the grid of our counterpart cell. The ratio is ours over the kit cell on this bench. The kit's published Liberty is quoted beside it and never enters a ratio, because it reads 6 to 25 % slower than ngspice on the kit's own netlists.
 
@@ -306,3 +309,92 @@ In the kit's published Liberty a `when` group is more than 1% slower than the gr
 | delay, output rising (ps) | B to Y | first | 70.71 | 105.6 | A |
 | delay, output falling (ps) | B to Y | first | 63.27 | 108.9 | A |
 | slew, output falling (ps) | B to Y | first | 34.84 | 45.98 | A |
+
+## egret_fa_1 and the kit's gate-level adder
+
+The kit has no full adder. Yosys and ABC map a one-bit `a + b + c` onto the kit's cells (`make kit-adder`), and we join the extracted netlists of those cells on the mapped nets into one flat cell, kit_adder, with a, b and c on A, B and CI and s and co on S and CO:
+
+| instance | kit cell | pins |
+| --- | --- | --- |
+| u2 | sg13g2_and2_1 | A=A B=CI X=n0 |
+| u3 | sg13g2_xor2_1 | A=A B=CI X=n1 |
+| u4 | sg13g2_a21o_1 | A1=B A2=n1 B1=n0 X=CO |
+| u5 | sg13g2_xor2_1 | A=B B=n1 X=S |
+
+The nets between the cells carry only the capacitance of each cell's own extraction. The wire capacitance of the kit's routing between the cells in a block is left out, so the gate-level adder is faster and spends less energy here than it would placed and routed. Its area is that of its cells abutted in one row.
+
+Delays come from the timing group without `when`, which holds the slowest side state. The energy per cycle of an input is one rise and one fall of it, both outputs' shares added, as the mean over its four side states (the `when` groups of both outputs, over four).
+
+kit_adder is characterised on egret_fa_1's grid, and the points are the first, middle and last entries of the kit's index for that grid, without the points of grid.toml. The kit's published Liberty has no such cell, so nothing is quoted beside. The worst-node critical charge comes from the hardening bench on each extracted netlist, egret_fa_1's as its least lower bracket and the others' as their least upper bracket, as qcrit_ratio takes them. The figure of egret_fa_1's qcrit_reference is read from `reports/hardening_kit.toml`.
+
+### typ_1p20V_25C
+
+| point | slew (ns) | load (pF) |
+| --- | --- | --- |
+| first | 0.0186 | 0.001 |
+| middle | 0.3294 | 0.0648 |
+| last | 2.5074 | 0.3 |
+
+| figure | arc | point | egret_fa_1 | kit_adder, our bench | ratio |
+| --- | --- | --- | --- | --- | --- |
+| area (um2) |  |  | 121 | 50.8 | 2.381 |
+| delay, output rising (ps) | A to S | first | 220.4 | 204.8 | 1.076 |
+| delay, output rising (ps) | A to S | middle | 468.5 | 669.2 | 0.700 |
+| delay, output rising (ps) | A to S | last | 1258 | 2268 | 0.555 |
+| delay, output rising (ps) | CI to CO | first | 84.47 | 210.3 | 0.402 |
+| delay, output rising (ps) | CI to CO | middle | 374 | 481.1 | 0.777 |
+| delay, output rising (ps) | CI to CO | last | 1300 | 1354 | 0.960 |
+| delay, output falling (ps) | A to S | first | 207.7 | 190.2 | 1.092 |
+| delay, output falling (ps) | A to S | middle | 455.3 | 534.5 | 0.852 |
+| delay, output falling (ps) | A to S | last | 1204 | 1743 | 0.691 |
+| delay, output falling (ps) | CI to CO | first | 105.2 | 201 | 0.523 |
+| delay, output falling (ps) | CI to CO | middle | 369.9 | 444.7 | 0.832 |
+| delay, output falling (ps) | CI to CO | last | 1165 | 1149 | 1.014 |
+| energy per cycle (fJ) | A cycle | first | 42.44 | 48.03 | 0.884 |
+| energy per cycle (fJ) | A cycle | middle | 42.73 | 48.74 | 0.877 |
+| energy per cycle (fJ) | A cycle | last | 56.84 | 66.91 | 0.849 |
+| energy per cycle (fJ) | CI cycle | first | 41.61 | 47.99 | 0.867 |
+| energy per cycle (fJ) | CI cycle | middle | 41.38 | 48.35 | 0.856 |
+| energy per cycle (fJ) | CI cycle | last | 58.23 | 66.79 | 0.872 |
+
+| cell | worst node | vector | bracket (fC) | egret_fa_1's lower over its upper |
+| --- | --- | --- | --- | --- |
+| egret_fa_1 | s_n fall | A=0 B=0 CI=0 | 16.87 to 17.39 |  |
+| kit_adder | S fall | A=0 B=1 CI=0 | 13.69 to 14.11 | 1.196 |
+| sg13g2_xor2_1, egret_fa_1's qcrit_reference | X fall | A=1 B=0 | 13.84 to 14.11 | 1.196 |
+
+### slow_1p08V_125C
+
+| point | slew (ns) | load (pF) |
+| --- | --- | --- |
+| first | 0.0186 | 0.001 |
+| middle | 0.3294 | 0.0648 |
+| last | 2.5074 | 0.3 |
+
+| figure | arc | point | egret_fa_1 | kit_adder, our bench | ratio |
+| --- | --- | --- | --- | --- | --- |
+| area (um2) |  |  | 121 | 50.8 | 2.381 |
+| delay, output rising (ps) | A to S | first | 350.9 | 324.1 | 1.083 |
+| delay, output rising (ps) | A to S | middle | 703.3 | 1023 | 0.687 |
+| delay, output rising (ps) | A to S | last | 1916 | 3508 | 0.546 |
+| delay, output rising (ps) | CI to CO | first | 136.1 | 335.6 | 0.405 |
+| delay, output rising (ps) | CI to CO | middle | 546.8 | 733.9 | 0.745 |
+| delay, output rising (ps) | CI to CO | last | 1958 | 2082 | 0.940 |
+| delay, output falling (ps) | A to S | first | 336.2 | 300.8 | 1.118 |
+| delay, output falling (ps) | A to S | middle | 694.4 | 829.5 | 0.837 |
+| delay, output falling (ps) | A to S | last | 1885 | 2782 | 0.678 |
+| delay, output falling (ps) | CI to CO | first | 165.5 | 318.7 | 0.519 |
+| delay, output falling (ps) | CI to CO | middle | 547.1 | 682.3 | 0.802 |
+| delay, output falling (ps) | CI to CO | last | 1804 | 1827 | 0.987 |
+| energy per cycle (fJ) | A cycle | first | 34.24 | 38.63 | 0.886 |
+| energy per cycle (fJ) | A cycle | middle | 34.57 | 38.74 | 0.892 |
+| energy per cycle (fJ) | A cycle | last | 38.32 | 44.77 | 0.856 |
+| energy per cycle (fJ) | CI cycle | first | 33.69 | 38.67 | 0.871 |
+| energy per cycle (fJ) | CI cycle | middle | 33.38 | 38.47 | 0.868 |
+| energy per cycle (fJ) | CI cycle | last | 38.84 | 44.63 | 0.870 |
+
+| cell | worst node | vector | bracket (fC) | egret_fa_1's lower over its upper |
+| --- | --- | --- | --- | --- |
+| egret_fa_1 | s_n fall | A=0 B=0 CI=0 | 13.29 to 13.71 |  |
+| kit_adder | S fall | A=1 B=0 CI=0 | 10.17 to 10.48 | 1.268 |
+| sg13g2_xor2_1, egret_fa_1's qcrit_reference | X fall | A=0 B=1 | 10.17 to 10.48 | 1.268 |
