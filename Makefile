@@ -99,7 +99,8 @@ block-flow:
 	openroad -python -exit block/routed_netlist.py build/block/$(BLOCK).odb build/block/routed.json
 	$(PYTHON) block/compare_routed.py build/block/routed.json
 
-# A study, outside CI: the same block on the kit's cells and platform, and reports/block.md.
+# A study, outside CI: the same block on the kit's cells and platform, each FA_1 as the kit's gate-level
+# full adder of egret.kit_adder, and reports/block.md.
 block-kit: block
 	$(PYTHON) block/gen_block.py --kit build/block_kit/$(BLOCK).v
 	$(PYTHON) block/simulate.py build/block_kit/$(BLOCK).v

@@ -15,12 +15,9 @@ TOLERANCE = 1e-6  # um
 
 def generated():
     """{instance: (master, {pin: net})} of our netlist, supply pins included."""
-    masters = gen_block.masters()
     out = {}
-    for name, kind, output, inputs in gen_block.instances():
-        pins = dict(zip(gen_block.CELLS[kind][2], (output,) + tuple(inputs)))
-        pins.update(SUPPLIES)
-        out[name] = (masters[kind], pins)
+    for name, master, pins in gen_block.connections():
+        out[name] = (master, dict(pins, **SUPPLIES))
     return out
 
 

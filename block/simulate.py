@@ -31,25 +31,35 @@ def models(netlist_text):
 
 
 def testbench():
-    top, width = gen_block.TOP, gen_block.WIDTH
+    top = gen_block.TOP
+    ports = gen_block.PORTS
+    declarations = []
+    for port, (direction, width) in ports.items():
+        kind = "reg" if direction == "input" else "wire"
+        declarations.append(f"  {kind} {f'[{width - 1}:0] ' if width > 1 else ''}{port};")
+    inputs = ", ".join(reversed(gen_block.INPUTS))
+    shown = " ".join("%b" for _ in gen_block.OUTPUTS)
     return f"""`timescale 1ns/1ps
 module tb;
-  reg [{width - 1}:0] B;
-  wire [{width - 1}:0] G, R;
-  wire P;
-  integer word;
-  {top} dut (.B(B), .G(G), .R(R), .P(P));
+{chr(10).join(declarations)}
+  integer vector;
+  {top} dut ({", ".join(f".{port}({port})" for port in ports)});
   initial begin
-    for (word = 0; word < {1 << width}; word = word + 1) begin
-      B = word;
+    for (vector = 0; vector < {gen_block.VECTORS}; vector = vector + 1) begin
+      {{{inputs}}} = vector;
       #{SETTLE_NS};
-      $display("vector %0d %b %b %b", word, G, R, P);
+      $display("vector %0d {shown}", vector, {", ".join(gen_block.OUTPUTS)});
     end
     $display("done");
     $finish(0);
   end
 endmodule
 """
+
+
+def label(vector):
+    given = gen_block.inputs_of(vector)
+    return " ".join(f"{port}={given[port]:0{gen_block.PORTS[port][1]}b}" for port in gen_block.INPUTS)
 
 
 def run(netlist, work):
@@ -74,25 +84,26 @@ def run(netlist, work):
 
 def compare(output):
     """Mismatch lines; the output must hold every vector once and end with 'done'."""
-    pattern = re.compile(r"^vector (\d+) ([01xz]+) ([01xz]+) ([01xz])$")
+    widths = [gen_block.PORTS[port][1] for port in gen_block.OUTPUTS]
+    pattern = re.compile(r"^vector (\d+)" + "".join(rf" ([01xz]{{{width}}})" for width in widths) + "$")
     seen, bad = set(), []
     lines = [line.strip() for line in output.splitlines() if line.strip()]
     if not lines or lines[-1] != "done":
         return ["the simulation did not finish"]
     for line in lines[:-1]:
         m = pattern.match(line)
-        if not m:
+        if not m or int(m.group(1)) >= gen_block.VECTORS:
             return [f"unparsed line: {line}"]
-        word = int(m.group(1))
-        seen.add(word)
-        want = gen_block.reference(word)
-        got = tuple(m.group(k) for k in (2, 3, 4))
-        for name, value, width, expected in zip("GRP", got, (gen_block.WIDTH, gen_block.WIDTH, 1), want):
-            if value != format(expected, f"0{width}b"):
-                bad.append(f"B={word:0{gen_block.WIDTH}b}: {name} is {value}, expected {expected:0{width}b}")
-    missing = (1 << gen_block.WIDTH) - len(seen)
+        vector = int(m.group(1))
+        seen.add(vector)
+        want = gen_block.reference(vector)
+        for k, (port, width) in enumerate(zip(gen_block.OUTPUTS, widths)):
+            value, expected = m.group(k + 2), format(want[port], f"0{width}b")
+            if value != expected:
+                bad.append(f"{label(vector)}: {port} is {value}, expected {expected}")
+    missing = gen_block.VECTORS - len(seen)
     if missing:
-        bad.append(f"{missing} input words were not simulated")
+        bad.append(f"{missing} input vectors were not simulated")
     return bad
 
 
@@ -112,7 +123,7 @@ def main(argv):
     if bad:
         print(f"simulate.py: {args.netlist}: {len(bad)} mismatches", file=sys.stderr)
         return 1
-    print(f"{args.netlist}: all {1 << gen_block.WIDTH} input words agree with the reference")
+    print(f"{args.netlist}: all {gen_block.VECTORS} input vectors agree with the reference")
     return 0
 
 

@@ -24,61 +24,128 @@ RESULTS = os.path.join(FLOW, "results", "ihp-sg13g2", gen_block.TOP, "base")
 
 
 def word_of(nets, port):
-    return sum(nets[f"{port}[{i}]"] << i for i in range(gen_block.WIDTH))
+    return sum(nets[bit] << i for i, bit in enumerate(gen_block.port_bits(port)))
+
+
+def vector_of(word, carry):
+    return word | carry << gen_block.WIDTH
 
 
 # GENERATOR AND SIMULATION
 
 def test_every_cell_evaluates_to_the_reference():
-    for word in range(1 << gen_block.WIDTH):
-        nets = gen_block.evaluate(word)
-        assert (word_of(nets, "G"), word_of(nets, "R"), nets["P"]) == gen_block.reference(word)
+    for vector in range(gen_block.VECTORS):
+        nets = gen_block.evaluate(vector)
+        assert {port: word_of(nets, port) for port in gen_block.OUTPUTS} == gen_block.reference(vector)
 
 
 def test_reference_by_hand():
-    assert gen_block.reference(0b10110100) == (0b11101110, 0b10110100, 0)
-    assert gen_block.reference(0b00000111) == (0b00000100, 0b00000111, 1)
+    assert gen_block.reference(vector_of(0b10110100, 0)) == {"G": 0b11101110, "R": 0b10110100, "P": 0,
+                                                             "D": 0b10100010, "CO": 1}
+    assert gen_block.reference(vector_of(0b00000111, 1)) == {"G": 0b00000100, "R": 0b00000111, "P": 1,
+                                                             "D": 0b00001100, "CO": 0}
 
 
-def test_kit_netlist_differs_only_in_masters():
-    ours, kit = gen_block.verilog(), gen_block.verilog(kit=True)
-    for kind, (egret, sg13g2, _) in gen_block.CELLS.items():
-        ours = ours.replace(f"  {egret} ", f"  {sg13g2} ")
-    assert ours.splitlines()[1:] == kit.splitlines()[1:]
+def test_adder_cells_against_python_sum():
+    for word in (0, 1, 0x55, 0xAA, 0x7F, 0x80, 0xFF):
+        for carry in (0, 1):
+            nets = gen_block.evaluate(vector_of(word, carry))
+            gray = word ^ (word >> 1)
+            assert word_of(nets, "D") + (nets["CO"] << gen_block.WIDTH) == word + gray + carry
 
 
-def test_icarus_runs_every_word(tmp_path):
+def test_full_adders_form_one_ripple_chain():
+    adders = [(outputs, inputs) for _, kind, outputs, inputs in gen_block.instances() if kind == "fa"]
+    assert len(adders) == gen_block.WIDTH
+    assert adders[0][1][2] == "CI" and adders[-1][0][1] == "CO"
+    for (upper_outputs, _), (_, lower_inputs) in zip(adders, adders[1:]):
+        assert upper_outputs[1] == lower_inputs[2]
+
+
+def test_every_full_adder_but_the_top_sees_all_eight_input_states():
+    """G[7] is B[7], so the top adder sees only its four states with A equal to B."""
+    seen = {}
+    for vector in range(gen_block.VECTORS):
+        nets = gen_block.evaluate(vector)
+        for name, kind, _, inputs in gen_block.instances():
+            if kind == "fa":
+                seen.setdefault(name, set()).add(tuple(nets[n] for n in inputs))
+    assert [len(seen[f"sum_fa{i}"]) for i in range(gen_block.WIDTH)] == [8] * (gen_block.WIDTH - 1) + [4]
+
+
+def test_kit_netlist_differs_only_in_masters_and_full_adders():
+    ours, kit = gen_block.verilog().splitlines(), gen_block.verilog(kit=True).splitlines()
+    for kind, (egret, sg13g2, _, _) in gen_block.CELLS.items():
+        if sg13g2:
+            ours = [line.replace(f"  {egret} ", f"  {sg13g2} ") for line in ours]
+    kept = [line for line in ours[1:] if "egret_fa_1" not in line and "wire carry" not in line]
+    assert [line for line in kit[1:] if "sum_fa" not in line and "wire carry" not in line] == kept
+    mapping = sorted(master for _, master, _ in gen_block.kit_full_adder())
+    assert mapping == ["sg13g2_a21o_1", "sg13g2_and2_1", "sg13g2_xor2_1", "sg13g2_xor2_1"]
+    added = sorted(line.split()[0] for line in kit if " sum_fa" in line and "(" in line)
+    assert added == sorted(mapping * gen_block.WIDTH)
+
+
+def test_missing_kit_fails_the_kit_netlist(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    gen_block.kit_full_adder.cache_clear()
+    try:
+        with pytest.raises(gen_block.BlockError, match="PDK_ROOT"):
+            gen_block.verilog(kit=True)
+    finally:
+        gen_block.kit_full_adder.cache_clear()
+
+
+def test_icarus_runs_every_vector(tmp_path):
     netlist = tmp_path / "block.v"
     netlist.write_text(gen_block.verilog())
     assert simulate.compare(simulate.run(str(netlist), str(tmp_path / "sim"))) == []
 
 
-def simulated(words):
+def test_icarus_runs_every_vector_on_the_kit_cells(tmp_path):
+    netlist = tmp_path / "block.v"
+    netlist.write_text(gen_block.verilog(kit=True))
+    assert simulate.compare(simulate.run(str(netlist), str(tmp_path / "sim"))) == []
+
+
+def simulated(vectors):
     lines = []
-    for word in words:
-        g, r, p = gen_block.reference(word)
-        lines.append(f"vector {word} {g:08b} {r:08b} {p}")
+    for vector in vectors:
+        want = gen_block.reference(vector)
+        fields = [format(want[port], f"0{gen_block.PORTS[port][1]}b") for port in gen_block.OUTPUTS]
+        lines.append(" ".join([f"vector {vector}"] + fields))
     return lines
 
 
 def test_wrong_output_bit_fails():
-    lines = simulated(range(256))
-    lines[5] = "vector 5 00000110 00000101 1"
+    lines = simulated(range(gen_block.VECTORS))
+    lines[5] = "vector 5 00000110 00000101 1 00001100 0"
     bad = simulate.compare("\n".join(lines + ["done"]))
-    assert bad == ["B=00000101: G is 00000110, expected 00000111", "B=00000101: P is 1, expected 0"]
+    assert bad == ["B=00000101 CI=0: G is 00000110, expected 00000111", "B=00000101 CI=0: P is 1, expected 0"]
+
+
+def test_wrong_sum_or_carry_fails():
+    lines = simulated(range(gen_block.VECTORS))
+    lines[vector_of(0xFF, 1)] = lines[vector_of(0xFF, 1)][:-10] + "10000001 0"
+    bad = simulate.compare("\n".join(lines + ["done"]))
+    assert bad == ["B=11111111 CI=1: D is 10000001, expected 10000000", "B=11111111 CI=1: CO is 0, expected 1"]
 
 
 def test_unknown_output_fails():
-    lines = simulated(range(256))
-    lines[9] = "vector 9 0000110x 00001001 0"
+    lines = simulated(range(gen_block.VECTORS))
+    lines[9] = lines[9][:-1] + "x"
     assert simulate.compare("\n".join(lines + ["done"]))
 
 
-def test_missing_words_unfinished_or_garbled_output_fails():
-    assert any("not simulated" in line for line in simulate.compare("\n".join(simulated(range(255)) + ["done"])))
-    assert simulate.compare("\n".join(simulated(range(256)))) == ["the simulation did not finish"]
-    garbled = simulated(range(256)) + ["vector 3 zz", "done"]
+def test_missing_vectors_unfinished_or_garbled_output_fails():
+    bad = simulate.compare("\n".join(simulated(range(gen_block.VECTORS - 1)) + ["done"]))
+    assert any("not simulated" in line for line in bad)
+    assert simulate.compare("\n".join(simulated(range(gen_block.VECTORS)))) == ["the simulation did not finish"]
+    garbled = simulated(range(gen_block.VECTORS)) + ["vector 3 zz", "done"]
     assert any("unparsed" in line for line in simulate.compare("\n".join(garbled)))
+    short = simulated(range(gen_block.VECTORS))
+    short[7] = short[7].rsplit(" ", 1)[0]
+    assert any("unparsed" in line for line in simulate.compare("\n".join(short + ["done"])))
     assert simulate.compare("") == ["the simulation did not finish"]
 
 
@@ -173,6 +240,13 @@ def test_removed_or_added_cell_fails(routed):
     def add(instances):
         instances["rebuffer1"] = copy.deepcopy(instances["g_out0"])
     assert differences(routed, add) == ["rebuffer1: egret_inv_2 was added by the flow"]
+
+
+def test_swapped_adder_pins_fail(routed):
+    def swap(instances):
+        pins = instances["sum_fa3"]["pins"]
+        pins["A"], pins["CI"] = pins["CI"], pins["A"]
+    assert differences(routed, swap) and all(line.startswith("sum_fa3: pins") for line in differences(routed, swap))
 
 
 def test_moved_connection_fails(routed):

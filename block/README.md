@@ -2,19 +2,23 @@
 
 The block shows that the library's row cells place, route and pass the kit's DRC and LVS together
 in a real block. It turns an 8-bit word into its Gray code, turns the Gray code back into binary,
-and gives the parity of the word. Every row cell drawn so far has a role in it, and each cell that
-lands later joins it with a role of its own.
+gives the parity of the word, and adds the word, its Gray code and a carry in on a ripple adder of
+FA_1 cells. Every row cell drawn so far has a role in it, and each cell that lands later joins it
+with a role of its own.
 
 | port | direction | width | function |
 |---|---|---|---|
 | `B` | input | 8 | binary word |
+| `CI` | input | 1 | carry in of the adder |
 | `G` | output | 8 | Gray code, G = B ^ (B >> 1) |
 | `R` | output | 8 | G converted back to binary, equal to B |
 | `P` | output | 1 | parity of B (1 for an odd number of ones) |
+| `D` | output | 8 | sum, {CO, D} = B + G + CI |
+| `CO` | output | 1 | carry out of the adder |
 
 ## Circuit
 
-`gen_block.py` writes the structural Verilog (`build/block/egret_gray8.v`), 39 cells:
+`gen_block.py` writes the structural Verilog (`build/block/egret_gray8.v`), 47 cells:
 
 | cells | master | role |
 |---|---|---|
@@ -25,10 +29,15 @@ lands later joins it with a role of its own.
 | 12 | `egret_inv_2` | output stages of R, two where the chain's bit is not inverted |
 | 3 | `egret_xnor2_1` | parity tree over ng[0], ng[2], ng[4] and ng[6] |
 | 1 | `egret_inv_2` | output stage of P |
+| 8 | `egret_fa_1` | ripple adder, A = B[i], B = G[i], the carry from CI at bit 0 to CO at bit 7 |
 
-Every output pin is driven by an INV_2. `simulate.py` simulates the netlist in Icarus on the cells'
-release Verilog for all 256 input words and compares G, R and P with the block's definition, before
-the flow starts.
+The G outputs also drive the adder, so each output stage of G carries one FA_1 input besides its
+port. The sum bits and CO are driven by FA_1 itself, and every other output pin by an INV_2.
+
+`simulate.py` simulates the netlist in Icarus on the cells' release Verilog for all 512 input
+vectors (every B with both values of CI) and compares every output with the block's definition,
+before the flow starts. Note that G[7] equals B[7], so the top FA_1 sees only the four input
+states with A equal to B. The other seven see all eight.
 
 ## Flow
 
@@ -45,7 +54,7 @@ the flow starts.
 
 `build/block/egret_gray8.odb` and `egret_gray8.gds` feed `[routed]` in `signoff/egret.toml`.
 signoff's routed check finds every row cell in the block as drawn, no DRC violation in the kit's
-KLayout deck, and 214 devices matched by LVS.
+KLayout deck, and every device matched by LVS (438 with the FA_1 layout of 28 transistors).
 
 The platform takes from the kit's only what describes the process: the technology LEF, the KLayout
 technology and layer map, and the layer RC values. The flow needed these of our own:
@@ -76,25 +85,32 @@ Nothing under `$FLOW_HOME` is changed.
 
 ## Figures
 
-From `reports/block.md`, made by `make block-kit` at commit 16b0dbd. The kit block is the same
-netlist on sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_xnor2_1, placed and routed by the kit's own ORFS
+From `reports/block.md`, made by `make block-kit` (its first line names the commit). The kit block
+is the same netlist on sg13g2_inv_2, sg13g2_xor2_1 and sg13g2_xnor2_1, with each FA_1 replaced by
+the kit's gate-level full adder as `egret.kit_adder` maps it (sg13g2_and2_1, two sg13g2_xor2_1 and
+sg13g2_a21o_1), so it has 71 cells against our 47. It is placed and routed by the kit's own ORFS
 platform with the same settings and power grid.
 
 | figure | egret cells | kit cells | egret / kit |
 |---|---|---|---|
-| die area | 2323.2 um2 | 1333.0 um2 | 1.74 |
-| core area | 1405.6 um2 | 631.4 um2 | 2.23 |
-| logic cell area | 808.0 um2 | 406.4 um2 | 1.99 |
-| tap cells | 20 | 0 | |
-| fillers | 96 | 69 | |
-| utilisation (logic and tap cells over core) | 64.4 % | 64.4 % | |
-| signal wire length | 561 um | 493 um | 1.14 |
-| worst setup slack at typ, 5 ns virtual clock | 3.568 ns | 3.459 ns | |
+| die area | 3995.5 um2 | 2334.8 um2 | 1.71 |
+| core area | 2757.9 um2 | 1355.4 um2 | 2.03 |
+| logic cell area | 1524.1 um2 | 812.9 um2 | 1.87 |
+| tap cells | 32 | 0 | |
+| fillers | 161 | 159 | |
+| utilisation (logic and tap cells over core) | 60.9 % | 60.0 % | |
+| signal wire length | 1137 um | 967 um | 1.18 |
+| worst setup slack at typ, 5 ns virtual clock | 2.957 ns | 2.675 ns | |
 
-Our block is twice the kit's in cell area because each cell carries its own closed rings and a 5.04
-um row, against the kit's 3.78 um rows with shared taps. The tap cells add 97 um2 more. Our slack
-comes from OpenSTA with our typical Liberty and the flow's extracted parasitics. The kit block is
-timed with the kit's published Liberty, so the two slacks are not compared.
+Our block is about twice the kit's in cell area because each cell carries its own closed rings and a
+5.04 um row, against the kit's 3.78 um rows with shared taps. The eight FA_1 cells (89.5 um2 each)
+take 716 um2 against 406 um2 for the kit's 32 gates, so the adder narrows the ratio slightly. The
+tap cells add 155 um2 more. The worst path of both blocks runs from B[0] through the carry chain,
+in ours through gray_xnor0, g_out0 and the eight FA_1 carries to D[7] (2.04 ns). Our slack comes
+from OpenSTA with our typical Liberty and the flow's extracted parasitics. The kit block is timed
+with the kit's published Liberty, so the two slacks are not compared.
 
-In `.ci/run` at commit 16b0dbd the routed block stage (generation, simulation, platform, flow and
-comparison) took 65 s on 8 cores and 56 s on 2 (`taskset -c 0,1`).
+On our run `make block` took 84 s with the views already built, on 8 cores shared with other jobs.
+At a load average of 12, `make block-flow` took 112 s, while the ORFS flow alone of the earlier
+39-cell block took 97 and 102 s on the same platform, so the adder adds little to the stage that CI
+runs.
