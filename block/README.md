@@ -54,7 +54,7 @@ states with A equal to B. The other seven see all eight.
 
 `build/block/egret_gray8.odb` and `egret_gray8.gds` feed `[routed]` in `signoff/egret.toml`.
 signoff's routed check finds every row cell in the block as drawn, no DRC violation in the kit's
-KLayout deck, and every device matched by LVS (438 with the FA_1 layout of 28 transistors).
+KLayout deck, and all 518 devices matched by LVS.
 
 The platform takes from the kit's only what describes the process: the technology LEF, the KLayout
 technology and layer map, and the layer RC values. The flow needed these of our own:
@@ -93,24 +93,28 @@ platform with the same settings and power grid.
 
 | figure | egret cells | kit cells | egret / kit |
 |---|---|---|---|
-| die area | 3995.5 um2 | 2334.8 um2 | 1.71 |
-| core area | 2757.9 um2 | 1355.4 um2 | 2.03 |
-| logic cell area | 1524.1 um2 | 812.9 um2 | 1.87 |
-| tap cells | 32 | 0 | |
-| fillers | 161 | 159 | |
-| utilisation (logic and tap cells over core) | 60.9 % | 60.0 % | |
-| signal wire length | 1137 um | 967 um | 1.18 |
-| worst setup slack at typ, 5 ns virtual clock | 2.957 ns | 2.675 ns | |
+| die area | 4569.1 um2 | 2334.8 um2 | 1.96 |
+| core area | 3273.2 um2 | 1355.4 um2 | 2.41 |
+| logic cell area | 1775.7 um2 | 812.9 um2 | 2.18 |
+| tap cells | 37 | 0 | |
+| fillers | 182 | 159 | |
+| utilisation (logic and tap cells over core) | 59.7 % | 60.0 % | |
+| signal wire length | 1351 um | 967 um | 1.40 |
+| worst setup slack at typ, 5 ns virtual clock | 3.088 ns | 2.675 ns | |
 
 Our block is about twice the kit's in cell area because each cell carries its own closed rings and a
-5.04 um row, against the kit's 3.78 um rows with shared taps. The eight FA_1 cells (89.5 um2 each)
-take 716 um2 against 406 um2 for the kit's 32 gates, so the adder narrows the ratio slightly. The
-tap cells add 155 um2 more. The worst path of both blocks runs from B[0] through the carry chain,
-in ours through gray_xnor0, g_out0 and the eight FA_1 carries to D[7] (2.04 ns). Our slack comes
-from OpenSTA with our typical Liberty and the flow's extracted parasitics. The kit block is timed
-with the kit's published Liberty, so the two slacks are not compared.
+5.04 um row, against the kit's 3.78 um rows with shared taps. The adder widens the gap. The eight
+FA_1 cells (50 sites, 120.96 um2 each) take 968 um2, 2.38 times the 406 um2 of the kit's 32 gates.
+The tap cells add 179 um2 more, and the larger core lengthens the wires (1.40 times the kit's,
+against 1.14 before the adder).
 
-On our run `make block` took 84 s with the views already built, on 8 cores shared with other jobs.
-At a load average of 12, `make block-flow` took 112 s, while the ORFS flow alone of the earlier
-39-cell block took 97 and 102 s on the same platform, so the adder adds little to the stage that CI
-runs.
+The worst path of both blocks runs from B[0] through gray_xnor0, g_out0 and the carry chain. In ours
+it ends at D[7] after 1.91 ns, about 0.2 ns for each FA_1 carry. In the kit's it ends at CO after
+2.33 ns, because the mapping of `egret.kit_adder` takes the carry in through an sg13g2_xor2_1 before
+the sg13g2_a21o_1 of each bit. Our slack comes from OpenSTA with our typical Liberty and the flow's
+extracted parasitics. The kit block is timed with the kit's published Liberty, so the two slacks are
+not compared.
+
+On our runs, on 8 cores shared with other jobs at load averages of 9 to 15, `make block` took 86 s
+with the views already built and `make block-flow` 97 s. The ORFS flow alone of the earlier 39-cell
+block took 74 s in the same conditions, so the adder adds roughly 20 s to the stage that CI runs.
