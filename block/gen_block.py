@@ -140,24 +140,17 @@ def kit_full_adder():
     try:
         with tempfile.TemporaryDirectory() as work:
             kit_adder.mapped(kit_adder.kit_liberty(), work)
-            with open(os.path.join(work, "mapped.v")) as f:
-                text = f.read()
-    except (kit_adder.AdderError, OSError) as e:
+            ports, cells = kit_adder.wiring(os.path.join(work, kit_adder.MAPPED))
+    except kit_adder.AdderError as e:
         raise BlockError(f"the kit's full adder: {e}") from None
+    if set(ports) != set(KIT_ADDER_PINS):
+        raise BlockError(f"the kit's full adder has ports {sorted(ports)}, expected {sorted(KIT_ADDER_PINS)}")
     out = []
-    for master, name, body in re.findall(r"(?ms)^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*?)\);", text):
-        pins = {}
-        for pin, net in re.findall(r"\.(\w+)\(\s*([^)\s]*)\s*\)", body):
-            net = KIT_ADDER_PINS.get(net) or "n" + re.sub(r"[\W_]", "", net)
-            pins[pin] = net
-        out.append((re.sub(r"[\W_]", "", name), master, pins))
-    if not out:
-        raise BlockError("the kit's full adder: no kit cell in Yosys's netlist")
+    for name, master, pins in cells:
+        inner = {pin: KIT_ADDER_PINS.get(net) or "n" + re.sub(r"[\W_]", "", net) for pin, net in pins.items()}
+        out.append((re.sub(r"[\W_]", "", name), master, inner))
     if len({suffix for suffix, _, _ in out}) < len(out):
-        raise BlockError(f"the kit's full adder: instance names {[suffix for suffix, _, _ in out]} collide")
-    reached = {net for _, _, pins in out for net in pins.values()}
-    if not set(KIT_ADDER_PINS.values()) <= reached:
-        raise BlockError(f"the kit's full adder leaves {sorted(set(KIT_ADDER_PINS.values()) - reached)} unconnected")
+        raise BlockError(f"the kit's full adder: instance names {[name for name, _, _ in cells]} collide")
     return out
 
 
