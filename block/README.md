@@ -115,6 +115,6 @@ the sg13g2_a21o_1 of each bit. Our slack comes from OpenSTA with our typical Lib
 extracted parasitics. The kit block is timed with the kit's published Liberty, so the two slacks are
 not compared.
 
-On our runs, on 8 cores shared with other jobs at load averages of 9 to 15, `make block` took 86 s
-with the views already built and `make block-flow` 97 s. The ORFS flow alone of the earlier 39-cell
+On our runs, on 8 cores shared with other jobs at load averages of 9 to 16, `make block` took 81 and
+86 s with the views already built and `make block-flow` 97 s. The ORFS flow alone of the earlier 39-cell
 block took 74 s in the same conditions, so the adder adds roughly 20 s to the stage that CI runs.
