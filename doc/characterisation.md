@@ -243,6 +243,10 @@ row `plan:case:converge_CELL_FIGURE` in `signoff/pending`, and `make converge` f
 no row. In CI, `tests/test_converge.py` holds one point of each cell, XOR2_1's floating-node point
 among them, against a run with the reference's steps and window.
 
+FA_1 has not been through `make converge` yet. Its reference would take about four times its 2,800
+CPU seconds of characterisation, and its series nodes float as XOR2_1's do, so misses of the energy
+bound are likely. The row `plan:case:converge_egret_fa_1` keeps it open.
+
 ## Workers
 
 A chunk is one cell, corner, input, side state and slew (both input edges at every load), or one
