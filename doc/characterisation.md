@@ -26,6 +26,12 @@ must not repeat a kit point or another added point (two points closer than 1e-9 
 Any other key, a value that is not a number or a file that TOML cannot read stops the run. Without
 the file the kit's index is used as it is.
 
+FA_1 has no grid.toml yet. The first round of `make grid` on its 7 x 7 grid (at commit 496ee1b)
+found 30 of 23,040 between-points past 5 % or 2 ps, 28 of them transitions at the typical corner
+near the slowest slews and the lightest loads. The worst was S falling from B when A&CI, 88.0 ps
+interpolated against 93.3 ps at 1.885 ns and 12.2 fF. The study's later rounds, which add the
+points, did not run (`plan:case:grid_egret_fa_1`).
+
 ## Stimulus and timing
 
 The input is driven by an ideal source making a straight ramp from rail to rail. An index_1 entry
