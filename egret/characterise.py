@@ -566,6 +566,7 @@ class Outcome:
     cpu_seconds: float
     tails: list = None   # of a reference chunk: per point {output: (energy in the shipped window, in the reference window)}
     excursions: list = None  # of a transient chunk: per point {output that holds: its excursion (V)}
+    windows: list = None  # of a transient chunk: per point, the end of its window (s)
 
 
 def plan(cell, corner, netlist, work, slews, loads, chosen=None):
@@ -714,6 +715,13 @@ def time_points(chunk, text):
     return int(sum(printed[number]["points"] for number in range(len(chunk.points))))
 
 
+def window_ends(chunk, text):
+    if chunk.kind == "leakage":
+        return None
+    printed = spice.blocks(text)
+    return [printed[number]["twin"] for number in range(len(chunk.points))]
+
+
 def held_excursions(chunk, text):
     if chunk.kind == "leakage":
         return None
@@ -729,7 +737,8 @@ def run_chunk(chunk):
     results = read_log(chunk, text)
     transients = 0 if chunk.kind == "leakage" else len(chunk.points)
     found_tails = tails(chunk, text) if chunk.reference and chunk.kind != "leakage" else None
-    return Outcome(results, transients, time_points(chunk, text), cpu, found_tails, held_excursions(chunk, text))
+    return Outcome(results, transients, time_points(chunk, text), cpu, found_tails, held_excursions(chunk, text),
+                   window_ends(chunk, text))
 
 
 def jobs():

@@ -12,6 +12,7 @@ DESCRIPTION = ("Check that each arc of a cell with two or more outputs keeps its
                "energy is the edge's, less the other switching outputs' shares at their own load, every run of an "
                "edge at one slew integrating to the same time with the same largest step.")
 LIMIT = 0.01
+PASSES = 3                        # rounds of runs that may widen an edge's shared window
 FIGURES = ("delay", "transition", "energy")
 BENCH = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
          "SIGNOFF_TEMP")
@@ -74,22 +75,29 @@ def pairs(cell, slews, loads, chosen=None):
     return found
 
 
-def common_run(cell, case, rise, slew, last):
-    """(window end, largest step) that every run of an edge at one slew shares: those of its run with
-    every output at the last load, the window the latest that run can take. A floating node's tail goes
-    on drawing after the outputs settle, so runs with windows of their own would differ by that tail
-    rather than by the other output's load, and one step keeps the long windows short in time points."""
-    heaviest = ch.Point(case, rise, slew, last, (0, 0))
-    start, end, limit, step = ch.timing(cell, heaviest)
-    return ch.window_end(start, end, limit), step
+def heaviest(cell, slews, loads, found):
+    """{(case, input edge, slew index): Point with every output at the last load}, run first: its window and
+    step serve every run of that edge at that slew."""
+    _, outputs = signal_pins(cell)
+    made = {}
+    for (case, rise, _, (i, _)) in found:
+        if (case, rise, i) not in made:
+            point = ch.Point(case, rise, slews[i], loads[-1], (i, len(loads) - 1))
+            step = ch.timing(cell, point)[3]
+            made[case, rise, i] = ch.Point(case, rise, slews[i], loads[-1], (i, len(loads) - 1),
+                                           tuple((out, float(loads[-1])) for out in outputs), 0, 0.0, step)
+    return made
 
 
-def points(cell, slews, loads, found):
+def points(cell, slews, loads, found, windows):
     """{(case, input edge, slew index, loads): Point}: one run for each set of loads, shared by every arc
-    and split that needs it."""
+    and split that needs it. Every run of an edge at one slew takes the window end of its run with every
+    output at the last load (windows) and that run's largest step. A floating node's tail goes on drawing
+    after the outputs settle, so runs with windows of their own would differ by that tail rather than by
+    the other output's load."""
     made = {}
     for (case, rise, _, (i, j)), (ends, splits) in found.items():
-        window, step = common_run(cell, case, rise, slews[i], loads[-1])
+        window, step = windows[case, rise, i]
         for each in [*ends, *(sets for group in splits.values() for sets in group)]:
             key = (case, rise, i, each)
             if key not in made:
@@ -131,17 +139,38 @@ def measure(cell, corner, netlist, work, slews, loads, workers, chosen=None):
     leakage = ch.Chunk(cell, corner, netlist, os.path.join(folder, "leakage"), ch.leakage_states(cell), "leakage")
     standing = {ch.state_key(state): currents
                 for state, (_, currents) in zip(leakage.points, ch.run_all([leakage], workers)[0].results)}
-    made = points(cell, slews, loads, found)
-    runs = chunks(cell, corner, netlist, folder, made)
+    first = heaviest(cell, slews, loads, found)
+    windows = {}
+    runs = chunks(cell, corner, netlist, os.path.join(folder, "heaviest"), first)
     for chunk in runs:
         chunk.standing = standing
-    figures = {}
     for chunk, outcome in zip(runs, ch.run_all(runs, workers)):
-        for point, (values, _) in zip(chunk.points, outcome.results):
-            figures[point] = values
+        for point, window in zip(chunk.points, outcome.windows):
+            windows[point.case, point.rise, point.at[0]] = (window, point.step)
+
+    # A run that settles later than the heaviest (a heavy CO can speed S up) sends its edge and slew round
+    # again with that run's window
+    made, figures = points(cell, slews, loads, found, windows), {}
+    for _ in range(PASSES):
+        runs = chunks(cell, corner, netlist, folder, made)
+        for chunk in runs:
+            chunk.standing = standing
+        late = {}
+        for chunk, outcome in zip(runs, ch.run_all(runs, workers)):
+            for point, (values, _), window in zip(chunk.points, outcome.results, outcome.windows):
+                group = (point.case, point.rise, point.at[0])
+                if window > point.window * (1 + 1e-6):
+                    late[group] = max(late.get(group, 0.0), window)
+                figures[(*group, point.loads)] = values
+        if not late:
+            break
+        windows.update({group: (window, windows[group][1]) for group, window in late.items()})
+        made = {key: point for key, point in points(cell, slews, loads, found, windows).items() if key[:3] in late}
+    else:
+        raise ch.CharacteriseError(f"{cell['name']}: runs still settle after their edge's window in pass {PASSES}")
 
     def run(case, rise, i, each):
-        return figures[made[case, rise, i, each]]
+        return figures[case, rise, i, each]
 
     rows = {}
     for (case, rise, pin, at), (ends, splits) in found.items():

@@ -62,7 +62,10 @@ def test_pairs_share_runs_and_hold_the_switching_load():
     assert [dict(each) for each in splits[LOADS[-1]]] == [{"S": LOADS[0], "CO": LOADS[0]}, {"S": LOADS[-1], "CO": LOADS[0]},
                                                           {"S": LOADS[-1], "CO": LOADS[-1]}]
     # Four sets of loads at each slew for an edge that switches both outputs, shared by its arcs and splits
-    made = isolation.points(cell, SLOW, LOADS, found)
+    windows = {key: (5e-9, 1e-11) for key in isolation.heaviest(cell, SLOW, LOADS, found)}
+    assert len(windows) == len(ch.cases(cell)) * 2
+    made = isolation.points(cell, SLOW, LOADS, found, windows)
+    assert {(point.window, point.step) for point in made.values()} == {(5e-9, 1e-11)}
     assert len([key for key in made if key[0] == both and key[1] == 1]) == 4
     assert len(found) == sum(len(case.switched) for case in ch.cases(cell)) * 2 * 2
 
