@@ -287,6 +287,14 @@ def test_adder_rows_take_a_to_s_and_ci_to_co():
     assert len(rows) == 2 + 1 + 2 * 3 * 3
 
 
+def test_cycle_energy_of_an_input_with_no_when_group_fails():
+    library = cmp.Library(os.path.join(CASES, "adder.lib"))
+    point = (0.0186e-9, 0.001e-12)
+    assert cmp.cycle_energy(library, library.cell("egret_fa_1"), "A", point) == pytest.approx(45.75e-15, rel=1e-9, abs=0)
+    with pytest.raises(cmp.CompareError, match="no internal_power group with when for B"):
+        cmp.cycle_energy(library, library.cell("egret_fa_1"), "B", point)
+
+
 def test_qcrit_of_another_netlist_fails(tmp_path):
     netlists = {}
     for name in ("egret_fa_1", "kit_adder"):

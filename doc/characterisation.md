@@ -150,10 +150,12 @@ within 1 %, the difference being taken over the smaller of the two figures so th
 matter. An output's energy in a run is the edge's energy less the other switching outputs' shares at
 their own load, from the split's runs at that load, so the check measures how far Liberty's sum of
 shares misses the edge at unequal loads. Every run of an edge at one slew integrates to the same
-time, the latest window that its run with every output at the last load can take. With windows of
-their own, a floating node's tail (FA_1's series nodes, as XOR2_1's) went on drawing for longer when
-the other output was heavy and settled later, which moved the energy by up to 3.5 % with no coupling
-between the stages. The command prints each arc's largest difference and `isolation_pct`, the
+time with the same largest step: those of its run with every output at the last load, which runs
+first. A lighter run that settles later (on FA_1's first schematic a heavy CO sped S up) sends that
+edge and slew round again with its window, at most three times. With windows of their own, a
+floating node's tail (FA_1's series nodes, as XOR2_1's) went on drawing for longer when the other
+output was heavy and settled later, which moved the energy by up to 3.5 % with no coupling between
+the stages. The command prints each arc's largest difference and `isolation_pct`, the
 largest over the arcs, and exits 1 past 1 %. With `--bench` it takes the corner, the model header,
 the netlist and its folder from signoff's `SIGNOFF_*` variables and leaves the limit to the row
 `isolation_egret_fa_1` of signoff/egret.toml.
@@ -164,8 +166,9 @@ transition 9.4 % faster (38.7 ps with 1 fF on CO and 35.4 ps with 0.3 pF, from a
 with 1 ps steps). That schematic is kept as a test case, and the check fails it. FA_1 now has a
 second carry stage, cs_n, for the sum stage alone, and co_n drives nothing but CO's inverter. On
 FA_1's extraction, `signoff run` (commit 50bc992) measured at most 0.037 % at the typical corner and
-0.057 % at the slow corner, both on a transition (of CO and of S). The bench costs about 425 CPU seconds a corner
-(192 transients, long windows at coarse steps).
+0.057 % at the slow corner, both on a transition (of CO and of S), and `python3 -m egret.isolation
+egret_fa_1` with the present windows (commit d3d5c99) the same. The bench costs about 290 CPU seconds
+a corner (192 transients and 48 runs that set the windows, at coarse steps).
 
 ## Pin capacitance and leakage
 
