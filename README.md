@@ -40,27 +40,26 @@ builds nothing), so the build stages come first. After `make` they find every vi
 characterise nothing. While `signoff/pending` holds rows, `make test` ends in `SIGNOFF OPEN` with
 exit code 0.
 
-Wall times on clean clones of commit 7b3041b, on 8 cores and on 2 (`taskset -c 0,1`, with the
-worker count read from the affinity):
-
-| command | 8 cores | 2 cores |
-|---|---|---|
-| `make` | 100 s | 431 s |
-| `make test` after `make` | 214 s | 303 s |
-| `.ci/run` | 374 s | 669 s |
+Wall times of `.ci/run` on clean clones, on 8 cores (commit 9d80bc0) and on 2 (`taskset -c 0,1`,
+with the worker count read from the affinity, commit a014628). `make` is the layout and
+characterisation stages, and `make test` after it the rest:
 
 | `.ci/run` stage | 8 cores | 2 cores |
 |---|---|---|
-| install | 3 s | 3 s |
-| layouts, LEF, `signoff extract` | 13 s | 17 s |
-| characterisation, 2 corners | 91 s | 325 s |
-| routed block | 89 s | 60 s |
-| unit tests | 107 s | 95 s |
-| `signoff run` | 71 s | 169 s |
+| install | 2 s | 3 s |
+| functional checker | 1 s | 0 s |
+| layouts, LEF, `signoff extract` | 13 s | 18 s |
+| characterisation, 2 corners | 428 s | 1744 s |
+| routed block | 76 s | 69 s |
+| unit tests | 152 s | 197 s |
+| `signoff run` | 416 s | 1119 s |
+| total | 1088 s | 3150 s |
 
-Characterisation is about 640 CPU seconds of ngspice for the three logic cells at both corners,
-most of it XOR2_1 and XNOR2_1, whose four side states each run the full grid (8 x 9 and 10 x 9).
-The routed block's flow runs mostly on one core, so its time barely depends on the core count.
+Characterisation is about 3,200 CPU seconds of ngspice for the four logic cells at both corners.
+FA_1 takes 2,500 to 2,700 of them: twelve side states on the 7 x 7 grid and 504 runs a corner for
+its energy split, each transient about three times XOR2_1's in CPU time. On 2 cores the spec check,
+which runs FA_1's critical-charge and isolation benches, takes 1100 s of `signoff run`. The routed
+block's flow runs mostly on one core, so its time barely depends on the core count.
 
 Built views go to `build/`, which is never committed:
 
