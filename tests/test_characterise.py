@@ -1019,3 +1019,20 @@ def test_fa_energy_split_against_a_second_simulation(fa_characterised, tmp_path)
     # Liberty adds the shares at each output's own load, here S light and CO heavy. The run's own window
     # follows CO's settling and takes in more of a floating node's tail (0.44 % over the sum).
     assert ours["S"][0] + ours["CO"][1] == pytest.approx(co_alone, rel=0.01, abs=0)
+
+
+def test_energy_split_without_its_rung_runs_fails():
+    """An edge that switches S and CO whose run with S alone at the second load is missing."""
+    cell = fa_cell()
+    corner = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+    case = next(case for case in ch.cases(cell) if case.pin == "A" and case.side == (("B", 1), ("CI", 0)))
+    points = [ch.Point(case, 1, SLEWS[0], load, (0, j)) for j, load in enumerate(LOADS)]
+    figures = [({"S": [1e-10, 2e-11, 5e-15], "CO": [1e-10, 2e-11, 5e-15]}, 1e-15) for _ in points]
+    chunk = ch.Chunk(cell, corner, "fa.spice", "work", points, "transient")
+    with pytest.raises(ch.CharacteriseError, match="lacks runs of its energy split"):
+        ch.assemble(cell, corner, SLEWS, LOADS, [chunk], [figures], 1.0)
+    # With the rung run the split goes through (and stops later at the other edges' missing tables)
+    rung = ch.Point(case, 1, SLEWS[0], LOADS[1], (0, 1), ch.rung_loads(case, 1, LOADS[0]), 1)
+    chunk = ch.Chunk(cell, corner, "fa.spice", "work", points + [rung], "transient")
+    with pytest.raises(ch.CharacteriseError, match="no run switches|lacks grid points|no run makes"):
+        ch.assemble(cell, corner, SLEWS, LOADS, [chunk], [figures + figures[:1]], 1.0)
